@@ -1,0 +1,53 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+LEAVES := ccro divider pfd chargepump loopfilter bias vmon bbsampler ordersampler ckbuffer
+XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
+
+# NETLISTS
+netlists: $(foreach c,$(LEAVES) rajtxclock,build/netlists/$(c).spice)
+
+build/netlists/%.spice: cells/%/*.sch | build/netlists
+	cd cells/$* && $(XSCHEM) -o $(CURDIR)/build/netlists/xschem_$* ./$*.sch
+	cp build/netlists/xschem_$*/$*.spice $@
+
+# The top level keeps only its own subcircuit, so the leaves come from their own netlists.
+# A pin that misses its label gets a net named netN, so such a name stops the build.
+build/netlists/rajtxclock.spice: cells/rajtxclock/rajtxclock.sch $(foreach c,$(LEAVES),cells/$(c)/$(c).sym) | build/netlists
+	cd cells/rajtxclock && $(XSCHEM) -o $(CURDIR)/build/netlists/xschem_rajtxclock ./rajtxclock.sch
+	sed -n '1,/^\*\*\.ends/p' build/netlists/xschem_rajtxclock/rajtxclock.spice \
+	  | sed 's/^\*\*\.subckt/.subckt/; s/^\*+/+/; s/^\*\*\.ends/.ends/' > $@.tmp
+	! grep -qiE '(^| )net[0-9]+( |$$)' $@.tmp || { echo "unlabelled pin in the top level"; exit 1; }
+	mv $@.tmp $@
+
+# Symbols of the leaf cells for the top level, made by xschem from each cell's ports.
+symbols: $(foreach c,$(LEAVES),build/symbols/$(c).sym)
+	for c in $(LEAVES); do cp build/symbols/$$c.sym cells/$$c/$$c.sym; done
+
+build/symbols/%.sym: cells/%/*.sch | build/symbols
+	rm -rf build/symbols/$*.d && mkdir -p build/symbols/$*.d
+	cp cells/$*/*.sch build/symbols/$*.d/
+	cd build/symbols/$*.d && xschem -q -x --no_x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory' \
+	  --command 'xschem make_symbol; exit' ./$*.sch >/dev/null
+	cp build/symbols/$*.d/$*.sym $@
+
+build/netlists build/symbols:
+	mkdir -p $@
+
+.PHONY: netlists symbols
+
+# SET-UP AND TESTS
+PIP_PACKAGES := numpy scipy pytest matplotlib
+
+setup:
+	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
+	mkdir -p $${HOME:-/tmp}/.xschem
+
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+
+# LOCK RUN AT TYPICAL
+lock: setup netlists
+	signoff sim signoff/rajtxclock.toml loop --corner tt
+
+.PHONY: setup test lock

@@ -1,0 +1,166 @@
+rajtxclock detector-and-pump bench on transistors
+* Run by rajtxclock.bench_pfdcp, which includes the models and the cells ahead of this deck and sets the
+* rail, the stimulus timing and the codes through alter between transients.
+
+.param tref=13.3333333n tck=1.6666667n t0=2n
+.param vloc0=1.45 tlead=0 tc1=0 trim=32
+.param band=8 edge=80p
+
+* A tight truncation-error check places the compared edges to about 0.3 ps and still lets the step grow while
+* the slice is idle. The script loosens it for the rail search.
+.option reltol=1e-4 trtol=3
+
+* SUPPLIES
+* The slice's local rail is a bench source set by the script, and the drivers of the stimulus sit on vddx.
+vdd vdd 0 {vdd}
+vddx vddx 0 {vdd}
+vloc vloc 0 {vloc0}
+ibias vddx ibias 20u
+
+* CODES
+* The band's gate lines are static, so they are driven at the decoded levels of the band code (thermometer,
+* G1 to G<band> high) in place of the CCRO's decoder and its 120 devices.
+vg1 g1 0 {vdd*(band>=1)}
+vg2 g2 0 {vdd*(band>=2)}
+vg3 g3 0 {vdd*(band>=3)}
+vg4 g4 0 {vdd*(band>=4)}
+vg5 g5 0 {vdd*(band>=5)}
+vg6 g6 0 {vdd*(band>=6)}
+vg7 g7 0 {vdd*(band>=7)}
+vg8 g8 0 {vdd*(band>=8)}
+vg9 g9 0 {vdd*(band>=9)}
+vg10 g10 0 {vdd*(band>=10)}
+vg11 g11 0 {vdd*(band>=11)}
+vg12 g12 0 {vdd*(band>=12)}
+vg13 g13 0 {vdd*(band>=13)}
+vg14 g14 0 {vdd*(band>=14)}
+vg15 g15 0 {vdd*(band>=15)}
+vt5 trim5 0 {vdd*floor(trim/32)}
+vt4 trim4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
+vt3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vt2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+vosc osc_en 0 {vdd}
+vpat pat 0 0
+vpll pll_en 0 {vdd}
+vinj inj_en 0 {vdd}
+vpreset preset 0 {vdd}
+
+* RING NODES AHEAD OF A2
+* Each source stands for the ring node two stages ahead of A1 or C1 (A2 and C2, rising at phases 120 and 160),
+* so a0x and c0x switch like A0 and C0 and A1, C1 get a ring stage's edge.
+va2x a2x 0 pulse(0 {vloc0} {t0-tck/2-edge/2+tlead} {edge} {edge} {tck/2-edge} {tref})
+vc2x c2x 0 pulse(0 {vloc0} {t0-tck/2+tck/9-edge/2+tlead+tc1} {edge} {edge} {tck/2-edge} {tref})
+xa0x a2x a0x vloc 0 ccro_stage
+xc0x c2x c0x vloc 0 ccro_stage
+xa0xload a0x vloc vdd 0 pfdcp_ringload
+xc0xload c0x vloc vdd 0 pfdcp_ringload
+cwa0x a0x 0 4f
+cwc0x c0x 0 4f
+
+* RING A, C1 AND C2 AS IN THE CCRO
+xa1 a0x a1 vloc 0 ccro_stage
+xk2 c0x a1 vloc 0 ccro_couple
+xc1 c0x c1 vloc 0 ccro_stage
+xa2 a1 a2 vloc 0 ccro_stage
+xk5 c1 a2 vloc 0 ccro_couple
+xc2 c1 c2 vloc 0 ccro_stage
+xk8 c2 a0 vloc 0 ccro_couple
+xa0 a2 rs ea0 ea0b ea1 ea1b hub1 hd1 a0 vloc 0 ccro_mux
+xctrl sel osc_en pat ea0 ea0b ea1 ea1b en enb hub1 hd1 hub2 hd2 vdd 0 ccro_ctrl
+
+* REF STAGE
+xref ref rs vloc 0 ccro_stage
+xkr ref rs vloc 0 ccro_couple
+xkd rs rsd vloc 0 ccro_couple
+
+* BANDS AND TAPS
+xbanda0 a0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+xbanda1 a1 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+xbanda2 a2 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+xbandc1 c1 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+xbandc2 c2 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+xbandrs rs g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+xtapa0 a0 pa0 vloc vdd 0 ccro_tap
+xtapa1 a1 pa1 vloc vdd 0 ccro_tap
+xtapa2 a2 pa2 vloc vdd 0 ccro_tap
+xtapc1 c1 pc1 vloc vdd 0 ccro_tap
+xtapc2 c2 pc2 vloc vdd 0 ccro_tap
+xtaprs rs pref vloc vdd 0 ccro_tap
+
+* RING RECEIVERS OUTSIDE THE SLICE
+* Nodes B0, B1, B2, A1 of the next turn and the C ring's next stage, each with a band's worth of load.
+xa1d a0 a1d vloc 0 ccro_stage
+xk0 a0 b0d vloc 0 ccro_couple
+xk3 a1 b1d vloc 0 ccro_couple
+xk6 a2 b2d vloc 0 ccro_couple
+xc0d c2 c0d vloc 0 ccro_couple
+xa1dload a1d vloc vdd 0 pfdcp_ringload
+xb0dload b0d vloc vdd 0 pfdcp_ringload
+xb1dload b1d vloc vdd 0 pfdcp_ringload
+xb2dload b2d vloc vdd 0 pfdcp_ringload
+xc0dload c0d vloc vdd 0 pfdcp_ringload
+
+* WIRE ESTIMATES OF THE CCRO AND THE TOP LEVEL
+cwa0 a0 0 4f
+cwa1 a1 0 4f
+cwa2 a2 0 4f
+cwc1 c1 0 4f
+cwc2 c2 0 4f
+cwrs rs 0 4f
+cwrsd rsd 0 4f
+cwpref pref 0 8f
+cwpa2 pa2 0 8f
+cwsel sel 0 10f
+cwwin win 0 10f
+cwvctrl vctrl 0 20f
+
+* REFERENCE, WINDOW AND SELECT
+* The script rewrites the PWL sources for every transient. The window and select sources are inverted
+* by their drivers.
+vrefsrc refsrc 0 pwl(0 0 1n 0)
+vwinsrc winsrc 0 pwl(0 {vdd} 1n {vdd})
+vselsrc selsrc 0 pwl(0 {vdd} 1n {vdd})
+xrefdrv refsrc ref vddx 0 pfdcp_refdriver
+xwindrv winsrc win vddx 0 pfdcp_inv
+xseldrv selsrc sel vddx 0 pfdcp_inv
+
+* DETECTORS, PUMP AND FILTER
+* The filter is held at VPRE by its preset switch, and vam carries the pump's output current.
+xbias vdd 0 ibias vbn vbp vpre bias
+xpfd vdd 0 pref pa2 win pll_en up upb dn dnb pfd
+xbb vdd 0 pref pa2 win bb bbsampler
+xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
+vam cpout vctrl 0
+xlf vdd 0 vctrl inj_en preset vpre loopfilter
+xbbload bb vddx 0 pfdcp_inv_load
+
+* BENCH CELLS
+.subckt pfdcp_refdriver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt pfdcp_inv in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* A flip-flop input of the logic.
+.subckt pfdcp_inv_load in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends
+
+* A ring node's other receivers and its band at the middle code, for the nodes the slice does not hold:
+* a stage input, a coupling input and a tap input, and a MOS capacitor of about 60 fF.
+.subckt pfdcp_ringload node vloc vdd vss
+xp out node vloc vloc sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.23 as=1.23 pd=9.08 ps=9.08
+xn out node vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=0.15 ad=0.61 as=0.61 pd=4.82 ps=4.82
+xc node vdd node vss sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.49 as=0.49 pd=3.98 ps=3.98
+cw out vss 4f
+.ends
+.end

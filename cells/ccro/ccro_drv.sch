@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l1 lab=Y}
+C {lab_pin.sym} 180 200 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 220 170 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VDD}
+T {band line driver} 240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l5 lab=Y}
+C {lab_pin.sym} 580 200 0 0 {name=l6 lab=A}
+C {lab_pin.sym} 620 230 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 620 200 0 0 {name=l8 lab=VSS}
+C {ipin.sym} -400 -2000 0 0 {name=p1 lab=A}
+C {opin.sym} -400 -1960 0 0 {name=p2 lab=Y}
+C {iopin.sym} -400 -1920 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -400 -1880 0 0 {name=p4 lab=VSS}

@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from rajtxclock import bench_pfdcp
+
+PS = 1e-12
+NS = 1e-9
+FC = 1e-15
+
+
+def pulse_train(rises, falls, end, step=1 * PS, edge=40 * PS):
+    """0..1 waveform with linear edges centred on the given times."""
+    corners_t, corners_v = [0.0], [0.0]
+    for rise, fall in zip(rises, falls):
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, 1.0, 1.0, 0.0]
+    corners_t.append(end)
+    corners_v.append(0.0)
+    t = np.arange(0.0, end, step)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+# SINGLE EDGE
+
+def test_single_edge_finds_the_one_edge_in_the_span():
+    t, v = pulse_train([1 * NS, 3 * NS], [2 * NS, 4 * NS], 5 * NS)
+    assert bench_pfdcp.single_edge(t, v, 0.5, "rise", 2.5 * NS, 3.5 * NS) == pytest.approx(3 * NS, abs=0.01 * PS)
+    assert bench_pfdcp.single_edge(t, v, 0.5, "fall", 1.5 * NS, 2.5 * NS) == pytest.approx(2 * NS, abs=0.01 * PS)
+
+
+def test_single_edge_tells_rise_from_fall():
+    t, v = pulse_train([1 * NS], [1.3 * NS], 2 * NS)
+    assert bench_pfdcp.single_edge(t, v, 0.5, "fall", 0.5 * NS, 1.5 * NS) == pytest.approx(1.3 * NS, abs=0.01 * PS)
+
+
+def test_single_edge_reads_the_level_given():
+    t, v = pulse_train([1 * NS], [2 * NS], 3 * NS, edge=100 * PS)
+    # A 100 ps edge crosses 0.25 a quarter of the way up, 25 ps before its middle.
+    assert bench_pfdcp.single_edge(t, v, 0.25, "rise", 0.5 * NS, 1.5 * NS) == pytest.approx(975 * PS, abs=0.01 * PS)
+
+
+def test_single_edge_fails_on_two_edges_or_none():
+    t, v = pulse_train([1 * NS, 3 * NS], [2 * NS, 4 * NS], 5 * NS)
+    with pytest.raises(ValueError, match="2 rise edges"):
+        bench_pfdcp.single_edge(t, v, 0.5, "rise", 0.5 * NS, 3.5 * NS)
+    with pytest.raises(ValueError, match="0 rise edges"):
+        bench_pfdcp.single_edge(t, v, 0.5, "rise", 1.5 * NS, 2.5 * NS)
+
+
+def test_single_edge_fails_on_garbled_input():
+    t, v = pulse_train([1 * NS], [2 * NS], 3 * NS)
+    with pytest.raises(ValueError):
+        bench_pfdcp.single_edge(t, v[:-1], 0.5, "rise", 0, 3 * NS)
+    with pytest.raises(ValueError):
+        bench_pfdcp.single_edge(t[::-1], v, 0.5, "rise", 0, 3 * NS)
+    with pytest.raises(ValueError):
+        bench_pfdcp.single_edge(t, np.where(t > 1.5 * NS, np.nan, v), 0.5, "rise", 0, 3 * NS)
+
+
+# CYCLE CHARGE
+
+def test_cycle_charge_of_two_pulses_of_opposite_sign():
+    # 40 uA sourced for 250 ps and 40 uA sunk for 200 ps leave 2 fC.
+    t = np.linspace(0, 10 * NS, 20001)
+    i = np.where((t >= 2 * NS) & (t < 2.25 * NS), 40e-6, 0.0) - np.where((t >= 5 * NS) & (t < 5.2 * NS), 40e-6, 0.0)
+    assert bench_pfdcp.cycle_charge(t, i, 1 * NS, 9 * NS) == pytest.approx(2 * FC, rel=0.01)
+    assert bench_pfdcp.cycle_charge(t, -i, 1 * NS, 9 * NS) == pytest.approx(-2 * FC, rel=0.01)
+
+
+def test_cycle_charge_counts_only_the_span_and_cuts_inside_a_step():
+    t = np.array([0.0, 1 * NS, 3 * NS])
+    i = np.array([1e-6, 1e-6, 1e-6])
+    assert bench_pfdcp.cycle_charge(t, i, 0.5 * NS, 2.5 * NS) == pytest.approx(2e-15, rel=1e-9)
+    ramp = np.array([0.0, 1e-6, 3e-6])
+    # The ramp's charge from 0.5 to 2 ns: 0.5 * (0.5 + 1) uA * 0.5 ns + 0.5 * (1 + 2) uA * 1 ns.
+    assert bench_pfdcp.cycle_charge(t, ramp, 0.5 * NS, 2 * NS) == pytest.approx(1.875e-15, rel=1e-9)
+
+
+def test_cycle_charge_fails_outside_the_data_or_on_garbled_input():
+    t = np.linspace(0, 10 * NS, 101)
+    i = np.zeros_like(t)
+    with pytest.raises(ValueError, match="outside"):
+        bench_pfdcp.cycle_charge(t, i, 1 * NS, 11 * NS)
+    with pytest.raises(ValueError, match="not after"):
+        bench_pfdcp.cycle_charge(t, i, 5 * NS, 4 * NS)
+    with pytest.raises(ValueError):
+        bench_pfdcp.cycle_charge(t, i[:-3], 1 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        bench_pfdcp.cycle_charge(t, np.full_like(t, np.inf), 1 * NS, 2 * NS)
+
+
+# FLIP BRACKET
+
+def test_flip_bracket_in_any_order():
+    skews = [-4 * PS, -1 * PS, 2 * PS, 6 * PS, -2 * PS]
+    decisions = [False, False, True, True, False]
+    assert bench_pfdcp.flip_bracket(skews, decisions) == (pytest.approx(-1 * PS), pytest.approx(2 * PS))
+    order = [3, 0, 4, 2, 1]
+    assert bench_pfdcp.flip_bracket([skews[k] for k in order], [decisions[k] for k in order]) == (
+        pytest.approx(-1 * PS), pytest.approx(2 * PS))
+
+
+def test_flip_bracket_with_one_side_missing():
+    assert bench_pfdcp.flip_bracket([1 * PS, 3 * PS], [True, True]) == (None, pytest.approx(1 * PS))
+    assert bench_pfdcp.flip_bracket([1 * PS, 3 * PS], [False, False]) == (pytest.approx(3 * PS), None)
+
+
+def test_flip_bracket_fails_on_a_reversed_or_garbled_record():
+    with pytest.raises(ValueError, match="not monotonic"):
+        bench_pfdcp.flip_bracket([-1 * PS, 1 * PS], [True, False])
+    with pytest.raises(ValueError, match="decisions"):
+        bench_pfdcp.flip_bracket([-1 * PS, 1 * PS], [True])
+    with pytest.raises(ValueError, match="not True or False"):
+        bench_pfdcp.flip_bracket([-1 * PS, 1 * PS], [0, 1])
+    with pytest.raises(ValueError):
+        bench_pfdcp.flip_bracket([], [])
+
+
+# SEARCH HELPERS
+
+def test_guess_lock_follows_the_codes_found():
+    assert bench_pfdcp.guess_lock({}, 40) == 0.0
+    one = bench_pfdcp.guess_lock({32: 6 * PS}, 36)
+    assert one == pytest.approx(6 * PS - 4 * bench_pfdcp.LSB_GUESS)
+    # Two codes 32 apart with 40 ps between them: 1.25 ps a code, falling with the code.
+    assert bench_pfdcp.guess_lock({32: 6 * PS, 0: 46 * PS}, 40) == pytest.approx(-4 * PS)
+
+
+def test_mapping_places_ref_for_a_skew_and_learns_the_delays():
+    mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
+    assert mapping.offset(5 * PS) == pytest.approx(-105 * PS)
+    rows = [{"pref": 210 * PS, "pa2": 205 * PS}, {"pref": 190 * PS, "pa2": 203 * PS}]
+    mapping.learn(rows, [-100 * PS, -120 * PS])
+    assert mapping.pref == pytest.approx(310 * PS)
+    assert mapping.pa2 == pytest.approx(204 * PS)

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from rajtxclock import post_ccro
+
+
+def write(path, names, columns):
+    rows = [" ".join(names)]
+    for values in zip(*columns):
+        rows.append(" ".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def bands(path, fast=None, slow=None):
+    codes = np.arange(16)
+    fast = 1.1e9 / 1.077 ** codes if fast is None else fast
+    slow = fast / 1.15 if slow is None else slow
+    write(path, ["band", "f_fast", "f_slow"], [codes, fast, slow])
+
+
+def starts(path, phases_deg):
+    period = 1.6e-9
+    a0 = np.full(6, 40e-9)
+    b0 = a0 + np.asarray(phases_deg) / 360.0 * period
+    write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period"],
+          [np.arange(6), [0, 0, 0, 1, 1, 1], [0, 8, 15] * 2, a0, b0, np.full(6, period)])
+
+
+def beta(path, first, late):
+    write(path, ["item", "value"], [np.arange(4), [-100e-12, first, late, 1.6e-9]])
+
+
+# BANDS
+def test_band_figures_known_answer(tmp_path):
+    bands(tmp_path / "b.txt")
+    result = post_ccro.band_figures(tmp_path / "b.txt")
+    assert result["f_high_mhz"] == pytest.approx(1100.0)
+    assert result["f_low_mhz"] == pytest.approx(1100.0 / 1.077 ** 15 / 1.15)
+    # the slower band of each pair is the narrower one
+    expected = (1 - 1.077 / 1.15) / (1 - 1 / 1.15) * 100
+    assert result["overlap_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_band_columns_swapped_fail(tmp_path):
+    fast = 1.1e9 / 1.077 ** np.arange(16)
+    bands(tmp_path / "b.txt", fast=fast / 1.15, slow=fast)
+    with pytest.raises(ValueError):
+        post_ccro.band_figures(tmp_path / "b.txt")
+
+
+def test_band_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        post_ccro.band_figures(tmp_path / "none.txt")
+
+
+def test_band_short_file_fails(tmp_path):
+    write(tmp_path / "b.txt", ["band", "f_fast", "f_slow"], [[0, 1], [2e9, 1e9], [1e9, 0.5e9]])
+    with pytest.raises(ValueError):
+        post_ccro.band_figures(tmp_path / "b.txt")
+
+
+# STARTS
+def test_wrong_modes_counted(tmp_path):
+    starts(tmp_path / "s.txt", [200, 205, 80, 195, 320, 200])
+    count, modes = post_ccro.wrong_mode_starts(tmp_path / "s.txt")
+    assert count == 2
+    assert modes == [200, 200, 80, 200, 320, 200]
+
+
+def test_all_right_modes(tmp_path):
+    starts(tmp_path / "s.txt", [200, 201, 199, 207, 193, 200])
+    assert post_ccro.wrong_mode_starts(tmp_path / "s.txt")[0] == 0
+
+
+def test_garbled_starts_fail(tmp_path):
+    (tmp_path / "s.txt").write_text("start pattern code t_a0 t_b0 period\n0 0 0 x 1 2\n1 0 0 1 2 3\n")
+    with pytest.raises(ValueError):
+        post_ccro.wrong_mode_starts(tmp_path / "s.txt")
+
+
+# INJECTION SHARE
+def test_beta_known_answer(tmp_path):
+    beta(tmp_path / "beta.txt", -100e-12, -27e-12)
+    result = post_ccro.beta(tmp_path / "beta.txt")
+    assert result["beta"] == pytest.approx(0.27)
+    assert result["inject_shift_ps"] == pytest.approx(100.0)
+
+
+def test_beta_sign_kept(tmp_path):
+    # a ring that moved against the injected edge must not read as a positive share
+    beta(tmp_path / "beta.txt", -100e-12, 27e-12)
+    assert post_ccro.beta(tmp_path / "beta.txt")["beta"] == pytest.approx(-0.27)
+
+
+def test_beta_missed_injection_fails(tmp_path):
+    beta(tmp_path / "beta.txt", -2e-12, -1e-12)
+    with pytest.raises(ValueError):
+        post_ccro.beta(tmp_path / "beta.txt")
+
+
+def test_main_fails_on_empty_folder(tmp_path, capsys):
+    assert post_ccro.main([str(tmp_path)]) == 1
