@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vctrl vctrl 0 0.3
 vb3 b3src 0 0
 vb2 b2src 0 0
-vb1 b1src 0 0
-vb0 b0src 0 0
+vb1 b1src 0 pulse(0 0 1 60p 60p 1n 2)
+vb0 b0src 0 pulse(0 0 1 60p 60p 1n 2)
 rb3 b3src bd3 100
 rb2 b2src bd2 100
 rb1 b1src bd1 100
@@ -40,160 +40,145 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 op
 let vtmp = v(vdd)
-set vdval = $&vtmp
+set vd = "$&vtmp"
+let vtmp = v(vdd)/2
+set half = "$&vtmp"
 setplot const
-let vd = $vdval
-let half = vd/2
-let ends = vector(2)
-let ends[0] = 0.3
-let ends[1] = vd - 0.85
 let acc_fast = vector(16)
 let acc_slow = vector(16)
-let acc_pat = vector(6)
-let acc_band = vector(6)
-let acc_ta = vector(6)
-let acc_tb = vector(6)
-let acc_period = vector(6)
+let acc_pat = vector(8)
+let acc_band = vector(8)
+let acc_ta = vector(8)
+let acc_tb = vector(8)
+let acc_period = vector(8)
 let acc_beta = vector(4)
+let acc_power = vector(2)
+set scale = 1
+set row = 0
 
-* BANDS AT BOTH ENDS OF THE CONTROL WINDOW
-* The period is read between the 3rd and 9th rise of PA0, with about 50 steps a cycle.
-let side = 0
-while side < 2
-  let vc = ends[side]
-  alter vctrl dc = $&vc
-  let code = 0
-  while code < 16
-    let v3 = vd*floor(code/8)
-    let v2 = vd*(floor(code/4) - 2*floor(code/8))
-    let v1 = vd*(floor(code/2) - 2*floor(code/4))
-    let v0 = vd*(code - 2*floor(code/2))
+* BANDS IN GROUPS OF FOUR CODES, STARTS
+* Each run starts the ring from a held pattern at its first code, then steps BAND1 and BAND0 through the other
+* three codes of the group while it runs. A code change settles within a cycle, so one restart serves four
+* codes. The fast end starts from pattern 0 and the slow end from pattern 1, and the first codes 0, 4, 8 and 15
+* give the start checks; each run's coupling mode is read in its last slot.
+* The guessed periods are rescaled by every run, so the slots fit the corner.
+foreach side 0 1
+  foreach first 0 4 8 15
+    let vc = 0.3 + $side*($vd - 1.15)
+    alter vctrl dc = $&vc
+    let vp = $vd*$side
+    alter vpat dc = $&vp
+    let group = floor($first/4)
+    let v3 = $vd*floor(group/2)
+    let v2 = $vd*(group - 2*floor(group/2))
     alter vb3 dc = $&v3
     alter vb2 dc = $&v2
-    alter vb1 dc = $&v1
-    alter vb0 dc = $&v0
-    let guess = 0.95e-9*1.08^code*(1 + 0.25*side)
-    let tstop = 10*guess + 0.5e-9
-    let tstep = guess/50
+    let down = $first eq 15
+    let lowest = 4*group
+    let margin = 1 + 0.25*($first eq 0)
+    let gmin = 1.0e-9*(1 + 0.2*$side)*1.078^lowest*$scale
+    let gmax = gmin*1.078^3
+    let slot = 3.2*gmax*margin
+    let t0 = 0.4e-9 + 3.5*gmax*margin
+    let high = $vd*(1 - down)
+    let low = $vd*down
+    let td0 = t0 + slot
+    let pw0 = slot - 60e-12
+    let per0 = 2*slot
+    let td1 = t0 + 2*slot
+    let pw1 = 3*slot
+    let per1 = 8*slot
+    alter @vb0[pulse] = [ $&low $&high $&td0 60p 60p $&pw0 $&per0 ]
+    alter @vb1[pulse] = [ $&low $&high $&td1 60p 60p $&pw1 $&per1 ]
+    let tstop = t0 + 4*slot
+    let tstep = gmin/(50*margin)
     tran $&tstep $&tstop
-    meas tran t1 when v(pa0)=$&half rise=3
-    meas tran t2 when v(pa0)=$&half rise=9
-    let freq = 6/(t2 - t1)
-    if side eq 0
-      let const.acc_fast[$&code] = freq
-    else
-      let const.acc_slow[$&code] = freq
+    foreach k 0 1 2 3
+      let td = t0 + $k*slot + 1.2*gmax*($k gt 0)
+      meas tran r1 when v(pa0)=$half rise=1 td=$&td
+      meas tran r2 when v(pa0)=$half rise=2 td=$&td
+      let code = $first + $k*(1 - 2*down)
+      set code = "$&code"
+      if $side eq 0
+        let const.acc_fast[$code] = 1/(r2 - r1)
+      else
+        let const.acc_slow[$code] = 1/(r2 - r1)
+      end
+      if $code eq lowest
+        let ratio = (r2 - r1)/(1.0e-9*(1 + 0.2*$side)*1.078^lowest)
+        set scale = "$&ratio"
+      end
     end
-    let code = code + 1
+    let td = t0 + 3*slot + 1.2*gmax
+    meas tran ta when v(pa0)=$half rise=1 td=$&td
+    meas tran tb when v(pb0)=$half rise=1 td=$&ta
+    let const.acc_pat[$row] = $side
+    let const.acc_band[$row] = $first
+    let const.acc_ta[$row] = ta
+    let const.acc_tb[$row] = tb
+    let const.acc_period[$row] = r2 - r1
+    let next = $row + 1
+    set row = "$&next"
   end
-  let side = side + 1
-end
-
-* STARTS FROM BOTH HELD PATTERNS AT BANDS 0, 8 AND 15, MID-WINDOW
-* Loop counters and results live in the const plot, since each tran opens a new plot.
-setplot const
-let vc = (ends[0] + ends[1])/2
-alter vctrl dc = $&vc
-let start = 0
-while start < 6
-  let held = floor(start/3)
-  let code = 0
-  if start - 3*held eq 1
-    let code = 8
-  end
-  if start - 3*held eq 2
-    let code = 15
-  end
-  let vp = vd*held
-  let v3 = vd*floor(code/8)
-  let v2 = vd*(floor(code/4) - 2*floor(code/8))
-  let v1 = vd*(floor(code/2) - 2*floor(code/4))
-  let v0 = vd*(code - 2*floor(code/2))
-  alter vpat dc = $&vp
-  alter vb3 dc = $&v3
-  alter vb2 dc = $&v2
-  alter vb1 dc = $&v1
-  alter vb0 dc = $&v0
-  let guess = 1.1e-9*1.08^code
-  let tstop = 28*guess
-  let tstep = guess/50
-  tran $&tstep $&tstop
-  meas tran t1 when v(pa0)=$&half rise=20
-  meas tran t2 when v(pa0)=$&half rise=26
-  meas tran ta when v(pa0)=$&half rise=26
-  meas tran tblast when v(pb0)=$&half rise=26
-  let const.acc_pat[$&start] = held
-  let const.acc_band[$&start] = code
-  let const.acc_ta[$&start] = ta
-  let const.acc_tb[$&start] = tblast
-  let const.acc_period[$&start] = (t2 - t1)/6
-  let start = start + 1
 end
 alter vpat dc = 0
+alter @vb0[pulse] = [ 0 0 1 60p 60p 1n 2 ]
+alter @vb1[pulse] = [ 0 0 1 60p 60p 1n 2 ]
 
-* INJECTION SHARE AT BAND 8, MID-WINDOW
-setplot const
-let lev = 0
-let delay_ref = 0
-let per_inj = 0
-let tref = 0
-let sel_on = 0
-let sel_width = 0
-let tn_ref = 0
-let a0_first = 0
-let a0_late = 0
-* A reference run gives the REF stage delay, the natural A2 fall after 12 cycles and the later A0 edges;
+* INJECTION SHARE AND POWER AT BAND 8, MID-WINDOW
+* A reference run gives the REF stage delay, the natural A2 fall 12 cycles in, the later A0 edges and the power;
 * the second run injects one REF edge 100 ps ahead of that fall through ring A's mux.
-let v3 = vd
-alter vb3 dc = $&v3
+let vc = 0.3 + 0.5*($vd - 1.15)
+alter vctrl dc = $&vc
+alter vb3 dc = $vd
 alter vb2 dc = 0
-alter vb1 dc = 0
-alter vb0 dc = 0
-let guess = 0.85e-9*1.08^8
-alter @vref[pulse] = [ $&vd 0 3n 60p 60p 2n 1 ]
-alter @vsel[pulse] = [ $&vd $&vd 1 60p 60p 1n 2 ]
-let tstop = 40*guess
+let guess = 1.1/const.acc_fast[8]
+alter @vref[pulse] = [ $vd 0 3n 60p 60p 2n 1 ]
+alter @vsel[pulse] = [ $vd $vd 1 60p 60p 1n 2 ]
+let tstop = 36*guess
 let tstep = guess/60
 tran $&tstep $&tstop
 meas tran vlocavg avg v(vloc) from=2n to=$&tstop
 let lev = vlocavg/2
-meas tran trs when v(xdut.RS)=$&lev fall=1
-let delay_ref = trs - 3.03e-9
-meas tran span trig v(pa0) val=$&half rise=8 targ v(pa0) val=$&half rise=14
-let per_inj = span/6
-meas tran tn when v(xdut.A2)=$&lev fall=12
-meas tran a0first when v(xdut.A0)=$&lev rise=12
-meas tran a0late when v(xdut.A0)=$&lev rise=34
-let tn_ref = tn
-let a0_first = a0first
-let a0_late = a0late
-let tref = tn_ref - 100e-12 - delay_ref - 0.03e-9
-let sel_on = tn_ref - 0.3*per_inj
-let sel_width = 0.6*per_inj
-alter @vref[pulse] = [ $&vd 0 $&tref 60p 60p $&per_inj 1 ]
-alter @vsel[pulse] = [ $&vd 0 $&sel_on 60p 60p $&sel_width 1 ]
-tran $&tstep $&tstop
-meas tran trs2 when v(xdut.RS)=$&lev fall=1
-meas tran b0first when v(xdut.A0)=$&lev rise=12
-meas tran b0late when v(xdut.A0)=$&lev rise=34
-let const.acc_beta[0] = trs2 - tn_ref
-let const.acc_beta[1] = b0first - a0_first
-let const.acc_beta[2] = b0late - a0_late
-let const.acc_beta[3] = per_inj
-
-* POWER AT BAND 8, MID-WINDOW, NO INJECTION
-alter @vref[pulse] = [ $&vd $&vd 1 60p 60p 1n 2 ]
-alter @vsel[pulse] = [ $&vd $&vd 1 60p 60p 1n 2 ]
-let tstop = 20*guess
-tran $&tstep $&tstop
+set lev = "$&lev"
+meas tran trs when v(xdut.RS)=$lev fall=1
+let delay = trs - 3.03e-9
+set delay = "$&delay"
+meas tran span trig v(pa0) val=$half rise=4 targ v(pa0) val=$half rise=8
+let period = span/4
+set period = "$&period"
+meas tran tn when v(xdut.A2)=$lev fall=12
+meas tran a0first when v(xdut.A0)=$lev rise=12
+meas tran a0mid when v(xdut.A0)=$lev rise=23
+meas tran a0late when v(xdut.A0)=$lev rise=34
+set tn = "$&tn"
+set a0first = "$&a0first"
+set a0mid = "$&a0mid"
+set a0late = "$&a0late"
 meas tran idd avg i(vdd) from=8n to=$&tstop
-let power_mw = -idd*vd*1e3
-print power_mw
+let const.acc_power[0] = -idd*$vd*1e3
+let const.acc_power[1] = vlocavg
+let tref = $tn - 100e-12 - $delay - 0.03e-9
+let selon = $tn - 0.3*$period
+let selwidth = 0.6*$period
+alter @vref[pulse] = [ $vd 0 $&tref 60p 60p $period 1 ]
+alter @vsel[pulse] = [ $vd 0 $&selon 60p 60p $&selwidth 1 ]
+tran $&tstep $&tstop
+meas tran trs2 when v(xdut.RS)=$lev fall=1
+meas tran b0first when v(xdut.A0)=$lev rise=12
+meas tran b0mid when v(xdut.A0)=$lev rise=23
+meas tran b0late when v(xdut.A0)=$lev rise=34
+let kept_mid = (b0mid - $a0mid)/(b0first - $a0first)
+print kept_mid
+let const.acc_beta[0] = trs2 - $tn
+let const.acc_beta[1] = b0first - $a0first
+let const.acc_beta[2] = b0late - $a0late
+let const.acc_beta[3] = $period
 
 * FILES FOR THE POST SCRIPT
 set wr_singlescale
@@ -205,7 +190,7 @@ let f_slow = const.acc_slow + 0
 setscale index_band
 wrdata ccro_bands.txt f_fast f_slow
 setplot new
-let index_start = vector(6)
+let index_start = vector(8)
 let pattern = const.acc_pat + 0
 let band_code = const.acc_band + 0
 let t_a0 = const.acc_ta + 0
@@ -218,5 +203,10 @@ let index_item = vector(4)
 let value = const.acc_beta + 0
 setscale index_item
 wrdata ccro_beta.txt value
+setplot new
+let index_power = vector(2)
+let quantity = const.acc_power + 0
+setscale index_power
+wrdata ccro_power.txt quantity
 .endc
 .end

@@ -4,7 +4,7 @@ rajtxclock detector-and-pump bench on transistors
 
 .param tref=13.3333333n tck=1.6666667n t0=2n
 .param vloc0=1.45 tlead=0 tc1=0 trim=32
-.param band=8 edge=80p
+.param edge=80p
 
 * A tight truncation-error check places the compared edges to about 0.3 ps and still lets the step grow while
 * the slice is idle. The script loosens it for the rail search.
@@ -18,23 +18,6 @@ vloc vloc 0 {vloc0}
 ibias vddx ibias 20u
 
 * CODES
-* The band's gate lines are static, so they are driven at the decoded levels of the band code (thermometer,
-* G1 to G<band> high) in place of the CCRO's decoder and its 120 devices.
-vg1 g1 0 {vdd*(band>=1)}
-vg2 g2 0 {vdd*(band>=2)}
-vg3 g3 0 {vdd*(band>=3)}
-vg4 g4 0 {vdd*(band>=4)}
-vg5 g5 0 {vdd*(band>=5)}
-vg6 g6 0 {vdd*(band>=6)}
-vg7 g7 0 {vdd*(band>=7)}
-vg8 g8 0 {vdd*(band>=8)}
-vg9 g9 0 {vdd*(band>=9)}
-vg10 g10 0 {vdd*(band>=10)}
-vg11 g11 0 {vdd*(band>=11)}
-vg12 g12 0 {vdd*(band>=12)}
-vg13 g13 0 {vdd*(band>=13)}
-vg14 g14 0 {vdd*(band>=14)}
-vg15 g15 0 {vdd*(band>=15)}
 vt5 trim5 0 {vdd*floor(trim/32)}
 vt4 trim4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 vt3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
@@ -43,7 +26,6 @@ vt1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 vosc osc_en 0 {vdd}
 vpat pat 0 0
-vpll pll_en 0 {vdd}
 vinj inj_en 0 {vdd}
 vpreset preset 0 {vdd}
 
@@ -75,13 +57,7 @@ xref ref rs vloc 0 ccro_stage
 xkr ref rs vloc 0 ccro_couple
 xkd rs rsd vloc 0 ccro_couple
 
-* BANDS AND TAPS
-xbanda0 a0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
-xbanda1 a1 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
-xbanda2 a2 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
-xbandc1 c1 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
-xbandc2 c2 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
-xbandrs rs g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 ccro_band
+* TAPS
 xtapa0 a0 pa0 vloc vdd 0 ccro_tap
 xtapa1 a1 pa1 vloc vdd 0 ccro_tap
 xtapa2 a2 pa2 vloc vdd 0 ccro_tap
@@ -126,6 +102,13 @@ xrefdrv refsrc ref vddx 0 pfdcp_refdriver
 xwindrv winsrc win vddx 0 pfdcp_inv
 xseldrv selsrc sel vddx 0 pfdcp_inv
 
+* DETECTOR ENABLE
+* PLL_EN is low at the operating point and rises well before the first window, so the PFD starts from reset.
+* Its latches would otherwise take either state at DC, and a mismatch sample can start with UP held for a
+* whole cycle.
+vpllsrc pllsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.38n 0)
+xplldrv pllsrc pll_en vddx 0 pfdcp_inv
+
 * DETECTORS, PUMP AND FILTER
 * The filter is held at VPRE by its preset switch, and vam carries the pump's output current.
 xbias vdd 0 ibias vbn vbp vpre bias
@@ -134,6 +117,10 @@ xbb vdd 0 pref pa2 win bb bbsampler
 xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
 vam cpout vctrl 0
 xlf vdd 0 vctrl inj_en preset vpre loopfilter
+
+* Each transient's operating point starts from the last solution of the one before, and from the end of some
+* runs it has settled with VCTRL and VPRE far above the supply. These node sets keep it on the real solution.
+.nodeset v(vctrl)=0.6 v(vpre)=0.6
 xbbload bb vddx 0 pfdcp_inv_load
 
 * BENCH CELLS

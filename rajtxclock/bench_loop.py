@@ -12,11 +12,12 @@ from rajtxclock.ngspice import Session, SimulationError
 F_REF = 75e6
 T_REF = 1 / F_REF
 T_CK = T_REF / 8
-TD1 = 20e-9            # first reference edge
+TD1 = 16e-9            # first reference edge
 STEP_EDGE = 4          # the reference steps by +100 ps from this edge on
 CYCLES = 60
 LAST = 16
 WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
+BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
 
 SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
          "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
@@ -42,11 +43,11 @@ def run(session, name, tstop, tmax, **params):
 
 def free_running(session, band, vctrl, trel):
     """Ring period and the phase of its feedback tap against the reference tap, with the loop open."""
-    data = run(session, f"free_b{band}_v{vctrl:.4f}", 25e-9, 20e-12, band=band, vctrl0=f"{vctrl:.5f}",
+    data = run(session, f"free_b{band}_v{vctrl:.4f}", TD1 + 2e-9, 20e-12, band=band, vctrl0=f"{vctrl:.5f}",
                trel=f"{trel:.6e}", ten="1", tstep="1")
     t, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
     falls = measure.crossings(t, data["v(xdut.pa2)"], vdd / 2, "fall")
-    falls = falls[falls > trel + 8e-9]
+    falls = falls[falls > trel + 6e-9]
     if len(falls) < 4:
         raise ValueError(f"band {band} at {vctrl:.3f} V: the ring did not run after its release")
     period = float(np.mean(np.diff(falls)))
@@ -57,28 +58,26 @@ def free_running(session, band, vctrl, trel):
 
 
 def find_start(session, vdd):
-    """Band search at the middle of the window, then the control voltage for 600 MHz, as the logic will do."""
+    """Band at the middle of the window, then the control voltage for 600 MHz, as the logic will do."""
     middle = (WINDOW_LOW + vdd - WINDOW_HIGH) / 2
-    low, high = 0, 15
-    while low < high:
-        band = (low + high + 1) // 2
-        period, _ = free_running(session, band, middle, 2e-9)
-        if period <= T_CK:
-            low = band
-        else:
-            high = band - 1
-    band = low
-    volts = [middle, middle + 0.05]
-    periods = [free_running(session, band, v, 2e-9)[0] for v in volts]
-    for _ in range(4):
+    band, tried = 8, {}
+    while band not in tried:
+        tried[band] = free_running(session, band, middle, 2e-9)
+        steps = round(np.log(T_CK / tried[band][0]) / np.log(BAND_RATIO))
+        band = int(np.clip(band + steps, 0, 15))
+    band = min(tried, key=lambda code: abs(np.log(tried[code][0] / T_CK)))
+
+    volts, periods = [middle], [tried[band][0]]
+    offset = tried[band][1]
+    guess = middle + (0.05 if periods[0] < T_CK else -0.05)
+    for _ in range(5):
+        period, offset = free_running(session, band, guess, 2e-9)
+        volts, periods = [volts[-1], guess], [periods[-1], period]
+        if abs(period / T_CK - 1) < 2e-4:
+            break
         slope = (periods[1] - periods[0]) / (volts[1] - volts[0])
         guess = float(np.clip(volts[1] + (T_CK - periods[1]) / slope, WINDOW_LOW, vdd - WINDOW_HIGH))
-        volts, periods = [volts[1], guess], [periods[1], free_running(session, band, guess, 2e-9)[0]]
-        if abs(periods[1] / T_CK - 1) < 2e-4:
-            break
-    vctrl = volts[1]
-    _, offset = free_running(session, band, vctrl, 2e-9)
-    return band, vctrl, 2e-9 - offset, periods[1]
+    return band, volts[-1], 2e-9 - offset, periods[-1]
 
 
 def mean_between(t, v, start, stop):

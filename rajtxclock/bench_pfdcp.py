@@ -1,6 +1,7 @@
 """Static phase offset of the injected edge at the bang-bang flip code, on a transistor slice of the CCRO."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -9,29 +10,47 @@ import numpy as np
 from rajtxclock import measure, spicedata
 from rajtxclock.ngspice import Session, SimulationError
 
+# TIMING
 T_REF = 1 / 75e6
 T_CK = T_REF / 8
 STAGE = T_CK / 6          # A1 rise to A2 fall in the 200 degree mode
-COUPLE_LEAD = T_CK / 18   # C1 rises this long before A2 falls
+COUPLE_LEAD = T_CK / 18   # C1 rises one edge spacing ahead of the A2 fall
 T0 = 1.6e-9               # nominal A2 fall of the first cycle
 EDGE = 80e-12             # edges of the bench sources
 WIN_OPEN = 7 * T_CK / 18  # window from phase 160 to phase 40 around the A2 fall at 300
 WIN_CLOSE = 5 * T_CK / 18
+A0_LATEST = 1.3e-9        # A0 rises 0.4 to 0.9 ns after the A2 fall and falls about 0.4 ns later
+CHARGE_LEAD = 1e-9        # a cycle's charge is counted from this long before its A2 fall, after PLL_EN rises
+BB_READ = 1.6e-9          # near a tie BB settles up to 300 ps after the window closes
+
+# SIMULATION
 PRINT_STEP = 5e-12
-MAX_STEP = 1e-9            # the truncation-error check sets the step near edges
-MIDDLE_CODE = 32
-RAIL_DROPS = (0.05, 0.6)   # the header drop of the 600 MHz rail lies between these
-RAIL_KNEE = 0.9
-RAIL_REF = -100e-12       # REF offset of the rail runs, near the tie of the taps
+MAX_STEP = 1e-9           # the truncation-error check sets the step near edges
 LOOSE = "reltol=1e-3 trtol=7"
-BB_READ = 1.2e-9          # BB is read this long after the nominal A2 fall; near a tie it settles after the window
-BB_PROBES = 3
-LOCK_SPAN = 10e-12        # skew between the two measured cycles of a lock point
-LSB_GUESS = 1.5e-12       # lock skew step per trim code, until two codes are known
-SKEW_TOLERANCE = 0.5e-12
 TIGHT = "reltol=1e-4 trtol=3"
 
-SAVED = "v(a1) v(c1) v(a2) v(a0) v(rs) v(pa2) v(pref) v(bb) i(vam)"
+# SEARCHES
+MIDDLE_CODE = 32
+RAIL_DROPS = (0.05, 0.9)  # the header drop of the 600 MHz rail lies between these
+RAIL_KNEE = 0.9
+RAIL_STEP = 0.2           # the knee is the tt one, so far steps are cut to keep the ring edges inside the reads
+RAIL_REF = -100e-12       # REF offset of the rail runs, near the tie of the taps
+LOCK_SPAN = 10e-12        # skew between the two measured cycles of a lock point
+LOCK_LIMIT = 300e-12
+LOCK_REACH = 20e-12       # a lock skew further outside the two cycles is measured again around it
+LOCK_ATTEMPTS = 2
+FAR = 10e-12              # lock skews this far from the BB flip are placed from one cycle
+CHARGE_SLOPES = (-120e-6, -10e-6)  # charge per skew (A), about ICP with INJ_EN high
+SETTLE_CHARGE = 0.03e-15  # 0.75 ps of skew at ICP, twice the scatter of a cycle's tap skew
+LSB_GUESS = 1.5e-12       # lock skew step per trim code until two codes are known
+SKEW_TOLERANCE = 0.5e-12
+BB_PROBES = 3
+BB_HYSTERESIS = 3e-12     # near a tie the decision depends on the one held from the cycle before
+
+BAND = 8
+BAND_NODES = ("a0", "a1", "a2", "c1", "c2", "rs")
+
+SAVED = "v(a1) v(c1) v(a2) v(a0) v(rs) v(pa2) v(pref) v(bb) v(vctrl) i(vam)"
 
 
 # MEASUREMENTS
@@ -55,11 +74,12 @@ def cycle_charge(t, i, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
 
 
-def flip_bracket(skews, decisions):
+def flip_bracket(skews, decisions, hysteresis=0.0):
     """Bracket (below, above) of the skew where a bang-bang decision turns from False to True.
 
     below is the largest skew decided False, above the smallest decided True; either is None when no skew
-    was decided that way. Decisions that are not monotonic in skew fail.
+    was decided that way. Decisions that overlap by no more than hysteresis give the middle of the overlap
+    for both, and a wider overlap fails.
     """
     skews = measure._vector(skews, "skews")
     if len(decisions) != skews.size:
@@ -71,17 +91,68 @@ def flip_bracket(skews, decisions):
     below = float(falses.max()) if falses.size else None
     above = float(trues.min()) if trues.size else None
     if below is not None and above is not None and below >= above:
-        raise ValueError(f"decisions are not monotonic: False at {below:.4e} but True at {above:.4e}")
+        if below - above > hysteresis:
+            raise ValueError(f"decisions are not monotonic in skew: False at {below:.4e} but True at {above:.4e}")
+        below = above = (below + above) / 2
     return below, above
+
+
+def cpu_seconds(pid):
+    """CPU time of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def subckt_ports(netlist, name):
+    """Port names of a subcircuit in a netlist text, upper case."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.upper() for word in words[2:] if "=" not in word]
+    raise ValueError(f"the netlist has no subcircuit {name}")
+
+
+def band_instances(ports, nodes, code):
+    """Band instances on the given ring nodes with their gate lines tied to the levels of a band code.
+
+    The decoder drives line G<j> to the local rail for codes of j and above and GB<j> to its complement, so the
+    lines are tied to vloc or ground in place of the decoder.
+    """
+    if not 0 <= code <= 15:
+        raise ValueError(f"band code {code} is outside 0 to 15")
+    lines = []
+    for node in nodes:
+        wires = []
+        for port in ports:
+            if port == "NODE":
+                wires.append(node)
+            elif port in ("VLOC", "VSS", "VDD"):
+                wires.append({"VLOC": "vloc", "VSS": "0", "VDD": "vdd"}[port])
+            elif port.startswith("GB") and port[2:].isdigit():
+                wires.append("0" if code >= int(port[2:]) else "vloc")
+            elif port.startswith("G") and port[1:].isdigit():
+                wires.append("vloc" if code >= int(port[1:]) else "0")
+            else:
+                raise ValueError(f"ccro_band has a port {port} that the bench does not know")
+        lines.append(f"xband{node} {' '.join(wires)} ccro_band")
+    return lines
 
 
 def deck(folder, root):
     """The run's deck: the corner's models, the cells and the slice."""
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    text = ["* rajtxclock detector-and-pump bench", f'.include "{header}"', f'.include "{cells}"']
+    ports = subckt_ports(Path(cells).read_text(), "ccro_band")
     body = (root / "benches/pfdcp.sp").read_text().split("\n", 1)[1]
+    body = body.rstrip()
+    if not body.endswith(".end"):
+        raise ValueError("benches/pfdcp.sp does not end with .end")
+    text = ["* rajtxclock detector-and-pump bench", f'.include "{header}"', f'.include "{cells}"', body[:-4].rstrip(),
+            "", f"* BANDS AT CODE {BAND}", *band_instances(ports, BAND_NODES, BAND), ".end", ""]
     path = folder / "pfdcp_run.sp"
-    path.write_text("\n".join(text) + "\n" + body)
+    path.write_text("\n".join(text))
+
+    # ngspice reads this before the deck, which is the only way to keep a piped session on one thread.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     return path
 
 
@@ -96,6 +167,7 @@ class Slice:
         self.vloc = None
         self.lead = 0.0      # shift of both ring sources, so that A2 falls at the nominal time
         self.c1_shift = 0.0  # extra delay of the C ring's source
+        self.tap_delay = 0.0  # the divider times WIN and SEL from taps, so they follow the ring nodes by this
         self.runs = 0
 
     # SETTINGS
@@ -128,20 +200,28 @@ class Slice:
             rise = nominal + offset
             ref += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
                     (nominal + T_REF / 2 - EDGE / 2, vdd), (nominal + T_REF / 2 + EDGE / 2, 0.0)]
-            gate = [(nominal - WIN_OPEN - EDGE / 2, vdd), (nominal - WIN_OPEN + EDGE / 2, 0.0),
-                    (nominal + WIN_CLOSE - EDGE / 2, 0.0), (nominal + WIN_CLOSE + EDGE / 2, vdd)]
+            opening, closing = nominal - WIN_OPEN + self.tap_delay, nominal + WIN_CLOSE + self.tap_delay
+            gate = [(opening - EDGE / 2, vdd), (opening + EDGE / 2, 0.0),
+                    (closing - EDGE / 2, 0.0), (closing + EDGE / 2, vdd)]
             win += gate
             if selected:
                 sel += gate
-        stop = stop or T0 + (len(refs) - 0.5) * T_REF + 20e-12
+        stop = stop or T0 + len(refs) * T_REF - CHARGE_LEAD + 20e-12
         for wave in (ref, win, sel):
-            wave.append((stop + 1e-9, wave[-1][1]))
+            if wave[-1][0] < stop:
+                wave.append((stop + 1e-9, wave[-1][1]))
         self.session.command(f"alter @vrefsrc[pwl] = {pwl(ref)}\nalter @vwinsrc[pwl] = {pwl(win)}\n"
                              f"alter @vselsrc[pwl] = {pwl(sel)}")
+        start = cpu_seconds(self.session.process.pid)
         self.session.command(f"save {SAVED}\ntran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}\n"
                              f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {SAVED}")
         self.runs += 1
-        return spicedata.read_table(self.session.folder / f"{name}.txt")
+        data = spicedata.read_table(self.session.folder / f"{name}.txt")
+        if not 0 < data["v(vctrl)"].min() <= data["v(vctrl)"].max() < self.vdd:
+            raise ValueError(f"VCTRL leaves the supply in {name}: the operating point is not the real one")
+        with open(self.session.folder / "transients.log", "a") as log:
+            log.write(f"{name} {len(refs)} {stop * 1e9:.2f} {cpu_seconds(self.session.process.pid) - start:.1f}\n")
+        return data
 
     # READING
 
@@ -155,10 +235,15 @@ class Slice:
             pref = single_edge(t, data["v(pref)"], vdd / 2, "fall", nominal - 700e-12, nominal + 1000e-12)
             row = {"skew": pa2 - pref, "pa2": pa2 - nominal, "pref": pref - nominal,
                    "bb": float(np.interp(nominal + BB_READ, t, data["v(bb)"])) > vdd / 2}
-            if t[-1] >= nominal + T_REF / 2:
-                row["charge"] = cycle_charge(t, data["i(vam)"], max(nominal - T_REF / 2, t[0]), nominal + T_REF / 2)
-            if t[-1] >= nominal + 900e-12:
-                row["a0"] = single_edge(t, data["v(a0)"], half, "rise", nominal - 100e-12, nominal + 900e-12) - nominal
+            if t[-1] >= nominal - CHARGE_LEAD + T_REF:
+                row["charge"] = cycle_charge(t, data["i(vam)"], nominal - CHARGE_LEAD, nominal - CHARGE_LEAD + T_REF)
+            # A0 is read only where the offset needs it, so a cycle far from lock may leave it out.
+            if t[-1] >= nominal + A0_LATEST:
+                try:
+                    row["a0"] = single_edge(t, data["v(a0)"], half, "rise", nominal - 100e-12,
+                                            nominal + A0_LATEST) - nominal
+                except ValueError:
+                    pass
             rows.append(row)
         return rows
 
@@ -174,7 +259,7 @@ def settle_rail(slice_, vdd):
     slice_.session.command(f"option {LOOSE}")
     for attempt in range(8):
         slice_.rail(volts, lead, c1_shift)
-        data = slice_.transient(f"rail{attempt}", [RAIL_REF], [True], stop=T0 + 0.35e-9)
+        data = slice_.transient(f"rail{attempt}", [RAIL_REF], [True], stop=T0 + 0.6e-9)
         t, half = data["time"], volts / 2
         a1 = single_edge(t, data["v(a1)"], half, "rise", T0 - 1.2e-9, T0 + 0.3e-9)
         c1 = single_edge(t, data["v(c1)"], half, "rise", T0 - 1.2e-9, T0 + 0.3e-9)
@@ -183,6 +268,7 @@ def settle_rail(slice_, vdd):
         tried.append((volts, delay))
         if abs(delay - STAGE) < 1e-12 and abs(couple - COUPLE_LEAD) < 2e-12 and abs(a2 - T0) < 10e-12:
             row = slice_.cycles(data, 1)[0]
+            slice_.tap_delay = row["pa2"] - (a2 - T0)
             return volts, row["pref"] - RAIL_REF, row["pa2"]
 
         # NEXT SETTING
@@ -190,7 +276,8 @@ def settle_rail(slice_, vdd):
         # same step, so this fixed-point step is taken instead.
         lead += T0 - a2
         c1_shift += couple - COUPLE_LEAD
-        volts = RAIL_KNEE + (volts - RAIL_KNEE) * delay / STAGE
+        target = RAIL_KNEE + (volts - RAIL_KNEE) * delay / STAGE
+        volts += float(np.clip(target - volts, -RAIL_STEP, RAIL_STEP))
         low, high = vdd - RAIL_DROPS[1], vdd - RAIL_DROPS[0]
         if not low <= volts <= high:
             raise ValueError(f"the stage delay needs a local rail of {volts:.3f} V, outside {low:.2f} to {high:.2f} V")
@@ -225,12 +312,12 @@ class BangBang:
         for row in rows:
             self.skews.append(row["skew"])
             self.decisions.append(row["bb"])
-        return flip_bracket(self.skews, self.decisions)
+        return self.bracket()
 
     def at(self, skew):
         """The BB decision at a tap skew: from the bracket when it lies outside, otherwise from a probe."""
         for _ in range(BB_PROBES):
-            below, above = flip_bracket(self.skews, self.decisions)
+            below, above = self.bracket()
             if above is not None and skew >= above:
                 return True
             if below is not None and skew <= below:
@@ -245,24 +332,122 @@ class BangBang:
                 return rows[0]["bb"]
         raise ValueError(f"REF could not be placed at the skew {skew * 1e12:.2f} ps for a BB decision")
 
+    def bracket(self):
+        return flip_bracket(self.skews, self.decisions, BB_HYSTERESIS) if self.skews else (None, None)
+
     def flip(self):
-        below, above = flip_bracket(self.skews, self.decisions)
+        below, above = self.bracket()
         if below is None or above is None:
             return float("nan")
         return (below + above) / 2
 
 
-def lock_point(slice_, mapping, bang_bang, code, guess):
-    """Tap skew of zero net pump charge at a trim code, from one transient with two skews about the guess."""
-    slice_.trim(code)
-    skews = [guess - LOCK_SPAN / 2, guess - LOCK_SPAN / 2, guess + LOCK_SPAN / 2]
-    offsets = [mapping.offset(skew) for skew in skews]
-    data = slice_.transient(f"lock_c{code}", offsets, [True] * 3)
-    rows = slice_.cycles(data, 3)
-    mapping.learn(rows, offsets)
-    bang_bang.record(rows)
-    (s1, q1), (s2, q2) = [(row["skew"], row["charge"]) for row in rows[1:]]
-    return measure.lock_skew(s1, q1, s2, q2)
+def lock_fit(first, second):
+    """Lock skew and charge slope (charge per unit skew) on the line through two measured cycles."""
+    (s1, q1), (s2, q2) = (first["skew"], first["charge"]), (second["skew"], second["charge"])
+    if s2 - s1 < LOCK_SPAN / 2:
+        raise ValueError(f"the two cycles of a lock point landed {(s2 - s1) * 1e12:.2f} ps apart")
+    slope = (q2 - q1) / (s2 - s1)
+    if not CHARGE_SLOPES[0] <= slope <= CHARGE_SLOPES[1]:
+        raise ValueError(f"the pump charge moves by {slope * 1e3:.4f} fC/ps of skew, outside "
+                         f"{CHARGE_SLOPES[0] * 1e3:.3f} to {CHARGE_SLOPES[1] * 1e3:.3f}")
+    return measure.lock_skew(s1, q1, s2, q2), slope
+
+
+def interpolate(first, second, skew, key):
+    """A cycle's reading at a skew, on the line through two measured cycles."""
+    s1, s2 = first["skew"], second["skew"]
+    return first[key] + (second[key] - first[key]) * (skew - s1) / (s2 - s1)
+
+
+def flip_guess(below, above):
+    """Expected BB flip skew: the middle of a narrow bracket, otherwise the point of the bracket nearest the tap tie.
+
+    A wrong guess costs only time, because a single-cycle sign is taken only when the cycle's own decision
+    confirms it.
+    """
+    if below is not None and above is not None and above - below <= FAR:
+        return (below + above) / 2
+    return float(np.clip(0.0, -np.inf if below is None else below, np.inf if above is None else above))
+
+
+class Search:
+    """Lock points at trim codes and their BB signs.
+
+    Near the BB flip a lock point is one transient of two cycles on either side of the expected lock skew. Far from
+    it a single cycle is placed between the expected lock skew and the flip, and the lock skew follows from the
+    charge slope of the last two-cycle point. The sign is then plain from that cycle's own BB decision.
+    """
+
+    def __init__(self, slice_, mapping, bang_bang):
+        self.slice, self.mapping, self.bang_bang = slice_, mapping, bang_bang
+        self.locks, self.pairs = {}, {}
+        self.slope = None
+        self.settling = None
+        self.warmup = 0
+
+    def cycles(self, code, skews):
+        skews = [skews[0]] * self.warmup + list(skews)
+        self.slice.trim(code)
+        offsets = [self.mapping.offset(skew) for skew in skews]
+        data = self.slice.transient(f"lock_c{code}_{self.slice.runs}", offsets, [True] * len(skews))
+        rows = self.slice.cycles(data, len(skews))
+        for row, offset in zip(rows, offsets):
+            row["offset"] = offset
+        self.mapping.learn(rows, offsets)
+        self.bang_bang.record(rows)
+        return rows[self.warmup:]
+
+    def settle(self, code, guess):
+        """The first lock point, run with two cycles at one REF offset to see whether the first cycle starts settled.
+
+        When it does not, every later transient starts with a warm-up cycle, and the point is run again that way.
+        The charges are compared as they are, because at one REF offset the tap skew read from the waveforms
+        scatters by about 0.3 ps from cycle to cycle while the REF edge does not move.
+        """
+        skews = [guess - LOCK_SPAN / 2] * 2 + [guess + LOCK_SPAN / 2]
+        for _ in range(2):
+            rows = self.cycles(code, skews)
+            lock_fit(*rows[1:])
+            self.settling = rows[0]["charge"] - rows[1]["charge"]
+            if abs(self.settling) <= SETTLE_CHARGE:
+                return rows[1:]
+            if self.warmup:
+                break
+            self.warmup = 1
+        raise ValueError(f"the cycle after a warm-up carries {self.settling * 1e15:.3f} fC more than the next at the "
+                         f"same skew: the pump has not settled")
+
+    def two_point(self, code, guess):
+        for _ in range(LOCK_ATTEMPTS):
+            if abs(guess) > LOCK_LIMIT:
+                raise ValueError(f"code {code} would lock at a tap skew near {guess * 1e12:.0f} ps, outside the window")
+            if self.settling is None:
+                rows = self.settle(code, guess)
+            else:
+                rows = self.cycles(code, [guess - LOCK_SPAN / 2, guess + LOCK_SPAN / 2])
+            lock, slope = lock_fit(*rows)
+            self.slope = slope
+            if rows[0]["skew"] - LOCK_REACH <= lock <= rows[1]["skew"] + LOCK_REACH:
+                self.locks[code], self.pairs[code] = lock, rows
+                return lock
+            guess = lock
+        raise ValueError(f"the lock skew of code {code} did not fall near the skews run ({lock * 1e12:.1f} ps)")
+
+    def sign(self, code):
+        guess = guess_lock(self.locks, code)
+        centre = flip_guess(*self.bang_bang.bracket())
+        with open(self.slice.session.folder / "transients.log", "a") as log:
+            log.write(f"# code {code} expected lock {guess * 1e12:.2f} ps, BB flip near {centre * 1e12:.2f} ps\n")
+        if self.slope is not None and abs(guess - centre) > FAR:
+            direction = 1.0 if guess > centre else -1.0
+            row = self.cycles(code, [guess - direction * FAR / 2])[0]
+            lock = row["skew"] - row["charge"] / self.slope
+            if row["bb"] == (direction > 0) and (lock - row["skew"]) * direction > FAR / 4:
+                self.locks[code] = lock
+                return row["bb"]
+            guess = lock
+        return self.bang_bang.at(self.two_point(code, guess))
 
 
 def guess_lock(locks, code):
@@ -277,22 +462,23 @@ def guess_lock(locks, code):
     return float(slope * code + intercept)
 
 
-def offsets_at(slice_, mapping, skews):
-    """A0 rise with REF selected less A0 rise with A2 selected, at each of the given tap skews."""
-    refs, selects = [], []
-    for skew in skews:
-        refs += [mapping.offset(skew)] * 2
-        selects += [True, False]
-    data = slice_.transient("offset", refs, selects, stop=T0 + (len(refs) - 1) * T_REF + 1e-9)
+def offsets_at(search, codes):
+    """A0 rise with REF selected less A0 rise with A2 selected, with REF at each code's lock skew.
+
+    The REF-selected edge is read from the two cycles of the code's lock point, the A2-selected one from a
+    transient with SEL low and the REF source where it gives the lock skew with SEL high. The tap skew itself
+    moves by a few picoseconds with SEL, because the mux input that RS drives is enabled only with SEL high.
+    """
+    slice_ = search.slice
+    skews = [search.locks[code] for code in codes]
+    refs = [interpolate(*search.pairs[code], skew, "offset") for code, skew in zip(codes, skews)]
+    data = slice_.transient("natural", refs, [False] * len(refs), stop=T0 + (len(refs) - 1) * T_REF + A0_LATEST + 0.1e-9)
     rows = slice_.cycles(data, len(refs))
     results = []
-    for index, skew in enumerate(skews):
-        selected, natural = rows[2 * index], rows[2 * index + 1]
-        miss = selected["skew"] - skew
-        if abs(miss) > SKEW_TOLERANCE:
-            raise ValueError(f"REF landed {miss * 1e12:.2f} ps off the lock skew {skew * 1e12:.2f} ps")
-        # REF late by d gives a skew short by d and an A0 edge late by d, so the edge is moved back to the skew.
-        results.append(selected["a0"] + miss - natural["a0"])
+    for code, skew, natural in zip(codes, skews, rows):
+        if not all("a0" in row for row in (*search.pairs[code], natural)):
+            raise ValueError(f"A0 did not rise once within {A0_LATEST * 1e9:.1f} ns of the A2 fall at code {code}")
+        results.append(interpolate(*search.pairs[code], skew, "a0") - natural["a0"])
     return results
 
 
@@ -307,36 +493,41 @@ def main():
         vloc, pref, pa2 = settle_rail(slice_, vdd)
         mapping = Mapping(pref, pa2)
         bang_bang = BangBang(slice_, mapping)
+        search = Search(slice_, mapping, bang_bang)
         session.command(f"option {TIGHT}")
 
         # The sign of a code is the BB decision at its lock skew, as the trim search in the logic sees it.
-        locks = {}
-
-        def sign(code):
-            locks[code] = lock_point(slice_, mapping, bang_bang, code, guess_lock(locks, code))
-            return bang_bang.at(locks[code])
-
-        flip, visited = measure.find_flip(sign)
-        if flip not in locks:
-            sign(flip)
-        spo, untrimmed = offsets_at(slice_, mapping, [locks[flip], locks[MIDDLE_CODE]])
+        flip, _ = measure.find_flip(search.sign)
+        for code in (flip, MIDDLE_CODE):
+            if code not in search.pairs:
+                search.two_point(code, search.locks.get(code, guess_lock(search.locks, code)))
+        codes = [flip] if flip == MIDDLE_CODE else [flip, MIDDLE_CODE]
+        offsets = dict(zip(codes, offsets_at(search, codes)))
         runs = slice_.runs
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    codes = sorted(locks)
-    lsb = -np.polyfit(codes, [locks[code] for code in codes], 1)[0] if len(codes) > 1 else float("nan")
+    locks = search.locks
+    known = sorted(locks)
+    lsb = -np.polyfit(known, [locks[code] for code in known], 1)[0] if len(known) > 1 else float("nan")
+    spo, untrimmed = offsets[flip], offsets[MIDDLE_CODE]
     print(f"spo_ps = {abs(spo) * 1e12:.3f}")
     print(f"trim_margin_codes = {measure.trim_margin(flip)}")
     print(f"spo_untrimmed_ps = {abs(untrimmed) * 1e12:.3f}")
     print(f"spo_signed_ps = {spo * 1e12:.3f}")
     print(f"spo_untrimmed_signed_ps = {untrimmed * 1e12:.3f}")
     print(f"flip_code = {flip}")
-    print(f"bb_flip_skew_ps = {bang_bang.flip() * 1e12:.3f}")
+    if np.isfinite(bang_bang.flip()):
+        print(f"bb_flip_skew_ps = {bang_bang.flip() * 1e12:.3f}")
     print(f"bb_probes = {bang_bang.probes}")
-    for code in codes:
+    for code in known:
         print(f"lock_skew_c{code}_ps = {locks[code] * 1e12:.3f}")
     print(f"trim_lsb_ps = {lsb * 1e12:.3f}")
+    print(f"settling_fc = {search.settling * 1e15:.4f}")
+    print(f"warmup_cycles = {search.warmup}")
     print(f"rail_v = {vloc:.4f}")
+    print(f"tap_delay_ps = {slice_.tap_delay * 1e12:.1f}")
     print(f"transients = {runs}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

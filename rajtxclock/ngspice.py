@@ -6,7 +6,8 @@ from pathlib import Path
 
 MARK = "@@rajtxclock-done@@"
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|"
-                     r"no such vector|Unable to open|Too (few|many) parameters|Undefined parameter", re.M)
+                     r"no such vector|Unable to open|No such file or directory|Too (few|many) parameters|"
+                     r"Undefined parameter", re.M)
 
 
 class SimulationError(RuntimeError):

@@ -12,8 +12,9 @@ from rajtxclock.spicedata import read_table
 BANDS = "ccro_bands.txt"
 STARTS = "ccro_starts.txt"
 BETA = "ccro_beta.txt"
+POWER = "ccro_power.txt"
 WANTED_MODE = 200
-STARTS_RUN = 6
+STARTS_RUN = 8
 OFFSET_LEAST = 20e-12  # an injected shift under this means the REF edge missed the mux
 
 
@@ -31,7 +32,19 @@ def band_figures(path):
     table = read_table(path)
     fast = _column(table, "f_fast", path, 16)
     slow = _column(table, "f_slow", path, 16)
-    return measure.band_figures(fast, slow)
+    result = measure.band_figures(fast, slow)
+
+    # steps at both window ends, span at the fast end
+    steps = np.concatenate((fast[:-1] / fast[1:], slow[:-1] / slow[1:]))
+    if np.any(steps <= 1):
+        raise ValueError(f"{path} has a band no slower than the one below it")
+    result["step_max_pct"] = float(steps.max() - 1) * 100
+    result["span"] = float(fast[0] / fast[-1])
+
+    # header range of each band as a share of its centre frequency
+    for band, (high, low) in enumerate(zip(fast, slow)):
+        result[f"header_range_band{band}_pct"] = float(2 * (high - low) / (high + low)) * 100
+    return result
 
 
 def wrong_mode_starts(path):
@@ -62,11 +75,20 @@ def beta(path):
     }
 
 
+def power(path):
+    table = read_table(path)
+    power_mw, vloc = (float(v) for v in _column(table, "quantity", path, 2))
+    if power_mw <= 0 or vloc <= 0:
+        raise ValueError(f"{path} gives a power of {power_mw} mW at a local rail of {vloc} V")
+    return {"power_mw": power_mw, "vloc_v": vloc}
+
+
 def figures(folder):
     folder = Path(folder)
     result = dict(band_figures(folder / BANDS))
     result["wrong_mode_starts"], _ = wrong_mode_starts(folder / STARTS)
     result.update(beta(folder / BETA))
+    result.update(power(folder / POWER))
     return result
 
 

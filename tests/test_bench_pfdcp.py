@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from rajtxclock import bench_pfdcp
+from rajtxclock.ngspice import Session, SimulationError
 
 PS = 1e-12
 NS = 1e-9
@@ -133,3 +134,75 @@ def test_mapping_places_ref_for_a_skew_and_learns_the_delays():
     mapping.learn(rows, [-100 * PS, -120 * PS])
     assert mapping.pref == pytest.approx(310 * PS)
     assert mapping.pa2 == pytest.approx(204 * PS)
+
+
+def test_flip_bracket_takes_the_middle_of_a_narrow_overlap():
+    skews = [1 * PS, 3 * PS, 2 * PS, 6 * PS]
+    decisions = [True, False, True, True]
+    assert bench_pfdcp.flip_bracket(skews, decisions, hysteresis=3 * PS) == (pytest.approx(2 * PS), pytest.approx(2 * PS))
+    with pytest.raises(ValueError, match="not monotonic"):
+        bench_pfdcp.flip_bracket(skews, decisions, hysteresis=1 * PS)
+
+
+# LOCK POINTS
+
+def test_lock_fit_finds_zero_charge_and_the_slope():
+    # 40 uA of pump current: the charge falls by 0.4 fC over 10 ps, through zero 3 ps above the first cycle.
+    first, second = {"skew": -5 * PS, "charge": 0.12 * FC}, {"skew": 5 * PS, "charge": -0.28 * FC}
+    lock, slope = bench_pfdcp.lock_fit(first, second)
+    assert lock == pytest.approx(-2 * PS)
+    assert slope == pytest.approx(-40e-6)
+
+
+def test_lock_fit_fails_on_a_wrong_slope_or_close_cycles():
+    with pytest.raises(ValueError, match="fC/ps"):
+        bench_pfdcp.lock_fit({"skew": -5 * PS, "charge": -0.2 * FC}, {"skew": 5 * PS, "charge": 0.2 * FC})
+    with pytest.raises(ValueError, match="fC/ps"):
+        bench_pfdcp.lock_fit({"skew": -5 * PS, "charge": 0.2 * FC}, {"skew": 5 * PS, "charge": -4 * FC})
+    with pytest.raises(ValueError, match="apart"):
+        bench_pfdcp.lock_fit({"skew": -1 * PS, "charge": 0.04 * FC}, {"skew": 1 * PS, "charge": -0.04 * FC})
+
+
+def test_interpolate_reads_between_and_beyond_two_cycles():
+    first, second = {"skew": -5 * PS, "a0": 910 * PS}, {"skew": 5 * PS, "a0": 894 * PS}
+    assert bench_pfdcp.interpolate(first, second, 0.0, "a0") == pytest.approx(902 * PS)
+    assert bench_pfdcp.interpolate(second, first, 2.5 * PS, "a0") == pytest.approx(898 * PS)
+    assert bench_pfdcp.interpolate(first, second, 10 * PS, "a0") == pytest.approx(886 * PS)
+
+
+# DECK
+
+def test_band_instances_tie_the_lines_for_the_code():
+    ports = ["NODE", "G1", "G2", "G3", "GB1", "GB2", "GB3", "VLOC", "VSS"]
+    lines = bench_pfdcp.band_instances(ports, ["a2", "rs"], 2)
+    assert lines == ["xbanda2 a2 vloc vloc 0 0 0 vloc vloc 0 ccro_band", "xbandrs rs vloc vloc 0 0 0 vloc vloc 0 ccro_band"]
+    assert bench_pfdcp.band_instances(ports, ["a0"], 0) == ["xbanda0 a0 0 0 0 vloc vloc vloc vloc 0 ccro_band"]
+
+
+def test_band_instances_fail_on_an_unknown_port_or_code():
+    with pytest.raises(ValueError, match="port BIAS"):
+        bench_pfdcp.band_instances(["NODE", "G1", "BIAS", "VSS"], ["a0"], 1)
+    with pytest.raises(ValueError, match="outside"):
+        bench_pfdcp.band_instances(["NODE", "G1", "VSS"], ["a0"], 16)
+
+
+def test_subckt_ports_reads_the_named_subcircuit():
+    netlist = ".subckt ccro_stage IN OUT VLOC VSS\nXM1 OUT IN VSS VSS nfet\n.ends\n.SUBCKT ccro_band node g1 vss w=1\n.ends\n"
+    assert bench_pfdcp.subckt_ports(netlist, "ccro_band") == ["NODE", "G1", "VSS"]
+    with pytest.raises(ValueError, match="no subcircuit"):
+        bench_pfdcp.subckt_ports(netlist, "ccro_tap")
+
+
+def test_session_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(SimulationError):
+        with Session(tmp_path / "missing.sp", tmp_path):
+            pass
+
+
+def test_flip_guess_from_narrow_and_wide_brackets():
+    assert bench_pfdcp.flip_guess(1 * PS, 5 * PS) == pytest.approx(3 * PS)
+    assert bench_pfdcp.flip_guess(-2 * PS, 57 * PS) == 0.0
+    assert bench_pfdcp.flip_guess(4 * PS, 60 * PS) == pytest.approx(4 * PS)
+    assert bench_pfdcp.flip_guess(-60 * PS, -7 * PS) == pytest.approx(-7 * PS)
+    assert bench_pfdcp.flip_guess(None, -7 * PS) == pytest.approx(-7 * PS)
+    assert bench_pfdcp.flip_guess(None, None) == 0.0

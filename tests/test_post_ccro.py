@@ -20,10 +20,10 @@ def bands(path, fast=None, slow=None):
 
 def starts(path, phases_deg):
     period = 1.6e-9
-    a0 = np.full(6, 40e-9)
+    a0 = np.full(8, 40e-9)
     b0 = a0 + np.asarray(phases_deg) / 360.0 * period
     write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period"],
-          [np.arange(6), [0, 0, 0, 1, 1, 1], [0, 8, 15] * 2, a0, b0, np.full(6, period)])
+          [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, np.full(8, period)])
 
 
 def beta(path, first, late):
@@ -39,6 +39,27 @@ def test_band_figures_known_answer(tmp_path):
     # the slower band of each pair is the narrower one
     expected = (1 - 1.077 / 1.15) / (1 - 1 / 1.15) * 100
     assert result["overlap_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_band_steps_and_header_range(tmp_path):
+    fast = 1.1e9 / 1.077 ** np.arange(16)
+    slow = fast / 1.15
+    slow[0] = fast[0] / 1.2
+    slow[12] = slow[11] / 1.079
+    bands(tmp_path / "b.txt", fast=fast, slow=slow)
+    result = post_ccro.band_figures(tmp_path / "b.txt")
+    assert result["step_max_pct"] == pytest.approx(7.9, rel=1e-6)
+    assert result["span"] == pytest.approx(1.077 ** 15)
+    assert result["header_range_band0_pct"] == pytest.approx(0.2 / 1.1 * 100, rel=1e-6)
+    assert result["header_range_band3_pct"] == pytest.approx(0.15 / 1.075 * 100, rel=1e-6)
+
+
+def test_band_slower_code_faster_fails(tmp_path):
+    fast = 1.1e9 / 1.077 ** np.arange(16)
+    fast[[4, 5]] = fast[[5, 4]]
+    bands(tmp_path / "b.txt", fast=fast, slow=fast / 1.15)
+    with pytest.raises(ValueError):
+        post_ccro.band_figures(tmp_path / "b.txt")
 
 
 def test_band_columns_swapped_fail(tmp_path):
@@ -61,14 +82,14 @@ def test_band_short_file_fails(tmp_path):
 
 # STARTS
 def test_wrong_modes_counted(tmp_path):
-    starts(tmp_path / "s.txt", [200, 205, 80, 195, 320, 200])
+    starts(tmp_path / "s.txt", [200, 205, 80, 195, 320, 200, 202, 198])
     count, modes = post_ccro.wrong_mode_starts(tmp_path / "s.txt")
     assert count == 2
-    assert modes == [200, 200, 80, 200, 320, 200]
+    assert modes == [200, 200, 80, 200, 320, 200, 200, 200]
 
 
 def test_all_right_modes(tmp_path):
-    starts(tmp_path / "s.txt", [200, 201, 199, 207, 193, 200])
+    starts(tmp_path / "s.txt", [200, 201, 199, 207, 193, 200, 185, 215])
     assert post_ccro.wrong_mode_starts(tmp_path / "s.txt")[0] == 0
 
 
@@ -96,6 +117,33 @@ def test_beta_missed_injection_fails(tmp_path):
     beta(tmp_path / "beta.txt", -2e-12, -1e-12)
     with pytest.raises(ValueError):
         post_ccro.beta(tmp_path / "beta.txt")
+
+
+def test_short_starts_fail(tmp_path):
+    period = 1.6e-9
+    write(tmp_path / "s.txt", ["start", "pattern", "code", "t_a0", "t_b0", "period"],
+          [np.arange(6), [0] * 6, [0] * 6, np.full(6, 4e-8), np.full(6, 4.1e-8), np.full(6, period)])
+    with pytest.raises(ValueError):
+        post_ccro.wrong_mode_starts(tmp_path / "s.txt")
+
+
+# POWER
+def test_power_known_answer(tmp_path):
+    write(tmp_path / "p.txt", ["index", "quantity"], [[0, 1], [2.75, 1.62]])
+    result = post_ccro.power(tmp_path / "p.txt")
+    assert result["power_mw"] == pytest.approx(2.75)
+    assert result["vloc_v"] == pytest.approx(1.62)
+
+
+def test_power_negative_fails(tmp_path):
+    write(tmp_path / "p.txt", ["index", "quantity"], [[0, 1], [-2.75, 1.62]])
+    with pytest.raises(ValueError):
+        post_ccro.power(tmp_path / "p.txt")
+
+
+def test_power_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        post_ccro.power(tmp_path / "none.txt")
 
 
 def test_main_fails_on_empty_folder(tmp_path, capsys):

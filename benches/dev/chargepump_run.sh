@@ -17,17 +17,19 @@ for cell in chargepump bias loopfilter vmon; do
 done
 
 seed=
+# PFD pulse width (ps) at zero skew
 case $corner in
-  tt) lib=tt; vdd=1.80; temp=27 ;;
-  ss) lib=ss; vdd=1.71; temp=125 ;;
-  ff) lib=ff; vdd=1.89; temp=-40 ;;
-  mm*) lib=tt_mm; vdd=1.80; temp=27; seed=${corner#mm} ;;
+  tt) lib=tt; vdd=1.80; temp=27; width=281 ;;
+  ss) lib=ss; vdd=1.71; temp=125; width=354 ;;
+  ff) lib=ff; vdd=1.89; temp=-40; width=234 ;;
+  mm*) lib=tt_mm; vdd=1.80; temp=27; width=281; seed=${corner#mm} ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 {
   echo ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $lib"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
+  echo ".param wpfd=$width"
   [ -n "$seed" ] && echo ".option seed=$seed"
 } > "$run/corner.inc"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spiceinit"

@@ -4,9 +4,11 @@ chargepump testbench: lock point per trim code from the net charge per reference
 .include bias.spice
 .include loopfilter.spice
 .include vmon.spice
-.option method=trap reltol=1e-4
+* One code moves the charge by about 0.1 fC, which the default truncation and charge tolerances lose.
+.option method=trap reltol=1e-4 trtol=1 chgtol=1e-17
 
-.param period=13.333n t0=2n w0=175p skew=0 inj=1
+.param period=13.333n t0=2n w0={wpfd*1p} skew=0 inj=1
+.csparam wpfd={wpfd}
 .param code=32
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
@@ -56,35 +58,39 @@ Vloc vloc 0 1.5
 op
 let vd = v(vdd)
 set vd = "$&vd"
-set widths = ( 175 150 200 )
-set codes = ( 0 16 32 48 63 )
+set codes = ( 0 1 16 31 32 33 48 62 63 )
 echo "RESULT vdd $&vd vbn $&v(vbn) vbp $&v(vbp) vpre $&v(vpre)"
 
 * LOCK POINT PER CODE
-* Net charge per reference cycle at two skews, interpolated to zero.
-foreach w $widths
-  foreach c $codes
-    let code = $c
-    let bits = vector(6)
-    let k = 0
-    while k < 6
-      let bits[k] = floor(code / 2^k) - 2 * floor(code / 2^(k + 1))
-      let k = k + 1
-    end
-    let bits = bits * $vd
-    let b0 = bits[0]
-    let b1 = bits[1]
-    let b2 = bits[2]
-    let b3 = bits[3]
-    let b4 = bits[4]
-    let b5 = bits[5]
-    alter vt0 dc=$&b0
-    alter vt1 dc=$&b1
-    alter vt2 dc=$&b2
-    alter vt3 dc=$&b3
-    alter vt4 dc=$&b4
-    alter vt5 dc=$&b5
-    foreach s -20 20
+* Net charge per reference cycle at two skews, interpolated to zero. The second pair is placed 5 ps
+* either side of the first estimate, because the charge changes slope where the leading pulse swaps.
+let wv = wpfd
+set w = "$&wv"
+foreach c $codes
+  let code = $c
+  let bits = vector(6)
+  let k = 0
+  while k < 6
+    let bits[k] = floor(code / 2^k) - 2 * floor(code / 2^(k + 1))
+    let k = k + 1
+  end
+  let bits = bits * $vd
+  let b0 = bits[0]
+  let b1 = bits[1]
+  let b2 = bits[2]
+  let b3 = bits[3]
+  let b4 = bits[4]
+  let b5 = bits[5]
+  alter vt0 dc=$&b0
+  alter vt1 dc=$&b1
+  alter vt2 dc=$&b2
+  alter vt3 dc=$&b3
+  alter vt4 dc=$&b4
+  alter vt5 dc=$&b5
+  set sa = -20
+  set sb = 20
+  foreach pass 1 2
+    foreach s $sa $sb
       let lead_up = ($s + abs($s)) / 2 * 1e-12
       let lead_dn = (abs($s) - $s) / 2 * 1e-12
       let tdu = 2e-9 - lead_up - 25e-12
@@ -98,17 +104,21 @@ foreach w $widths
       tran 1p 28n 0 20p
       meas tran q integ i(vam) from=14.5n to=27.8n
       meas tran pwr avg i(vddp) from=14.5n to=27.8n
-      if $s < 0
+      if $s = $sa
         set qa = "$&q"
       else
         set qb = "$&q"
       end
       set pwr = "$&pwr"
     end
-    let lock = (-20e-12 - $qa * 40e-12 / ($qb - $qa)) * 1e12
-    let pmw = -$pwr * $vd * 1000
-    echo "RESULT w0 $w code $c q $qa $qb lock_ps $&lock pump_mw $&pmw"
+    let lock = $sa - $qa * ($sb - $sa) / ($qb - $qa)
+    let next_a = lock - 5
+    let next_b = lock + 5
+    set sa = "$&next_a"
+    set sb = "$&next_b"
   end
+  let pmw = -$pwr * $vd * 1000
+  echo "RESULT w0 $w code $c q $qa $qb lock_ps $&lock pump_mw $&pmw"
 end
 .endc
 .end

@@ -12,9 +12,9 @@ T {A} -125 -24 0 0 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=Y dir=out}
 L 4 130 -20 150 -20 {}
 T {Y} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VDD dir=inout}
+B 5 147.5 -2.5 152.5 2.5 {name=VLOC dir=inout}
 L 7 130 0 150 0 {}
-T {VDD} 125 -4 0 1 0.2 0.2 {}
+T {VLOC} 125 -4 0 1 0.2 0.2 {}
 B 5 147.5 17.5 152.5 22.5 {name=VSS dir=inout}
 L 7 130 20 150 20 {}
 T {VSS} 125 16 0 1 0.2 0.2 {}

@@ -133,16 +133,17 @@ C {lab_pin.sym} -150 980 0 0 {name=l91 lab=INJ_EN}
 C {lab_pin.sym} 150 980 0 1 {name=l92 lab=INJB}
 C {lab_pin.sym} 150 1000 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 150 1020 0 1 {name=l94 lab=VSS}
-C {divider/divider_nor2.sym} 400 1000 0 0 {name=xs5}
+C {divider/divider_nor3.sym} 400 1000 0 0 {name=xs5}
 C {lab_pin.sym} 250 980 0 0 {name=l95 lab=Q0}
 C {lab_pin.sym} 250 1000 0 0 {name=l96 lab=QB1}
+C {lab_pin.sym} 250 1020 0 0 {name=l200 lab=P2B}
 C {lab_pin.sym} 550 980 0 1 {name=l97 lab=DEN}
 C {lab_pin.sym} 550 1000 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 550 1020 0 1 {name=l99 lab=VSS}
 C {divider/divider_nor3.sym} 800 1000 0 0 {name=xs5s}
 C {lab_pin.sym} 650 980 0 0 {name=l100 lab=Q0}
 C {lab_pin.sym} 650 1000 0 0 {name=l101 lab=QB1}
-C {lab_pin.sym} 650 1020 0 0 {name=l102 lab=INJB}
+C {lab_pin.sym} 650 1020 0 0 {name=l102 lab=INJPB}
 C {lab_pin.sym} 950 980 0 1 {name=l103 lab=DENS}
 C {lab_pin.sym} 950 1000 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} 950 1020 0 1 {name=l105 lab=VSS}
@@ -195,3 +196,16 @@ C {capa.sym} 1200 1800 0 0 {name=Cw4 value=2f m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l138 lab=LOAD}
 C {lab_pin.sym} 1200 1830 0 0 {name=l139 lab=VSS}
 T {LOAD to four counter inputs} 1230 1790 0 0 0.2 0.2 {}
+T {WINDOW HELD UNTIL THE COUNTER IS REALIGNED} -400 1800 0 0 0.3 0.3 {}
+T {The decodes wait for P2, so no window opens between PLL_EN's rise and the load: a window then would let the PFD take a feedback edge with no reference edge and hold DN on.} -400 1840 0 0 0.2 0.2 {}
+C {divider/divider_nor2.sym} 0 2000 0 0 {name=xinjp}
+C {lab_pin.sym} -150 1980 0 0 {name=l201 lab=INJB}
+C {lab_pin.sym} -150 2000 0 0 {name=l202 lab=P2B}
+C {lab_pin.sym} 150 1980 0 1 {name=l203 lab=INJP}
+C {lab_pin.sym} 150 2000 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 150 2020 0 1 {name=l205 lab=VSS}
+C {divider/divider_inv.sym} 400 2000 0 0 {name=xinjpb}
+C {lab_pin.sym} 250 1980 0 0 {name=l206 lab=INJP}
+C {lab_pin.sym} 550 1980 0 1 {name=l207 lab=INJPB}
+C {lab_pin.sym} 550 2000 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 550 2020 0 1 {name=l209 lab=VSS}

@@ -28,7 +28,7 @@ C {capa.sym} 600 200 0 0 {name=Cw1 value=1f m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l9 lab=WINB}
 C {lab_pin.sym} 600 230 0 0 {name=l10 lab=VSS}
 T {WINB to both input gates} 640 140 0 0 0.2 0.2 {}
-C {pfd_half.sym} 200 -800 0 0 {name=XUP}
+C {pfd/pfd_half.sym} 200 -800 0 0 {name=XUP}
 C {lab_pin.sym} 350 -840 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 350 -820 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 50 -840 0 0 {name=l13 lab=REFT}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 50 -800 0 0 {name=l15 lab=RST}
 C {lab_pin.sym} 350 -800 0 0 {name=l16 lab=up_q}
 C {lab_pin.sym} 350 -780 0 0 {name=l17 lab=UP}
 C {lab_pin.sym} 350 -760 0 0 {name=l18 lab=UPB}
-C {pfd_half.sym} 1000 -800 0 0 {name=XDN}
+C {pfd/pfd_half.sym} 1000 -800 0 0 {name=XDN}
 C {lab_pin.sym} 1150 -840 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1150 -820 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 850 -840 0 0 {name=l21 lab=FBT}

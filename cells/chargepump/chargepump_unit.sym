@@ -1,20 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-T {@symname} -85.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -32 0 0 0.2 0.2 {}
-P 4 5 130 -20 -130 -20 -130 20 130 20 130 -20 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=VBN dir=in}
-L 4 -150 -10 -130 -10 {}
-T {VBN} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=EN dir=in}
-L 4 -150 10 -130 10 {}
-T {EN} -125 6 0 0 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=OUT dir=inout}
-L 7 130 -10 150 -10 {}
-T {OUT} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=VSS dir=inout}
-L 7 130 10 150 10 {}
-T {VSS} 125 6 0 1 0.2 0.2 {}

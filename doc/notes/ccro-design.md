@@ -19,56 +19,75 @@ The CCRO is three rings of three inverting stages on a local rail VLOC. Stage 0 
 
 ## Sizes
 
+The schematics are drawn by cells/ccro/draw.py from its size table, and every sheet says so in a text line. Regenerate them with `python3 cells/ccro/draw.py` (or `--out DIR` for a trial copy) rather than editing a sheet.
+
 | Part | Size (W/L in um) | Reason |
 |---|---|---|
-| Ring stage | N 1.7/0.18, P 3.4/0.18 | 0.30 um left no room for the band (see the note on ring length) |
-| Coupling inverter | N 0.42/0.18, P 0.85/0.18 | a quarter of a ring stage |
-| Mux | data devices 1.5x, select devices 2x a ring stage | the two-high stack drives like a ring stage |
+| Ring stage | N 1.7/0.18, P 6.0/0.18 | P/N 3.5 gives equal rise and fall on VLOC (see the note on node duty), and 0.30 um left no room for the band (see the note on ring length) |
+| Coupling inverter | N 0.42/0.18, P 1.5/0.18 | a quarter of a ring stage |
+| Mux | data devices 1.5x, select devices 2x a ring stage, P stack 1.3x more | the two-high stack drives like a ring stage, and the output carries the off branch |
 | Hold devices | P 1.5/0.15, N 1.0/0.15 | hold a mux output against the one coupling inverter that fights it |
 | Tap | ring stage on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | every node sees the same receiver |
 | Header | pfet_01v8_lvt 80/0.35, 40 fingers | strong inversion over the whole window (see the note on the header) |
 | VLOC decoupling | nfet 4 x 5/5 | about 0.8 pF |
-| Band unit pair | nfet, 2 fingers of 0.42, L from 0.72 to 2.10 | one pair a step, the lengths grow geometrically |
+| Band step | nfet and pfet, 0.42 um fingers, total L from 1.47 to 4.22, folded into fingers of at most 1.5 um | one complementary pair a step, the lengths grow geometrically (see the note on band geometry) |
+| Band line drivers | N 1.0/0.15, P 2.0/0.15 on VLOC | G and GB swing exactly as the ring does |
 | Wire estimates | 4 fF on every ring node, RS and the REF stage's coupling dummy | |
 
 We chose k = 1/4 because the injection share is about 1/(3(1+k)), so k between 0.11 and 0.39 keeps it at 0.24 to 0.30 for the loop. A larger k also locks the modes more firmly and spreads the edges more evenly, but it costs contention current.
 
-The thermometer decoder drives 15 lines G1..G15 (G_j high for code j or more) from VDD inverters. The nine ring nodes load every line with equal phases spread over a period, so their currents into a line cancel in the 200 degree mode.
+The thermometer decoder makes 15 lines G1..G15 (G_j high for code j or more) and their complements GB1..GB15 with inverters on VLOC. A band step is an NMOS unit with its gate on G_j and a PMOS unit with its gate on GB_j, source and drain on the node and the PMOS body on VLOC. The NMOS channel carries charge in the lower part of the node swing and the PMOS channel in the upper part, so the step loads rising and falling edges alike. The nine ring nodes load every line with equal phases spread over a period, so their currents into a line cancel in the 200 degree mode.
 
 The REF stage is a copy of stage 2 driven by REF. A coupling-sized inverter from REF into RS and a coupling-sized inverter as a load on RS copy A2's coupling drive and load. RS also carries the band and a tap like every node. The dummy muxes of rings B and C take their own feedback on D0 and VLOC on D1, with D1's branch held off, so B2 and C2 carry exactly A2's load.
 
 ## Start patterns
 While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0, C0. A snapshot of the 200 degree mode in which every ring is static has A0 = C0 = NOT B0, with A1, A2 following through the inverters. In it only C2's coupling inverter fights its node (A0), the node that moves first when OSC_EN rises, so the release walks the rings into the 200 degree mode. PAT picks the snapshot or its complement.
 
-## Results at tt (schematic, 1.8 V, 27 C)
-These come from the ccro testbench with the development wrapper. The band sweep and the start and injection sections were run separately after a fix to the deck's control script (see the note on vectors across transient runs). The ss and ff corners have not been run.
 
-| Band | VCTRL 0.30 V (MHz) | VCTRL 0.95 V (MHz) |
-|---|---|---|
-| 0 | 1124 | 992 |
-| 1 | 1044 | 918 |
-| 2 | 968 | 850 |
-| 3 | 897 | 786 |
-| 4 | 831 | 727 |
-| 5 | 770 | 673 |
-| 6 | 713 | 622 |
-| 7 | 661 | 575 |
-| 8 | 612 | 532 |
-| 9 | 566 | 492 |
-| 10 | 524 | 455 |
-| 11 | 485 | 420 |
-| 12 | 449 | 389 |
-| 13 | 415 | 359 |
-| 14 | 384 | 332 |
-| 15 | 356 | 307 |
+## Testbench
+The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. A reference run and an injected run at band 8, mid-window, give the injection share (A0 read 22 cycles after the injected edge) and the power.
 
-Adjacent steps run from 7.75 % to 8.08 % (six of them just above 8 %), the span from band 0 to band 15 is 3.16 at the fast end, and the header range of a band is 13 to 16 %, 1.7 to 2 times its step.
+Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's header range as a share of its centre frequency (header_range_bandN_pct), the power and the mean VLOC.
 
-| Figure | Value |
-|---|---|
-| f_low_mhz, f_high_mhz | 307, 1124 |
-| overlap_pct | 40.9 |
-| wrong_mode_starts | 0 (all six starts in the 200 degree mode) |
-| beta | 0.267 (RS fall 101 ps ahead of the natural A2 fall, A0 moved 107 ps, 28.6 ps kept 22 cycles later) |
-| Power, band 8 at VCTRL 0.625 V (592 MHz) | 1.71 mW |
-| CPU time of the testbench | about 8.5 min in all: the band sweep about 3.5 min, the starts, injection and power run 4.9 min |
+## Results (schematic)
+All runs are `signoff sim` runs of the ccro testbench, one per corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band 0, VCTRL 0.30 V (MHz) | 979.5 | 734.1 | 1358.2 |
+| Band 15, VCTRL VDD - 0.85 V (MHz) | 281.0 | 219.1 | 374.0 |
+| Largest step (%) | 7.87 | 8.00 | 8.41 |
+| Span at the fast end | 3.06 | 3.04 | 3.12 |
+| Least overlap (%) | 44.1 | 21.5 | 53.7 |
+| Wrong-mode starts (of 8) | 0 | 0 | 0 |
+| Injection share | 0.184 | 0.081 | 0.194 |
+| Power, band 8 mid-window (mW) | 2.22 | 1.61 | 3.21 |
+
+The header range of a band runs from 17.9 % (band 0) to 12.9 % (band 15) of its centre frequency at tt, from 13.2 % to 9.6 % at ss and from 21.8 % to 15.1 % at ff. The largest step at ff (8.41 %) is over the 8 % that the plan sets at tt.
+
+The injection share is below the 0.24 to 0.30 that the loop plan assumes, and it falls further at ss. The reading 11 cycles after injection equals the one 22 cycles after, so B and C have resettled and the share is not an artefact of the run length. The cause has not been found yet.
+
+The phases testbench (one run per mismatch sample, two samples a corner) gave:
+
+| Corner | Band | CK duty (%) | Node duty at VLOC/2 (%) | Spacing error (%) |
+|---|---|---|---|---|
+| tt | 6 | 50.4, 51.4 | 48.9 to 50.2 | 24.2, 25.9 |
+| ss | 2 | 51.0 (the second sample's search ended at 613 MHz) | 49.4 to 51.1 | 25.7 |
+| ff | 10 | 50.0, 50.8 | 48.2 to 49.2 | 32.3, 38.5 |
+
+At ff the nodes sit about 1 % lower than at tt and at ss about 0.6 % higher, so a fixed P/N ratio cannot hold every node within 1 % of 50 % at all three corners.
+
+## Drift at a fixed band
+At tt, band 6 at mid-window (VCTRL 0.625 V) runs at 605 MHz, next to the 600 MHz that the band search picks at 1.80 V and 27 C. A development deck read it at other supplies and temperatures:
+
+| VDD (V) | Temperature (C) | VCTRL (V) | f (MHz) |
+|---|---|---|---|
+| 1.80 | 27 | 0.30 / 0.625 / 0.95 | 628 / 605 / 540 |
+| 1.71 | 27 | 0.30 / 0.625 | 574 / 548 |
+| 1.80 | 125 | 0.30 / 0.625 | 581 / 564 |
+| 1.71 | 125 | 0.30 | 539 |
+| 1.80 | -40 | 0.625 / 0.95 | 640 / 533 |
+
+The window above the mid-point gains only 3.7 %, while the supply step alone costs 9.4 % at mid-window and heat another 7 %. A band found at 1.80 V therefore cannot hold lock at 1.71 V or at 125 C, and the ring then needs a new band search. Cold is covered, because the slow end of the window still reaches 12 % below mid-window.
+
+The ccro testbench took about 5.5 minutes of wall time at tt and at ss and about 22 minutes at ff, where every transient starts with an operating point that needs source stepping. The band devices doubled with the complementary units, so each time step costs about twice what it did, and the 2 to 3 minutes aimed at have not been reached.

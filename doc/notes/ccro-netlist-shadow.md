@@ -7,4 +7,4 @@ After a schematic change, `make build/netlists/ccro.spice` kept producing the ol
 The top-level symbol rule copies every cells/NAME/*.sch into build/symbols, and that folder is on the xschem library path. When a cell is netlisted by its bare file name, or its sub-schematics are looked up, xschem finds the older copies there first.
 
 ## Fix
-Our development flow netlists a copy of cells/ccro in its own folder, with a library path that leaves build/symbols out. The shared rule still needs a fix, for example netlisting by absolute path and refreshing build/symbols before every netlist.
+The netlist rule now runs xschem in cells/ccro on ./ccro.sch, with no copies of the cell on the library path. The sheets place their sub-symbols with the cell folder (ccro/ccro_stage.sym), so the same sheets resolve when the top level is netlisted from cells/rajtxclock. A trial copy drawn with `cells/ccro/draw.py --out DIR` must be netlisted with a library path that holds DIR's parent in place of cells.

@@ -27,3 +27,6 @@ scale with the pulse width.
 - Ten tt_mm seeds then showed that the remaining untrimmed offset comes from the mirror chain, not from
   the follower. A wider pair (8 um x 1 um) and long-channel loads in the first stage moved the worst seed
   only from -24 to -22 ps.
+
+The unit and the mirrors were resized later, as described in "Charge pump: trim step at the PFD's pulse widths"
+and "Charge pump: untrimmed offset from the VBP mirror".

@@ -24,3 +24,6 @@ hand estimate with a 0.5 V threshold suggests.
   saturation up to VDD - 0.85 V.
 - The VBP diode was kept at L = 1 and its current lowered to 5 uA, so the NG feed and the follower tail
   mirror it at 4x.
+
+The trim was later split into two halves and the NG feed taken off VBP, as described in "Charge pump: trim step at the PFD's pulse widths"
+and "Charge pump: untrimmed offset from the VBP mirror".

@@ -7,7 +7,7 @@ window. A ladder ratio does not move with temperature or sheet resistance.
 
 - VLOW compares against 0.194 VDD. The error against an absolute 0.35 V is at most 17 mV over the
   supply range.
-- VHIGH compares against 0.497 VDD, which equals VDD - 0.90 V at 1.80 V. At 1.71 V it sits 9 mV
-  inside the window end and at 1.89 V 95 mV inside, so it never flags later than the window end.
+- VHIGH compares against 0.497 VDD, which equals VDD - 0.90 V at 1.80 V. It sets at VDD - 0.857 V
+  at ss (1.71 V, 125 C), only 7 mV inside the window end, and at VDD - 0.948 V at ff (1.89 V, -40 C).
 - Hysteresis comes from one 1/100 VBN unit (0.2 uA) sinking from the reference node. For VLOW it is
   on while VLOW is low, for VHIGH while VHIGH is high, which gives about 17 and 24 mV at tt.
