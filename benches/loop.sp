@@ -5,7 +5,7 @@ rajtxclock lock run on transistors
 .param band=8 trim=32 vctrl0=0.62 pat=0
 .param tref=13.3333333n tr=100p
 .param td1=16n step=100p tstep=120n
-.param trel=2n ten=10n tstop=820n tmax=8p
+.param trel=2n ten=10n tstop=820n tmax=16p
 
 * SUPPLIES
 * The IP's own supply is measured; the reference driver and the serializer load sit on vddx.

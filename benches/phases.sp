@@ -64,7 +64,7 @@ set wr_vecnames
 * BAND SEARCH AT MID WINDOW
 * Bands step the frequency by a near-constant ratio, so ln(f) is a line in the code. The first step assumes
 * 7.5 % a band, later ones use the measured slope.
-set span = 10n
+set span = 16n
 set band = 8
 set slope = -0.0723
 alterparam band = $band
@@ -72,14 +72,14 @@ alterparam window = 0.5
 reset
 tran 30p $span
 let half = v(VDD)[0]/2
-meas tran first when v(PA0)=half rise=1 td=3.5n
-meas tran second when v(PA0)=half rise=2 td=3.5n
-let freq = 1/(second-first)
+meas tran first when v(PA0)=half rise=1 td=5n
+meas tran second when v(PA0)=half rise=3 td=5n
+let freq = 2/(second-first)
 set f_band = "$&freq"
 let code = floor($band+0.5+(ln(600e6)-ln(freq))/$slope)
 let code = code*(code gt 0)
 let code = code-(code-15)*(code gt 15)
-let span = 3.5e-9+2.6/(freq-(freq-560e6)*(freq gt 560e6))
+let span = 5e-9+3.6/(freq-(freq-560e6)*(freq gt 560e6))
 set code = "$&code"
 set span = "$&span"
 
@@ -92,14 +92,14 @@ while $code ne $band and $step lt 3
   reset
   tran 30p $span
   let half = v(VDD)[0]/2
-  meas tran first when v(PA0)=half rise=1 td=3.5n
-  meas tran second when v(PA0)=half rise=2 td=3.5n
-  let freq = 1/(second-first)
+  meas tran first when v(PA0)=half rise=1 td=5n
+  meas tran second when v(PA0)=half rise=3 td=5n
+  let freq = 2/(second-first)
   let slope = (ln(freq)-ln($f_last))/($band - $b_last)
   let code = floor($band+0.5+(ln(600e6)-ln(freq))/slope)
   let code = code*(code gt 0)
   let code = code-(code-15)*(code gt 15)
-  let span = 3.5e-9+2.6/(freq-(freq-560e6)*(freq gt 560e6))
+  let span = 5e-9+3.6/(freq-(freq-560e6)*(freq gt 560e6))
   let step = $step + 1
   set f_band = "$&freq"
   set code = "$&code"
@@ -128,11 +128,11 @@ while $error gt 0.003 and $step lt 4
   reset
   tran 30p $span
   let half = v(VDD)[0]/2
-  meas tran first when v(PA0)=half rise=1 td=3.5n
-  meas tran second when v(PA0)=half rise=2 td=3.5n
-  let freq = 1/(second-first)
+  meas tran first when v(PA0)=half rise=1 td=5n
+  meas tran second when v(PA0)=half rise=3 td=5n
+  let freq = 2/(second-first)
   let error = abs(freq/600e6-1)
-  let span = 3.5e-9+2.6/(freq-(freq-560e6)*(freq gt 560e6))
+  let span = 5e-9+3.6/(freq-(freq-560e6)*(freq gt 560e6))
   let next = $window
   let change = ln(freq)-ln($f_last)
   if abs(change) gt 1e-6

@@ -91,3 +91,51 @@ First review
      - medium
      - The range from the middle code to either end is at least 1.5 times the worst untrimmed offset.
      - Row trim_span (pfdcp bench).
+
+Second review
+-------------
+
+These cases came from a later reading of the plan and the specification, without simulation. Each was checked on
+the schematic where a block bench could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A loop locked at 1.80 V keeps its band code, so a supply that falls to 1.71 V or a die that heats to 125 C
+       runs VCTRL to the end of the window and LOCK drops, while every row passes because each run starts afresh.
+     - high
+     - Not fixed yet. The ccro bench at tt shows header ranges of 12.9 to 17.9 % of a band's centre frequency, and
+       band 6, chosen at 1.80 V and 27 C, falls 9.4 % at 1.71 V and about 7 % at 125 C, beyond its range. A wider
+       header range at a fixed code, or a band step by the logic while locked, is needed.
+     - Listed in the pending list (drift). A run that locks at one extreme and drifts to the other comes with the
+       fix.
+   * - 13
+     - The band search counts DIV before PLL_EN rises, so a divider held until PLL_EN leaves the counter still.
+     - high
+     - The divider divides whenever OSC_EN is high. PLL_EN's retimed rise only realigns it, and no window opens
+       until the realignment is done.
+     - Divider block bench (DIV at 50 % before PLL_EN) and the pre-runs of the lock run, which read the ring with
+       PLL_EN low.
+   * - 14
+     - In PLL mode the band steps "toward the count", which gives no direction when VLOW is high with a count of
+       exactly 64, and the 2.5 us timeout ends before three 64-cycle counts.
+     - high
+     - The logic is not built yet. Its rule: step to a faster band on VLOW and a slower one on VHIGH, use the count
+       only when neither is high, and time out after three counts plus settling.
+     - Listed in the pending list (logic), with a logic bench case at the band boundary.
+   * - 15
+     - The detector bench drove A2 from a plain ring stage, so the REF stage and A2 looked alike although A2's fall
+       is shaped by C1's coupling inverter.
+     - high
+     - The pfdcp bench now drives A2 from its ring stage and its coupling inverter, with C1 rising one edge spacing
+       before A2 falls. It shows the injected edge about 30 ps off at the flip code, because A2's coupled fall is
+       slower than RS's. The REF stage must copy that drive (a stage from an A1-like edge and a coupling inverter
+       from an edge one spacing earlier). Not fixed yet.
+     - Row static_phase_offset (pfdcp bench), listed in the pending list with its figure.

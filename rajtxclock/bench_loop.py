@@ -16,6 +16,8 @@ TD1 = 16e-9            # first reference edge
 STEP_EDGE = 4          # the reference steps by +100 ps from this edge on
 CYCLES = 60
 LAST = 16
+# Longest time step, a CK cycle over this. At 200 the run takes over an hour at one corner, past CI's time.
+STEPS = 100
 WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
 
@@ -136,7 +138,7 @@ def main():
         print(f"start_vctrl_v = {vctrl:.4f}")
         print(f"start_period_ps = {period * 1e12:.2f}")
         tstop = TD1 + CYCLES * T_REF - T_REF / 2 + 0.5e-9
-        data = run(session, "lock", tstop, T_CK / 200, band=band, vctrl0=f"{vctrl:.5f}", trel=f"{trel:.6e}",
+        data = run(session, "lock", tstop, T_CK / STEPS, band=band, vctrl0=f"{vctrl:.5f}", trel=f"{trel:.6e}",
                    ten=f"{TD1 + 0.5 * T_REF:.6e}", tstep=f"{TD1 + (STEP_EDGE - 0.25) * T_REF:.6e}")
     values, _ = figures(data, vdd)
     times, errors = step_response(data, vdd)

@@ -15,7 +15,7 @@ T_REF = 1 / 75e6
 T_CK = T_REF / 8
 STAGE = T_CK / 6          # A1 rise to A2 fall in the 200 degree mode
 COUPLE_LEAD = T_CK / 18   # C1 rises one edge spacing ahead of the A2 fall
-T0 = 1.6e-9               # nominal A2 fall of the first cycle
+T0 = 2.0e-9               # nominal A2 fall of the first cycle
 EDGE = 80e-12             # edges of the bench sources
 WIN_OPEN = 7 * T_CK / 18  # window from phase 160 to phase 40 around the A2 fall at 300
 WIN_CLOSE = 5 * T_CK / 18
@@ -33,6 +33,8 @@ TIGHT = "reltol=1e-4 trtol=3"
 MIDDLE_CODE = 32
 RAIL_DROPS = (0.05, 0.9)  # the header drop of the 600 MHz rail lies between these
 RAIL_KNEE = 0.9
+RAIL_KNEES = (0.3, 1.2)
+LEAD_ROOM = T0 - T_CK / 2 - EDGE - 0.1e-9  # the ring sources must not start before the transient
 RAIL_STEP = 0.2           # the knee is the tt one, so far steps are cut to keep the ring edges inside the reads
 RAIL_REF = -100e-12       # REF offset of the rail runs, near the tie of the taps
 LOCK_SPAN = 10e-12        # skew between the two measured cycles of a lock point
@@ -41,13 +43,15 @@ LOCK_REACH = 20e-12       # a lock skew further outside the two cycles is measur
 LOCK_ATTEMPTS = 2
 FAR = 10e-12              # lock skews this far from the BB flip are placed from one cycle
 CHARGE_SLOPES = (-120e-6, -10e-6)  # charge per skew (A), about ICP with INJ_EN high
-SETTLE_CHARGE = 0.03e-15  # 0.75 ps of skew at ICP, twice the scatter of a cycle's tap skew
+SETTLE_CHARGE = 0.06e-15  # 1.5 ps of skew at ICP, above the scatter of a settled cycle's charge
 LSB_GUESS = 1.5e-12       # lock skew step per trim code until two codes are known
 SKEW_TOLERANCE = 0.5e-12
 BB_PROBES = 3
 BB_HYSTERESIS = 3e-12     # near a tie the decision depends on the one held from the cycle before
 
-BAND = 8
+# Band of 600 MHz near the middle of the window by process, as the band searches of the lock run and the phases
+# bench find it; the slice's rail search then sets the stage delay within that band.
+BANDS = {"tt": 6, "ss": 2, "ff": 10}
 BAND_NODES = ("a0", "a1", "a2", "c1", "c2", "rs")
 
 SAVED = "v(a1) v(c1) v(a2) v(a0) v(rs) v(pa2) v(pref) v(bb) v(vctrl) i(vam)"
@@ -142,17 +146,18 @@ def deck(folder, root):
     """The run's deck: the corner's models, the cells and the slice."""
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ports = subckt_ports(Path(cells).read_text(), "ccro_band")
+    process = os.environ["SIGNOFF_PROCESS"]
+    if process not in BANDS:
+        raise ValueError(f"no band is known for process {process}")
+    band = BANDS[process]
     body = (root / "benches/pfdcp.sp").read_text().split("\n", 1)[1]
     body = body.rstrip()
     if not body.endswith(".end"):
         raise ValueError("benches/pfdcp.sp does not end with .end")
     text = ["* rajtxclock detector-and-pump bench", f'.include "{header}"', f'.include "{cells}"', body[:-4].rstrip(),
-            "", f"* BANDS AT CODE {BAND}", *band_instances(ports, BAND_NODES, BAND), ".end", ""]
+            "", f"* BANDS AT CODE {band}", *band_instances(ports, BAND_NODES, band), ".end", ""]
     path = folder / "pfdcp_run.sp"
     path.write_text("\n".join(text))
-
-    # ngspice reads this before the deck, which is the only way to keep a piped session on one thread.
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     return path
 
 
@@ -213,8 +218,9 @@ class Slice:
         self.session.command(f"alter @vrefsrc[pwl] = {pwl(ref)}\nalter @vwinsrc[pwl] = {pwl(win)}\n"
                              f"alter @vselsrc[pwl] = {pwl(sel)}")
         start = cpu_seconds(self.session.process.pid)
+        # Steps near a breakpoint can be shorter than the last printed digit of the default wrdata format.
         self.session.command(f"save {SAVED}\ntran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}\n"
-                             f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {SAVED}")
+                             f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata {name}.txt {SAVED}")
         self.runs += 1
         data = spicedata.read_table(self.session.folder / f"{name}.txt")
         if not 0 < data["v(vctrl)"].min() <= data["v(vctrl)"].max() < self.vdd:
@@ -259,11 +265,11 @@ def settle_rail(slice_, vdd):
     slice_.session.command(f"option {LOOSE}")
     for attempt in range(8):
         slice_.rail(volts, lead, c1_shift)
-        data = slice_.transient(f"rail{attempt}", [RAIL_REF], [True], stop=T0 + 0.6e-9)
+        data = slice_.transient(f"rail{attempt}", [RAIL_REF], [True], stop=T0 + 1.0e-9)
         t, half = data["time"], volts / 2
-        a1 = single_edge(t, data["v(a1)"], half, "rise", T0 - 1.2e-9, T0 + 0.3e-9)
-        c1 = single_edge(t, data["v(c1)"], half, "rise", T0 - 1.2e-9, T0 + 0.3e-9)
-        a2 = single_edge(t, data["v(a2)"], half, "fall", T0 - 1.0e-9, T0 + 0.3e-9)
+        a1 = single_edge(t, data["v(a1)"], half, "rise", T0 - 1.5e-9, T0 + 0.6e-9)
+        c1 = single_edge(t, data["v(c1)"], half, "rise", T0 - 1.5e-9, T0 + 0.6e-9)
+        a2 = single_edge(t, data["v(a2)"], half, "fall", T0 - 1.0e-9, T0 + 0.9e-9)
         delay, couple = a2 - a1, a2 - c1
         tried.append((volts, delay))
         if abs(delay - STAGE) < 1e-12 and abs(couple - COUPLE_LEAD) < 2e-12 and abs(a2 - T0) < 10e-12:
@@ -272,11 +278,15 @@ def settle_rail(slice_, vdd):
             return volts, row["pref"] - RAIL_REF, row["pa2"]
 
         # NEXT SETTING
-        # The stage delay goes roughly as 1 / (rail - 0.9 V). A secant would chase the source shifts made in the
-        # same step, so this fixed-point step is taken instead.
-        lead += T0 - a2
+        # The stage delay goes roughly as 1 / (rail - knee). The knee starts at a tt value and is refitted from the
+        # last two rails, because at ff and -40 C the tt knee overshoots into a rail where the ring barely switches.
+        lead = max(lead + T0 - a2, -LEAD_ROOM)
         c1_shift += couple - COUPLE_LEAD
-        target = RAIL_KNEE + (volts - RAIL_KNEE) * delay / STAGE
+        knee = RAIL_KNEE
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            (v1, d1), (v2, d2) = tried[-2:]
+            knee = float(np.clip((d1 * v1 - d2 * v2) / (d1 - d2), *RAIL_KNEES))
+        target = knee + (volts - knee) * delay / STAGE
         volts += float(np.clip(target - volts, -RAIL_STEP, RAIL_STEP))
         low, high = vdd - RAIL_DROPS[1], vdd - RAIL_DROPS[0]
         if not low <= volts <= high:

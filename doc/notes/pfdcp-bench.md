@@ -65,3 +65,17 @@ solution.
 
 ## Cost
 
+A sample without a warm-up cycle takes 94 to 113 s of CPU at tt on a shared machine (eight cores, load about 6), and
+one that needs the warm-up cycle about 140 s. The parts are about 7 s to load, 6 to 10 s for the rail, 14 s for the
+first lock point, 5 to 7 s for each single-cycle lock point, 8 to 11 s for each two-cycle one, 3 to 5 s for each BB
+probe and 8 to 10 s for the transient with SEL low. The same transient took 7 s on a quieter machine and 10 s under
+load, so the figures above are on the high side. The 60 to 90 s a sample that the rows need is not yet met.
+
+Most of the time goes to the 2 ns around each injected edge, where the truncation check holds the step near 8 ps
+over about 1000 transistors. A seven-code search still needs about four two-cycle lock points near the flip.
+
+## Corners
+
+The ss and ff runs have not given figures yet. At ss the earlier CCRO netlist's band failed the model's parameter
+check at 125 C (a negative Dsub in one NMOS bin). At ff the rail search gave an A1-to-A2 delay of 146 ps at 1.59 V,
+still too short at 1.39 V, and at 1.22 V the slice stopped switching inside the read window, so the run failed.

@@ -15,6 +15,28 @@ The offset is A0's rise with REF selected less A0's rise with A2 selected, both 
 netlists were those of the working tree at the time of the runs, which other blocks were still changing. An earlier tt
 run on an older CCRO netlist gave -28.4 ps at code 25 and -9.0 ps at code 32.
 
+The table above was measured with a window timed from the ring nodes rather than the taps (see the note on window
+timing), and with a CCRO netlist that no longer exists. With the window fixed, the committed CCRO netlist (the
+working copy's band failed the model's parameter check at the time) and the other cells of the working copy, tt gave:
+
+| Sample | Flip code | Trim LSB (ps) | BB flip (ps) | Offset at the flip code (ps) | Offset at code 32 (ps) |
+|---|---|---|---|---|---|
+| none | 26 | 1.92 | 0.3 | -56.4 | -71.5 |
+| 1 | 34 | 1.91 | 2.2 | -44.6 | -64.9 |
+| 2 | 23 | 1.90 | -3.6 | -26.9 | -36.4 |
+| 3 | 27 | 1.83 | -6.2 | -55.9 | -73.6 |
+| 4 | 36 | 2.07 | 2.3 | -74.5 | -109.3 |
+| 5 | failed: A0 did not rise with SEL low | | | | |
+| 6 | 20 | 1.90 | -2.7 | -74.6 | -79.8 |
+| 7 | 24 | 1.90 | -1.9 | -137.3 | -178.1 |
+| 8 | 24 | 1.88 | -2.0 | -36.4 | -50.4 |
+| 9 | 35 | 2.01 | -1.0 | -38.5 | -66.9 |
+| 10 | 32 | 1.96 | -3.2 | -72.8 | -72.8 |
+
+In that netlist A0 rises about 0.9 ns after its selected input, three times a ring stage, and with SEL low it makes
+only a runt pulse in sample 5. These offsets therefore describe that mux more than the injection, and they must be
+measured again once the CCRO netlist passes its model check.
+
 ## Cause
 
 The taps and the mux do not see the RS and A2 edges at the same point. A2 is pulled down first by its coupling

@@ -25,15 +25,17 @@ supply.
 ## Fix
 
 - PLL_EN now comes from a bench source through a kit inverter. It is low at the operating point, which holds the
-  PFD in reset, and rises 0.6 ns before the first window opens.
+  PFD in reset, and rises more than 1 ns before the first window opens.
 - Node sets of 0.6 V on VCTRL and VPRE keep the operating point on the real solution. Every transient checks that
   VCTRL stays inside the supply and fails otherwise.
-- The first lock point runs two cycles at one skew before its second skew. If the first cycle's charge differs
-  from the second's by more than 0.012 fC (0.3 ps at ICP) once the skew difference is taken out, the point is run
-  again with a warm-up cycle ahead, and so is every later transient. If the cycle after the warm-up still differs,
-  the run fails.
+- The first lock point runs two cycles at one REF offset before its second skew. If their charges differ by more
+  than 0.06 fC (1.5 ps at ICP), the point is run again with a warm-up cycle ahead, and so is every later transient.
+  If the cycle after the warm-up still differs, the run fails.
 - A lock skew that falls more than 20 ps outside its two cycles is measured again around the estimate, a charge
   slope outside 10 to 120 uA fails, and no lock point is run beyond 300 ps.
 
-Without mismatch the first cycle now matches the second within 0.01 fC. In tt sample 2 the first cycle still
-carried about 0.03 fC, so that sample runs with a warm-up cycle.
+Without mismatch the first cycle now matches the second within 0.01 fC. In some mismatch samples the charge of
+settled cycles at one REF offset still scatters by 0.03 to 0.05 fC from cycle to cycle, alternating in sign rather
+than decaying, and the tap skew read at one REF offset scatters by about 0.3 ps. We have not found the source of
+the charge scatter. It limits a lock skew to about 1 ps in those samples, and the limit of the check is set above
+it so that only a start-up error of the size seen before fails the run.

@@ -8,7 +8,7 @@ tap of the CCRO other than PB2 drives one inverter. SEL and REF are held low, so
 ## Finding 600 MHz
 
 The deck searches for the band and VCTRL before its measured run. Each probe is one transient that restarts the ring
-and reads one period of PA0 after 3.5 ns.
+and reads two periods of PA0 after 5 ns.
 
 - Band. The first probe runs band 8 at mid window. Bands step the frequency by a near-constant ratio, so ln(f) is a
   line in the code. The next band comes from that line, first with an assumed 7.5 % a band, then with the slope of

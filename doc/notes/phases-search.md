@@ -16,5 +16,9 @@ state was kept, the search needed 8 transients of 10.5 ns at tt and took 158 s o
 ## Fix
 
 The search keeps its state in `set` variables and compares with `gt`, `lt` and `eq`. The first VCTRL step is 0.1 of
-the window, each probe reads one period after 3.5 ns, and its length follows the last frequency measured. The band
+the window, each probe reads two periods after 5 ns, and its length follows the last frequency measured. The band
 search starts from an assumed step ratio, so it usually needs two band probes.
+
+A later mismatch sample at ss ended its search at 613 MHz, and the post script refused the run. A single period read
+3.5 ns after the release still carried the ring's start-up, so the secant aimed at a frequency that the settled ring
+did not have. The probes now read two periods after 5 ns.
