@@ -97,17 +97,99 @@ Until the logic is built these are the top level's own ports, driven by the benc
 Results
 -------
 
-RESULTS_TABLE
+The figures per row, with the bench and corner that made each, are in the results table of the README. In short,
+at tt on the schematic: the 16 bands span 281 to 980 MHz with 44 % overlap (ccro bench), CK duty is 50.4 to 51.4 %
+over 10 mismatch samples (phases bench), and the lock run holds lock with 0.13 mV of control drift and 4.01 mW of
+supply power (lock run). The phase error, TIE and spur rows are not met at the untrimmed pump code, and the static
+phase offset row is not met at the bang-bang flip code (pfdcp bench); the reasons are in the pending list.
 
 Blocks
 ------
 
-BLOCKS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Power at tt
+     - Run
+   * - ccro
+     - 3 x 3 cyclic-coupled rings on a PMOS-headed local rail, 16-code band, REF stage, taps
+     - 2.22 mW at band 8, middle of the window
+     - signoff sim ccro, tt
+   * - divider
+     - TSPC divide-by-8, injection window and select
+     - 0.22 mW
+     - dev/divider_tb, tt
+   * - pfd
+     - tristate PFD with matched window gates, 281 ps reset overlap
+     - 0.04 mW
+     - dev/pfd_tb, tt
+   * - chargepump
+     - current-steering pump, 39 uA (MDLL) and 9.8 uA (PLL), 6-bit trim
+     - 0.33 mW
+     - dev/chargepump_tb, tt
+   * - loopfilter
+     - C1 2.07 pF with R 20 kohm, C2 0.29 pF, bypass and preset switches
+     - none
+     - dev/loopfilter_tb, tt
+   * - bias
+     - IBIAS mirror, VBN, VBP, VPRE (0.626 V)
+     - 0.17 mW with IBIAS
+     - dev/bias_tb, tt
+   * - vmon
+     - VLOW at 0.351 V, VHIGH at VDD - 0.902 V
+     - 0.03 mW
+     - dev/vmon_tb, tt
+   * - bbsampler
+     - arbiter and hold latch on the two taps, 3.4 ps worst offset over 10 samples
+     - 0.02 mW
+     - dev/bbsampler_tb, tt
+   * - ordersampler
+     - three TSPC flops on A0
+     - 0.04 mW
+     - dev/ordersampler_tb, tt
+   * - ckbuffer
+     - split inverter chains to CK and CKB with a cross-coupled pair, serializer loads
+     - 0.78 mW with loads
+     - signoff sim phases, tt
+   * - all blocks in lock
+     -
+     - 4.01 mW
+     - signoff sim loop, tt
+
+The block figures come from each block's own bench; the sum differs from the lock run's because the blocks run at
+other conditions there (the CCRO at band 6 near 600 MHz, the pump with the real PFD pulses).
 
 Trim ranges
 -----------
 
-TRIM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - Codes
+     - Step
+     - Range
+     - Run
+   * - Band
+     - 16, code 0 fastest
+     - 7.9 % (tt), 8.0 % (ss), 8.4 % (ff) at most
+     - 281 to 980 MHz at tt, span 3.06
+     - signoff sim ccro, each corner
+   * - Pump offset trim
+     - 64, code 32 balanced
+     - 1.45 ps (tt), 1.67 to 1.87 ps (ss), 1.20 to 1.49 ps (ff) with the PFD's pulse widths
+     - +46/-46 ps (tt), +59/-57 ps (ss), +39/-40 ps (ff) from code 32
+     - dev/chargepump_tb, each corner
+   * - Header (VCTRL)
+     - 0.30 V to VDD - 0.85 V
+     -
+     - 17.9 % (band 0) to 12.9 % (band 15) of a band's centre frequency at tt
+     - signoff sim ccro, tt
+
+In the detector-and-pump bench, with the real PFD driving the pump, a code moves the lock point by 1.19 to 1.34 ps
+at tt and 0.94 to 1.15 ps at ff over the 10 samples (signoff sim pfdcp).
 
 Register map
 ------------

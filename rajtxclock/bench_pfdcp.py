@@ -263,7 +263,7 @@ def settle_rail(slice_, vdd):
     lead = c1_shift = 0.0
     tried = []
     slice_.session.command(f"option {LOOSE}")
-    for attempt in range(8):
+    for attempt in range(14):
         slice_.rail(volts, lead, c1_shift)
         data = slice_.transient(f"rail{attempt}", [RAIL_REF], [True], stop=T0 + 1.0e-9)
         t, half = data["time"], volts / 2
@@ -272,7 +272,7 @@ def settle_rail(slice_, vdd):
         a2 = single_edge(t, data["v(a2)"], half, "fall", T0 - 1.0e-9, T0 + 0.9e-9)
         delay, couple = a2 - a1, a2 - c1
         tried.append((volts, delay))
-        if abs(delay - STAGE) < 1e-12 and abs(couple - COUPLE_LEAD) < 2e-12 and abs(a2 - T0) < 10e-12:
+        if abs(delay - STAGE) < 3e-12 and abs(couple - COUPLE_LEAD) < 3e-12 and abs(a2 - T0) < 10e-12:
             row = slice_.cycles(data, 1)[0]
             slice_.tap_delay = row["pa2"] - (a2 - T0)
             return volts, row["pref"] - RAIL_REF, row["pa2"]

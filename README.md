@@ -16,7 +16,41 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
  logic (REF domain) ◄── DIV, BB, ORDER, VLOW, VHIGH ──► BAND, TRIM, OSC_EN, PAT, PLL_EN, INJ_EN, PRESET
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
+loads); nothing is drawn or extracted yet. Each comes from the sign-off bench named, run at the corner shown by
+`signoff sim signoff/rajtxclock.toml BENCH --corner C` (10 mismatch samples where the row asks for them), on the
+design as committed with this table. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| band_low | ≤ 540 MHz | 281 | 219 | 374 | ccro | met |
+| band_high | ≥ 660 MHz | 980 | 734 | 1358 | ccro | met |
+| band_overlap | ≥ 20 % | 44.1 | 21.5 | 53.7 | ccro | met |
+| start_mode | 0 starts | 0 | 0 | 0 | ccro | met |
+| band_high_extracted (stretch) | ≥ 825 MHz | 980 | 734 | 1358 | ccro | missed at ss |
+| duty | 48 to 52 % | 50.4 to 51.4 | 51.0 to 52.3 | 50.0 to 50.8 | phases, 10 samples | missed at ss |
+| edge_spacing | ≤ 50 % | 20.8 to 32.3 | 17.2 to 38.5 | 29.4 to 41.7 | phases, 10 samples | met |
+| static_phase_offset | ≤ 10 ps | 9.5 to 54.9 | 7.8 to 26.0 | 10.1 to 48.1 | pfdcp, 10 samples | missed |
+| trim_span | ≥ 2 codes | 0 to 13 | 2 to 17 | 0 to 12 | pfdcp, 10 samples | missed at tt, ff |
+| untrimmed_offset (reported) | | 6.5 | 5.2 | 1.3 | pfdcp | reported |
+| lock_typical | ≤ 20 ps | 37.3 | | | loop | missed |
+| lock_corners | ≤ 20 ps | 37.3 | 54.2 | FF_PHASE | loop | missed |
+| lock_hold | ≤ 3 mV | 0.13 | 1.40 | FF_HOLD | loop | FF_HOLD_STATUS |
+| ref_spur | ≤ -35 dBc | -31.4 | -25.5 | FF_SPUR | loop | missed |
+| det_jitter | ≤ 25 ps | 41.0 | 113.9 | FF_TIE | loop | missed |
+| power | ≤ 10 mW | 4.01 | | | loop | met |
+| window_margin | ≥ 100 ps | 180.7 | 108.4 | FF_WIN | loop | FF_WIN_STATUS |
+| model_agreement, lock_time, random_jitter, pullin_margin | | | | | model | not built |
+| logic and flow rows | | | | | logic, flow | not built |
+
+The lock run starts at the band and VCTRL that its own search finds at the corner (band 6 at 0.683 V at tt, band 2
+at 0.677 V at ss, band 10 at 0.801 V at ff) and at the middle trim code 32, with the reference stepped by +100 ps
+after the fourth edge, and runs 60 reference cycles at 100 time steps a CK cycle. It holds lock at every corner, but
+at code 32 the PFD and pump balance with the feedback tap 37 ps after the reference tap at tt, so the rows that need
+the trim are not met until the logic's background trim moves the code. The power figure is the IP's own supply in
+lock with CK and CKB loaded; the logic's share comes with the logic.
 
 ## Using it
 

@@ -33,7 +33,10 @@ keeps every device that shapes the two mux inputs and the mux output:
 The local rail is a source. Before the measurements it is set so that the A1-to-A2 stage delay equals a sixth of the
 600 MHz period with C1 rising one edge spacing (92.6 ps) ahead of the A2 fall. This is the condition the ring meets
 when it runs at 600 MHz in the 200 degree mode. The C source is retimed in the same loop. The search uses a loose
-truncation-error check and converges in three to five short transients.
+truncation-error check and converges in three to five short transients at tt. It stops within 3 ps of the stage delay
+and of the coupling lead: at ss the delay moves by a few picoseconds with the C1 retiming, and a 1 ps bound left
+the search circling for eight transients without settling. The band is the one that gives 600 MHz near the middle
+of the window at the corner's process (6 at tt, 2 at ss, 10 at ff), as the lock run's band search finds it.
 
 ## Measurements
 
