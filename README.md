@@ -36,12 +36,12 @@ design as committed with this table. Rows that are not met stand in `signoff/pen
 | trim_span | ≥ 2 codes | 0 to 13 | 2 to 17 | 0 to 12 | pfdcp, 10 samples | missed at tt, ff |
 | untrimmed_offset (reported) | | 6.5 | 5.2 | 1.3 | pfdcp | reported |
 | lock_typical | ≤ 20 ps | 37.3 | | | loop | missed |
-| lock_corners | ≤ 20 ps | 37.3 | 54.2 | FF_PHASE | loop | missed |
-| lock_hold | ≤ 3 mV | 0.13 | 1.40 | FF_HOLD | loop | FF_HOLD_STATUS |
-| ref_spur | ≤ -35 dBc | -31.4 | -25.5 | FF_SPUR | loop | missed |
-| det_jitter | ≤ 25 ps | 41.0 | 113.9 | FF_TIE | loop | missed |
+| lock_corners | ≤ 20 ps | 37.3 | 54.2 | 36.7 | loop | missed |
+| lock_hold | ≤ 3 mV | 0.13 | 1.40 | 0.05 | loop | met |
+| ref_spur | ≤ -35 dBc | -31.4 | -25.5 | -35.9 | loop | missed at tt, ss |
+| det_jitter | ≤ 25 ps | 41.0 | 113.9 | 25.1 | loop | missed |
 | power | ≤ 10 mW | 4.01 | | | loop | met |
-| window_margin | ≥ 100 ps | 180.7 | 108.4 | FF_WIN | loop | FF_WIN_STATUS |
+| window_margin | ≥ 100 ps | 180.7 | 108.4 | 228.8 | loop | met |
 | model_agreement, lock_time, random_jitter, pullin_margin | | | | | model | not built |
 | logic and flow rows | | | | | logic, flow | not built |
 
