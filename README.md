@@ -18,7 +18,7 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 ## Results
 
-Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
+The ff lock run at trim code 3 had not finished when this table was written. Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads); nothing is drawn or extracted yet. Each comes from the sign-off bench named, run at the corner shown by
 `signoff sim signoff/rajtxclock.toml BENCH --corner C` (10 mismatch samples where the row asks for them), on the
 design as committed with this table. Rows that are not met stand in `signoff/pending` with their reasons.
@@ -35,22 +35,27 @@ design as committed with this table. Rows that are not met stand in `signoff/pen
 | static_phase_offset | ≤ 10 ps | 9.5 to 54.9 | 7.8 to 26.0 | 10.1 to 48.1 | pfdcp, 10 samples | missed |
 | trim_span | ≥ 2 codes | 0 to 13 | 2 to 17 | 0 to 12 | pfdcp, 10 samples | missed at tt, ff |
 | untrimmed_offset (reported) | | 6.5 | 5.2 | 1.3 | pfdcp | reported |
-| lock_typical | ≤ 20 ps | 37.3 | | | loop | missed |
-| lock_corners | ≤ 20 ps | 37.3 | 54.2 | 36.7 | loop | missed |
-| lock_hold | ≤ 3 mV | 0.13 | 1.40 | 0.05 | loop | met |
-| ref_spur | ≤ -35 dBc | -31.4 | -25.5 | -35.9 | loop | missed at tt, ss |
-| det_jitter | ≤ 25 ps | 41.0 | 113.9 | 25.1 | loop | missed |
-| power | ≤ 10 mW | 4.01 | | | loop | met |
-| window_margin | ≥ 100 ps | 180.7 | 108.4 | 228.8 | loop | met |
+| lock_typical | ≤ 20 ps | 5.0 | | | loop | met |
+| lock_corners | ≤ 20 ps | 5.0 | 70.0 | not finished | loop | missed at ss |
+| lock_hold | ≤ 3 mV | 0.20 | 0.83 | not finished | loop | met at tt, ss |
+| ref_spur | ≤ -35 dBc | -31.5 | -25.3 | not finished | loop | missed |
+| det_jitter | ≤ 25 ps | 39.1 | 154.9 | not finished | loop | missed |
+| power | ≤ 10 mW | 4.03 | | | loop | met |
+| window_margin | ≥ 100 ps | 162.6 | 70.0 | not finished | loop | missed at ss |
 | model_agreement, lock_time, random_jitter, pullin_margin | | | | | model | not built |
 | logic and flow rows | | | | | logic, flow | not built |
 
 The lock run starts at the band and VCTRL that its own search finds at the corner (band 6 at 0.683 V at tt, band 2
-at 0.677 V at ss, band 10 at 0.801 V at ff) and at the middle trim code 32, with the reference stepped by +100 ps
-after the fourth edge, and runs 60 reference cycles at 100 time steps a CK cycle. It holds lock at every corner, but
-at code 32 the PFD and pump balance with the feedback tap 37 ps after the reference tap at tt, so the rows that need
-the trim are not met until the logic's background trim moves the code. The power figure is the IP's own supply in
-lock with CK and CKB loaded; the logic's share comes with the logic.
+at 0.677 V at ss, band 10 at 0.801 V at ff), with the reference stepped by +100 ps after the fourth edge, and runs 60
+reference cycles at 100 time steps a CK cycle. Its trim code is fixed at 3, the bang-bang flip code that the pfdcp
+bench finds at tt, at every corner, until the logic's background trim settles it. At the middle code 32 the PFD and
+pump balance with the feedback tap 37 ps after the reference tap (phase error 37.3 ps at tt). The injected edge
+itself stays off by the REF stage's mismatch to A2 (static_phase_offset), which sets the TIE and spur. The power
+figure is the IP's own supply in lock with CK and CKB loaded; the logic's share comes with the logic.
+
+Plots: doc/plots/tuning_tt.png (the 16 bands at the window ends, ccro bench at tt, schematic) and
+doc/plots/lock_tt.png (phase error at each reference edge and VCTRL, lock run at tt with trim code 3, schematic), made by
+`python3 -m rajtxclock.plots` from those runs' folders.
 
 ## Using it
 
