@@ -99,8 +99,8 @@ Results
 
 The figures per row, with the bench and corner that made each, are in the results table of the README. In short,
 at tt on the schematic: the 16 bands span 281 to 980 MHz with 44 % overlap (ccro bench), CK duty is 50.4 to 51.4 %
-over 10 mismatch samples (phases bench), and the lock run holds lock with 0.13 mV of control drift and 4.01 mW of
-supply power (lock run). The phase error, TIE and spur rows are not met at the untrimmed pump code, and the static
+over 10 mismatch samples (phases bench), and the lock run at trim code 3 holds lock with a 5.0 ps phase error,
+0.20 mV of control drift and 4.03 mW of supply power (lock run). The TIE and spur rows are not met, and the static
 phase offset row is not met at the bang-bang flip code (pfdcp bench); the reasons are in the pending list.
 
 Blocks
@@ -155,8 +155,8 @@ Blocks
      - signoff sim phases, tt
    * - all blocks in lock
      -
-     - 4.01 mW
-     - signoff sim loop, tt
+     - 4.03 mW
+     - signoff sim loop, tt, trim code 3
 
 The block figures come from each block's own bench; the sum differs from the lock run's because the blocks run at
 other conditions there (the CCRO at band 6 near 600 MHz, the pump with the real PFD pulses).
