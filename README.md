@@ -18,7 +18,7 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 ## Results
 
-The ff lock run at trim code 3 had not finished when this table was written. Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
+Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads); nothing is drawn or extracted yet. Each comes from the sign-off bench named, run at the corner shown by
 `signoff sim signoff/rajtxclock.toml BENCH --corner C` (10 mismatch samples where the row asks for them), on the
 design as committed with this table. Rows that are not met stand in `signoff/pending` with their reasons.
@@ -36,12 +36,12 @@ design as committed with this table. Rows that are not met stand in `signoff/pen
 | trim_span | ≥ 2 codes | 0 to 13 | 2 to 17 | 0 to 12 | pfdcp, 10 samples | missed at tt, ff |
 | untrimmed_offset (reported) | | 6.5 | 5.2 | 1.3 | pfdcp | reported |
 | lock_typical | ≤ 20 ps | 5.0 | | | loop | met |
-| lock_corners | ≤ 20 ps | 5.0 | 70.0 | not finished | loop | missed at ss |
-| lock_hold | ≤ 3 mV | 0.20 | 0.83 | not finished | loop | met at tt, ss |
-| ref_spur | ≤ -35 dBc | -31.5 | -25.3 | not finished | loop | missed |
-| det_jitter | ≤ 25 ps | 39.1 | 154.9 | not finished | loop | missed |
-| power | ≤ 10 mW | 4.03 | | | loop | met |
-| window_margin | ≥ 100 ps | 162.6 | 70.0 | not finished | loop | missed at ss |
+| lock_corners | ≤ 20 ps | 5.0 | 70.0 | 3.0 | loop | missed at ss |
+| lock_hold | ≤ 3 mV | 0.20 | 0.83 | 0.008 | loop | met |
+| ref_spur | ≤ -35 dBc | -31.5 | -25.3 | -35.7 | loop | missed at tt, ss |
+| det_jitter | ≤ 25 ps | 39.1 | 154.9 | 20.9 | loop | missed at tt, ss |
+| power | ≤ 10 mW | 4.03 | met, figure not kept | 5.03 | loop | met |
+| window_margin | ≥ 100 ps | 162.6 | 70.0 | 212.4 | loop | missed at ss |
 | model_agreement, lock_time, random_jitter, pullin_margin | | | | | model | not built |
 | logic and flow rows | | | | | logic, flow | not built |
 
