@@ -97,13 +97,13 @@ Until the logic is built these are the top level's own ports, driven by the benc
 Results
 -------
 
-The figures per row, with the bench and corner that made each, are in the results table of the README. In short,
-at tt on the schematic: the 16 bands span 281 to 980 MHz with 44 % overlap (ccro bench), CK duty is 50.4 to 51.4 %
-over 10 mismatch samples (phases bench), and the lock run at trim code 3 holds lock with a 5.0 ps phase error,
-0.20 mV of control drift and 4.03 mW of supply power (lock run). At ff the same code gives a 3.0 ps phase error,
-20.9 ps of TIE, -35.7 dBc of spur and 5.03 mW; at ss it leaves a 70 ps phase error (lock run). The TIE and spur rows
-are not met at tt and ss, and the static phase offset row is not met at the bang-bang flip code (pfdcp bench); the
-reasons are in the pending list.
+The figures per row, with the bench and corner that made each, are in the results table of the README. In short, at tt
+on the schematic: the 16 bands span 281 to 980 MHz with 44 % overlap (ccro bench), CK duty is 50.4 to 51.4 % over 10
+mismatch samples (phases bench), and the lock run at trim code 3 holds lock with a 5.0 ps phase error, 0.20 mV of
+control drift and 4.03 mW of supply power (lock run). At ff the same code gives a 3.0 ps phase error, 20.9 ps of TIE,
+-35.7 dBc of spur and 5.03 mW; at ss it leaves a 70 ps phase error (lock runs at ff and ss, schematic). The TIE and
+spur rows are not met at tt and ss, and the static phase offset row is not met at the bang-bang flip code (pfdcp
+bench); the reasons are in the pending list.
 
 Blocks
 ------

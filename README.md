@@ -21,7 +21,8 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads); nothing is drawn or extracted yet. Each comes from the sign-off bench named, run at the corner shown by
 `signoff sim signoff/rajtxclock.toml BENCH --corner C` (10 mismatch samples where the row asks for them), on the
-design as committed with this table. Rows that are not met stand in `signoff/pending` with their reasons.
+design as committed with this table. The ss power of the lock run is from the loop bench of `.ci/run` (`signoff run`)
+on a clean clone of the same design. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -45,13 +46,14 @@ design as committed with this table. Rows that are not met stand in `signoff/pen
 | model_agreement, lock_time, random_jitter, pullin_margin | | | | | model | not built |
 | logic and flow rows | | | | | logic, flow | not built |
 
-The lock run starts at the band and VCTRL that its own search finds at the corner (band 6 at 0.683 V at tt, band 2
-at 0.677 V at ss, band 10 at 0.801 V at ff), with the reference stepped by +100 ps after the fourth edge, and runs 60
+The lock run starts at the band and VCTRL that its own search finds at the corner (band 6 at 0.683 V at tt, band 2 at
+0.677 V at ss, band 10 at 0.801 V at ff), with the reference stepped by +100 ps after the fourth edge, and runs 60
 reference cycles at 100 time steps a CK cycle. Its trim code is fixed at 3, the bang-bang flip code that the pfdcp
 bench finds at tt, at every corner, until the logic's background trim settles it. At the middle code 32 the PFD and
-pump balance with the feedback tap 37 ps after the reference tap (phase error 37.3 ps at tt). The injected edge
-itself stays off by the REF stage's mismatch to A2 (static_phase_offset), which sets the TIE and spur. The power
-figure is the IP's own supply in lock with CK and CKB loaded; the logic's share comes with the logic.
+pump balance with the feedback tap 37 ps after the reference tap (phase error 37.3 ps, lock run at tt with code 32,
+schematic). The injected edge itself stays off by the REF stage's mismatch to A2 (static_phase_offset), which sets the
+TIE and spur. The power figure is the IP's own supply in lock with CK and CKB loaded; the logic's share comes with the
+logic.
 
 Plots: doc/plots/tuning_tt.png (the 16 bands at the window ends, ccro bench at tt, schematic) and
 doc/plots/lock_tt.png (phase error at each reference edge and VCTRL, lock run at tt with trim code 3, schematic), made by

@@ -4,8 +4,8 @@
 
 `signoff sim signoff/rajtxclock.toml loop --corner ff` (trim code 3, schematic) printed vctrl_drift_mv = 0.0076 and
 reported the row lock_hold as not measured: a value that small against a 3 mV limit looked to the sign-off like a
-figure printed in volts. The full `signoff run` passed the row, because there the tt and ss figures (0.20 and 0.83 mV)
-stood beside it.
+figure printed in volts. The full `signoff run` of the CI before it passed the row, with the tt and ss figures (0.20 and
+0.83 mV) in the same run.
 
 ## Cause
 
