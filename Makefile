@@ -37,7 +37,7 @@ build/netlists build/symbols:
 .PHONY: netlists symbols
 
 # SET-UP AND TESTS
-PIP_PACKAGES := numpy scipy pytest matplotlib
+PIP_PACKAGES := numpy scipy pytest matplotlib cocotb
 
 setup:
 	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
@@ -51,3 +51,22 @@ lock: setup netlists
 	signoff sim signoff/rajtxclock.toml loop --corner tt
 
 .PHONY: setup test lock
+
+# LOGIC
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl-check: $(RTL)
+	iverilog -g2012 -o /dev/null $(RTL)
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL) --top rajtxclock_logic; synth -top rajtxclock_logic; check -assert"
+
+reset-test: $(RTL) tests/logic/reset_tb.sv | build/logic
+	iverilog -g2012 -o build/logic/reset.vvp $(RTL) tests/logic/reset_tb.sv
+	vvp -n build/logic/reset.vvp
+
+logic-bench: setup
+	signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic
+
+build/logic:
+	mkdir -p $@
+
+.PHONY: rtl-check reset-test logic-bench
