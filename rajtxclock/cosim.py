@@ -189,8 +189,8 @@ class Harness:
         await Timer(1000, unit="ps")
         return int(self.dut.REG_RDATA.value)
 
-    def peek(self, address):
-        """Readback without waiting, for an address already set."""
+    def peek(self):
+        """Readback of the address already on REG_ADDR, without waiting."""
         return int(self.dut.REG_RDATA.value)
 
     @property
@@ -243,10 +243,15 @@ def simulate(test_module, workdir, environment, testcase=None, test_dir=None):
     for folder in filter(None, (test_dir, ROOT)):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    results = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=workdir,
-                          testcase=testcase, results_xml=str(workdir / "results.xml"), seed=1,
-                          extra_env=environment,
-                          log_file=workdir / "sim.log")
+    results = workdir / "results.xml"
+    results.unlink(missing_ok=True)
+
+    # Under pytest the runner exits on a failed test, so its results file is read here in every case.
+    try:
+        runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=workdir, testcase=testcase,
+                    results_xml=str(results), seed=1, extra_env=environment, log_file=workdir / "sim.log")
+    except SystemExit:
+        pass
     return get_results(results)
 
 
