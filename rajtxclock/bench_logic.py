@@ -38,13 +38,21 @@ def logic_cases(folder, params):
     return cases, failures, results
 
 
+def show(value):
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    if isinstance(value, list):
+        return "[" + " ".join(show(item) for item in value) + "]"
+    return str(value)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     unknown = reset_test(folder / "reset")
     cases, failures, results = logic_cases(folder / "cases", PARAMS_TT)
 
     for result in results:
-        notes = ", ".join(f"{key} {value}" for key, value in result.items() if key not in ("case", "failed"))
+        notes = ", ".join(f"{key} {show(value)}" for key, value in result.items() if key not in ("case", "failed"))
         verdict = "missed: " + "; ".join(result["failed"]) if result["failed"] else "passed"
         print(f"# case {result['case']} {verdict}" + (f" ({notes})" if notes else ""))
     if len(results) != cases:

@@ -227,7 +227,7 @@ async def cold_start_test(dut):
         await harness.cycles(COLD_START_HOLD)
     faults = await harness.read(FAULTS)
     write_record(os.environ["RAJTXCLOCK_RECORD"], harness.record, release=harness.release,
-                 lock_time=harness.lock_time(), faults=fault_names(faults), lock=harness.lock, fault=harness.fault)
+                 lock_time=harness.lock_time(), faults=fault_names(faults))
 
 
 def simulate(test_module, workdir, environment, testcase=None, test_dir=None):
@@ -237,7 +237,7 @@ def simulate(test_module, workdir, environment, testcase=None, test_dir=None):
     workdir = Path(workdir).resolve()
     build = workdir / "sim_build"
     runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"), always=True,
                  log_file=workdir / "build.log")
     # The runner hands its own sys.path to the simulator as PYTHONPATH.
     for folder in filter(None, (test_dir, ROOT)):
@@ -258,8 +258,8 @@ def simulate(test_module, workdir, environment, testcase=None, test_dir=None):
 def cold_start(params_path, workdir, **plant_options):
     """Cold start of the logic with a plant built from params_path, from reset release.
 
-    Returns the record (time, band, trim, vctrl, lock, fault, phase_error at each reference edge), the release
-    time, lock_time in seconds (None if LOCK never rose), the sticky fault names and the final LOCK and FAULT.
+    Returns the record (lists of time, band, trim, vctrl, lock, fault and phase_error at each reference edge),
+    the release time, lock_time in seconds (None if LOCK never rose) and the names of the sticky fault flags.
     Raises RuntimeError when the simulation does not run to its end.
     """
     workdir = Path(workdir).resolve()

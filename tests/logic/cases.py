@@ -92,9 +92,11 @@ async def band_short(dut, name, shortfall):
     checks.notes["frequency_scale"] = scale
     harness = await started(dut, frequency_scale=scale)
     await settle(harness, 2 * START_LIMIT)
+    flags = await faults(harness)
+    checks.notes.update(faults=sorted(flags), bands=sorted(set(harness.record["band"])))
     checks.expect(harness.fault, "no FAULT")
     checks.expect(not any(harness.record["lock"]), "LOCK was raised")
-    checks.expect("band_range" in await faults(harness), "band range flag not set")
+    checks.expect("band_range" in flags, "band range flag not set")
     checks.finish()
 
 
@@ -258,14 +260,17 @@ async def case_drift(dut):
     harness = await started(dut, vdd=1.89, temp=-40.0)
     await settle(harness)
     checks.expect(harness.lock, "no LOCK at 1.89 V and -40 C")
-    held = True
-    steps = 1500
-    path = [(1.89 - 0.18 * k / steps, -40.0 + 165.0 * k / steps) for k in range(steps + 1)]
-    for vdd, temp in path + path[::-1]:
-        harness.plant.set_environment(vdd, temp)
-        await harness.cycles(1)
-        held = held and harness.lock
-    checks.notes["vctrl_range"] = [min(harness.record["vctrl"][-2 * steps:]), max(harness.record["vctrl"][-2 * steps:])]
-    checks.expect(held, "LOCK dropped during the drift")
-    checks.expect(not await faults(harness), "sticky fault flags")
+    if harness.lock:
+        held = True
+        steps = 1500
+        path = [(1.89 - 0.18 * k / steps, -40.0 + 165.0 * k / steps) for k in range(steps + 1)]
+        for vdd, temp in path + path[::-1]:
+            harness.plant.set_environment(vdd, temp)
+            await harness.cycles(1)
+            held = held and harness.lock
+        drift = harness.record["vctrl"][-2 * steps:]
+        checks.notes["vctrl_range"] = [min(drift), max(drift)]
+        checks.expect(held, "LOCK dropped during the drift")
+    checks.notes.update(faults=sorted(await faults(harness)), bands=sorted(set(harness.record["band"])))
+    checks.expect(not checks.notes["faults"], "sticky fault flags")
     checks.finish()

@@ -1,0 +1,139 @@
+# Logic
+
+The logic is a small synchronous design on REF (rtl/, top module `rajtxclock_logic`). The state machine and the
+registers run on REF's rising edge, and every output is retimed on REF's falling edge, so the analog blocks see a
+change half a reference period away from the pump pulses and the injection window. RST_N clears every flop at once
+and is released through two flops on REF, and through two more on DIV for the counter's own domain.
+
+| File | Contents |
+|---|---|
+| rajtxclock_logic.sv | top level, input synchronisers, falling-edge output register |
+| rajtxclock_sequencer.sv | start-up sequence, band search, PLL and MDLL modes, trim, lock and loss of lock |
+| rajtxclock_divcount.sv | DIV counter in its own clock domain and its handshake with REF |
+| rajtxclock_regs.sv | register block |
+| rajtxclock_sync.sv, rajtxclock_reset_sync.sv | two-flop synchroniser and reset synchroniser |
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| REF | in | 75 MHz reference, the logic's clock |
+| RST_N | in | reset, asserted asynchronously, released on REF |
+| REG_ADDR[3:0], REG_WDATA[7:0], REG_WE | in | register port, sampled on REF's rising edge |
+| REG_RDATA[7:0] | out | readback of the addressed register, combinational from REG_ADDR |
+| LOCK, FAULT | out | flags |
+| BAND[3:0], TRIM[5:0], OSC_EN, PAT, PLL_EN, INJ_EN, PRESET | out | to the analog top, changing on REF's falling edge |
+| DIV | in | divided ring clock, clocks the counter |
+| BB | in | bang-bang sign, taken on REF's falling edge and again on the rising edge |
+| ORDER[2:0], VLOW, VHIGH | in | asynchronous, two flops on REF |
+
+## Sequence
+
+The times are in REF cycles (13.33 ns) and are those of the RTL.
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| idle | 0 | preset codes, OSC_EN low | CTRL enable is high |
+| preset | 1 | BAND 8, TRIM 32, PRESET high, OSC_EN, PLL_EN and INJ_EN low | after 4 cycles |
+| ring start | 2 | OSC_EN high, PAT held | ORDER is read after 16 cycles |
+| band search | 3 | PRESET high | after five counts |
+| PLL restart | 5 | PRESET high, PLL_EN low | after 12 cycles (1 on the first entry) |
+| PLL mode | 4 | PRESET low, PLL_EN high | three counts of 64, or a band step, or FAULT |
+| MDLL mode | 6 | INJ_EN high | ORDER is read again after 16 cycles |
+| trim search | 7 | TRIM | after six steps of 16 cycles |
+| tracking | 8 | background trim, LOCK | FAULT on a trim end code |
+| failed | 9 | FAULT high, codes held | restart or reset |
+
+- ORDER[1] alone separates the 200° mode (code 011 against 100 and 101 for Q0 Q1 Q2), so it is the only bit the
+  logic checks. A wrong mode sets the wrong-mode flag and starts again from preset with PAT inverted. The third
+  wrong start raises FAULT. Both the ring start and the check after INJ_EN rises count as starts.
+- The band search counts DIV over 64 cycles after 4 cycles of settling. Four binary steps keep a band when its count
+  is above 64 (too fast, so the answer is that code or slower). The last binary count already holds one band of the
+  boundary pair, so a fifth count measures the other, and the band whose count is nearer 64 is kept (the faster on
+  a tie).
+- Every entry to PLL mode passes the PLL restart state, which also holds VCTRL at VPRE again after a band step.
+  Counts then follow each other with 4 cycles between them. At the end of each count VLOW high steps the band one
+  code faster and VHIGH high one code slower, whatever the count. A count other than 64 steps the band by its sign
+  only when neither is high and 320 cycles (4.3 µs) have passed since PLL mode began. Three counts of 64 in a row
+  with VLOW and VHIGH low move on to MDLL mode. A step past band 0 or 15 sets the band-range flag and FAULT. A third
+  step sets the PLL-timeout flag and FAULT, so at most two steps are taken.
+- The trim search is binary from code 32. Each step waits 8 cycles and then sums BB over the next 8. BB high means
+  the feedback edge is late, which a lower code corrects, so a bit is kept only when BB was mostly low.
+- Background trim sums BB over 16 cycles and moves TRIM one code against the sum (no move on a tie). A move to 0 or
+  63 sets the trim-end flag and FAULT. LOCK rises once the direction of the moves has reversed twice, with VLOW and
+  VHIGH low and TRIM off its ends.
+- After LOCK, any of these drops LOCK and sets the loss-of-lock flag: BB unchanged for 256 cycles, VLOW or VHIGH
+  high, ORDER[1] low for 4 cycles. The reversal count starts again, so LOCK can rise again without a restart.
+
+With trim freeze or manual trim the direction is still worked out every 16 cycles and its reversals still count
+toward LOCK, but TRIM does not move. Manual band skips the band search, and PLL-mode steps then change only the
+internal code.
+
+## DIV count
+
+The counter is clocked by DIV and enabled by a window that the REF side holds high for 64 cycles. The window
+crosses to DIV through two flops, and the counter starts again at 1 on the first DIV edge that sees it high. The
+counter's own copy of the window returns to REF through two flops. REF reads the count only after that returned
+level has fallen, by which time the count has been still for at least two REF cycles, so the eight bits cross as
+held data. If DIV does not answer within 31 cycles of the window's end the count reads 0. The count saturates at
+255.
+
+## Registers
+
+| Addr | Name | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable (reset 1), 1 restart (reads 0), 2 manual band, 3 manual trim, 4 trim freeze |
+| 1 | STATUS | 0 LOCK, 1 FAULT, 7:4 state code |
+| 2 | BAND | 3:0 band code on the pin; a write sets the manual band (reset 8) |
+| 3 | TRIM | 5:0 trim code on the pin; a write sets the manual trim (reset 32) |
+| 4 | FAULTS | 0 wrong mode, 1 band range, 2 PLL timeout, 3 trim end, 4 loss of lock; sticky, write 1 to clear |
+| 5 | ORDER | 2:0 ORDER code at the last check, 5:4 wrong starts |
+| 6 | COUNT | last DIV count |
+| 7 | ID | design revision, 0x01 |
+
+A flag raised in the cycle of its clear stays set. Enable low holds the sequencer in idle, and restart starts the
+sequence again from preset with the wrong-start count cleared.
+
+## Benches
+
+The reset test (tests/logic/reset_tb.sv, Icarus) asserts RST_N, then walks the register port over 200 cycles with
+DIV still and checks every output bit on both REF edges. It prints the number of output bits that were ever X or Z.
+
+The logic bench (bench `logic`, rajtxclock/bench_logic.py) runs the reset test and the cocotb cases of
+tests/logic/cases.py, closed around the model's plant at its tt parameter file through rajtxclock/cosim.py. The
+harness steps the plant at every REF rising edge with the logic's outputs as they stand and plays the plant's DIV
+edges, BB, ORDER, VLOW and VHIGH back into the logic within that period. The simulator's REF period is 13.334 ns
+because it counts whole picoseconds; the plant keeps its own 75 MHz time. `cosim.cold_start` runs the cold start
+alone for the model bench.
+
+| Case | Expected outcome |
+|---|---|
+| cold_start | LOCK within 15 µs, held 300 cycles, no fault flag |
+| band_short_1pct, band_short_3pct | band 0 at the window's fast end (0.30 V) 1 % or 3 % short of 600 MHz: FAULT with band range, never LOCK |
+| trim_out_of_reach | offset of the lock point's middle value plus twice the trim's reach: FAULT with trim end, never LOCK |
+| wrong_first_start | first start in the 80° mode: one retry, then LOCK |
+| three_wrong_starts | 80°, 320° and 80° starts: FAULT with three wrong starts |
+| pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code faster at that count |
+| reference_jump | REF moved by half a period after LOCK: LOCK low and the loss-of-lock flag |
+| vctrl_window_end | supply stepped to 85 % after LOCK, VCTRL runs to the window's end: LOCK low and the loss-of-lock flag |
+| registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
+| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C and back over 3000 cycles |
+
+## Results
+
+From `signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic` on the hand-set tt
+parameter file of the model (model, not a fit to transistors):
+
+| Figure | Value |
+|---|---|
+| unknown_outputs | 0 |
+| cases | 11 |
+| failures | 3 (band_short_1pct, band_short_3pct, drift) |
+| cold-start lock time | 10.89 µs (band 6, TRIM settling between codes 2 and 4) |
+
+The three misses come from PLL mode failing to pull in when the ring starts slow (see the note on PLL-mode pull-in).
+The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy with the same bench, gave 4 failures,
+with pll_count_64_vlow missed.
+
+`rtl-check` in the Makefile runs Icarus and Yosys (read_slang, synth, check -assert) on the RTL; synthesis gives no
+latch and no warning. The OpenROAD flow has not been run on it.

@@ -1,0 +1,31 @@
+# Logic: PLL mode does not pull in from a slow ring
+
+Three cases of the logic bench miss because PLL mode runs VCTRL to the slow end when the ring starts slower than
+8 × REF (logic bench at tt, model with its hand-set tt parameter file):
+
+- drift: at 1.89 V and −40 C the band search counts 67 at band 7 and 62 at band 8 and keeps band 8. In PLL mode
+  VCTRL rises from VPRE (0.626 V) past VHIGH, the band steps slower to 9 and then 10, and the third step raises
+  FAULT with the PLL-timeout flag. The drift itself is never reached.
+- band_short_1pct and band_short_3pct: every band is slow, the search ends at band 0, and VCTRL again runs to
+  VHIGH. The band steps slower twice and FAULT comes with the PLL-timeout flag instead of the band-range flag.
+  LOCK never rises, so no false LOCK is given.
+
+The counts above come from a debugging run of the same cold start that logged the COUNT register every cycle; it is
+not kept in the project. The bench's own outcome lines give the flags and bands.
+
+## Cause
+
+This is not in the logic. The PFD and the BB sampler take REF only inside the injection window. With the ring slow
+by 3 to 6 %, REF moves 0.4 to 0.8 ns earlier against the ring every cycle after PLL_EN realigns the divider, so it
+leaves the window within a few cycles. From then on the PFD sees only the feedback edge, the pump gives DN pulses
+alone and VCTRL rises, which slows the ring further. A ring that starts fast should lose REF on the other side and
+be pulled the right way by the same DN pulses, but we have not run that case. The tt cold start locks because band 6
+counts exactly 64 at VPRE there, so REF stays in the window.
+
+The band-step rule then acts on a VHIGH that the lost pull-in caused, and steps the band the wrong way.
+
+## Status
+
+Not fixed. The fix belongs to the PFD or divider (taking REF outside the window while INJ_EN is low, or a frequency
+detector for PLL mode), or to the band-step rule of the architecture (a VHIGH with a count below 64 read as a lost
+pull-in). The logic follows the architecture's rule as written, and the three cases stay in as misses.
