@@ -57,7 +57,8 @@ RTL := $(sort $(wildcard rtl/*.sv))
 
 rtl-check: $(RTL)
 	iverilog -g2012 -o /dev/null $(RTL)
-	TMPDIR=/tmp yosys -q -p "read_slang $(RTL) --top rajtxclock_logic; synth -top rajtxclock_logic; check -assert"
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL) --top rajtxclock_logic; synth -top rajtxclock_logic; check -assert; \
+	  select -assert-none t:*DLATCH*"
 
 reset-test: $(RTL) tests/logic/reset_tb.sv | build/logic
 	iverilog -g2012 -o build/logic/reset.vvp $(RTL) tests/logic/reset_tb.sv

@@ -11,12 +11,11 @@ from rajtxclock.model import PARAMS_TT
 CASES = Path(__file__).resolve().parent.parent / "tests" / "logic"
 
 
-def reset_test(folder):
+def reset_test(folder, sources=cosim.RTL, testbench=CASES / "reset_tb.sv"):
     """Outputs left unknown after reset, from the Icarus reset test."""
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, cosim.RTL), str(CASES / "reset_tb.sv")],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(testbench)], check=True)
     log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     (folder / "reset.log").write_text(log)
     found = re.findall(r"^unknown_outputs = (\d+)$", log, re.MULTILINE)

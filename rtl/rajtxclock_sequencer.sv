@@ -373,7 +373,8 @@ module rajtxclock_sequencer (
             else if (order_bad != ORDER_BAD_CYCLES) order_bad <= order_bad + 3'd1;
             if (manual_trim) trim_code <= trim_manual;
 
-            if (!lock && reversals >= 2'd2 && !vlow && !vhigh && trim != 6'd0 && trim != 6'd63) lock <= 1'b1;
+            if (!lock && reversals >= 2'd2 && !vlow && !vhigh && order_bad == 3'd0 && trim != 6'd0 && trim != 6'd63)
+              lock <= 1'b1;
 
             if (timer[3:0] == 4'd15) begin
               timer  <= '0;

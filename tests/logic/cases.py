@@ -211,6 +211,40 @@ async def case_vctrl_window_end(dut):
     await loss_of_lock(dut, "vctrl_window_end", supply_step, 600)
 
 
+# The ring is read in the 80 degree mode from the lock on, so LOCK must fall and stay low.
+@cocotb.test()
+async def case_wrong_order_in_lock(dut):
+    checks = Checks("wrong_order_in_lock")
+    harness = await started(dut)
+    await settle(harness)
+    checks.expect(harness.lock, "no LOCK before the wrong order")
+    harness.force["ORDER"] = 0b001
+    dropped = await harness.until(lambda: not harness.lock, 10)
+    checks.expect(dropped, "LOCK held 10 cycles after the wrong order")
+    checks.expect(not await harness.until(lambda: harness.lock, 300), "LOCK rose again with the wrong order")
+    checks.expect("loss_of_lock" in await faults(harness), "loss-of-lock flag not set")
+    checks.finish()
+
+
+# With the trim frozen, a BB held high must drop LOCK after 256 cycles and not before.
+@cocotb.test()
+async def case_bb_held(dut):
+    checks = Checks("bb_held")
+    harness = await started(dut)
+    await settle(harness)
+    checks.expect(harness.lock, "no LOCK before BB is held")
+    await harness.write(CTRL, ENABLE | TRIM_FREEZE)
+    harness.force["BB"] = 1
+    start = len(harness.record["lock"])
+    dropped = await harness.until(lambda: not harness.lock, 300)
+    held = len(harness.record["lock"]) - start
+    checks.notes["cycles_to_drop"] = held
+    checks.expect(dropped, "LOCK held 300 cycles with BB high")
+    checks.expect(250 <= held <= 262, f"LOCK fell {held} cycles after BB was held")
+    checks.expect("loss_of_lock" in await faults(harness), "loss-of-lock flag not set")
+    checks.finish()
+
+
 # REGISTERS
 @cocotb.test()
 async def case_registers(dut):

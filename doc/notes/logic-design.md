@@ -63,7 +63,8 @@ The times are in REF cycles (13.33 ns) and are those of the RTL.
   63 sets the trim-end flag and FAULT. LOCK rises once the direction of the moves has reversed twice, with VLOW and
   VHIGH low and TRIM off its ends.
 - After LOCK, any of these drops LOCK and sets the loss-of-lock flag: BB unchanged for 256 cycles, VLOW or VHIGH
-  high, ORDER[1] low for 4 cycles. The reversal count starts again, so LOCK can rise again without a restart.
+  high, ORDER[1] low for 4 cycles. The reversal count starts again, so LOCK can rise again without a restart, but
+  not while ORDER[1] is low.
 
 With trim freeze or manual trim the direction is still worked out every 16 cycles and its reversals still count
 toward LOCK, but TRIM does not move. Manual band skips the band search, and PLL-mode steps then change only the
@@ -116,6 +117,8 @@ alone for the model bench.
 | pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code faster at that count |
 | reference_jump | REF moved by half a period after LOCK: LOCK low and the loss-of-lock flag |
 | vctrl_window_end | supply stepped to 85 % after LOCK, VCTRL runs to the window's end: LOCK low and the loss-of-lock flag |
+| wrong_order_in_lock | ORDER held at an 80° code after LOCK: LOCK low within 10 cycles, not raised again in 300, loss-of-lock flag |
+| bb_held | trim frozen and BB held high after LOCK: LOCK low 250 to 262 cycles later, loss-of-lock flag |
 | registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
 | drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C and back over 3000 cycles |
 
@@ -127,13 +130,13 @@ parameter file of the model (model, not a fit to transistors):
 | Figure | Value |
 |---|---|
 | unknown_outputs | 0 |
-| cases | 11 |
+| cases | 13 |
 | failures | 3 (band_short_1pct, band_short_3pct, drift) |
 | cold-start lock time | 10.89 µs (band 6, TRIM settling between codes 2 and 4) |
 
 The three misses come from PLL mode failing to pull in when the ring starts slow (see the note on PLL-mode pull-in).
-The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy with the same bench, gave 4 failures,
-with pll_count_64_vlow missed.
+The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy of the 11-case bench with
+`python3 -m rajtxclock.bench_logic`, gave 4 failures with pll_count_64_vlow missed, against 3 on the clean copy.
 
 `rtl-check` in the Makefile runs Icarus and Yosys (read_slang, synth, check -assert) on the RTL; synthesis gives no
 latch and no warning. The OpenROAD flow has not been run on it.
