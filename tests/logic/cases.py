@@ -50,6 +50,15 @@ async def settle(harness, limit=START_LIMIT):
     await harness.until(lambda: harness.lock or harness.fault, limit)
 
 
+async def locked(dut, name, **options):
+    """A case's checks and a harness whose cold start has ended in LOCK, or that check failed."""
+    checks = Checks(name)
+    harness = await started(dut, **options)
+    await settle(harness)
+    checks.expect(harness.lock, "no LOCK after the cold start")
+    return checks, harness
+
+
 async def faults(harness):
     value = await harness.read(FAULTS)
     return {name for name, bit in FAULT_BITS.items() if value >> bit & 1}
@@ -180,10 +189,7 @@ async def case_pll_count_64_vlow(dut):
 
 # LOSS OF LOCK
 async def loss_of_lock(dut, name, disturb, limit):
-    checks = Checks(name)
-    harness = await started(dut)
-    await settle(harness)
-    checks.expect(harness.lock, "no LOCK before the disturbance")
+    checks, harness = await locked(dut, name)
     disturb(harness.plant, checks.notes)
     dropped = await harness.until(lambda: not harness.lock, limit)
     checks.notes["vctrl_end"] = harness.record["vctrl"][-1]
@@ -214,10 +220,7 @@ async def case_vctrl_window_end(dut):
 # The ring is read in the 80 degree mode from the lock on, so LOCK must fall and stay low.
 @cocotb.test()
 async def case_wrong_order_in_lock(dut):
-    checks = Checks("wrong_order_in_lock")
-    harness = await started(dut)
-    await settle(harness)
-    checks.expect(harness.lock, "no LOCK before the wrong order")
+    checks, harness = await locked(dut, "wrong_order_in_lock")
     harness.force["ORDER"] = 0b001
     dropped = await harness.until(lambda: not harness.lock, 10)
     checks.expect(dropped, "LOCK held 10 cycles after the wrong order")
@@ -229,10 +232,7 @@ async def case_wrong_order_in_lock(dut):
 # With the trim frozen, a BB held high must drop LOCK after 256 cycles and not before.
 @cocotb.test()
 async def case_bb_held(dut):
-    checks = Checks("bb_held")
-    harness = await started(dut)
-    await settle(harness)
-    checks.expect(harness.lock, "no LOCK before BB is held")
+    checks, harness = await locked(dut, "bb_held")
     await harness.write(CTRL, ENABLE | TRIM_FREEZE)
     harness.force["BB"] = 1
     start = len(harness.record["lock"])
