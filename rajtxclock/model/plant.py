@@ -95,9 +95,9 @@ class NodeDelay:
 
 
 # TUNING
-def ring_frequency(ring, band, vctrl_nominal):
-    """Free-running 200 degree mode frequency at the nominal supply and temperature."""
-    x = vctrl_nominal - ring["v_center"]
+def ring_frequency(ring, band, vsg):
+    """Free-running 200 degree mode frequency at the supply and temperature of the fit."""
+    x = vsg - ring["vsg_center"]
     a0, a_band, a_v, a_vv, a_bv = ring["log_f"]
     return math.exp(a0 + a_band * band + a_v * x + a_vv * x * x + a_bv * band * x)
 
@@ -209,10 +209,9 @@ class Plant:
 
     def period(self, band, vctrl):
         ring = self.ring
-        nominal = vctrl + (ring["vdd_nominal"] - self.vdd)
-        f = ring_frequency(ring, band, nominal)
-        f *= 1.0 + ring["supply_sensitivity"] * (self.vdd - ring["vdd_nominal"])
-        f *= 1.0 + ring["temperature_sensitivity"] * (self.temp - ring["temp_nominal"])
+        f = ring_frequency(ring, band, self.vdd - vctrl)
+        f *= 1.0 + ring["supply_sensitivity"] * (self.vdd - self.params["vdd"])
+        f *= 1.0 + ring["temperature_sensitivity"] * (self.temp - self.params["temp"])
         return 1.0 / (f * self.frequency_scale)
 
     def lock_point(self, trim):
