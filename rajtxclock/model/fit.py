@@ -159,3 +159,78 @@ def fit_tuning(points, center):
     coefficients, *_ = np.linalg.lstsq(rows, values, rcond=None)
     residual = float(np.max(np.abs(rows @ coefficients - values)))
     return [float(c) for c in coefficients], residual
+
+
+# NODE DELAY AGAINST SKEW
+SKEW_RATIOS = np.linspace(-1.5, 2.5, 17)   # coupling lag as a share of the guessed stage delay
+
+
+def logistic_delay(skew, early, late, center, width):
+    return early + (late - early) / (1.0 + np.exp(-(skew - center) / width))
+
+
+def skew_run(corner, name, band, vloc, stage_guess):
+    from rajtxclock.bench_pfdcp import band_instances, subckt_ports
+
+    ports = subckt_ports(corner.netlist.read_text(), "ccro_band")
+    half = 8 * stage_guess
+    edge = 60e-12
+    main, coupling = [(0.0, 0.0)], [(0.0, 0.0)]
+    level = 0.0
+    times = []
+    for k, ratio in enumerate(np.repeat(SKEW_RATIOS, 2)):
+        start = (k + 1) * half
+        skew = ratio * stage_guess
+        times.append((start, skew))
+        new = vloc - level
+        main += [(start, level), (start + edge, new)]
+        coupling += [(start + skew, level), (start + skew + edge, new)]
+        level = new
+    stop = (len(times) + 1) * half
+    coupling.sort()
+    stimulus = "\n".join([f".param vdd={corner.vdd} vloc={vloc:.5f}", f"vm msrc 0 {pwl(main)}",
+                          f"vc csrc 0 {pwl(coupling)}", *band_instances(ports, ("mnode", "cnode", "out"), band)])
+    control = write_control(["v(mnode)", "v(cnode)", "v(out)"], stop, stage_guess / 40, f"{name}.txt")
+    corner.simulate(name, "node_skew.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t, mid = data["time"], vloc / 2
+    points = []
+    for index, (start, _) in enumerate(times):
+        # Inputs swing the same way, so the output edge is the opposite one.
+        rising = index % 2 == 0
+        into, out_edge = ("rise", "fall") if rising else ("fall", "rise")
+        window = (start, start + half)
+        t_main = one_edge(t, data["v(mnode)"], mid, "fall" if rising else "rise", *window)
+        t_coupling = one_edge(t, data["v(cnode)"], mid, "fall" if rising else "rise", start - half / 2, start + half)
+        t_out = one_edge(t, data["v(out)"], mid, into, t_main, start + half)
+        points.append((t_coupling - t_main, t_out - t_main))
+    return points
+
+
+def one_edge(t, v, level, edge, start, stop):
+    times = measure.crossings(t, v, level, edge)
+    inside = times[(times >= start) & (times <= stop)]
+    if inside.size != 1:
+        raise ValueError(f"{inside.size} {edge} edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, not one")
+    return float(inside[0])
+
+
+def fit_shape(points):
+    """Dimensionless node-delay shape, scaled by tau = T/9 of the period the shape itself predicts."""
+    from scipy.optimize import brentq, curve_fit
+
+    skews = np.array([s for s, _ in points])
+    delays = np.array([d for _, d in points])
+    if skews.size < 6:
+        raise ValueError("too few skew points for the node-delay fit")
+    guess = [delays.min(), delays.max(), float(np.median(skews)), float(np.ptp(skews)) / 8]
+    (early, late, center, width), _ = curve_fit(logistic_delay, skews, delays, p0=guess, maxfev=20000)
+    if not 0 < early < late or width <= 0:
+        raise ValueError(f"node-delay fit is not a rising step: early {early:.3e}, late {late:.3e}, width {width:.3e}")
+    residual = float(np.max(np.abs(logistic_delay(skews, early, late, center, width) - delays)))
+
+    # In the 200 degree mode the coupling input lags by T/9 and the node delay is T/6.
+    period = 9 * brentq(lambda s: logistic_delay(s, early, late, center, width) - 1.5 * s, 1e-13, 1e-8)
+    tau = period / 9
+    shape = {"early": early / tau, "late": late / tau, "center": center / tau, "width": width / tau}
+    return shape, period, residual

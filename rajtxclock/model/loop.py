@@ -1,0 +1,118 @@
+"""Loop figures of the plant: lock, the reference step, and the recursion fitted to it."""
+
+import cmath
+import math
+
+import numpy as np
+
+from .interface import F_REF, T_REF, Controls
+from .plant import Plant, load_params
+
+PULL_IN_CYCLES = 600
+SETTLE_CYCLES = 400
+SETTLED = 0.01e-12
+
+
+def recursion(p):
+    """beta and G of p[k+1] = (1 - beta) p[k] + u[k], u[k+1] = u[k] - G p[k+1], fitted to a response.
+
+    Eliminating u gives p[k+2] = (2 - beta - G) p[k+1] - (1 - beta) p[k].
+    """
+    p = np.asarray(p, dtype=float)
+    if p.ndim != 1 or p.size < 4 or not np.all(np.isfinite(p)):
+        raise ValueError("the response needs at least four finite values")
+    rows = np.column_stack([p[1:-1], p[:-2]])
+    (a1, a2), *_ = np.linalg.lstsq(rows, p[2:], rcond=None)
+    beta = 1.0 + a2
+    gain = 2.0 - beta - a1
+    return float(beta), float(gain)
+
+
+def poles(beta, gain):
+    a1, a2 = 2.0 - beta - gain, -(1.0 - beta)
+    root = cmath.sqrt(a1 * a1 + 4 * a2)
+    return (a1 + root) / 2, (a1 - root) / 2
+
+
+def damping(beta, gain):
+    """Damping of the dominant pole pair, mapped to s by z = exp(s T_REF)."""
+    z = max(poles(beta, gain), key=abs)
+    s = cmath.log(z)
+    if abs(s.imag) < 1e-12:
+        return 1.0 if s.real < 0 else 0.0
+    return -s.real / abs(s)
+
+
+def closed_loop(beta, gain, f):
+    """Ring phase over reference phase at frequency f: L / (z - 1 + L), L = beta + G z / (z - 1)."""
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * T_REF)
+    loop = beta + gain * z / (z - 1)
+    return loop / (z - 1 + loop)
+
+
+def bandwidth(beta, gain):
+    """-3 dB frequency of the closed loop, in Hz."""
+    f = np.geomspace(1e3, F_REF / 2, 4000)
+    magnitude = np.abs(closed_loop(beta, gain, f))
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("the closed loop stays above -3 dB up to half the reference frequency")
+    k = below[0]
+    if k == 0:
+        raise ValueError("the closed loop is below -3 dB at the lowest frequency")
+    return float(np.interp(1 / math.sqrt(2), [magnitude[k], magnitude[k - 1]], [f[k], f[k - 1]]))
+
+
+def pll_damping(kt, icp, r, c1, c2, divide=8):
+    """Damping of PLL mode (injection off), from the continuous-time loop with R, C1 and C2.
+
+    kt is |dT_CK/dVCTRL| in s/V; the VCO gain in rad/s/V is 2 pi kt f_CK^2. The third-order loop's dominant pair
+    is found from the roots of s^3 R C1 C2 + s^2 (C1 + C2) + K (1 + s R C1), with K = Kvco ICP / (2 pi N).
+    """
+    f_ck = divide * F_REF
+    kvco = 2 * math.pi * kt * f_ck ** 2
+    k = kvco * icp / (2 * math.pi * divide)
+    roots = np.roots([r * c1 * c2, c1 + c2, k * r * c1, k])
+    pair = [root for root in roots if abs(root.imag) > 1e-9 * abs(root)]
+    if not pair:
+        return 1.0, float(max(abs(root) for root in roots)) / (2 * math.pi)
+    root = max(pair, key=lambda value: value.imag)
+    return float(-root.real / abs(root)), float(abs(root)) / (2 * math.pi)
+
+
+# LOCK AND STEP
+def locked_plant(params, band, vctrl, trim, **options):
+    """A plant pulled into MDLL lock at the given band, trim and VCTRL.
+
+    The ring frequency is scaled so that the fitted tuning gives exactly eight reference periods at vctrl,
+    because vctrl comes from a transistor search that the fit meets only to its residual.
+    """
+    params = load_params(params)
+    probe = Plant(params, **options)
+    scale = probe.period(band, vctrl) / (T_REF / 8)
+    plant = Plant(params, frequency_scale=scale * options.pop("frequency_scale", 1.0), **options)
+    plant._state.filter.hold(vctrl - plant.vdd)
+
+    base = dict(band=band, trim=trim, osc_en=1, preset=0, pll_en=1)
+    for _ in range(4):
+        plant.step(Controls(band=band, trim=trim, osc_en=0, preset=0))
+        plant._state.filter.hold(vctrl - plant.vdd)
+    for _ in range(PULL_IN_CYCLES):
+        plant.step(Controls(**base, inj_en=0))
+    last = None
+    for _ in range(SETTLE_CYCLES):
+        outputs = plant.step(Controls(**base, inj_en=1))
+        if last is not None and abs(outputs.phase_error - last) < SETTLED:
+            break
+        last = outputs.phase_error
+    else:
+        raise ValueError("the plant did not settle in MDLL mode")
+    return plant, Controls(**base, inj_en=1)
+
+
+def step_response(params, step_s, edges, band, vctrl, trim):
+    """p[k] at each reference edge after a reference step of step_s from lock, less the locked p."""
+    plant, controls = locked_plant(params, band, vctrl, trim)
+    locked = plant.step(controls).phase_error
+    plant.shift_reference(step_s)
+    return np.array([plant.step(controls).phase_error - locked for _ in range(edges)])
