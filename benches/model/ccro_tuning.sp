@@ -1,8 +1,8 @@
 rajtxclock model fit: CCRO frequency by band and control voltage
 
 * SUPPLY AND CONTROL
-* The sources of VCTRL, the band bits and the pattern come from the fit script, which also sets the slots.
-vdd vdd 0 {vdd}
+* The supply, VCTRL, the band bits and the pattern come from the fit script, which also sets the slots. A
+* supply step moves VCTRL with it, so the header's Vsg is held as the filter holds it.
 rb3 b3src bd3 100
 rb2 b2src bd2 100
 rb1 b1src bd1 100

@@ -123,24 +123,26 @@ def slot_periods(t, v, level, starts, lengths):
     return periods
 
 
-def tuning_run(corner, name, vctrl, bands, vdd=None, temp=None, pattern=0):
-    vdd = corner.vdd if vdd is None else vdd
+def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
+    """Period of each slot's band; supplies, one a slot, step VDD and VCTRL together."""
+    supplies = supplies or [corner.vdd] * len(bands)
     slow = (vctrl - WINDOW_LOW) / max(corner.vdd - WINDOW_HIGH_DROP - WINDOW_LOW, 0.1)
     starts, lengths = slot_plan(bands, corner.process, slow)
     stop = starts[-1] + lengths[-1]
     bits = []
     for bit in range(4):
-        levels = [vdd * ((band >> bit) & 1) for band in bands]
+        levels = [corner.vdd * ((band >> bit) & 1) for band in bands]
         bits.append(f"vb{bit} b{bit}src 0 {steps(levels, starts)}")
-    stimulus = "\n".join([f".param vdd={vdd}", f"vctrl vctrl 0 {vctrl:.5f}", *bits,
-                          f"vpat patsrc 0 {vdd * pattern}"])
+    stimulus = "\n".join([f".param vdd={corner.vdd}", f"vdd vdd 0 {steps(supplies, starts)}",
+                          f"vctrl vctrl 0 {steps([vctrl + v - corner.vdd for v in supplies], starts)}", *bits,
+                          f"vpat patsrc 0 {corner.vdd * pattern}"])
     if temp is not None:
         stimulus += f"\n.temp {temp}"
     step = guess_period(bands[0], corner.process) / 40
     control = write_control(["v(pa1)", "v(vloc)"], stop, step, f"{name}.txt")
     corner.simulate(name, "ccro_tuning.sp", stimulus, control)
     data = corner.table(f"{name}.txt")
-    periods = slot_periods(data["time"], data["v(pa1)"], vdd / 2, starts, lengths)
+    periods = slot_periods(data["time"], data["v(pa1)"], corner.vdd / 2, starts, lengths)
     vloc = float(np.mean(data["v(vloc)"][data["time"] > starts[-1] + 0.45 * lengths[-1]]))
     return periods, vloc
 
@@ -234,3 +236,76 @@ def fit_shape(points):
     tau = period / 9
     shape = {"early": early / tau, "late": late / tau, "center": center / tau, "width": width / tau}
     return shape, period, residual
+
+
+# DETECTORS AND PUMP
+DETECTOR_CYCLE = 6e-9
+DETECTOR_SKEWS = np.array([-40, -20, -6, -3, -1, 1, 3, 6, 20, 40]) * 1e-12
+PLL_SKEWS = np.array([-200, -100, 100, 200]) * 1e-12
+DETECTOR_EDGE = 80e-12
+WINDOW_BEFORE = 700e-12
+WINDOW_AFTER = 500e-12
+BB_READ = 2.0e-9
+
+
+def detector_run(corner, name, trim, inj_en, skews, vctrl):
+    vdd, edge = corner.vdd, DETECTOR_EDGE
+    ref, fb, win = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd)]
+    centres = []
+    for k, skew in enumerate(skews):
+        centre = (k + 1) * DETECTOR_CYCLE
+        centres.append(centre)
+        back = centre + DETECTOR_CYCLE / 2
+        ref += [(centre - edge / 2, 0.0), (centre + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
+        fb += [(centre + skew - edge / 2, 0.0), (centre + skew + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
+        opening, closing = centre - WINDOW_BEFORE, centre + WINDOW_AFTER
+        win += [(opening, vdd), (opening + edge, 0.0), (closing, 0.0), (closing + edge, vdd)]
+    stop = (len(skews) + 1) * DETECTOR_CYCLE
+    bits = [f"vt{bit} trim{bit} 0 {vdd * ((trim >> bit) & 1)}" for bit in range(6)]
+    stimulus = "\n".join([f".param vdd={vdd} vctrl={vctrl:.4f}", f"vinj inj_en 0 {vdd * inj_en}", *bits,
+                          f"vref refsrc 0 {pwl(ref)}", f"vfb fbsrc 0 {pwl(fb)}", f"vwin winsrc 0 {pwl(win)}"])
+    control = write_control(["v(up)", "v(dn)", "v(reft)", "v(fbt)", "v(bb)", "i(vam)"], stop, 20e-12, f"{name}.txt")
+    corner.simulate(name, "detectors.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t = data["time"]
+    rows = []
+    for centre, skew in zip(centres, skews):
+        start = centre - DETECTOR_CYCLE / 4
+        charge = integrate(t, data["i(vam)"], start, start + DETECTOR_CYCLE)
+        bb = float(np.interp(centre + BB_READ, t, data["v(bb)"])) > vdd / 2
+        rows.append({"skew": float(skew), "charge": charge, "bb": bb, "centre": centre})
+    return rows, data
+
+
+def integrate(t, i, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]])
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
+
+
+def charge_line(rows):
+    """Pump current (charge per skew, sign so that REF first gives a positive ICP) and the lock skew."""
+    skews = np.array([row["skew"] for row in rows])
+    charges = np.array([row["charge"] for row in rows])
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope >= 0:
+        raise ValueError(f"the pump raises VCTRL when REF leads (slope {slope:.3e} A): the loop would not close")
+    return float(-slope), float(-intercept / slope)
+
+
+def bb_offset(rows):
+    """Skew where BB turns from 0 to 1, the middle of the closest pair that brackets it."""
+    from rajtxclock.bench_pfdcp import flip_bracket
+
+    below, above = flip_bracket([row["skew"] for row in rows], [row["bb"] for row in rows])
+    if below is None or above is None:
+        raise ValueError("the BB decisions do not change sign over the skews")
+    return (below + above) / 2
+
+
+def reset_width(t, up, vdd, centre):
+    """UP pulse width of the cycle at zero skew: the PFD's reset path."""
+    rise = one_edge(t, up, vdd / 2, "rise", centre - 200e-12, centre + 400e-12)
+    fall = one_edge(t, up, vdd / 2, "fall", rise, rise + 2e-9)
+    return fall - rise

@@ -6,6 +6,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 
 from .interface import Controls, Outputs, T_REF
@@ -97,7 +98,8 @@ class NodeDelay:
 # TUNING
 def ring_frequency(ring, band, vsg):
     """Free-running 200 degree mode frequency at the supply and temperature of the fit."""
-    x = vsg - ring["vsg_center"]
+    low, high = ring["vsg_range"]
+    x = min(max(vsg, low), high) - ring["vsg_center"]
     a0, a_band, a_v, a_vv, a_bv = ring["log_f"]
     return math.exp(a0 + a_band * band + a_v * x + a_vv * x * x + a_bv * band * x)
 
@@ -115,6 +117,13 @@ class Filter:
         self.current = 0.0
         self.time = 0.0
         self.bypass = False
+        self.floor = -10.0
+
+    def clamp(self, vdd):
+        """The pump output can't leave the supply, so VCTRL stops at either rail."""
+        self.floor = -vdd
+        self.w = min(max(self.w, -vdd), 0.0)
+        self.w1 = min(max(self.w1, -vdd), 0.0)
 
     def advance(self, time):
         dt = time - self.time
@@ -125,6 +134,7 @@ class Filter:
         if self.bypass:
             self.w += i * dt / (c1 + c2)
             self.w1 = self.w
+            self.w = self.w1 = min(max(self.w, self.floor), 0.0)
             return
 
         # Charge on both capacitors, and the difference across R relaxing with R*C1*C2/(C1+C2).
@@ -134,6 +144,7 @@ class Filter:
         difference = final + (self.w - self.w1 - final) * math.exp(-dt / series)
         self.w = (charge + c1 * difference) / (c1 + c2)
         self.w1 = self.w - difference
+        self.w = min(max(self.w, self.floor), 0.0)
 
     def set_bypass(self, bypass):
         if bypass and not self.bypass:
@@ -214,9 +225,22 @@ class Plant:
         f *= 1.0 + ring["temperature_sensitivity"] * (self.temp - self.params["temp"])
         return 1.0 / (f * self.frequency_scale)
 
-    def lock_point(self, trim):
+    def pump_side(self, trim, inj_en):
+        """UP and DN currents and the charge of the overlap at a trim code, interpolated between fitted codes."""
         pump = self.params["pump"]
-        return pump["lock_point_mid"] + pump["trim_step"] * (trim - 32) + self.extra_offset
+        if not inj_en:
+            pll = pump["pll"]
+            return pll["up"], pll["dn"], pll["overlap_charge"]
+        codes = pump["codes"]
+        up = float(np.interp(trim, codes, pump["up"]))
+        dn = float(np.interp(trim, codes, pump["dn"]))
+        overlap = float(np.interp(trim, codes, pump["overlap_charge"]))
+        return up, dn, overlap + up * self.extra_offset
+
+    def lock_point(self, trim, inj_en=1):
+        """Tap skew (feedback less reference) of zero net pump charge."""
+        up, dn, overlap = self.pump_side(trim, inj_en)
+        return overlap / up if overlap >= 0 else overlap / dn
 
 
 # STATE
@@ -381,6 +405,7 @@ class _State:
     # RING
     def tau(self):
         plant = self.plant
+        self.filter.floor = -plant.vdd
         self.filter.advance(self.now)
         return plant.delay.tau(plant.period(self.controls.band, plant.vdd + self.filter.w))
 
@@ -562,14 +587,14 @@ class _State:
         if not controls.pll_en:
             self.filter.current = 0.0
             return
-        icp = pump["icp"] if controls.inj_en else pump["icp_pll"]
-        icp *= pump.get("code_scale", [1.0, 1.0, 1.0, 1.0])[controls.pump_code]
+        up, dn, overlap = plant.pump_side(controls.trim, controls.inj_en)
+        scale = pump.get("code_scale", [1.0, 1.0, 1.0, 1.0])[controls.pump_code]
 
-        # UP lowers VCTRL (faster ring). The trim and the pump's own offset act while both are on.
-        current = icp * (self.dn - self.up)
+        # UP lowers VCTRL (faster ring). The charge of the overlap carries the pump's offset and the trim.
+        current = dn * self.dn - up * self.up
         if self.up and self.dn:
-            current += icp * plant.lock_point(controls.trim) / plant.params["pfd"]["reset"]
-        self.filter.current = current
+            current = overlap / plant.params["pfd"]["reset"]
+        self.filter.current = current * scale
 
     def sample_order(self):
         code = 0
