@@ -143,7 +143,9 @@ def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
     corner.simulate(name, "ccro_tuning.sp", stimulus, control)
     data = corner.table(f"{name}.txt")
     periods = slot_periods(data["time"], data["v(pa1)"], corner.vdd / 2, starts, lengths)
-    vloc = float(np.mean(data["v(vloc)"][data["time"] > starts[-1] + 0.45 * lengths[-1]]))
+    t = data["time"]
+    vloc = [float(np.mean(data["v(vloc)"][(t > start + 0.45 * length) & (t < start + length)]))
+            for start, length in zip(starts, lengths)]
     return periods, vloc
 
 
@@ -240,8 +242,10 @@ def fit_shape(points):
 
 # DETECTORS AND PUMP
 DETECTOR_CYCLE = 6e-9
-DETECTOR_SKEWS = np.array([-40, -20, -6, -3, -1, 1, 3, 6, 20, 40]) * 1e-12
-PLL_SKEWS = np.array([-200, -100, 100, 200]) * 1e-12
+DETECTOR_SKEWS = np.array([-30, 0, 30]) * 1e-12
+BB_SKEWS = np.array([-30, -6, -3, -1, 0, 1, 3, 6, 30]) * 1e-12
+PLL_SKEWS = np.array([-200, 0, 200]) * 1e-12
+TRIM_CODES = (0, 16, 32, 48, 63)
 DETECTOR_EDGE = 80e-12
 WINDOW_BEFORE = 700e-12
 WINDOW_AFTER = 500e-12
@@ -264,7 +268,7 @@ def detector_run(corner, name, trim, inj_en, skews, vctrl):
     bits = [f"vt{bit} trim{bit} 0 {vdd * ((trim >> bit) & 1)}" for bit in range(6)]
     stimulus = "\n".join([f".param vdd={vdd} vctrl={vctrl:.4f}", f"vinj inj_en 0 {vdd * inj_en}", *bits,
                           f"vref refsrc 0 {pwl(ref)}", f"vfb fbsrc 0 {pwl(fb)}", f"vwin winsrc 0 {pwl(win)}"])
-    control = write_control(["v(up)", "v(dn)", "v(reft)", "v(fbt)", "v(bb)", "i(vam)"], stop, 20e-12, f"{name}.txt")
+    control = write_control(["v(up)", "v(bb)", "i(vam)"], stop, 20e-12, f"{name}.txt")
     corner.simulate(name, "detectors.sp", stimulus, control)
     data = corner.table(f"{name}.txt")
     t = data["time"]
@@ -284,14 +288,23 @@ def integrate(t, i, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
 
 
-def charge_line(rows):
-    """Pump current (charge per skew, sign so that REF first gives a positive ICP) and the lock skew."""
-    skews = np.array([row["skew"] for row in rows])
-    charges = np.array([row["charge"] for row in rows])
-    slope, intercept = np.polyfit(skews, charges, 1)
-    if slope >= 0:
-        raise ValueError(f"the pump raises VCTRL when REF leads (slope {slope:.3e} A): the loop would not close")
-    return float(-slope), float(-intercept / slope)
+def pump_sides(rows):
+    """UP and DN currents and the charge at zero skew, from cycles at a negative, zero and positive skew.
+
+    A positive skew (REF first) stretches UP, which lowers VCTRL, so the charge falls with skew on both sides.
+    """
+    by_skew = {round(row["skew"] * 1e15): row for row in rows}
+    zero = by_skew.get(0)
+    negative = [row for row in rows if row["skew"] < 0]
+    positive = [row for row in rows if row["skew"] > 0]
+    if zero is None or not negative or not positive:
+        raise ValueError("the pump fit needs cycles at a negative, zero and positive skew")
+    early, late = min(negative, key=lambda row: row["skew"]), max(positive, key=lambda row: row["skew"])
+    dn = (early["charge"] - zero["charge"]) / -early["skew"]
+    up = (zero["charge"] - late["charge"]) / late["skew"]
+    if up <= 0 and dn <= 0:
+        raise ValueError(f"neither pump side acts against its skew (UP {up:.3e} A, DN {dn:.3e} A)")
+    return up, dn, zero["charge"]
 
 
 def bb_offset(rows):
@@ -309,3 +322,184 @@ def reset_width(t, up, vdd, centre):
     rise = one_edge(t, up, vdd / 2, "rise", centre - 200e-12, centre + 400e-12)
     fall = one_edge(t, up, vdd / 2, "fall", rise, rise + 2e-9)
     return fall - rise
+
+
+# VCTRL MONITOR
+def vmon_run(corner, name):
+    stimulus = f".param vdd={corner.vdd}"
+    control = write_control(["v(vctrl)", "v(vlow)", "v(vhigh)"], 2.2e-6, 2e-9, f"{name}.txt")
+    corner.simulate(name, "vmon.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t, v, half = data["time"], data["v(vctrl)"], corner.vdd / 2
+    turn = 1.15e-6
+    level = {}
+    for output, edge, before in (("v(vlow)", "fall", True), ("v(vlow)", "rise", False),
+                                 ("v(vhigh)", "rise", True), ("v(vhigh)", "fall", False)):
+        times = measure.crossings(t, data[output], half, edge)
+        times = times[(times < turn) if before else (times > turn)]
+        if times.size != 1:
+            raise ValueError(f"{output} has {times.size} {edge} edges on the {'rising' if before else 'falling'} ramp")
+        level[(output, edge)] = float(np.interp(times[0], t, v))
+    low = level[("v(vlow)", "rise")]
+    high = level[("v(vhigh)", "rise")]
+    return {"low_fraction": low / corner.vdd, "high_fraction": high / corner.vdd,
+            "low_hysteresis": level[("v(vlow)", "fall")] - low, "high_hysteresis": high - level[("v(vhigh)", "fall")]}
+
+
+# LOOP FILTER
+def subckt_body(netlist, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            lines.append(line)
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside and line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        elif inside and not line.startswith("*"):
+            lines.append(line)
+    raise ValueError(f"the netlist has no subcircuit {name}")
+
+
+def filter_devices(netlist):
+    """Resistors and capacitors of the loop filter: (name, model, nodes, parameters)."""
+    body = subckt_body(netlist, "loopfilter")
+    ports = [word.upper() for word in body[0].split()[2:]]
+    devices = []
+    for line in body[1:]:
+        words = line.split()
+        model = next((word for word in words if word.lower() in (RESISTOR, CAPACITOR)), None)
+        if model is None:
+            continue
+        position = words.index(model)
+        devices.append((words[0], model.lower(), [word.upper() for word in words[1:position]],
+                        " ".join(words[position + 1:])))
+    if not any(model == RESISTOR for _, model, _, _ in devices) or not any(model == CAPACITOR for _, model, _, _ in devices):
+        raise ValueError("the loop filter has no kit resistor or no MIM capacitor")
+    return ports, devices
+
+
+def filter_run(corner, name):
+    ports, devices = filter_devices(corner.netlist.read_text())
+    lines = []
+    for index, (device, model, nodes, parameters) in enumerate(devices):
+        terminals = [f"a{index}", "0"] + ["0"] * (len(nodes) - 2)
+        lines += [f"v{index} a{index} 0 dc 1 ac 1", f"x{index} {' '.join(terminals)} {model} {parameters}"]
+    prints = " ".join(f"i(v{index})" for index in range(len(devices)))
+    control = (f"op\nprint {prints}\nac lin 1 1meg 1meg\nprint {' '.join(f'mag(i(v{k}))' for k in range(len(devices)))}"
+               "\nquit")
+    output = corner.simulate(name, "filter.sp", "\n".join(lines), control)
+    values = {}
+    for index, (device, model, nodes, _) in enumerate(devices):
+        pattern = (rf"^\s*i\(v{index}\)\s*=\s*(\S+)" if model == RESISTOR else rf"^\s*mag\(i\(v{index}\)\)\s*=\s*(\S+)")
+        found = re.findall(pattern, output, re.M)
+        if not found:
+            raise ValueError(f"no current printed for {device}")
+        current = abs(float(found[-1]))
+        values[device] = 1.0 / current if model == RESISTOR else current / (2 * math.pi * 1e6)
+    return filter_values(ports, devices, values)
+
+
+def filter_values(ports, devices, values):
+    """R between VCTRL and the C1 node, C1, C2 and the rail the capacitors return to."""
+    resistors = [(d, n) for d, m, n, _ in devices if m == RESISTOR]
+    capacitors = [(d, n) for d, m, n, _ in devices if m == CAPACITOR]
+    if len(resistors) != 1:
+        raise ValueError(f"the loop filter has {len(resistors)} kit resistors; the fit reads one")
+    device, nodes = resistors[0]
+    if "VCTRL" not in nodes[:2]:
+        raise ValueError("the loop filter's resistor does not reach VCTRL")
+    inner = nodes[1] if nodes[0] == "VCTRL" else nodes[0]
+    c1 = sum(values[d] for d, n in capacitors if inner in n[:2])
+    c2 = sum(values[d] for d, n in capacitors if "VCTRL" in n[:2])
+    rails = {n[1] if n[0] in (inner, "VCTRL") else n[0] for _, n in capacitors}
+    if len(rails) != 1 or not rails <= {"VDD", "VSS"}:
+        raise ValueError(f"the loop filter's capacitors return to {sorted(rails)}, not to one supply rail")
+    if c1 <= 0 or c2 <= 0:
+        raise ValueError("the loop filter has no C1 behind R or no C2 on VCTRL")
+    return {"r": values[device], "c1": c1, "c2": c2, "reference": rails.pop().lower()}
+
+
+# WHOLE FIT
+def fit_at_corner(workdir=None):
+    """Every block bench at the sign-off corner, and the plant's parameters from them."""
+    corner = Corner(workdir)
+    vdd = corner.vdd
+    high = vdd - WINDOW_HIGH_DROP
+    middle = (WINDOW_LOW + high) / 2
+    report = {}
+
+    # TUNING
+    points = []
+    for label, vctrl in (("fast", WINDOW_LOW), ("middle", middle), ("slow", high)):
+        periods, _ = tuning_run(corner, f"tuning_{label}", vctrl, TUNING_BANDS)
+        points += [(band, vdd - vctrl, 1 / period) for band, period in zip(TUNING_BANDS, periods)]
+    vsg_center = vdd - middle
+    log_f, residual = fit_tuning(points, vsg_center)
+    report["tuning_residual_pct"] = 100 * (math.exp(residual) - 1)
+    ring = {"vsg_center": vsg_center, "vsg_range": [vdd - high - 0.1, vdd - WINDOW_LOW + 0.1], "log_f": log_f}
+    band = int(np.argmin([abs(math.exp(log_f[0] + log_f[1] * b) - 600e6) for b in range(16)]))
+
+    # DRIFT AT A HELD VSG
+    periods, vloc = tuning_run(corner, "supply", middle, [band] * 3, supplies=[vdd, vdd - DRIFT_VDD, vdd + DRIFT_VDD])
+    base = 1 / periods[0]
+    ring["supply_sensitivity"] = (1 / periods[2] - 1 / periods[1]) / (2 * DRIFT_VDD * base)
+    step = DRIFT_TEMP if corner.temp < 27 else -DRIFT_TEMP
+    warm, _ = tuning_run(corner, "temperature", middle, [band], temp=corner.temp + step)
+    ring["temperature_sensitivity"] = (1 / warm[0] - base) / (step * base)
+
+    # NODE DELAY
+    points = skew_run(corner, "skew", band, vloc[0], periods[0] / 6)
+    shape, slice_period, residual = fit_shape(points)
+    ring["shape"] = shape
+    report["slice_period_ratio"] = slice_period / periods[0]
+    report["skew_residual_ps"] = residual * 1e12
+
+    # DETECTORS AND PUMP
+    pump = {"codes": list(TRIM_CODES), "up": [], "dn": [], "overlap_charge": []}
+    reset = bb = None
+    for code in TRIM_CODES:
+        skews = BB_SKEWS if code == 32 else DETECTOR_SKEWS
+        rows, data = detector_run(corner, f"pump_{code}", code, 1, skews, middle)
+        up, dn, charge = pump_sides(rows)
+        pump["up"].append(up)
+        pump["dn"].append(dn)
+        pump["overlap_charge"].append(charge)
+        if code == 32:
+            bb = bb_offset(rows)
+            zero = next(row for row in rows if row["skew"] == 0)
+            reset = reset_width(data["time"], data["v(up)"], vdd, zero["centre"])
+    rows, _ = detector_run(corner, "pump_pll", 32, 0, PLL_SKEWS, middle)
+    up, dn, charge = pump_sides(rows)
+    pump["pll"] = {"up": up, "dn": dn, "overlap_charge": charge}
+
+    # FILTER AND MONITOR
+    filter_params = filter_run(corner, "filter")
+    filter_params["vpre"] = middle
+    vmon = vmon_run(corner, "vmon")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["fit_cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    report["fit_runs"] = corner.runs
+    return {
+        "source": f"generated by rajtxclock.model.fit from the benches in benches/model at corner {corner.name}",
+        "corner": corner.name, "vdd": vdd, "temp": corner.temp, "band_600": band,
+        "ring": ring,
+        "injection": {"rs_delay": 1.5, "offset": 0.0},
+        "divider": {"delay": 100e-12, "window_delay": 50e-12},
+        "pfd": {"reset": reset},
+        "pump": pump,
+        "filter": filter_params,
+        "bb": {"offset": bb, "delay": 200e-12},
+        "vmon": vmon,
+        "report": report,
+    }
+
+
+def write_params(params, path):
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")

@@ -61,7 +61,7 @@ ORDER_BY_MODE = {angle: order_code(mode_phases(angle)) for angle in MODE_ANGLES}
 
 def load_params(source):
     if isinstance(source, dict):
-        return source
+        return copy.deepcopy(source)
     return json.loads(Path(source).read_text())
 
 
@@ -206,6 +206,10 @@ class Plant:
     def set_environment(self, vdd, temp):
         state = self._state
         state.filter.advance(state.now)
+        if self.params["filter"].get("reference", "vdd") == "vss":
+            # Capacitors on VSS hold VCTRL itself, so the header's Vsg follows the supply.
+            state.filter.w += self.vdd - vdd
+            state.filter.w1 += self.vdd - vdd
         self.vdd = vdd
         self.temp = temp
         self._drop_snapshot()

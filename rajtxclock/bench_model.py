@@ -1,0 +1,179 @@
+"""Model bench: fit the plant at the corner, cold start with the logic, and the loop figures."""
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rajtxclock.model import fit, loop
+from rajtxclock.model.interface import T_REF
+from rajtxclock.model.plant import Plant
+from rajtxclock.ngspice import SimulationError
+
+STEP = 100e-12
+STEP_EDGES = 60
+T_CK = T_REF / 8
+FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
+
+
+def window_margin(record, release, vdd):
+    """Least distance of VCTRL from either end of the control window, from reset release on."""
+    low, high = fit.WINDOW_LOW, vdd - fit.WINDOW_HIGH_DROP
+    values = [v for t, v in zip(record["time"], record["vctrl"]) if t >= release]
+    if not values:
+        raise ValueError("the record holds no VCTRL after reset release")
+    return min(min(v - low, high - v) for v in values)
+
+
+def ring_gain(params, band, vctrl):
+    """|dT_CK/dVCTRL| of the fitted ring at the lock point, in s/V."""
+    plant = Plant(params)
+    delta = 5e-3
+    return abs(plant.period(band, vctrl + delta) - plant.period(band, vctrl - delta)) / (2 * delta)
+
+
+def lock_vctrl(params, band):
+    """VCTRL at which the fitted ring runs at eight reference periods, inside the control window."""
+    from scipy.optimize import brentq
+
+    plant = Plant(params)
+    low, high = fit.WINDOW_LOW, plant.vdd - fit.WINDOW_HIGH_DROP
+    error = lambda v: plant.period(band, v) - T_CK
+    if error(low) * error(high) > 0:
+        return low if abs(error(low)) < abs(error(high)) else high
+    return brentq(error, low, high)
+
+
+def injection_share(params, band, vctrl, trim):
+    """beta of the ring alone: the step response with the pump held off."""
+    plant, controls = loop.locked_plant(params, band, vctrl, trim)
+    for side in ("up", "dn"):
+        plant.params["pump"][side] = [0.0] * len(plant.params["pump"][side])
+    plant.params["pump"]["overlap_charge"] = [0.0] * len(plant.params["pump"]["codes"])
+    locked = plant.step(controls).phase_error
+    plant.shift_reference(STEP)
+    response = [plant.step(controls).phase_error - locked for _ in range(6)]
+    if not response[0]:
+        raise ValueError("the reference step did not reach the phase error")
+    return 1 - response[1] / response[0], response
+
+
+def plot_cold_start(record, release, vdd, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = (np.array(record["time"]) - release) * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    top.plot(t, record["vctrl"], lw=0.8)
+    for level in (fit.WINDOW_LOW, vdd - fit.WINDOW_HIGH_DROP):
+        top.axhline(level, color="gray", lw=0.6, ls="--")
+    top.set_ylabel("VCTRL (V)")
+    bottom.plot(t, np.array(record["phase_error"]) * 1e12, lw=0.8)
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("time from reset release (us)")
+    top.set_title(f"Cold start at {corner}, model fitted at the corner, with the logic")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # FIT
+    params = fit.fit_at_corner(folder)
+    params_path = folder / "params.json"
+    fit.write_params(params, params_path)
+    figures(params, params_path, folder, corner, vdd)
+
+
+def figures(params, params_path, folder, corner, vdd):
+    from rajtxclock import cosim
+
+    report = params["report"]
+    print(f"fit_runs = {report['fit_runs']}")
+    print(f"fit_cpu_s = {report['fit_cpu_s']:.1f}")
+    print(f"tuning_residual_pct = {report['tuning_residual_pct']:.2f}")
+    print(f"slice_period_ratio = {report['slice_period_ratio']:.3f}")
+    print(f"band_600 = {params['band_600']}")
+    print(f"supply_sensitivity_pct_per_100mv = {params['ring']['supply_sensitivity'] * 10:.2f}")
+    print(f"temperature_sensitivity_pct_per_10k = {params['ring']['temperature_sensitivity'] * 1000:.3f}")
+    pump = params["pump"]
+    middle = pump["codes"].index(32)
+    print(f"icp_ua = {(pump['up'][middle] + pump['dn'][middle]) / 2 * 1e6:.2f}")
+    print(f"icp_pll_ua = {(pump['pll']['up'] + pump['pll']['dn']) / 2 * 1e6:.3f}")
+    print(f"pfd_reset_ps = {params['pfd']['reset'] * 1e12:.1f}")
+    print(f"bb_offset_ps = {params['bb']['offset'] * 1e12:.2f}")
+    lock_32 = Plant(params).lock_point(32)
+    print(f"lock_point_c32_ps = {lock_32 * 1e12:.2f}")
+    filter_params = params["filter"]
+    print(f"filter_r_kohm = {filter_params['r'] / 1e3:.2f}")
+    print(f"filter_c1_pf = {filter_params['c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {filter_params['c2'] * 1e12:.3f}")
+    print(f"vlow_v = {params['vmon']['low_fraction'] * vdd:.3f}")
+    print(f"vhigh_v = {params['vmon']['high_fraction'] * vdd:.3f}")
+
+    # COLD START WITH THE LOGIC
+    result = cosim.cold_start(params_path, folder / "cold_start")
+    release = result["release"]
+    margin = window_margin(result, release, vdd)
+    band, trim, vctrl = result["band"][-1], result["trim"][-1], result["vctrl"][-1]
+    print(f"vctrl_margin_mv = {margin * 1e3:.1f}")
+    print(f"start_band = {band}")
+    print(f"start_trim = {trim}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    if result["faults"]:
+        print(f"cold start faults: {', '.join(result['faults'])}", file=sys.stderr)
+    plot_cold_start(result, release, vdd, folder / f"cold_start_{corner}.png", corner)
+    locked = result["lock_time"] is not None
+    if locked:
+        print(f"lock_time_us = {result['lock_time'] * 1e6:.2f}")
+    else:
+        trim = 32
+
+    # MDLL LOOP AT THE SETTLED CODES
+    # VCTRL is the fitted ring's 600 MHz point at the band, so the figures stand even where the cold start failed.
+    vctrl = lock_vctrl(params, band)
+    response = loop.step_response(params, STEP, STEP_EDGES, band, vctrl, trim)
+    beta, gain = loop.recursion(response[:FIT_EDGES])
+    ring_beta, _ = injection_share(params, band, vctrl, trim)
+    kt = ring_gain(params, band, vctrl)
+    up, dn, _ = Plant(params).pump_side(trim, 1)
+    gain_formula = 8 * kt * (up + dn) / 2 / (filter_params["c1"] + filter_params["c2"])
+    print(f"beta = {beta:.3f}")
+    print(f"beta_ring = {ring_beta:.3f}")
+    print(f"gain = {gain:.4f}")
+    print(f"gain_formula = {gain_formula:.4f}")
+    print(f"ring_gain_ps_per_v = {kt * 1e12:.1f}")
+    print(f"damping = {loop.damping(beta, gain):.3f}")
+    print(f"bandwidth_mhz = {loop.bandwidth(beta, gain) / 1e6:.3f}")
+    settle = np.flatnonzero(np.abs(response) >= 1e-12)
+    print(f"step_settle_cycles = {int(settle[-1]) + 1 if settle.size else 0}")
+
+    # PLL MODE
+    pll = pump["pll"]
+    icp_pll = (pll["up"] + pll["dn"]) / 2
+    zeta, natural = loop.pll_damping(kt, icp_pll, filter_params["r"], filter_params["c1"], filter_params["c2"])
+    print(f"pll_damping = {zeta:.3f}")
+    print(f"pll_natural_mhz = {natural / 1e6:.3f}")
+    print(f"pll_r_icp_v = {filter_params['r'] * icp_pll:.3f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    if not locked:
+        raise ValueError(f"LOCK did not rise in the cold start (faults: {', '.join(result['faults']) or 'none'})")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
