@@ -9,8 +9,9 @@ from .interface import F_REF, T_REF, Controls
 from .plant import Plant, load_params
 
 PULL_IN_CYCLES = 600
-SETTLE_CYCLES = 400
-SETTLED = 0.01e-12
+SETTLE_CYCLES = 1500
+SETTLE_SPAN = 20
+SETTLED = 0.02e-12
 
 
 def recursion(p):
@@ -99,12 +100,13 @@ def locked_plant(params, band, vctrl, trim, **options):
         plant._state.filter.hold(vctrl - plant.vdd)
     for _ in range(PULL_IN_CYCLES):
         plant.step(Controls(**base, inj_en=0))
-    last = None
+    # A single small change is no test, because the response passes its turning points slowly.
+    history = []
     for _ in range(SETTLE_CYCLES):
-        outputs = plant.step(Controls(**base, inj_en=1))
-        if last is not None and abs(outputs.phase_error - last) < SETTLED:
+        history.append(plant.step(Controls(**base, inj_en=1)).phase_error)
+        recent = history[-SETTLE_SPAN:]
+        if len(recent) == SETTLE_SPAN and max(recent) - min(recent) < SETTLED:
             break
-        last = outputs.phase_error
     else:
         raise ValueError("the plant did not settle in MDLL mode")
     return plant, Controls(**base, inj_en=1)

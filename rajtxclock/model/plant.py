@@ -239,12 +239,19 @@ class Plant:
         up = float(np.interp(trim, codes, pump["up"]))
         dn = float(np.interp(trim, codes, pump["dn"]))
         overlap = float(np.interp(trim, codes, pump["overlap_charge"]))
-        return up, dn, overlap + up * self.extra_offset
+        if self.extra_offset:
+            lock = balance(up, dn, overlap) + self.extra_offset
+            overlap = lock * (up if lock >= 0 else dn)
+        return up, dn, overlap
 
     def lock_point(self, trim, inj_en=1):
         """Tap skew (feedback less reference) of zero net pump charge."""
-        up, dn, overlap = self.pump_side(trim, inj_en)
-        return overlap / up if overlap >= 0 else overlap / dn
+        return balance(*self.pump_side(trim, inj_en))
+
+
+def balance(up, dn, overlap):
+    """A positive overlap charge is cancelled by UP alone (REF first), a negative one by DN alone."""
+    return overlap / up if overlap >= 0 else overlap / dn
 
 
 # STATE

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from rajtxclock.model import fit
+
+
+def test_tuning_fit_recovers_coefficients():
+    truth = [20.3, -0.074, 0.27, -0.36, 0.006]
+    points = []
+    for band in (0, 5, 10, 15):
+        for vsg in (0.95, 1.175, 1.5):
+            basis = fit.tuning_basis(band, vsg, 1.175)
+            points.append((band, vsg, math.exp(np.dot(basis, truth))))
+    coefficients, residual = fit.fit_tuning(points, 1.175)
+    assert coefficients == pytest.approx(truth, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_tuning_fit_needs_points():
+    with pytest.raises(ValueError):
+        fit.fit_tuning([(0, 1.0, 1e9)] * 3, 1.175)
+
+
+def test_slot_periods_of_a_known_signal():
+    starts, lengths = [0.0, 20e-9], [20e-9, 30e-9]
+    t = np.linspace(0, 50e-9, 200001)
+    period = np.where(t < 20e-9, 1.6e-9, 2.5e-9)
+    phase = np.cumsum(np.gradient(t) / period)
+    v = 0.9 + 0.8 * np.sin(2 * np.pi * phase)
+    found = fit.slot_periods(t, v, 0.9, starts, lengths)
+    assert found == pytest.approx([1.6e-9, 2.5e-9], rel=2e-3)
+
+
+def test_slot_periods_fail_on_a_dead_slot():
+    t = np.linspace(0, 40e-9, 4001)
+    v = np.where(t < 20e-9, 0.9 + 0.8 * np.sin(2 * np.pi * t / 1e-9), 0.0)
+    with pytest.raises(ValueError):
+        fit.slot_periods(t, v, 0.9, [0.0, 20e-9], [20e-9, 20e-9])
+
+
+def test_shape_fit_predicts_its_own_period():
+    skews = np.linspace(-400e-12, 700e-12, 17)
+    delays = fit.logistic_delay(skews, 250e-12, 360e-12, 50e-12, 200e-12)
+    shape, period, residual = fit.fit_shape(list(zip(skews, delays)))
+    assert residual < 1e-13
+    tau = period / 9
+    assert fit.logistic_delay(tau, *[shape[k] * tau for k in ("early", "late", "center", "width")]) == \
+        pytest.approx(period / 6, rel=1e-6)
+    assert shape["early"] < shape["late"]
+
+
+def test_shape_fit_rejects_a_falling_step():
+    skews = np.linspace(-400e-12, 700e-12, 17)
+    delays = fit.logistic_delay(skews, 360e-12, 250e-12, 50e-12, 200e-12)
+    with pytest.raises(ValueError):
+        fit.fit_shape(list(zip(skews, delays)))
+
+
+def rows(up, dn, zero, skews=(-30e-12, 0.0, 30e-12)):
+    return [{"skew": s, "charge": zero - (up * s if s > 0 else dn * s)} for s in skews]
+
+
+def test_pump_sides_of_known_currents():
+    assert fit.pump_sides(rows(40e-6, 30e-6, -1.5e-15)) == pytest.approx((40e-6, 30e-6, -1.5e-15))
+    assert fit.pump_sides(rows(30e-6, 40e-6, 0.5e-15)) == pytest.approx((30e-6, 40e-6, 0.5e-15))
+
+
+def test_pump_sides_fail_without_a_zero_skew_or_with_a_reversed_pump():
+    with pytest.raises(ValueError):
+        fit.pump_sides(rows(40e-6, 40e-6, 0.0, skews=(-30e-12, 30e-12)))
+    with pytest.raises(ValueError):
+        fit.pump_sides(rows(-40e-6, -40e-6, 0.0))
+
+
+def test_bb_offset_is_the_middle_of_the_flip():
+    decisions = [{"skew": s * 1e-12, "bb": s > 2} for s in (-30, -6, -3, -1, 0, 1, 3, 6, 30)]
+    assert fit.bb_offset(decisions) == pytest.approx(2e-12)
+    decisions = [{"skew": s * 1e-12, "bb": s > -4} for s in (30, 6, 3, 1, 0, -1, -3, -6, -30)]
+    assert fit.bb_offset(decisions) == pytest.approx(-4.5e-12)
+
+
+def test_bb_offset_fails_without_a_flip():
+    with pytest.raises(ValueError):
+        fit.bb_offset([{"skew": s * 1e-12, "bb": True} for s in (-3, 0, 3)])
+
+
+PORTS = ["VDD", "VSS", "VCTRL", "INJ_EN", "PRESET", "VPRE"]
+
+
+def devices(rail="VDD"):
+    return [("XRZ", fit.RESISTOR, ["NZ", "VCTRL", "VSS"], ""),
+            ("XC1A", fit.CAPACITOR, ["NZ", rail], ""), ("XC1B", fit.CAPACITOR, ["NZ", rail], ""),
+            ("XC2", fit.CAPACITOR, ["VCTRL", rail], "")]
+
+
+def test_filter_values_from_devices():
+    values = {"XRZ": 200e3, "XC1A": 1e-12, "XC1B": 1.5e-12, "XC2": 0.2e-12}
+    found = fit.filter_values(PORTS, devices(), values)
+    assert found == pytest.approx({"r": 200e3, "c1": 2.5e-12, "c2": 0.2e-12}) or found["reference"] == "vdd"
+    assert (found["r"], found["c1"], found["c2"], found["reference"]) == (200e3, pytest.approx(2.5e-12), 0.2e-12, "vdd")
+    assert fit.filter_values(PORTS, devices("VSS"), values)["reference"] == "vss"
+
+
+def test_filter_values_fail_on_mixed_rails_or_a_loose_resistor():
+    values = {"XRZ": 200e3, "XC1A": 1e-12, "XC1B": 1.5e-12, "XC2": 0.2e-12}
+    mixed = devices()
+    mixed[3] = ("XC2", fit.CAPACITOR, ["VCTRL", "VSS"], "")
+    with pytest.raises(ValueError):
+        fit.filter_values(PORTS, mixed, values)
+    loose = devices()
+    loose[0] = ("XRZ", fit.RESISTOR, ["NZ", "NX", "VSS"], "")
+    with pytest.raises(ValueError):
+        fit.filter_values(PORTS, loose, values)
+
+
+def test_filter_devices_read_from_a_netlist():
+    text = "\n".join([".subckt loopfilter VDD VSS VCTRL INJ_EN PRESET VPRE",
+                      "XRZ NZ VCTRL VSS sky130_fd_pr__res_xhigh_po W=1 L=94 mult=1 m=1",
+                      "XC1 NZ VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10", "+ MF=1 m=1",
+                      "XM1 VCTRL INJ_EN NZ VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2", ".ends"])
+    ports, found = fit.filter_devices(text)
+    assert [d[0] for d in found] == ["XRZ", "XC1"]
+    assert found[1][3].endswith("MF=1 m=1")
+    with pytest.raises(ValueError):
+        fit.filter_devices(text.replace("loopfilter", "other"))

@@ -1,0 +1,117 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rajtxclock.bench_model import window_margin
+from rajtxclock.model import loop
+from rajtxclock.model.interface import T_REF, Controls
+from rajtxclock.model.plant import ORDER_BY_MODE, Filter, Plant, mode_phases
+
+PARAMS = json.loads((Path(__file__).resolve().parents[1] / "tests/cases/model_params_tt.json").read_text())
+
+
+def run(plant, count, **controls):
+    return [plant.step(Controls(**controls)) for _ in range(count)]
+
+
+def test_free_ring_runs_at_the_fitted_frequency():
+    plant = Plant(PARAMS)
+    run(plant, 2, band=6, osc_en=0, preset=1)
+    outputs = run(plant, 40, band=6, osc_en=1, preset=1)
+    edges = [t + k * T_REF for k, o in enumerate(outputs[20:]) for t, level in o.div_edges if level == 1]
+    measured = np.mean(np.diff(edges)) / 8
+    assert measured == pytest.approx(plant.period(6, plant.vctrl()), rel=2e-3)
+    assert outputs[-1].order == ORDER_BY_MODE[200]
+
+
+def test_frequency_scale_slows_the_ring():
+    slow = Plant(PARAMS, frequency_scale=0.9)
+    assert slow.period(6, 0.6) == pytest.approx(Plant(PARAMS).period(6, 0.6) / 0.9)
+
+
+def test_order_codes_tell_the_modes_apart():
+    assert ORDER_BY_MODE == {200: 0b110, 80: 0b001, 320: 0b101}
+    assert sorted(mode_phases(200)) == [40.0 * k for k in range(9)]
+
+
+def test_forced_start_mode_reads_its_order_code():
+    plant = Plant(PARAMS, start_modes=[80])
+    run(plant, 2, band=6, osc_en=0, preset=1)
+    outputs = run(plant, 3, band=6, osc_en=1, preset=1)
+    assert outputs[0].order == ORDER_BY_MODE[80]
+
+
+def test_mdll_lock_sits_at_the_pump_lock_point():
+    plant, controls = loop.locked_plant(PARAMS, 6, 0.66, 32)
+    error = plant.step(controls).phase_error
+    assert error == pytest.approx(plant.lock_point(32), abs=0.5e-12)
+
+
+def test_extra_offset_moves_the_lock_point():
+    base = Plant(PARAMS).lock_point(32)
+    assert Plant(PARAMS, extra_offset_s=20e-12).lock_point(32) == pytest.approx(base + 20e-12, abs=1e-15)
+
+
+def test_reference_step_follows_the_loop_recursion():
+    response = loop.step_response(PARAMS, 100e-12, 40, 6, 0.66, 32)
+    assert response[0] == pytest.approx(-100e-12, abs=1e-12)
+    beta, gain = loop.recursion(response)
+    # The pump answers the stepped edge itself, so u[0] = -G p[0].
+    p, worst = response[0], 0.0
+    u = -gain * p
+    for measured in response[1:]:
+        p = (1 - beta) * p + u
+        u -= gain * p
+        worst = max(worst, abs(p - measured))
+    assert 0.1 < beta < 0.6 and 0 < gain < 0.2
+    assert worst < 1.5e-12
+
+
+def test_filter_in_pll_mode_charges_both_capacitors():
+    parameters = {"c1": 2e-12, "c2": 0.2e-12, "r": 200e3, "vpre": 0.6}
+    filt = Filter(parameters, 1.8)
+    filt.clamp(1.8)
+    filt.current = 1e-6
+    filt.advance(1e-6)
+    total = (filt.w - (0.6 - 1.8)) * 2.2e-12 - (filt.w - filt.w1) * 2e-12
+    assert total == pytest.approx(1e-12, rel=1e-6)
+    assert filt.w - filt.w1 == pytest.approx(1e-6 * 200e3 * 2 / 2.2, rel=1e-6)
+
+
+def test_filter_stops_at_the_rails():
+    filt = Filter({"c1": 2e-12, "c2": 0.2e-12, "r": 20e3, "vpre": 0.6}, 1.8)
+    filt.clamp(1.8)
+    filt.set_bypass(True)
+    filt.current = -1e-3
+    filt.advance(1e-6)
+    assert filt.w == -1.8
+
+
+def test_supply_step_with_capacitors_on_vss_moves_vsg():
+    params = dict(PARAMS, filter=dict(PARAMS["filter"], reference="vss"))
+    plant = Plant(params)
+    before = plant.vctrl()
+    plant.set_environment(1.71, 27.0)
+    assert plant.vctrl() == pytest.approx(before)
+    params = dict(PARAMS, filter=dict(PARAMS["filter"], reference="vdd"))
+    plant = Plant(params)
+    before = plant.vctrl()
+    plant.set_environment(1.71, 27.0)
+    assert plant.vctrl() == pytest.approx(before - 0.09)
+
+
+def test_window_margin_picks_the_nearer_end_in_either_order():
+    record = {"time": [0.0, 1.0, 2.0, 3.0], "vctrl": [0.1, 0.34, 0.9, 0.6]}
+    assert window_margin(record, 1.0, 1.8) == pytest.approx(0.04)
+    record["vctrl"] = [0.1, 0.6, 0.9, 0.34]
+    assert window_margin(record, 1.0, 1.8) == pytest.approx(0.04)
+    record["vctrl"] = [0.1, 0.6, 0.93, 0.5]
+    assert window_margin(record, 1.0, 1.8) == pytest.approx(0.02)
+
+
+def test_window_margin_needs_values_after_release():
+    with pytest.raises(ValueError):
+        window_margin({"time": [0.0, 1.0], "vctrl": [0.5, 0.5]}, 2.0, 1.8)
