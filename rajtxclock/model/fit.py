@@ -1,0 +1,505 @@
+"""Fit of the plant's parameters from short block benches at one corner."""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from rajtxclock import measure, spicedata
+from rajtxclock.ngspice import FAILURE, SimulationError
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches" / "model"
+
+# TUNING PLAN
+TUNING_BANDS = (0, 5, 10, 15)
+WINDOW_LOW = 0.30          # fast end of the control window (V)
+WINDOW_HIGH_DROP = 0.85    # slow end below VDD (V)
+SLOT_CYCLES = 6
+GUESS_F0 = 940e6           # band 0 at mid-window, tt; ss and ff scale it
+GUESS_STEP = 1.077
+PROCESS_SPEED = {"tt": 1.0, "ss": 0.75, "ff": 1.35}
+DRIFT_VDD = 0.05           # supply step of the held-Vsg runs (V)
+DRIFT_TEMP = 20.0          # temperature step (K)
+
+# DEVICE NAMES
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class Corner:
+    """The corner's environment and the run folder, from the sign-off variables."""
+
+    def __init__(self, folder=None):
+        env = os.environ
+        try:
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.process = env["SIGNOFF_PROCESS"]
+            self.name = env.get("SIGNOFF_CORNER", self.process)
+        except KeyError as error:
+            raise ValueError(f"{error.args[0]} is not set: the fit runs under signoff") from None
+        self.folder = Path(folder or env.get("SIGNOFF_DIR", ".")).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise ValueError(f"{path} does not exist")
+        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        self.runs = 0
+
+    def simulate(self, name, template, stimulus, control):
+        """Run one deck in batch mode; any ngspice error fails the fit."""
+        text = (BENCHES / template).read_text()
+        title, body = text.split("\n", 1)
+        body = body.replace("@STIMULUS@", stimulus).replace("@CONTROL@", control)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{title}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{body}")
+        log = self.folder / f"{name}.log"
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1800)
+        output = result.stdout + (log.read_text() if log.exists() else "")
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
+        if found := FAILURE.search(output):
+            raise SimulationError(f"ngspice: {found.group(0).strip()} in {deck.name}; see {log}")
+        self.runs += 1
+        return output
+
+    def table(self, name):
+        return spicedata.read_table(self.folder / name)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def steps(levels, times, edge=60e-12):
+    """PWL of a level held from each time on, with edges of the given length."""
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        points += [(time, points[-1][1]), (time + edge, level)]
+    return pwl(points)
+
+
+def write_control(vectors, stop, step, name):
+    return (f"tran {step:.4e} {stop:.4e}\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n"
+            f"wrdata {name} {' '.join(vectors)}\nquit")
+
+
+# CCRO TUNING
+def guess_period(band, process, vctrl_drop=0.0):
+    return GUESS_STEP ** band / (GUESS_F0 * PROCESS_SPEED.get(process, 1.0)) * (1.0 + 0.3 * vctrl_drop)
+
+
+def slot_plan(bands, process, slow=0.0):
+    """Start and length of each band's slot; the first slot also covers the start of the ring."""
+    starts, lengths, time = [], [], 0.0
+    for index, band in enumerate(bands):
+        length = SLOT_CYCLES * guess_period(band, process, slow)
+        if index == 0:
+            length += 3 * guess_period(band, process, slow)
+        starts.append(time)
+        lengths.append(length)
+        time += length
+    return starts, lengths
+
+
+def slot_periods(t, v, level, starts, lengths):
+    """Mean period of the rising edges in the second half of every slot."""
+    rises = measure.crossings(t, v, level, "rise")
+    periods = []
+    for start, length in zip(starts, lengths):
+        inside = rises[(rises >= start + 0.45 * length) & (rises <= start + length)]
+        if inside.size < 3:
+            raise ValueError(f"fewer than three rising edges in the slot from {start * 1e9:.2f} ns")
+        periods.append(float((inside[-1] - inside[0]) / (inside.size - 1)))
+    return periods
+
+
+def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
+    """Period of each slot's band; supplies, one a slot, step VDD and VCTRL together."""
+    supplies = supplies or [corner.vdd] * len(bands)
+    slow = (vctrl - WINDOW_LOW) / max(corner.vdd - WINDOW_HIGH_DROP - WINDOW_LOW, 0.1)
+    starts, lengths = slot_plan(bands, corner.process, slow)
+    stop = starts[-1] + lengths[-1]
+    bits = []
+    for bit in range(4):
+        levels = [corner.vdd * ((band >> bit) & 1) for band in bands]
+        bits.append(f"vb{bit} b{bit}src 0 {steps(levels, starts)}")
+    stimulus = "\n".join([f".param vdd={corner.vdd}", f"vdd vdd 0 {steps(supplies, starts)}",
+                          f"vctrl vctrl 0 {steps([vctrl + v - corner.vdd for v in supplies], starts)}", *bits,
+                          f"vpat patsrc 0 {corner.vdd * pattern}"])
+    if temp is not None:
+        stimulus += f"\n.temp {temp}"
+    step = guess_period(bands[0], corner.process) / 40
+    control = write_control(["v(pa1)", "v(vloc)"], stop, step, f"{name}.txt")
+    corner.simulate(name, "ccro_tuning.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    periods = slot_periods(data["time"], data["v(pa1)"], corner.vdd / 2, starts, lengths)
+    t = data["time"]
+    vloc = [float(np.mean(data["v(vloc)"][(t > start + 0.45 * length) & (t < start + length)]))
+            for start, length in zip(starts, lengths)]
+    return periods, vloc
+
+
+def tuning_basis(band, vsg, center):
+    x = vsg - center
+    return [1.0, band, x, x * x, band * x]
+
+
+def fit_tuning(points, center):
+    """Least-squares fit of ln f over band and Vsg; points are (band, vsg, frequency)."""
+    if len(points) < 6:
+        raise ValueError(f"{len(points)} tuning points are too few for the fit")
+    rows = np.array([tuning_basis(band, vsg, center) for band, vsg, _ in points])
+    values = np.log([f for _, _, f in points])
+    coefficients, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    residual = float(np.max(np.abs(rows @ coefficients - values)))
+    return [float(c) for c in coefficients], residual
+
+
+# NODE DELAY AGAINST SKEW
+SKEW_RATIOS = np.linspace(-1.5, 2.5, 17)   # coupling lag as a share of the guessed stage delay
+
+
+def logistic_delay(skew, early, late, center, width):
+    return early + (late - early) / (1.0 + np.exp(-(skew - center) / width))
+
+
+def skew_run(corner, name, band, vloc, stage_guess):
+    from rajtxclock.bench_pfdcp import band_instances, subckt_ports
+
+    ports = subckt_ports(corner.netlist.read_text(), "ccro_band")
+    half = 8 * stage_guess
+    edge = 60e-12
+    main, coupling = [(0.0, 0.0)], [(0.0, 0.0)]
+    level = 0.0
+    times = []
+    for k, ratio in enumerate(np.repeat(SKEW_RATIOS, 2)):
+        start = (k + 1) * half
+        skew = ratio * stage_guess
+        times.append((start, skew))
+        new = vloc - level
+        main += [(start, level), (start + edge, new)]
+        coupling += [(start + skew, level), (start + skew + edge, new)]
+        level = new
+    stop = (len(times) + 1) * half
+    coupling.sort()
+    stimulus = "\n".join([f".param vdd={corner.vdd} vloc={vloc:.5f}", f"vm msrc 0 {pwl(main)}",
+                          f"vc csrc 0 {pwl(coupling)}", *band_instances(ports, ("mnode", "cnode", "out"), band)])
+    control = write_control(["v(mnode)", "v(cnode)", "v(out)"], stop, stage_guess / 40, f"{name}.txt")
+    corner.simulate(name, "node_skew.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t, mid = data["time"], vloc / 2
+    points = []
+    for index, (start, _) in enumerate(times):
+        # Inputs swing the same way, so the output edge is the opposite one.
+        rising = index % 2 == 0
+        into, out_edge = ("rise", "fall") if rising else ("fall", "rise")
+        window = (start, start + half)
+        t_main = one_edge(t, data["v(mnode)"], mid, "fall" if rising else "rise", *window)
+        t_coupling = one_edge(t, data["v(cnode)"], mid, "fall" if rising else "rise", start - half / 2, start + half)
+        t_out = one_edge(t, data["v(out)"], mid, into, t_main, start + half)
+        points.append((t_coupling - t_main, t_out - t_main))
+    return points
+
+
+def one_edge(t, v, level, edge, start, stop):
+    times = measure.crossings(t, v, level, edge)
+    inside = times[(times >= start) & (times <= stop)]
+    if inside.size != 1:
+        raise ValueError(f"{inside.size} {edge} edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, not one")
+    return float(inside[0])
+
+
+def fit_shape(points):
+    """Dimensionless node-delay shape, scaled by tau = T/9 of the period the shape itself predicts."""
+    from scipy.optimize import brentq, curve_fit
+
+    skews = np.array([s for s, _ in points])
+    delays = np.array([d for _, d in points])
+    if skews.size < 6:
+        raise ValueError("too few skew points for the node-delay fit")
+    guess = [delays.min(), delays.max(), float(np.median(skews)), float(np.ptp(skews)) / 8]
+    (early, late, center, width), _ = curve_fit(logistic_delay, skews, delays, p0=guess, maxfev=20000)
+    if not 0 < early < late or width <= 0:
+        raise ValueError(f"node-delay fit is not a rising step: early {early:.3e}, late {late:.3e}, width {width:.3e}")
+    residual = float(np.max(np.abs(logistic_delay(skews, early, late, center, width) - delays)))
+
+    # In the 200 degree mode the coupling input lags by T/9 and the node delay is T/6.
+    period = 9 * brentq(lambda s: logistic_delay(s, early, late, center, width) - 1.5 * s, 1e-13, 1e-8)
+    tau = period / 9
+    shape = {"early": early / tau, "late": late / tau, "center": center / tau, "width": width / tau}
+    return shape, period, residual
+
+
+# DETECTORS AND PUMP
+DETECTOR_CYCLE = 6e-9
+DETECTOR_SKEWS = np.array([-30, 0, 30]) * 1e-12
+BB_SKEWS = np.array([-30, -6, -3, -1, 0, 1, 3, 6, 30]) * 1e-12
+PLL_SKEWS = np.array([-200, 0, 200]) * 1e-12
+TRIM_CODES = (0, 16, 32, 48, 63)
+DETECTOR_EDGE = 80e-12
+WINDOW_BEFORE = 700e-12
+WINDOW_AFTER = 500e-12
+BB_READ = 2.0e-9
+
+
+def detector_run(corner, name, trim, inj_en, skews, vctrl):
+    vdd, edge = corner.vdd, DETECTOR_EDGE
+    ref, fb, win = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd)]
+    centres = []
+    for k, skew in enumerate(skews):
+        centre = (k + 1) * DETECTOR_CYCLE
+        centres.append(centre)
+        back = centre + DETECTOR_CYCLE / 2
+        ref += [(centre - edge / 2, 0.0), (centre + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
+        fb += [(centre + skew - edge / 2, 0.0), (centre + skew + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
+        opening, closing = centre - WINDOW_BEFORE, centre + WINDOW_AFTER
+        win += [(opening, vdd), (opening + edge, 0.0), (closing, 0.0), (closing + edge, vdd)]
+    stop = (len(skews) + 1) * DETECTOR_CYCLE
+    bits = [f"vt{bit} trim{bit} 0 {vdd * ((trim >> bit) & 1)}" for bit in range(6)]
+    stimulus = "\n".join([f".param vdd={vdd} vctrl={vctrl:.4f}", f"vinj inj_en 0 {vdd * inj_en}", *bits,
+                          f"vref refsrc 0 {pwl(ref)}", f"vfb fbsrc 0 {pwl(fb)}", f"vwin winsrc 0 {pwl(win)}"])
+    control = write_control(["v(up)", "v(bb)", "i(vam)"], stop, 20e-12, f"{name}.txt")
+    corner.simulate(name, "detectors.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t = data["time"]
+    rows = []
+    for centre, skew in zip(centres, skews):
+        start = centre - DETECTOR_CYCLE / 4
+        charge = integrate(t, data["i(vam)"], start, start + DETECTOR_CYCLE)
+        bb = float(np.interp(centre + BB_READ, t, data["v(bb)"])) > vdd / 2
+        rows.append({"skew": float(skew), "charge": charge, "bb": bb, "centre": centre})
+    return rows, data
+
+
+def integrate(t, i, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]])
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
+
+
+def pump_sides(rows):
+    """UP and DN currents and the charge at zero skew, from cycles at a negative, zero and positive skew.
+
+    A positive skew (REF first) stretches UP, which lowers VCTRL, so the charge falls with skew on both sides.
+    """
+    by_skew = {round(row["skew"] * 1e15): row for row in rows}
+    zero = by_skew.get(0)
+    negative = [row for row in rows if row["skew"] < 0]
+    positive = [row for row in rows if row["skew"] > 0]
+    if zero is None or not negative or not positive:
+        raise ValueError("the pump fit needs cycles at a negative, zero and positive skew")
+    early, late = min(negative, key=lambda row: row["skew"]), max(positive, key=lambda row: row["skew"])
+    dn = (early["charge"] - zero["charge"]) / -early["skew"]
+    up = (zero["charge"] - late["charge"]) / late["skew"]
+    if up <= 0 and dn <= 0:
+        raise ValueError(f"neither pump side acts against its skew (UP {up:.3e} A, DN {dn:.3e} A)")
+    return up, dn, zero["charge"]
+
+
+def bb_offset(rows):
+    """Skew where BB turns from 0 to 1, the middle of the closest pair that brackets it."""
+    from rajtxclock.bench_pfdcp import flip_bracket
+
+    below, above = flip_bracket([row["skew"] for row in rows], [row["bb"] for row in rows])
+    if below is None or above is None:
+        raise ValueError("the BB decisions do not change sign over the skews")
+    return (below + above) / 2
+
+
+def reset_width(t, up, vdd, centre):
+    """UP pulse width of the cycle at zero skew: the PFD's reset path."""
+    rise = one_edge(t, up, vdd / 2, "rise", centre - 200e-12, centre + 400e-12)
+    fall = one_edge(t, up, vdd / 2, "fall", rise, rise + 2e-9)
+    return fall - rise
+
+
+# VCTRL MONITOR
+def vmon_run(corner, name):
+    stimulus = f".param vdd={corner.vdd}"
+    control = write_control(["v(vctrl)", "v(vlow)", "v(vhigh)"], 2.2e-6, 2e-9, f"{name}.txt")
+    corner.simulate(name, "vmon.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t, v, half = data["time"], data["v(vctrl)"], corner.vdd / 2
+    turn = 1.15e-6
+    level = {}
+    for output, edge, before in (("v(vlow)", "fall", True), ("v(vlow)", "rise", False),
+                                 ("v(vhigh)", "rise", True), ("v(vhigh)", "fall", False)):
+        times = measure.crossings(t, data[output], half, edge)
+        times = times[(times < turn) if before else (times > turn)]
+        if times.size != 1:
+            raise ValueError(f"{output} has {times.size} {edge} edges on the {'rising' if before else 'falling'} ramp")
+        level[(output, edge)] = float(np.interp(times[0], t, v))
+    low = level[("v(vlow)", "rise")]
+    high = level[("v(vhigh)", "rise")]
+    return {"low_fraction": low / corner.vdd, "high_fraction": high / corner.vdd,
+            "low_hysteresis": level[("v(vlow)", "fall")] - low, "high_hysteresis": high - level[("v(vhigh)", "fall")]}
+
+
+# LOOP FILTER
+def subckt_body(netlist, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            lines.append(line)
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside and line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        elif inside and not line.startswith("*"):
+            lines.append(line)
+    raise ValueError(f"the netlist has no subcircuit {name}")
+
+
+def filter_devices(netlist):
+    """Resistors and capacitors of the loop filter: (name, model, nodes, parameters)."""
+    body = subckt_body(netlist, "loopfilter")
+    ports = [word.upper() for word in body[0].split()[2:]]
+    devices = []
+    for line in body[1:]:
+        words = line.split()
+        model = next((word for word in words if word.lower() in (RESISTOR, CAPACITOR)), None)
+        if model is None:
+            continue
+        position = words.index(model)
+        devices.append((words[0], model.lower(), [word.upper() for word in words[1:position]],
+                        " ".join(words[position + 1:])))
+    if not any(model == RESISTOR for _, model, _, _ in devices) or not any(model == CAPACITOR for _, model, _, _ in devices):
+        raise ValueError("the loop filter has no kit resistor or no MIM capacitor")
+    return ports, devices
+
+
+def filter_run(corner, name):
+    ports, devices = filter_devices(corner.netlist.read_text())
+    lines = []
+    for index, (device, model, nodes, parameters) in enumerate(devices):
+        terminals = [f"a{index}", "0"] + ["0"] * (len(nodes) - 2)
+        lines += [f"v{index} a{index} 0 dc 1 ac 1", f"x{index} {' '.join(terminals)} {model} {parameters}"]
+    prints = " ".join(f"i(v{index})" for index in range(len(devices)))
+    control = (f"op\nprint {prints}\nac lin 1 1meg 1meg\nprint {' '.join(f'mag(i(v{k}))' for k in range(len(devices)))}"
+               "\nquit")
+    output = corner.simulate(name, "filter.sp", "\n".join(lines), control)
+    values = {}
+    for index, (device, model, nodes, _) in enumerate(devices):
+        pattern = (rf"^\s*i\(v{index}\)\s*=\s*(\S+)" if model == RESISTOR else rf"^\s*mag\(i\(v{index}\)\)\s*=\s*(\S+)")
+        found = re.findall(pattern, output, re.M)
+        if not found:
+            raise ValueError(f"no current printed for {device}")
+        current = abs(float(found[-1]))
+        values[device] = 1.0 / current if model == RESISTOR else current / (2 * math.pi * 1e6)
+    return filter_values(ports, devices, values)
+
+
+def filter_values(ports, devices, values):
+    """R between VCTRL and the C1 node, C1, C2 and the rail the capacitors return to."""
+    resistors = [(d, n) for d, m, n, _ in devices if m == RESISTOR]
+    capacitors = [(d, n) for d, m, n, _ in devices if m == CAPACITOR]
+    if len(resistors) != 1:
+        raise ValueError(f"the loop filter has {len(resistors)} kit resistors; the fit reads one")
+    device, nodes = resistors[0]
+    if "VCTRL" not in nodes[:2]:
+        raise ValueError("the loop filter's resistor does not reach VCTRL")
+    inner = nodes[1] if nodes[0] == "VCTRL" else nodes[0]
+    c1 = sum(values[d] for d, n in capacitors if inner in n[:2])
+    c2 = sum(values[d] for d, n in capacitors if "VCTRL" in n[:2])
+    rails = {n[1] if n[0] in (inner, "VCTRL") else n[0] for _, n in capacitors}
+    if len(rails) != 1 or not rails <= {"VDD", "VSS"}:
+        raise ValueError(f"the loop filter's capacitors return to {sorted(rails)}, not to one supply rail")
+    if c1 <= 0 or c2 <= 0:
+        raise ValueError("the loop filter has no C1 behind R or no C2 on VCTRL")
+    return {"r": values[device], "c1": c1, "c2": c2, "reference": rails.pop().lower()}
+
+
+# WHOLE FIT
+def fit_at_corner(workdir=None):
+    """Every block bench at the sign-off corner, and the plant's parameters from them."""
+    corner = Corner(workdir)
+    vdd = corner.vdd
+    high = vdd - WINDOW_HIGH_DROP
+    middle = (WINDOW_LOW + high) / 2
+    report = {}
+
+    # TUNING
+    points = []
+    for label, vctrl in (("fast", WINDOW_LOW), ("middle", middle), ("slow", high)):
+        periods, _ = tuning_run(corner, f"tuning_{label}", vctrl, TUNING_BANDS)
+        points += [(band, vdd - vctrl, 1 / period) for band, period in zip(TUNING_BANDS, periods)]
+    vsg_center = vdd - middle
+    log_f, residual = fit_tuning(points, vsg_center)
+    report["tuning_residual_pct"] = 100 * (math.exp(residual) - 1)
+    ring = {"vsg_center": vsg_center, "vsg_range": [vdd - high - 0.1, vdd - WINDOW_LOW + 0.1], "log_f": log_f}
+    band = int(np.argmin([abs(math.exp(log_f[0] + log_f[1] * b) - 600e6) for b in range(16)]))
+
+    # DRIFT AT A HELD VSG
+    periods, vloc = tuning_run(corner, "supply", middle, [band] * 3, supplies=[vdd, vdd - DRIFT_VDD, vdd + DRIFT_VDD])
+    base = 1 / periods[0]
+    ring["supply_sensitivity"] = (1 / periods[2] - 1 / periods[1]) / (2 * DRIFT_VDD * base)
+    step = DRIFT_TEMP if corner.temp < 27 else -DRIFT_TEMP
+    warm, _ = tuning_run(corner, "temperature", middle, [band], temp=corner.temp + step)
+    ring["temperature_sensitivity"] = (1 / warm[0] - base) / (step * base)
+
+    # NODE DELAY
+    points = skew_run(corner, "skew", band, vloc[0], periods[0] / 6)
+    shape, slice_period, residual = fit_shape(points)
+    ring["shape"] = shape
+    report["slice_period_ratio"] = slice_period / periods[0]
+    report["skew_residual_ps"] = residual * 1e12
+
+    # DETECTORS AND PUMP
+    pump = {"codes": list(TRIM_CODES), "up": [], "dn": [], "overlap_charge": []}
+    reset = bb = None
+    for code in TRIM_CODES:
+        skews = BB_SKEWS if code == 32 else DETECTOR_SKEWS
+        rows, data = detector_run(corner, f"pump_{code}", code, 1, skews, middle)
+        up, dn, charge = pump_sides(rows)
+        pump["up"].append(up)
+        pump["dn"].append(dn)
+        pump["overlap_charge"].append(charge)
+        if code == 32:
+            bb = bb_offset(rows)
+            zero = next(row for row in rows if row["skew"] == 0)
+            reset = reset_width(data["time"], data["v(up)"], vdd, zero["centre"])
+    rows, _ = detector_run(corner, "pump_pll", 32, 0, PLL_SKEWS, middle)
+    up, dn, charge = pump_sides(rows)
+    pump["pll"] = {"up": up, "dn": dn, "overlap_charge": charge}
+
+    # FILTER AND MONITOR
+    filter_params = filter_run(corner, "filter")
+    filter_params["vpre"] = middle
+    vmon = vmon_run(corner, "vmon")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["fit_cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    report["fit_runs"] = corner.runs
+    return {
+        "source": f"generated by rajtxclock.model.fit from the benches in benches/model at corner {corner.name}",
+        "corner": corner.name, "vdd": vdd, "temp": corner.temp, "band_600": band,
+        "ring": ring,
+        "injection": {"rs_delay": 1.5, "offset": 0.0},
+        "divider": {"delay": 100e-12, "window_delay": 50e-12},
+        "pfd": {"reset": reset},
+        "pump": pump,
+        "filter": filter_params,
+        "bb": {"offset": bb, "delay": 200e-12},
+        "vmon": vmon,
+        "report": report,
+    }
+
+
+def write_params(params, path):
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
