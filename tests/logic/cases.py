@@ -120,11 +120,14 @@ async def case_band_short_3pct(dut):
 
 
 # CALIBRATION THAT CAN'T SUCCEED
+# The pump's offset is moved by the smaller shift that puts the lock point of every trim code on one side of the
+# reference, with 20 ps to spare.
 @cocotb.test()
 async def case_trim_out_of_reach(dut):
     checks = Checks("trim_out_of_reach")
-    pump = load()["pump"]
-    offset = abs(pump["lock_point_mid"]) + 2 * 32 * pump["trim_step"]
+    plant = make_plant(PARAMS)
+    points = [plant.lock_point(code) for code in range(64)]
+    offset = min(-max(points) - 20e-12, -min(points) + 20e-12, key=abs)
     checks.notes["extra_offset_ps"] = offset * 1e12
     harness = await started(dut, extra_offset_s=offset)
     await settle(harness, 2 * START_LIMIT)
