@@ -90,9 +90,9 @@ module rajtxclock_sequencer (
   logic [7:0] lower_now;
   logic [7:0] upper_now;
   logic [7:0] error_lower;
+  logic [7:0] error_upper;
   logic       step_faster;
   logic [5:0] trim_decided;
-  logic [7:0] error_upper;
   logic       lock_lost;
 
   assign band = manual_band ? band_manual : band_code;

@@ -22,3 +22,6 @@ to −37.6 ps at code 32, the mirror image of the lock run on transistors, which
 REF at code 32 and 5.0 ps off at code 3. The logic bench's cold start then runs TRIM to 63 and stops with the
 trim-end flag, and every case that needs LOCK misses (logic bench at tt, model). We keep the direction that the
 transistor runs give, and the sign of the fitted overlap charge is left to the model.
+
+As a check, a copy of that parameter file with UP and DN swapped and the overlap charge negated (made by hand for
+this check and not kept) gave a cold start that locked in 10.46 µs with TRIM at codes 2 and 3.
