@@ -1,7 +1,7 @@
 # Logic: PLL mode does not pull in from a slow ring
 
 Three cases of the logic bench miss because PLL mode runs VCTRL to the slow end when the ring starts slower than
-8 × REF (logic bench at tt, model with its hand-set tt parameter file):
+8 × REF (logic bench at tt, model, with the hand-set tt parameter file and again with the later one):
 
 - drift: at 1.89 V and −40 C the band search counts 67 at band 7 and 62 at band 8 and keeps band 8. In PLL mode
   VCTRL rises from VPRE (0.626 V) past VHIGH, the band steps slower to 9 and then 10, and the third step raises
@@ -18,8 +18,10 @@ not kept in the project. The bench's own outcome lines give the flags and bands.
 This is not in the logic. The PFD and the BB sampler take REF only inside the injection window. With the ring slow
 by 3 to 6 %, REF moves 0.4 to 0.8 ns earlier against the ring every cycle after PLL_EN realigns the divider, so it
 leaves the window within a few cycles. From then on the PFD sees only the feedback edge, the pump gives DN pulses
-alone and VCTRL rises, which slows the ring further. A ring that starts fast should lose REF on the other side and
-be pulled the right way by the same DN pulses, but we have not run that case. The tt cold start locks because band 6
+alone and VCTRL rises, which slows the ring further. The same happens when REF leaves the window on the late side,
+so a fast start is not safe either. Cold starts with the ring scaled by 0.98 and 1.02 still reached MDLL mode, while
+1.04 ran VCTRL to the 1.8 V rail and stepped the band from 6 to 9 before the PLL timeout (`cosim.cold_start` with
+the model's later tt parameter file and `frequency_scale`, model). The tt cold start gets through because band 6
 counts exactly 64 at VPRE there, so REF stays in the window.
 
 The band-step rule then acts on a VHIGH that the lost pull-in caused, and steps the band the wrong way.
