@@ -79,6 +79,17 @@ level has fallen, by which time the count has been still for at least two REF cy
 held data. If DIV does not answer within 31 cycles of the window's end the count reads 0. The count saturates at
 255.
 
+### Crossings
+
+| From | To | Scheme | Flops |
+|---|---|---|---|
+| RST_N | REF and DIV domains | reset synchroniser | ref_reset, div_reset |
+| ORDER, VLOW, VHIGH | REF | two-flop synchroniser | monitor_sync |
+| BB | REF | falling-edge flop, then a rising-edge flop | bb_fall, bb_sync |
+| count window, REF to DIV | DIV | two-flop synchroniser | divcount.window_sync |
+| window level, DIV to REF | REF | two-flop synchroniser | divcount.ack_sync |
+| DIV count | REF | held data qualified by the returned window level | divcount.div_count to divcount.count |
+
 ## Registers
 
 | Addr | Name | Bits |
