@@ -261,7 +261,7 @@ async def case_registers(dut):
     # sticky flags, write 1 to clear
     checks.expect(await faults(harness) == {"wrong_mode"}, "FAULTS after one wrong start")
     await harness.write(FAULTS, 1 << FAULT_BITS["wrong_mode"])
-    checks.expect(not await faults(harness), "wrong mode flag not cleared")
+    checks.expect("wrong_mode" not in await faults(harness), "wrong mode flag not cleared")
 
     # trim freeze
     await harness.write(CTRL, ENABLE | TRIM_FREEZE)

@@ -135,19 +135,35 @@ alone for the model bench.
 
 ## Results
 
-From `signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic` on the hand-set tt
-parameter file of the model (model, not a fit to transistors):
+Two runs, both of the model and not of transistors. The first is `signoff sim signoff/rajtxclock.toml logic --corner
+tt -j 1 --out build/signoff/logic` with the model's tt parameter file as merged last, which was rebuilt from the
+model's own block benches. The second ran the same cases on a copy of that file with the pump's UP and DN swapped and
+its overlap charge negated, made by hand to match the sign of the transistor lock run and not kept (see the note on
+the direction of the trim).
 
-| Figure | Value |
-|---|---|
-| unknown_outputs | 0 |
-| cases | 13 |
-| failures | 3 (band_short_1pct, band_short_3pct, drift) |
-| cold-start lock time | 10.89 µs (band 6, TRIM settling between codes 2 and 4) |
+| Case | Merged file | Mirrored pump |
+|---|---|---|
+| cold_start | missed, trim end | passed, LOCK in 10.46 µs |
+| band_short_1pct | missed, PLL timeout | missed, PLL timeout |
+| band_short_3pct | missed, PLL timeout | missed, PLL timeout |
+| trim_out_of_reach | passed | passed |
+| wrong_first_start | missed, trim end | passed |
+| three_wrong_starts | passed | passed |
+| pll_count_64_vlow | passed | passed |
+| reference_jump | missed, no LOCK to lose | passed |
+| vctrl_window_end | missed, no LOCK to lose | passed |
+| wrong_order_in_lock | missed, no LOCK to lose | passed |
+| bb_held | missed, no LOCK to lose | passed (LOCK fell after 260 cycles) |
+| registers | missed, no LOCK | missed, PLL timeout after the retry |
+| drift | missed, PLL timeout at 1.89 V and −40 C | missed, the same |
 
-The three misses come from PLL mode failing to pull in when the ring starts slow (see the note on PLL-mode pull-in).
-The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy of the 11-case bench with
-`python3 -m rajtxclock.bench_logic`, gave 4 failures with pll_count_64_vlow missed, against 3 on the clean copy.
+The reset test gave unknown_outputs = 0. The merged file gave failures = 10 of 13 cases. The misses with the
+mirrored pump all come from PLL mode losing REF (see the note on PLL-mode pull-in). With the model's first, hand-set
+tt parameter file, the cold start locked in 10.89 µs with TRIM settling between codes 2 and 4.
+
+The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy of the 11-case bench with the hand-set
+file (`python3 -m rajtxclock.bench_logic`), gave 4 failures with pll_count_64_vlow missed, against 3 on the clean
+copy. Because the clean bench still misses, sign-off's fault check can't credit it yet.
 
 `rtl-check` in the Makefile runs Icarus and Yosys (read_slang, synth, check -assert) on the RTL; synthesis gives no
 latch and no warning. The OpenROAD flow has not been run on it.
