@@ -1,6 +1,6 @@
 # Logic: PLL mode does not pull in from a slow ring
 
-Three cases of the logic bench miss because PLL mode runs VCTRL to the slow end when the ring starts slower than
+Four cases of the logic bench miss because PLL mode runs VCTRL to the slow end when the ring starts slower than
 8 × REF (logic bench at tt, model, with the hand-set tt parameter file and again with the later one):
 
 - drift: at 1.89 V and −40 C the band search counts 67 at band 7 and 62 at band 8 and keeps band 8. In PLL mode
@@ -9,6 +9,9 @@ Three cases of the logic bench miss because PLL mode runs VCTRL to the slow end 
 - band_short_1pct and band_short_3pct: every band is slow, the search ends at band 0, and VCTRL again runs to
   VHIGH. The band steps slower twice and FAULT comes with the PLL-timeout flag instead of the band-range flag.
   LOCK never rises, so no false LOCK is given.
+- registers: after one start in the 80° mode the retry from the other held pattern finds band 6 again, but REF now
+  sits elsewhere against the window and PLL mode ends with the PLL-timeout flag after stepping to bands 7 and 8
+  (cold start with `start_modes=[80]` on the mirrored-pump copy of the later tt parameter file, model).
 
 The counts above come from a debugging run of the same cold start that logged the COUNT register every cycle; it is
 not kept in the project. The bench's own outcome lines give the flags and bands.
@@ -30,4 +33,4 @@ The band-step rule then acts on a VHIGH that the lost pull-in caused, and steps 
 
 Not fixed. The fix belongs to the PFD or divider (taking REF outside the window while INJ_EN is low, or a frequency
 detector for PLL mode), or to the band-step rule of the architecture (a VHIGH with a count below 64 read as a lost
-pull-in). The logic follows the architecture's rule as written, and the three cases stay in as misses.
+pull-in). The logic follows the architecture's rule as written, and the four cases stay in as misses.
