@@ -1,7 +1,7 @@
-# Logic: PLL mode does not pull in from a slow ring
+# Logic: PLL mode loses REF and runs to the slow end
 
-Four cases of the logic bench miss because PLL mode runs VCTRL to the slow end when the ring starts slower than
-8 × REF (logic bench at tt, model, with the hand-set tt parameter file and again with the later one):
+Four cases of the logic bench miss because PLL mode loses REF from the injection window and then runs VCTRL to
+the slow end (logic bench at tt, model, with the hand-set tt parameter file and again with the later one):
 
 - drift: at 1.89 V and −40 C the band search counts 67 at band 7 and 62 at band 8 and keeps band 8. In PLL mode
   VCTRL rises from VPRE (0.626 V) past VHIGH, the band steps slower to 9 and then 10, and the third step raises
