@@ -103,7 +103,7 @@ held data. If DIV does not answer within 31 cycles of the window's end the count
 | 6 | COUNT | last DIV count |
 | 7 | ID | design revision, 0x01 |
 
-A flag raised in the cycle of its clear stays set. Enable low holds the sequencer in idle, and restart starts the
+A flag raised in the cycle of its clear stays set. REG_WDATA[7:6] is not read by any register. Enable low holds the sequencer in idle, and restart starts the
 sequence again from preset with the wrong-start count cleared.
 
 ## Benches
