@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rajtxclock.model import fit, loop
+from rajtxclock.model import fit, jitter, loop
 from rajtxclock.model.interface import T_REF
 from rajtxclock.model.plant import Plant
 from rajtxclock.ngspice import SimulationError
@@ -16,6 +16,7 @@ from rajtxclock.ngspice import SimulationError
 STEP = 100e-12
 STEP_EDGES = 60
 T_CK = T_REF / 8
+RJ_BAND = (10e3, 37.5e6)
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
 
@@ -59,6 +60,66 @@ def injection_share(params, band, vctrl, trim):
     if not response[0]:
         raise ValueError("the reference step did not reach the phase error")
     return 1 - response[1] / response[0], response
+
+
+def random_jitter(params, folder, band, vctrl, trim, beta, gain, kt):
+    """Estimate from .noise and the stage sensitivity; ngspice's transient devices are silent."""
+    corner = fit.Corner(folder)
+    period = T_CK
+    plant = Plant(params)
+    vloc = jitter_rail(corner, band, vctrl)
+    kick_times, sensitivities = fit.kick_run(corner, "kicks", band, vloc, plant.period(band, vctrl))
+    integral, square = jitter.sensitivity_terms(kick_times, sensitivities)
+    f_stage, stage = fit.stage_noise_run(corner, "stage_noise", vloc)
+    f_pump, pump_noise = fit.pump_noise_run(corner, "pump_noise", vctrl)
+    weight = jitter.edge_weight(params, band, vctrl)
+    white, flicker = jitter.white_and_flicker(f_stage, stage)
+    pump_white, pump_flicker = jitter.white_and_flicker(f_pump, pump_noise)
+    f = np.geomspace(RJ_BAND[0], RJ_BAND[1], 400)
+    capacitance = params["filter"]["c1"] + params["filter"]["c2"]
+    duty = params["pfd"]["reset"] / T_REF
+    sources = {
+        "ring": jitter.ring_psd(f, period, weight, integral, square, white, flicker),
+        "pump and bias": jitter.pump_psd(f, pump_white, pump_flicker, duty, capacitance, kt, period),
+    }
+    total, shaped = jitter.rms_jitter(f, sources["ring"] + sources["pump and bias"], beta, gain)
+    for name, psd in sources.items():
+        part, _ = jitter.rms_jitter(f, psd, beta, gain)
+        print(f"rj_{name.split()[0]}_ps = {part * 1e12:.3f}")
+    print(f"rj_edge_weight = {weight:.3f}")
+    print(f"rj_stage_white_pa = {math.sqrt(white) * 1e12:.2f}")
+    print("rj_ps is an estimate from .noise and the stage sensitivity, not from a noisy transient")
+    print(f"rj_ps = {total * 1e12:.3f}")
+    plot_phase_noise(f, sources, shaped, beta, gain, folder / "phase_noise_ss.png")
+
+
+def jitter_rail(corner, band, vctrl):
+    """Mean local rail of the ring at the lock point, from a short tuning run."""
+    _, rails = fit.tuning_run(corner, "rail", vctrl, [band])
+    return rails[0]
+
+
+def plot_phase_noise(f, sources, shaped, beta, gain, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    carrier = 1 / T_CK
+    def ssb(psd):
+        return 10 * np.log10((2 * math.pi * carrier) ** 2 * np.asarray(psd) / 2)
+    rejection = np.abs(1 - loop.closed_loop(beta, gain, f)) ** 2
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for name, psd in sources.items():
+        axes.semilogx(f, ssb(psd * rejection), lw=0.9, label=f"{name}, in loop")
+    axes.semilogx(f, ssb(shaped), "k", lw=1.2, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("CK phase noise at ss, model estimate", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 def plot_cold_start(record, release, vdd, path, corner):
@@ -131,7 +192,9 @@ def figures(params, params_path, folder, corner, vdd):
     if result["faults"]:
         print(f"cold start faults: {', '.join(result['faults'])}", file=sys.stderr)
     plot_cold_start(result, release, vdd, folder / f"cold_start_{corner}.png", corner)
+    # A cold start that never locks prints no lock time, so its row fails while the other rows still read.
     locked = result["lock_time"] is not None
+    print(f"cold_start_locked = {int(locked)}")
     if locked:
         print(f"lock_time_us = {result['lock_time'] * 1e6:.2f}")
     else:
@@ -164,11 +227,13 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"pll_natural_mhz = {natural / 1e6:.3f}")
     print(f"pll_r_icp_v = {filter_params['r'] * icp_pll:.3f}")
 
+    # RANDOM JITTER AT THE SLOW CORNER
+    if corner == "ss":
+        random_jitter(params, folder, band, vctrl, trim, beta, gain, kt)
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.1f}")
-    if not locked:
-        raise ValueError(f"LOCK did not rise in the cold start (faults: {', '.join(result['faults']) or 'none'})")
 
 
 if __name__ == "__main__":

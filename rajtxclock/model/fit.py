@@ -503,3 +503,68 @@ def fit_at_corner(workdir=None):
 
 def write_params(params, path):
     Path(path).write_text(json.dumps(params, indent=1) + "\n")
+
+
+# STAGE SENSITIVITY AND NOISE
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 20e-12
+KICK_RATIOS = np.linspace(-0.5, 2.5, 20)   # kick time after the main input edge, in stage delays
+NOISE_SPAN = ("1k", "1g")
+
+
+def kick_run(corner, name, band, vloc, period):
+    """Shift of the node's falling edge per kicked charge, with the inputs at the 200 degree mode's skew.
+
+    Every kicked cycle follows an unkicked one at the same skew, and the shift is the difference of the two."""
+    from rajtxclock.bench_pfdcp import band_instances, subckt_ports
+
+    ports = subckt_ports(corner.netlist.read_text(), "ccro_band")
+    stage = period / 6
+    half = 4 * stage
+    skew = period / 9
+    edge = 60e-12
+    main, coupling, kick = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    level, falls = 0.0, []
+    for k in range(4 * KICK_RATIOS.size):
+        start = (k + 1) * half
+        new = vloc - level
+        main += [(start, level), (start + edge, new)]
+        coupling += [(start + skew, level), (start + skew + edge, new)]
+        if new < level:
+            falls.append(start)
+        level = new
+        if k % 4 == 3:
+            at = start + edge / 2 + KICK_RATIOS[k // 4] * stage
+            amplitude = KICK_CHARGE / KICK_WIDTH
+            kick += [(at, 0.0), (at + 1e-12, amplitude), (at + KICK_WIDTH + 1e-12, amplitude),
+                     (at + KICK_WIDTH + 2e-12, 0.0)]
+    stop = (4 * KICK_RATIOS.size + 1) * half
+    stimulus = "\n".join([f".param vdd={corner.vdd} vloc={vloc:.5f}", f"vm msrc 0 {pwl(main)}",
+                          f"vc csrc 0 {pwl(coupling)}", f"ikick 0 out {pwl(kick)}",
+                          *band_instances(ports, ("mnode", "cnode", "out"), band)])
+    control = write_control(["v(mnode)", "v(out)"], stop, stage / 40, f"{name}.txt")
+    corner.simulate(name, "node_skew.sp", stimulus, control)
+    data = corner.table(f"{name}.txt")
+    t, mid = data["time"], vloc / 2
+    delays = []
+    for start in falls:
+        t_main = one_edge(t, data["v(mnode)"], mid, "rise", start, start + half)
+        delays.append(one_edge(t, data["v(out)"], mid, "fall", t_main, start + half) - t_main)
+    plain, kicked = np.array(delays[0::2]), np.array(delays[1::2])
+    return KICK_RATIOS * stage, (kicked - plain) / KICK_CHARGE
+
+
+def noise_spectrum(corner, name, template, stimulus):
+    control = (f"noise v(out) iin dec 10 {NOISE_SPAN[0]} {NOISE_SPAN[1]}\nsetplot noise1\nset wr_singlescale\n"
+               f"set wr_vecnames\nset numdgt=8\nwrdata {name}.txt inoise_spectrum\nquit")
+    corner.simulate(name, template, stimulus, control)
+    data = corner.table(f"{name}.txt")
+    return data["frequency"], data["inoise_spectrum"] ** 2
+
+
+def stage_noise_run(corner, name, vloc):
+    return noise_spectrum(corner, name, "stage_noise.sp", f".param vdd={corner.vdd} vloc={vloc:.5f} vin={vloc / 2:.5f}")
+
+
+def pump_noise_run(corner, name, vctrl):
+    return noise_spectrum(corner, name, "pump_noise.sp", f".param vdd={corner.vdd} vctrl={vctrl:.4f}")

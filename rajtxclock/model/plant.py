@@ -267,6 +267,7 @@ class _State:
         self.level = [0] * 9
         self.last_edge = [-1.0] * 9
         self.pending = [None] * 9
+        self.extra_delay = [0.0] * 9    # added to a node's next edge only
         self.mux_level = 0
         self.mux_time = -1.0
         self.running = False
@@ -441,6 +442,7 @@ class _State:
             time = t_main + tau * delay.h(skew / tau)
         else:
             time = t_main + tau * delay.late
+        time += self.extra_delay[node]
         # A later evaluation replaces the token, which cancels this edge.
         self.sequence += 1
         token = self.sequence
@@ -451,6 +453,7 @@ class _State:
         now = self.now
         self.level[node] ^= 1
         self.last_edge[node] = now
+        self.extra_delay[node] = 0.0
         level = self.level[node]
 
         if node == A0 and level == 1:
