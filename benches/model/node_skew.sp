@@ -13,7 +13,8 @@ xmload mnode vloc vdd 0 model_ringload
 xcload cnode vloc vdd 0 model_ringload
 
 * STAGE UNDER TEST WITH ITS RING LOAD
-xstage mnode out vloc 0 ccro_stage
+* The fit script places a ring stage or a mux between mnode and out. The mux is wired as the dummies of rings
+* B and C are, its data input D0 taking the main input with OSC_EN high; ring A's mux uses the same branch.
 xcouple cnode out vloc 0 ccro_couple
 xoutload out vloc vdd 0 model_ringload
 

@@ -173,7 +173,14 @@ def logistic_delay(skew, early, late, center, width):
     return early + (late - early) / (1.0 + np.exp(-(skew - center) / width))
 
 
-def skew_run(corner, name, band, vloc, stage_guess):
+STAGES = {
+    "stage": ["xstage mnode out vloc 0 ccro_stage"],
+    "mux": ["xmux mnode vloc en enb 0 vdd hub2 hd2 out vloc 0 ccro_mux",
+            "xctrl 0 vdd 0 ea0 ea0b ea1 ea1b en enb hub1 hd1 hub2 hd2 vdd 0 ccro_ctrl"],
+}
+
+
+def skew_run(corner, name, band, vloc, stage_guess, stage="stage"):
     from rajtxclock.bench_pfdcp import band_instances, subckt_ports
 
     ports = subckt_ports(corner.netlist.read_text(), "ccro_band")
@@ -193,7 +200,8 @@ def skew_run(corner, name, band, vloc, stage_guess):
     stop = (len(times) + 1) * half
     coupling.sort()
     stimulus = "\n".join([f".param vdd={corner.vdd} vloc={vloc:.5f}", f"vm msrc 0 {pwl(main)}",
-                          f"vc csrc 0 {pwl(coupling)}", *band_instances(ports, ("mnode", "cnode", "out"), band)])
+                          f"vc csrc 0 {pwl(coupling)}", *STAGES[stage],
+                          *band_instances(ports, ("mnode", "cnode", "out"), band)])
     control = write_control(["v(mnode)", "v(cnode)", "v(out)"], stop, stage_guess / 40, f"{name}.txt")
     corner.simulate(name, "node_skew.sp", stimulus, control)
     data = corner.table(f"{name}.txt")
@@ -540,7 +548,7 @@ def kick_run(corner, name, band, vloc, period):
                      (at + KICK_WIDTH + 2e-12, 0.0)]
     stop = (4 * KICK_RATIOS.size + 1) * half
     stimulus = "\n".join([f".param vdd={corner.vdd} vloc={vloc:.5f}", f"vm msrc 0 {pwl(main)}",
-                          f"vc csrc 0 {pwl(coupling)}", f"ikick 0 out {pwl(kick)}",
+                          f"vc csrc 0 {pwl(coupling)}", f"ikick 0 out {pwl(kick)}", *STAGES["stage"],
                           *band_instances(ports, ("mnode", "cnode", "out"), band)])
     control = write_control(["v(mnode)", "v(out)"], stop, stage / 40, f"{name}.txt")
     corner.simulate(name, "node_skew.sp", stimulus, control)
