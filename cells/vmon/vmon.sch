@@ -10,23 +10,7 @@ C {ipin.sym} -400 -140 0 0 {name=p3 lab=VCTRL}
 C {ipin.sym} -400 -110 0 0 {name=p4 lab=VBN}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=VLOW}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=VHIGH}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 100 0 0 {name=RLT W=1 L=134 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 70 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 200 130 0 0 {name=l2 lab=REFL}
-C {lab_pin.sym} 180 100 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 100 0 0 {name=RLB W=1 L=34 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 70 0 0 {name=l4 lab=REFL}
-C {lab_pin.sym} 400 130 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 380 100 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 100 0 0 {name=RHT W=1 L=85 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 70 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 600 130 0 0 {name=l8 lab=REFH}
-C {lab_pin.sym} 580 100 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 100 0 0 {name=RHB W=1 L=84 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 70 0 0 {name=l10 lab=REFH}
-C {lab_pin.sym} 800 130 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 780 100 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MHYL L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MHYL L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l13 lab=HL}
 C {lab_pin.sym} 1020 130 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 980 100 0 0 {name=l15 lab=VBN}
@@ -37,7 +21,7 @@ C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=REFL}
 C {lab_pin.sym} 1220 130 0 0 {name=l18 lab=HL}
 C {lab_pin.sym} 1180 100 0 0 {name=l19 lab=VLOWB}
 C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MHYH L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MHYH L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l21 lab=HH}
 C {lab_pin.sym} 1420 130 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1380 100 0 0 {name=l23 lab=VBN}
@@ -151,3 +135,41 @@ C {capa.sym} 1000 700 0 0 {name=Cw1 value=2f m=1}
 C {lab_pin.sym} 1000 670 0 0 {name=l109 lab=VCTRL}
 C {lab_pin.sym} 1000 730 0 0 {name=l110 lab=VSS}
 T {VCTRL tap} 1040 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MRLP L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 930 0 0 {name=l111 lab=DL}
+C {lab_pin.sym} 220 870 0 0 {name=l112 lab=VDD}
+C {lab_pin.sym} 180 900 0 0 {name=l113 lab=BP}
+C {lab_pin.sym} 220 900 0 0 {name=l114 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MRLD L=4 W=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l115 lab=DL}
+C {lab_pin.sym} 420 930 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=l117 lab=DL}
+C {lab_pin.sym} 420 900 0 0 {name=l118 lab=VSS}
+T {near its zero-temperature-coefficient current} 440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 900 0 0 {name=RLT W=1 L=300 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 870 0 0 {name=l119 lab=DL}
+C {lab_pin.sym} 600 930 0 0 {name=l120 lab=REFL}
+C {lab_pin.sym} 580 900 0 0 {name=l121 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 900 0 0 {name=RLB W=1 L=200 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 870 0 0 {name=l122 lab=REFL}
+C {lab_pin.sym} 800 930 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 780 900 0 0 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MRHD L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 220 1130 0 0 {name=l126 lab=DH}
+C {lab_pin.sym} 180 1100 0 0 {name=l127 lab=VDD}
+C {lab_pin.sym} 220 1100 0 0 {name=l128 lab=VSS}
+T {near its zero-temperature-coefficient current} 240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MRHS L=4 W=6.5 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 0 {name=l129 lab=DH}
+C {lab_pin.sym} 420 1130 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 380 1100 0 0 {name=l131 lab=VBN}
+C {lab_pin.sym} 420 1100 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 1100 0 0 {name=RHT W=1 L=434 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1070 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 600 1130 0 0 {name=l134 lab=REFH}
+C {lab_pin.sym} 580 1100 0 0 {name=l135 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 1100 0 0 {name=RHB W=1 L=66 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1070 0 0 {name=l136 lab=REFH}
+C {lab_pin.sym} 800 1130 0 0 {name=l137 lab=DH}
+C {lab_pin.sym} 780 1100 0 0 {name=l138 lab=VSS}

@@ -19,3 +19,8 @@ constant near 60 ns.
 - The loop filter has a second switch across R that closes with PRESET, so C1 charges directly.
 
 VCTRL now settles within 5 mV of VPRE 88 ns after PRESET rises (tt, from 0 V, INJ_EN low).
+
+## Later change
+
+The VPRE divider was later replaced by an NMOS follower that holds VPRE at a fixed drop below VDD, with a 20 uA sink,
+when the loop filter moved to VDD. Its settling is given in the note "Loop filter referenced to VDD".

@@ -1,13 +1,20 @@
-# VCTRL monitor: threshold references
+# VCTRL monitor: thresholds that follow neither rail
 
-The two thresholds come from resistor ladders across the supply, not from a bias current through a
-resistor. The high-resistance poly has a body temperature coefficient of about -2.5e-3 per kelvin, so a
-20 uA-derived I x R reference of 0.35 V would fall to about 0.26 V at 125 C, outside the control
-window. A ladder ratio does not move with temperature or sheet resistance.
+## Seen
 
-- VLOW compares against 0.194 VDD. The error against an absolute 0.35 V is at most 17 mV over the
-  supply range.
-- VHIGH compares against 0.497 VDD, which equals VDD - 0.90 V at 1.80 V. It sets at VDD - 0.857 V
-  at ss (1.71 V, 125 C), only 7 mV inside the window end, and at VDD - 0.948 V at ff (1.89 V, -40 C).
-- Hysteresis comes from one 1/100 VBN unit (0.2 uA) sinking from the reference node. For VLOW it is
-  on while VLOW is low, for VHIGH while VHIGH is high, which gives about 17 and 24 mV at tt.
+The first monitor compared VCTRL with two resistor ladders across the supply, VLOW against 0.194 VDD and VHIGH against
+0.497 VDD. Once the loop filter moved to VDD, the window's ends follow different rails (0.30 V on VSS, VDD - 0.85 V on
+VDD). The VHIGH ladder then set at VDD - 0.86 V at 1.71 V, only 7 mV inside the window, and at VDD - 0.95 V at 1.89 V.
+
+## Cause
+
+A ladder gives a fixed fraction of VDD, so its distance from either rail grows with the supply. A bias current through
+the high-resistance poly would follow a rail, but the poly's body coefficient (-1.47e-3/K) and its 15 % corner spread
+move such a level by more than the 50 mV that the monitor must resolve.
+
+## Fix
+
+Each threshold is a poly ladder across the Vgs of an NMOS run near its zero-temperature-coefficient current, one on
+VSS for VLOW and one hanging from VDD for VHIGH. The ladder ratio holds against temperature and sheet resistance, and
+the Vgs holds against temperature. Hysteresis is a 0.05 uA sink (nfet W = 0.5 um, L = 16 um) switched onto the
+reference node, about 20 mV on VLOW and 17 mV on VHIGH. The figures are in the note "Loop filter referenced to VDD".
