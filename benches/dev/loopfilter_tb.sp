@@ -41,8 +41,8 @@ alter vinj dc=0
 ac lin 1 10g 10g
 let c2 = -1 / (2 * pi * 1e10 * imag(v(vca)))
 set c2 = "$&c2"
-ac lin 1 4meg 4meg
-let w = 2 * pi * 4e6
+ac lin 1 400k 400k
+let w = 2 * pi * 4e5
 let y1 = 1 / v(vca) - j(w * $c2)
 let z1 = 1 / y1
 let r = real(z1)
