@@ -17,6 +17,7 @@ STEP = 100e-12
 STEP_EDGES = 60
 T_CK = T_REF / 8
 RJ_BAND = (10e3, 37.5e6)
+PLANNED_ICP_PLL = 1e-6     # PLL-mode pump current the pump is being moved to; the fitted one is printed too
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
 
@@ -226,6 +227,9 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"pll_damping = {zeta:.3f}")
     print(f"pll_natural_mhz = {natural / 1e6:.3f}")
     print(f"pll_r_icp_v = {filter_params['r'] * icp_pll:.3f}")
+    zeta, natural = loop.pll_damping(kt, PLANNED_ICP_PLL, filter_params["r"], filter_params["c1"], filter_params["c2"])
+    print(f"pll_damping_at_1ua = {zeta:.3f}")
+    print(f"pll_r_icp_at_1ua_v = {filter_params['r'] * PLANNED_ICP_PLL:.3f}")
 
     # RANDOM JITTER AT THE SLOW CORNER
     if corner == "ss":

@@ -1,0 +1,72 @@
+# Edge-by-edge model
+
+The model (rajtxclock/model) steps the whole analog side one reference period at a time, from a REF rising edge to
+the next, and hands the logic DIV's edges, BB with its decision time, ORDER, VLOW and VHIGH. Inside a period it is an
+event simulation of every edge of the nine CCRO nodes, the REF stage, the divider and window, the PFD, the pump and
+the filter. Its parameters are fitted at each corner from short block benches in benches/model, run by
+rajtxclock/model/fit.py through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+## Equations
+
+Ring. Node n has a main input m (the previous node of its ring, or the mux for A0, B0 and C0) and a coupling input
+c (A_n for B_n, B_n for C_n, C_n for A_(n+1), C2 for A0). A node flips once its main input asks for it, at
+
+    t_out = t_m + tau * h((t_c - t_m) / tau)
+
+where t_c is the last edge of the coupling input if it already agrees, and h(+inf) otherwise. h is a logistic step
+from `early` to `late` fitted on the node-skew bench. In the 200 degree mode every node sees a coupling lag of T/9
+and a delay of T/6, so h(x) = 1.5 x fixes the ratio T/tau, and tau follows from the fitted free-running period:
+
+    ln f = a0 + a1 band + a2 x + a3 x^2 + a4 band x,   x = Vsg - Vsg_mid,  Vsg = VDD - VCTRL
+    f(VDD, T) = f * (1 + s_V (VDD - VDD_fit)) * (1 + s_T (T - T_fit))
+
+The supply term is taken at a held Vsg, as the filter holds it when its capacitors return to VDD. With capacitors
+on VSS a supply step moves Vsg as well. Outside the fitted Vsg range the tuning is held at the range's end.
+
+Injection. While SEL is high, A0's main input is RS, which falls one REF-stage delay after REF rises. Nothing else
+is done at an injection: rings B and C resettle through their own node equations, and beta is whatever share of
+the REF-to-A2 error survives that resettling.
+
+Divider and window. A1's falling edge clocks a Johnson counter by eight. PLL_EN's retimed rise loads state 0 two
+clocks later, EN and ENS are registered from state 5, and WIN = EN (X + not Y) with X = C2 and Y = C0, SEL the same
+with ENS. DIV falls on state 4 and rises on state 0.
+
+Detectors. Each tap falling inside the window (or already low when it opens) sets its PFD flop. Both set, the PFD
+resets after its fitted reset time. The pump puts -I_UP while UP alone is on, +I_DN while DN alone is on, and the
+fitted charge at zero skew spread over the overlap, so the lock point is Q0/I_UP or Q0/I_DN. I_UP, I_DN and Q0 are
+interpolated over the trim codes they were measured at. BB is 1 when REF's tap falls before A2's by more than the
+fitted BB offset. The order sampler reads B1, C1 and B0 at A0's rise (011 in the 200 degree mode).
+
+Filter and monitor. In PLL mode C1 sits behind R and C2 on VCTRL, integrated exactly for piecewise constant pump
+current. In MDLL mode R is bypassed and C1 and C2 share their charge. VCTRL stops at either rail. VLOW and VHIGH are
+comparators on fitted fractions of VDD with their hysteresis, read at each REF edge.
+
+Loop. With these mechanics the response to a reference step follows
+
+    p[k+1] = (1 - beta) p[k] + u[k],   u[k+1] = u[k] - G p[k+1],   u[0] = -G p[0]
+
+to within 1.5 ps of a 100 ps step (tests/test_model_plant.py). beta and G are fitted to the first 40 edges of the
+model's own step response, the damping comes from the poles mapped to s, and the bandwidth is the -3 dB point of
+L / (z - 1 + L) with L = beta + G z / (z - 1).
+
+## Fit benches
+
+| Bench | Runs | What it gives |
+|---|---|---|
+| ccro_tuning.sp | 3, VCTRL at 0.30 V, mid-window and VDD - 0.85 V, bands 0, 5, 10 and 15 stepped in each run | a0 to a4, the band of 600 MHz at mid-window |
+| ccro_tuning.sp | 2 at that band and mid-window: VDD, VDD - 50 mV and VDD + 50 mV with VCTRL moved alike, then 20 K towards 27 C | s_V at a held Vsg, s_T |
+| node_skew.sp | 1 at that band and the rail the tuning run read, 34 edges with the coupling lag swept over -1.5 to 2.5 stage delays | h (early, late, center, width) |
+| detectors.sp | 5 with INJ_EN high at codes 0, 16, 32, 48, 63, tap skews of -30, 0 and +30 ps (and near zero at code 32) | I_UP, I_DN, Q0 by code, BB offset, PFD reset time |
+| detectors.sp | 1 with INJ_EN low at code 32, skews of -200, 0 and +200 ps | ICP_PLL sides |
+| filter.sp | 1, every kit resistor and MIM capacitor of the loopfilter netlist on its own source | R, C1, C2 and the rail they return to |
+| vmon.sp | 1 slow ramp of VCTRL up and down | VLOW and VHIGH thresholds and hysteresis |
+
+At ss the bench adds the random-jitter estimate: 20 charge kicks of 1 fC on a ring node in one transient (each
+kicked edge against the unkicked edge before it) for the stage sensitivity, .noise of a node at its switching
+point and of the pump with both sides on, and the lasting shift of the whole ring per shift of one node's edge,
+taken from the model. The ring's free-running timing noise and the pump's, on for the reset time each period
+through C1 + C2, are shaped by 1 - H and integrated from 10 kHz to 37.5 MHz. This is an estimate; ngspice's
+transient devices are silent.
+
+VPRE is taken as the middle of the control window, not read from the bias cell. The REF stage delay is one node
+delay at zero skew, and the injected edge has no static offset of its own in the model.
