@@ -42,18 +42,20 @@ def test_slot_periods_fail_on_a_dead_slot():
 
 def test_shape_fit_predicts_its_own_period():
     skews = np.linspace(-400e-12, 700e-12, 17)
-    delays = fit.logistic_delay(skews, 250e-12, 360e-12, 50e-12, 200e-12)
+    delays = fit.node_delay(skews * 1e12, 270.0, 0.18, 350.0, 15.0) * 1e-12
     shape, period, residual = fit.fit_shape(list(zip(skews, delays)))
-    assert residual < 1e-13
-    tau = period / 9
-    assert fit.logistic_delay(tau, *[shape[k] * tau for k in ("early", "late", "center", "width")]) == \
-        pytest.approx(period / 6, rel=1e-6)
-    assert shape["early"] < shape["late"]
+    assert residual < 0.5e-12
+    assert shape["slope"] == pytest.approx(0.18, rel=0.02)
+    lag = period / 9
+    ramp = shape["offset"] + shape["slope"]
+    assert fit.node_delay(1.0, shape["offset"], shape["slope"], shape["late"], shape["knee"]) == pytest.approx(1.5, rel=1e-3)
+    assert lag * 1e12 * shape["late"] == pytest.approx(350.0, rel=0.02)
+    assert ramp < shape["late"]
 
 
-def test_shape_fit_rejects_a_falling_step():
+def test_shape_fit_rejects_a_falling_delay():
     skews = np.linspace(-400e-12, 700e-12, 17)
-    delays = fit.logistic_delay(skews, 360e-12, 250e-12, 50e-12, 200e-12)
+    delays = (350.0 - 0.18 * skews * 1e12) * 1e-12
     with pytest.raises(ValueError):
         fit.fit_shape(list(zip(skews, delays)))
 

@@ -98,8 +98,16 @@ def locked_plant(params, band, vctrl, trim, **options):
     for _ in range(4):
         plant.step(Controls(band=band, trim=trim, osc_en=0, preset=0))
         plant._state.filter.hold(vctrl - plant.vdd)
+
+    # The pull-in uses a PLL-mode pump with R * I of 0.1 V, because only the lock it reaches matters here and the
+    # design's own PLL mode may not reach it.
+    pll = plant.params["pump"]["pll"]
+    real = dict(pll)
+    weak = 0.1 / plant.params["filter"]["r"]
+    pll.update(up=weak, dn=weak, overlap_charge=0.0)
     for _ in range(PULL_IN_CYCLES):
         plant.step(Controls(**base, inj_en=0))
+    pll.update(real)
     # A single small change is no test, because the response passes its turning points slowly.
     history = []
     for _ in range(SETTLE_CYCLES):

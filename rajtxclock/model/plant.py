@@ -69,27 +69,27 @@ def load_params(source):
 class NodeDelay:
     """Delay of a node edge from its main input edge, against the coupling input's lag s.
 
-    The shape is dimensionless: D(s) = tau * h(s / tau), h a logistic step from `early` (coupling
-    switched long before) to `late` (coupling still fighting). tau follows from the free-running
-    period, because in the 200 degree mode every node sees s = T/9 and D = T/6.
+    The shape is dimensionless, D(s) = tau * h(s / tau): a ramp offset + slope x that bends smoothly into `late`
+    (coupling still fighting), held above `floor`, the shortest delay the bench measured. tau follows from the
+    free-running period, because in the 200 degree mode every node sees s = T/9 and D = T/6.
     """
 
     def __init__(self, shape):
-        self.early = shape["early"]
+        self.offset = shape["offset"]
+        self.slope_ = shape["slope"]
         self.late = shape["late"]
-        self.center = shape["center"]
-        self.width = shape["width"]
+        self.knee = shape["knee"]
+        self.floor = shape["floor"]
         self.x_lock = brentq(lambda x: self.h(x) - 1.5 * x, 1e-3, 10.0)
 
     def h(self, x):
-        z = (x - self.center) / self.width
-        z = max(min(z, 60.0), -60.0)
-        return self.early + (self.late - self.early) / (1.0 + math.exp(-z))
+        ramp = self.offset + self.slope_ * x
+        z = (self.late - ramp) / self.knee
+        soft = z + math.log1p(math.exp(-z)) if z > 0 else math.log1p(math.exp(z))
+        return max(self.late - self.knee * soft, self.floor)
 
-    def slope(self, x):
-        z = max(min((x - self.center) / self.width, 60.0), -60.0)
-        e = math.exp(-z)
-        return (self.late - self.early) * e / ((1.0 + e) ** 2 * self.width)
+    def slope(self, x, dx=1e-4):
+        return (self.h(x + dx) - self.h(x - dx)) / (2 * dx)
 
     def tau(self, period):
         return period / (9.0 * self.x_lock)

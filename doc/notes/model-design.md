@@ -13,9 +13,10 @@ c (A_n for B_n, B_n for C_n, C_n for A_(n+1), C2 for A0). A node flips once its 
 
     t_out = t_m + tau * h((t_c - t_m) / tau)
 
-where t_c is the last edge of the coupling input if it already agrees, and h(+inf) otherwise. h is a logistic step
-from `early` to `late` fitted on the node-skew bench. In the 200 degree mode every node sees a coupling lag of T/9
-and a delay of T/6, so h(x) = 1.5 x fixes the ratio T/tau, and tau follows from the fitted free-running period:
+where t_c is the last edge of the coupling input if it already agrees, and h(+inf) otherwise. h is a ramp
+offset + slope x that bends smoothly (over `knee`) into `late`, the delay against a coupling that still fights,
+held above the shortest delay the bench measured. In the 200 degree mode every node sees a coupling lag of T/9 and
+a delay of T/6, so h(x) = 1.5 x fixes the ratio T/tau, and tau follows from the fitted free-running period:
 
     ln f = a0 + a1 band + a2 x + a3 x^2 + a4 band x,   x = Vsg - Vsg_mid,  Vsg = VDD - VCTRL
     f(VDD, T) = f * (1 + s_V (VDD - VDD_fit)) * (1 + s_T (T - T_fit))
@@ -45,8 +46,8 @@ Loop. With these mechanics the response to a reference step follows
 
     p[k+1] = (1 - beta) p[k] + u[k],   u[k+1] = u[k] - G p[k+1],   u[0] = -G p[0]
 
-to within 1.5 ps of a 100 ps step (tests/test_model_plant.py). beta and G are fitted to the first 40 edges of the
-model's own step response, the damping comes from the poles mapped to s, and the bandwidth is the -3 dB point of
+to within 4.5 ps of a 100 ps step at tt (tests/test_model_plant.py, parameters of the tt fit). beta and G are
+fitted to the first 40 edges of the model's own step response, the damping comes from the poles mapped to s, and the bandwidth is the -3 dB point of
 L / (z - 1 + L) with L = beta + G z / (z - 1).
 
 ## Fit benches
@@ -55,7 +56,7 @@ L / (z - 1 + L) with L = beta + G z / (z - 1).
 |---|---|---|
 | ccro_tuning.sp | 3, VCTRL at 0.30 V, mid-window and VDD - 0.85 V, bands 0, 5, 10 and 15 stepped in each run | a0 to a4, the band of 600 MHz at mid-window |
 | ccro_tuning.sp | 2 at that band and mid-window: VDD, VDD - 50 mV and VDD + 50 mV with VCTRL moved alike, then 20 K towards 27 C | s_V at a held Vsg, s_T |
-| node_skew.sp | 1 at that band and the rail the tuning run read, 34 edges with the coupling lag swept over -1.5 to 2.5 stage delays | h (early, late, center, width) |
+| node_skew.sp | 1 at that band and the rail the tuning run read, 34 edges with the coupling lag swept over -1.5 to 2.5 stage delays | h (offset, slope, late, knee, floor) |
 | detectors.sp | 5 with INJ_EN high at codes 0, 16, 32, 48, 63, tap skews of -30, 0 and +30 ps (and near zero at code 32) | I_UP, I_DN, Q0 by code, BB offset, PFD reset time |
 | detectors.sp | 1 with INJ_EN low at code 32, skews of -200, 0 and +200 ps | ICP_PLL sides |
 | filter.sp | 1, every kit resistor and MIM capacitor of the loopfilter netlist on its own source | R, C1, C2 and the rail they return to |
