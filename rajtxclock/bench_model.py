@@ -199,10 +199,11 @@ def figures(params, params_path, folder, corner, vdd):
     if locked:
         print(f"lock_time_us = {result['lock_time'] * 1e6:.2f}")
     else:
-        trim = 32
+        band, trim = params["band_600"], 32
 
     # MDLL LOOP AT THE SETTLED CODES
-    # VCTRL is the fitted ring's 600 MHz point at the band, so the figures stand even where the cold start failed.
+    # Without lock the loop is taken at the fit's 600 MHz band and the middle code. VCTRL is the fitted ring's
+    # 600 MHz point at the band, so the figures stand even where the cold start failed.
     vctrl = lock_vctrl(params, band)
     response = loop.step_response(params, STEP, STEP_EDGES, band, vctrl, trim)
     beta, gain = loop.recursion(response[:FIT_EDGES])

@@ -12,6 +12,7 @@ PULL_IN_CYCLES = 600
 SETTLE_CYCLES = 1500
 SETTLE_SPAN = 20
 SETTLED = 0.02e-12
+LOCKED = 300e-12
 
 
 def recursion(p):
@@ -117,6 +118,8 @@ def locked_plant(params, band, vctrl, trim, **options):
             break
     else:
         raise ValueError("the plant did not settle in MDLL mode")
+    if not abs(history[-1]) < LOCKED:
+        raise ValueError(f"the plant settled with a phase error of {history[-1] * 1e12:.0f} ps, not in lock")
     return plant, Controls(**base, inj_en=1)
 
 
