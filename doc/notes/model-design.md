@@ -71,3 +71,30 @@ transient devices are silent.
 
 VPRE is taken as the middle of the control window, not read from the bias cell. The REF stage delay is one node
 delay at zero skew, and the injected edge has no static offset of its own in the model.
+
+## Results
+
+Figures from `signoff sim signoff/rajtxclock.toml model --corner C`, one corner at a time, model fitted at the
+corner from the schematic netlists of this branch (the filter branch merged, the pump as on the main line). The
+loop figures are taken at the fit's 600 MHz band and code 32 where the cold start did not lock.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time (us) | no lock | no lock | no lock |
+| pullin_margin, VCTRL margin (mV) | -300 | -850 | -850 |
+| random_jitter, estimate (ps) | not run | 2.95 (ring 2.75, pump and bias 1.08) | not run |
+| loop_bandwidth (MHz) | 6.99 | 7.17 | 8.08 |
+| beta, fitted (ring alone) | 0.337 (0.343) | 0.329 (0.334) | 0.316 (0.319) |
+| G, fitted (8 kt ICP / C) | 0.043 (0.058) | 0.051 (0.058) | 0.081 (0.087) |
+| Damping, MDLL mode | 0.89 | 0.80 | 0.61 |
+| Cold start: band, trim, fault | 6, 62, none | 4, 32, PLL timeout | 12, 32, PLL timeout |
+| Fit runs, fit CPU (s) | 14, 184 | 14, 184 | 14, 428 |
+| Whole bench CPU (s) | 245 | 238 | 454 |
+
+The cold starts fail for the reasons in the notes on the cold start's trim and on PLL mode, and the model's beta is
+above the CCRO bench's (note on the injection share). At ff the three tuning runs take most of the time, because
+every operating point of the CCRO there needs gmin stepping.
+
+Not run: the drift case of the design review's finding 13 (lock at one end of supply and temperature, drift to the
+other), the start_modes and frequency_scale cases (the logic bench uses them), mismatch samples, and the random
+jitter at tt and ff.
