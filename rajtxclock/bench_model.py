@@ -17,6 +17,7 @@ STEP = 100e-12
 STEP_EDGES = 60
 T_CK = T_REF / 8
 RJ_BAND = (10e3, 37.5e6)
+DRIFT_STEPS = 60
 PLANNED_ICP_PLL = 1e-6     # PLL-mode pump current the pump is being moved to; the fitted one is printed too
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
@@ -231,6 +232,13 @@ def figures(params, params_path, folder, corner, vdd):
     zeta, natural = loop.pll_damping(kt, PLANNED_ICP_PLL, filter_params["r"], filter_params["c1"], filter_params["c2"])
     print(f"pll_damping_at_1ua = {zeta:.3f}")
     print(f"pll_r_icp_at_1ua_v = {filter_params['r'] * PLANNED_ICP_PLL:.3f}")
+
+    # DRIFT AT A FIXED BAND
+    # The sensitivities are the corner's, taken as linear over the whole supply and temperature range.
+    for name, start, end in (("cold_high", (1.89, -40.0), (1.71, 125.0)), ("hot_low", (1.71, 125.0), (1.89, -40.0))):
+        drift_band, drift_vctrl, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS)
+        print(f"drift_from_{name}_band = {drift_band}")
+        print(f"drift_from_{name}_margin_mv = {drift_margin * 1e3:.1f}")
 
     # RANDOM JITTER AT THE SLOW CORNER
     if corner == "ss":

@@ -115,3 +115,17 @@ def test_window_margin_picks_the_nearer_end_in_either_order():
 def test_window_margin_needs_values_after_release():
     with pytest.raises(ValueError):
         window_margin({"time": [0.0, 1.0], "vctrl": [0.5, 0.5]}, 2.0, 1.8)
+
+
+def test_drift_without_sensitivity_keeps_the_lock_point():
+    params = dict(PARAMS, ring=dict(PARAMS["ring"], supply_sensitivity=0.0, temperature_sensitivity=0.0))
+    params["filter"] = dict(PARAMS["filter"], reference="vdd")
+    band, vctrl, margin = loop.drift(params, 32, (1.8, 27.0), (1.8, 27.0), steps=3, cycles=5)
+    assert margin == pytest.approx(min(vctrl - 0.30, 1.8 - 0.85 - vctrl), abs=5e-3)
+
+
+def test_drift_with_a_strong_supply_term_leaves_the_window():
+    params = dict(PARAMS, ring=dict(PARAMS["ring"], supply_sensitivity=3.0))
+    params["filter"] = dict(PARAMS["filter"], reference="vdd")
+    _, _, margin = loop.drift(params, 32, (1.89, 27.0), (1.71, 27.0), steps=20, cycles=5)
+    assert margin < 0

@@ -129,3 +129,37 @@ def step_response(params, step_s, edges, band, vctrl, trim):
     locked = plant.step(controls).phase_error
     plant.shift_reference(step_s)
     return np.array([plant.step(controls).phase_error - locked for _ in range(edges)])
+
+
+def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
+    """VCTRL through a slow move of supply and temperature from start to end, (vdd, temp) pairs, from lock.
+
+    The band is the one whose 600 MHz point sits nearest the middle of the control window at the start, as the band
+    search would pick it there. The plant locks at that point, then the supply and temperature move in even steps
+    with `cycles` reference periods at each. Returns the band, the starting VCTRL and the least distance of VCTRL
+    from either end of the window over the move.
+    """
+    from scipy.optimize import brentq
+
+    probe = Plant(params, vdd=start[0], temp=start[1])
+    low, high = window[0], start[0] - window[1]
+    middle = (low + high) / 2
+    points = {}
+    for band in range(16):
+        error = lambda v: probe.period(band, v) - T_REF / 8
+        if error(low) * error(high) < 0:
+            points[band] = brentq(error, low, high)
+    if not points:
+        raise ValueError(f"no band reaches 600 MHz at {start[0]} V and {start[1]} C")
+    band = min(points, key=lambda b: abs(points[b] - middle))
+    plant, controls = locked_plant(params, band, points[band], trim, vdd=start[0], temp=start[1])
+    margin = float("inf")
+    for k in range(1, steps + 1):
+        share = k / steps
+        vdd = start[0] + share * (end[0] - start[0])
+        plant.set_environment(vdd, start[1] + share * (end[1] - start[1]))
+        for _ in range(cycles):
+            plant.step(controls)
+            vctrl = plant.vctrl()
+            margin = min(margin, vctrl - window[0], vdd - window[1] - vctrl)
+    return band, points[band], margin

@@ -1,0 +1,26 @@
+# Model: lock does not hold across supply and temperature at a fixed band
+
+The design review's finding 13 asks for a model case that locks at one end of the supply and temperature range and
+drifts to the other with the band held. The model bench now runs it both ways at every corner with the corner's
+fitted sensitivities, taken as linear over 1.71 to 1.89 V and -40 to 125 C. The band is the one whose 600 MHz point
+sits nearest mid-window at the start, the trim is the cold start's, and the move takes 60 steps of 10 reference
+periods each.
+
+A development run with the tt fit (schematic netlists of this branch, model only) gave:
+
+| Start | End | Band | Start VCTRL (V) | Least margin to the window (mV) |
+|---|---|---|---|---|
+| 1.89 V, -40 C | 1.71 V, 125 C | 8 | 0.635 | -850 |
+
+## Cause
+
+- The tt fit gives +8.4 % per 100 mV of supply at a held Vsg and -0.080 % per kelvin, so the far end of the range
+  is about 28 % slower than the start.
+- The header's slope is about 0.27 per volt of Vsg in ln f, so the 0.65 V window spans about 17 % at a band.
+- In the development run VCTRL reached the fast end of the window 12 % of the way through the move, after which the
+  ring could not keep eight periods a reference period and MDLL lock was lost.
+
+## Status
+
+Not fixed here. The supply term at a held Vsg is the larger share, which the architecture already notes for a
+header in triode. A cascoded header or a regulated ring rail would remove most of it.
