@@ -4,7 +4,6 @@ import math
 
 import numpy as np
 
-from .interface import T_REF
 from .loop import closed_loop
 
 EDGES_PER_NODE = 2

@@ -7,12 +7,11 @@ node equations, read two ways in the model bench: the ring alone (pump held off,
 | Corner | beta, ring alone (model) | beta, fitted with the pump (model) | beta, ccro bench (schematic, README) |
 |---|---|---|---|
 | tt | 0.343 | 0.337 | 0.184 |
-| ss | 0.333 | 0.321 | 0.081 |
+| ss | 0.334 | 0.329 | 0.081 |
+| ff | 0.319 | 0.316 | 0.194 |
 
-The model's figures are from `signoff sim signoff/rajtxclock.toml model --corner tt` and `--corner ss`. The ss
-pair comes from the run on the copy with the C1 fault, which changes only the pump path; the baseline ss run gives
-the ring-alone figure again in the results of the model note. The ccro bench figures are the README's and were not
-rerun here.
+The model's figures are from `signoff sim signoff/rajtxclock.toml model --corner C`, one run a corner. The ccro
+bench figures are the README's and the CCRO note's and were not rerun here.
 
 ## What was tried
 

@@ -6,19 +6,24 @@ fitted sensitivities, taken as linear over 1.71 to 1.89 V and -40 to 125 C. The 
 sits nearest mid-window at the start, the trim is the cold start's, and the move takes 60 steps of 10 reference
 periods each.
 
-A development run with the tt fit (schematic netlists of this branch, model only) gave:
+The model bench (`signoff sim signoff/rajtxclock.toml model --corner C`, model fitted at the corner from the
+schematic netlists of this branch) gave:
 
-| Start | End | Band | Start VCTRL (V) | Least margin to the window (mV) |
-|---|---|---|---|---|
-| 1.89 V, -40 C | 1.71 V, 125 C | 8 | 0.635 | -850 |
+| Corner of the fit | From 1.89 V, -40 C: band, least margin (mV) | From 1.71 V, 125 C: band, least margin (mV) |
+|---|---|---|
+| tt | 8, -850 | 4, -850 |
+| ss | 5, -850 | 2, -850 |
+
+A margin of -850 mV means VCTRL ended at a rail after MDLL lock was lost.
 
 ## Cause
 
 - The tt fit gives +8.4 % per 100 mV of supply at a held Vsg and -0.080 % per kelvin, so the far end of the range
   is about 28 % slower than the start.
-- The header's slope is about 0.27 per volt of Vsg in ln f, so the 0.65 V window spans about 17 % at a band.
-- In the development run VCTRL reached the fast end of the window 12 % of the way through the move, after which the
-  ring could not keep eight periods a reference period and MDLL lock was lost.
+- The header's slope is about 0.27 per volt of Vsg in ln f, so the 0.65 V window spans about 18 % at a band.
+- In a development run of the tt fit from 1.89 V and -40 C (50 steps), VCTRL reached the fast end of the window
+  12 % of the way through the move, after which the ring could not keep eight periods a reference period and MDLL
+  lock was lost.
 
 ## Status
 
