@@ -88,13 +88,14 @@ loop figures are taken at the fit's 600 MHz band and code 32 where the cold star
 | G, fitted (8 kt ICP / C) | 0.043 (0.058) | 0.051 (0.058) | 0.081 (0.087) |
 | Damping, MDLL mode | 0.89 | 0.80 | 0.61 |
 | Cold start: band, trim, fault | 6, 62, none | 4, 32, PLL timeout | 12, 32, PLL timeout |
-| Fit runs, fit CPU (s) | 14, 184 | 14, 184 | 14, 428 |
-| Whole bench CPU (s) | 245 | 238 | 454 |
+| Drift margin, from cold and high supply / from hot and low (mV) | -850 / -850 | -850 / -850 | -850 / -850 |
+| Fit runs, fit CPU (s) | 14, 142 | 14, 137 | 14, 431 |
+| Whole bench CPU (s) | 227 | 227 | 505 |
 
 The cold starts fail for the reasons in the notes on the cold start's trim and on PLL mode, and the model's beta is
 above the CCRO bench's (note on the injection share). At ff the three tuning runs take most of the time, because
 every operating point of the CCRO there needs gmin stepping.
 
-Not run: the drift case of the design review's finding 13 (lock at one end of supply and temperature, drift to the
-other), the start_modes and frequency_scale cases (the logic bench uses them), mismatch samples, and the random
-jitter at tt and ff.
+Not run: the start_modes, frequency_scale and extra_offset_s cases (the logic bench uses them), mismatch samples,
+and the random jitter at tt and ff. No circuit fault for a model row is entered, because lock_time and pullin_margin
+already fail without one and random_jitter at ss stayed met (3.24 ps) with C1 cut to a tenth on a copy.

@@ -13,6 +13,7 @@ schematic netlists of this branch) gave:
 |---|---|---|
 | tt | 8, -850 | 4, -850 |
 | ss | 5, -850 | 2, -850 |
+| ff | 10, -850 | 5, -850 |
 
 A margin of -850 mV means VCTRL ended at a rail after MDLL lock was lost.
 
