@@ -64,7 +64,7 @@ def injection_share(params, band, vctrl, trim):
     return 1 - response[1] / response[0], response
 
 
-def random_jitter(params, folder, band, vctrl, trim, beta, gain, kt):
+def random_jitter(params, folder, band, vctrl, beta, gain, kt):
     """Estimate from .noise and the stage sensitivity; ngspice's transient devices are silent."""
     corner = fit.Corner(folder)
     period = T_CK
@@ -242,7 +242,7 @@ def figures(params, params_path, folder, corner, vdd):
 
     # RANDOM JITTER AT THE SLOW CORNER
     if corner == "ss":
-        random_jitter(params, folder, band, vctrl, trim, beta, gain, kt)
+        random_jitter(params, folder, band, vctrl, beta, gain, kt)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
