@@ -27,7 +27,17 @@ pump sides at tt. The lock point is the tap skew (A2 less REF) of zero net charg
 The README states the code-32 balance as the feedback tap 37.3 ps after the reference tap (lock run at tt), and the
 flip code as 3. The magnitude agrees with this bench and the sign does not. The model takes its own bench's sign.
 
+## What the pump branch changes
+
+A copy of this branch with the pump branch's chargepump sheet (not merged, `signoff sim ... model --corner tt` on
+the copy) balances at -6.8 ps at code 32, +16.0 ps at code 16 and +38.5 ps at code 0, so its flip lies inside the
+range near code 28. The sense is the same as above: a lower code moves A2 later. The logic lowers TRIM when BB is
+high, so the cold start on that copy also ran TRIM to 63 and did not lock.
+
+With the fitted codes of that copy mirrored (code c read as 63 - c, model only), the cold start locked at
+10.9 us from reset release, settled on band 6 and code 36, and kept VCTRL at least 207 mV inside the window.
+
 ## Status
 
-Not fixed here: the pump's trim and the logic's trim direction belong to their blocks. The pump branch has a newer
-pump netlist that was not merged into this run.
+Not fixed here. The trim's direction must agree between the logic (BB high lowers TRIM) and the pump (a lower code
+moves the balance towards a later A2). One of the two must turn round.
