@@ -12,6 +12,7 @@ PULL_IN_CYCLES = 600
 SETTLE_CYCLES = 1500
 SETTLE_SPAN = 20
 SETTLED = 0.02e-12
+LOCKED = 300e-12
 
 
 def recursion(p):
@@ -98,8 +99,16 @@ def locked_plant(params, band, vctrl, trim, **options):
     for _ in range(4):
         plant.step(Controls(band=band, trim=trim, osc_en=0, preset=0))
         plant._state.filter.hold(vctrl - plant.vdd)
+
+    # The pull-in uses a PLL-mode pump with R * I of 0.1 V, because only the lock it reaches matters here and the
+    # design's own PLL mode may not reach it.
+    pll = plant.params["pump"]["pll"]
+    real = dict(pll)
+    weak = 0.1 / plant.params["filter"]["r"]
+    pll.update(up=weak, dn=weak, overlap_charge=0.0)
     for _ in range(PULL_IN_CYCLES):
         plant.step(Controls(**base, inj_en=0))
+    pll.update(real)
     # A single small change is no test, because the response passes its turning points slowly.
     history = []
     for _ in range(SETTLE_CYCLES):
@@ -109,6 +118,8 @@ def locked_plant(params, band, vctrl, trim, **options):
             break
     else:
         raise ValueError("the plant did not settle in MDLL mode")
+    if not abs(history[-1]) < LOCKED:
+        raise ValueError(f"the plant settled with a phase error of {history[-1] * 1e12:.0f} ps, not in lock")
     return plant, Controls(**base, inj_en=1)
 
 
@@ -118,3 +129,37 @@ def step_response(params, step_s, edges, band, vctrl, trim):
     locked = plant.step(controls).phase_error
     plant.shift_reference(step_s)
     return np.array([plant.step(controls).phase_error - locked for _ in range(edges)])
+
+
+def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
+    """VCTRL through a slow move of supply and temperature from start to end, (vdd, temp) pairs, from lock.
+
+    The band is the one whose 600 MHz point sits nearest the middle of the control window at the start, as the band
+    search would pick it there. The plant locks at that point, then the supply and temperature move in even steps
+    with `cycles` reference periods at each. Returns the band, the starting VCTRL and the least distance of VCTRL
+    from either end of the window over the move.
+    """
+    from scipy.optimize import brentq
+
+    probe = Plant(params, vdd=start[0], temp=start[1])
+    low, high = window[0], start[0] - window[1]
+    middle = (low + high) / 2
+    points = {}
+    for band in range(16):
+        error = lambda v: probe.period(band, v) - T_REF / 8
+        if error(low) * error(high) < 0:
+            points[band] = brentq(error, low, high)
+    if not points:
+        raise ValueError(f"no band reaches 600 MHz at {start[0]} V and {start[1]} C")
+    band = min(points, key=lambda b: abs(points[b] - middle))
+    plant, controls = locked_plant(params, band, points[band], trim, vdd=start[0], temp=start[1])
+    margin = float("inf")
+    for k in range(1, steps + 1):
+        share = k / steps
+        vdd = start[0] + share * (end[0] - start[0])
+        plant.set_environment(vdd, start[1] + share * (end[1] - start[1]))
+        for _ in range(cycles):
+            plant.step(controls)
+            vctrl = plant.vctrl()
+            margin = min(margin, vctrl - window[0], vdd - window[1] - vctrl)
+    return band, points[band], margin
