@@ -24,6 +24,9 @@ T {WIN} -125 -14 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=PLL_EN dir=in}
 L 4 -150 10 -130 10 {}
 T {PLL_EN} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=INJ_EN dir=in}
+L 4 -150 30 -130 30 {}
+T {INJ_EN} -125 26 0 0 0.2 0.2 {}
 B 5 147.5 -12.5 152.5 -7.5 {name=UP dir=out}
 L 4 130 -10 150 -10 {}
 T {UP} 125 -14 0 1 0.2 0.2 {}

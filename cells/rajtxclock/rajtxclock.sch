@@ -54,6 +54,7 @@ C {lab_pin.sym} 1650 -50 0 1 {name=l43 lab=PREF}
 C {lab_pin.sym} 1650 -30 0 1 {name=l44 lab=PA2}
 C {lab_pin.sym} 1650 -10 0 1 {name=l45 lab=WIN}
 C {lab_pin.sym} 1650 10 0 1 {name=l46 lab=PLL_EN}
+C {lab_pin.sym} 1650 30 0 1 {name=l125 lab=INJ_EN}
 C {lab_pin.sym} 1950 -10 0 0 {name=l47 lab=UP}
 C {lab_pin.sym} 1950 10 0 0 {name=l48 lab=UPB}
 C {lab_pin.sym} 1950 30 0 0 {name=l49 lab=DN}
