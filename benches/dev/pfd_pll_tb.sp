@@ -13,6 +13,7 @@ pfd development bench: PLL-mode pull-in and MDLL-mode match with the previous ce
 .param fscale=1      $ ring period over its locked value
 .param lead=0        $ REFT fall ahead of the replaced FBT fall at the start
 .param inj=0
+.param toggle=0     $ INJ_EN high for four cycles from cycle 3, as the logic sets it after a REF fall
 .param edge=70p
 .param tper={tosc*fscale}
 
@@ -28,7 +29,7 @@ Vref ref_src 0 pulse(0 {vdd} {t0-lead-edge/2} {edge} {edge} {tref/2-edge} {tref}
 Vfb fb_src 0 pulse(0 {vdd} {t0-edge/2-tper} {edge} {edge} {tper/2-edge} {tper})
 Vwin win_src 0 pulse({vdd} 0 {t0-648p*fscale-edge/2} {edge} {edge} {1111p*fscale-edge} {8*tper})
 Ven en_src 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+edge} 0)
-Vinj inj_src 0 {vdd*(1-inj)}
+Vinj inj_src 0 pulse({vdd*(1-inj)} {vdd*(1-inj)*(1-toggle)} {t0+2.5*tref+500p} {edge} {edge} {4*tref} {100*tref})
 
 * DRIVERS
 .subckt drv in out vdrv vss
@@ -107,6 +108,27 @@ while const.idx < 6
   end
   let const.idx = const.idx + 1
 end
+
+* MODE CHANGES
+* INJ_EN rises and falls half a reference period after REF's edge, with REF inside the window. A gate that
+* opened while REFT was low would add an UP pulse, so UP and DN must match the steady case.
+alterparam fscale=1
+alterparam lead=0
+alterparam toggle=1
+reset
+tran 20p 164n
+meas tran up_t integ v(up) from=3n to=164n
+meas tran dn_t integ v(dn) from=3n to=164n
+let vsup = v(vdd)[0]
+let upn = up_t/vsup*1e9
+let dnn = dn_t/vsup*1e9
+let net = upn - dnn
+echo "case toggle $&upn $&dnn $&net"
+if abs(net) > 0.1
+  echo "RESULT mode change FAIL net over 0.1 ns"
+  let const.fails = const.fails + 1
+end
+alterparam toggle=0
 
 * MDLL MODE, FIRST COMPARE AT SET SKEWS
 * Skew is FBT's fall less REFT's fall. Both cells run in one transient, so they share every time step.

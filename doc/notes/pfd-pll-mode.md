@@ -33,8 +33,9 @@ unchanged. INJ_EN is a new input of the pfd cell, wired to the top level's INJ_E
 | M16 (NOR NMOS, INJ_ENB) | 0.42/0.15 | static, minimum size to keep REF_WINB light |
 | Cw3 | 1 fF | wire from the NOR to the reference gate |
 
-INJ_EN changes on REF's falling edge, when REFT is high, so opening or closing the reference gate at a mode change
-cannot clock the flip-flop.
+Opening the reference gate while REFT is low clocks the reference flip-flop. The logic changes INJ_EN on REF's
+falling edge, when REFT is high, so a mode change gives no extra UP pulse. That timing must be kept by any later
+change to the logic.
 
 We first sized the NOR as a plain copy of the WIN inverter (series PMOS 2.6 µm each, NMOS 0.65 µm). At tt the
 reference gate then opened 7.6 ps after the feedback gate and closed 3.7 ps after it. The sizes above bring both
@@ -62,6 +63,10 @@ A slow ring (fscale above 1) gives UP and a fast one DN, in proportion to the er
 for a ring 6 % slow, which is the failure, and a fixed small UP at 4 % because the window opens while REFT is
 still low.
 
+With INJ_EN high for four cycles, rising and falling 500 ps after a REF fall, UP and DN are the same as with INJ_EN
+held low (3.33 ns and 3.29 ns, net +0.04 ns). In a copy of the deck with the changes moved to 500 ps after a REF
+rise, the net was +12.5 ns, so the check sees a change at the wrong phase.
+
 In MDLL mode (INJ_EN high) the first UP and DN pulses of both cells at tt, tran step 0.5 ps:
 
 | Skew (ps) | UP | DN | UP, previous | DN, previous |
@@ -82,11 +87,35 @@ rail, in MDLL mode at tt:
 | Window opens (ps) | 43.5 | 43.0 | 43.0 |
 | Window closes (ps) | 44.4 | 43.0 | 52.6 |
 
-Both gates now move within 10 ps of the previous shared node, against the window's 100 ps clearance from any REF or
+The same bench at ss (1.71 V, 125 C) and ff (1.89 V, −40 C):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| net, fscale 1.06 (ns) | +52.8 | +52.8 | +52.9 |
+| net, fscale 0.94 (ns) | −62.0 | −61.9 | −62.0 |
+| Largest MDLL width change against the previous cell (ps) | 0.15 | 0.25 | 0.09 |
+| Reference gate opens, closes (ps) | 43.0, 43.0 | 55.9, 56.4 | 34.3, 32.3 |
+| Feedback gate opens, closes (ps) | 43.5, 44.4 | 55.8, 58.1 | 34.4, 34.9 |
+| Previous shared WINB opens, closes (ps) | 43.0, 52.6 | 57.0, 65.4 | 33.8, 44.8 |
+
+Every PLL-mode case takes the sign of its error at all three corners. Both gates now move within 10 ps of the
+previous shared node, against the window's 100 ps clearance from any REF or
 A2 edge. The feedback gate closes 8 ps sooner than before because WINB has lost the reference half's load.
+
+The lock run at tt (`signoff sim signoff/rajtxclock.toml loop --corner tt -j 1`, schematic) still locks, with the
+same figures as before the change. It runs in MDLL mode only, because PLL_EN and INJ_EN rise together.
+
+| Figure | Lock run at tt |
+|---|---|
+| Start band, VCTRL | 6, 0.683 V |
+| Phase error (ps) | 4.97 |
+| VCTRL drift (mV) | 0.196 |
+| TIE peak to peak (ps) | 39.1 |
+| Reference spur (dBc) | −31.5 |
+| Power (mW) | 4.03 |
+| Window margin (ps) | 162.7 |
 
 ## Not run
 
-- ss and ff on the block bench, mismatch, layout.
-- A mode change on the block bench (INJ_EN rising at a REF fall).
+- Mismatch and layout. The mode-change case at ss and ff.
 - The logic bench cases above. They run on the model, whose PFD still gates REF with the window.
