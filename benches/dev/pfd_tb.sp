@@ -32,13 +32,15 @@ Vfb fb_src 0 pulse(0 {vdd} {t0+skew/2-edge/2-tosc} {edge} {edge} {tosc/2-edge} {
 Vwin win_src 0 pulse({vdd} 0 {t0-648p-edge/2} {edge} {edge} {1111p-edge} {tref})
 * PLL_EN rises before the first window, as it does in the loop
 Ven en_src 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+edge} {vdd*(1-pll_en)})
+Vinj inj_src 0 0
 Xdref ref_src reft vdrv vss drv
 Xdfb fb_src fbt vdrv vss drv
 Xdwin win_src win vdrv vss drv
 Xden en_src pll_en vdrv vss drv
+Xdinj inj_src inj_en vdrv vss drv
 
 * DUT AND PUMP SWITCH GATES
-Xdut vdd vss reft fbt win pll_en up upb dn dnb pfd
+Xdut vdd vss reft fbt win pll_en inj_en up upb dn dnb pfd
 .subckt gateload g vss
 XL vss g vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 .ends

@@ -102,6 +102,10 @@ Every PLL-mode case takes the sign of its error at all three corners. Both gates
 previous shared node, against the window's 100 ps clearance from any REF or
 A2 edge. The feedback gate closes 8 ps sooner than before because WINB has lost the reference half's load.
 
+The cell's own bench (benches/dev/pfd_tb.sp, now with INJ_EN held high) gives the same pulse widths at tt as the
+cell's design note, within 0.2 ps, and 40.3 µW over one reference period against 39 µW before. The extra 1.3 µW is
+the NOR's switching.
+
 The lock run at tt (`signoff sim signoff/rajtxclock.toml loop --corner tt -j 1`, schematic) still locks, with the
 same figures as before the change. It runs in MDLL mode only, because PLL_EN and INJ_EN rise together.
 
