@@ -2,10 +2,10 @@
 
 ## Failure
 
-In PLL mode (PLL_EN high, INJ_EN low) the logic bench lost pull-in whenever the ring started 3 to 6 % off
+In PLL mode (PLL_EN high, INJ_EN low) the logic bench lost pull-in when the ring started a few percent off
 600 MHz. VCTRL ran to the slow end, the band-step rule read the resulting VHIGH and stepped the band the wrong
 way, and PLL mode ended with the PLL-timeout flag (logic bench cases band_short_1pct, band_short_3pct, drift and
-registers, model). The cases and their figures are in the logic note on PLL-mode pull-in.
+registers, model). The cases and their figures are in the note "Logic: PLL mode loses REF and runs to the slow end".
 
 ## Cause
 
@@ -47,7 +47,7 @@ Testbench benches/dev/pfd_pll_tb.sp, run by `benches/dev/pfd_run.sh pfd_pll_tb t
 committed on main beside the new one so both run in one deck from their own drivers (schematic, no layout). Sources
 drive every pin through a kit inverter. The feedback train and the window follow the ring, whose period is scaled
 by fscale, and the window opens 648 ps before every eighth feedback fall and closes 463 ps after it. REF keeps
-75 MHz. The PLL-mode figures are the time UP is high and the time DN is high over 12 reference cycles (tran step
+75 MHz, and its lead is REFT's first fall ahead of the first replaced feedback fall. The PLL-mode figures are the time UP is high and the time DN is high over 12 reference cycles (tran step
 20 ps), with net = UP less DN.
 
 | fscale | REF lead (ps) | UP (ns) | DN (ns) | net (ns) | net, previous cell (ns) |
@@ -59,7 +59,7 @@ by fscale, and the window opens 648 ps before every eighth feedback fall and clo
 | 1.00 | +2000 | 28.3 | 3.2 | +25.1 | +7.3 |
 | 1.00 | −2000 | 3.2 | 27.0 | −23.8 | −159.7 |
 
-A slow ring (fscale above 1) gives UP and a fast one DN, in proportion to the error. The previous cell gives DN
+A slow ring (fscale above 1) gives UP and a fast one DN, growing with the error. The previous cell gives DN
 for a ring 6 % slow, which is the failure, and a fixed small UP at 4 % because the window opens while REFT is
 still low.
 
@@ -98,16 +98,15 @@ The same bench at ss (1.71 V, 125 C) and ff (1.89 V, −40 C):
 | Feedback gate opens, closes (ps) | 43.5, 44.4 | 55.8, 58.1 | 34.4, 34.9 |
 | Previous shared WINB opens, closes (ps) | 43.0, 52.6 | 57.0, 65.4 | 33.8, 44.8 |
 
-Every PLL-mode case takes the sign of its error at all three corners. Both gates now move within 10 ps of the
-previous shared node, against the window's 100 ps clearance from any REF or
-A2 edge. The feedback gate closes 8 ps sooner than before because WINB has lost the reference half's load.
+Every PLL-mode case takes the sign of its error at all three corners. Both gates now move within 13 ps of the
+previous shared node, against the window's 100 ps clearance from any REF or A2 edge. The feedback gate closes 7 to
+10 ps sooner than before because WINB has lost the reference half's load.
 
-The cell's own bench (benches/dev/pfd_tb.sp, now with INJ_EN held high) gives the same pulse widths at tt as the
-cell's design note, within 0.2 ps, and 40.3 µW over one reference period against 39 µW before. The extra 1.3 µW is
-the NOR's switching.
+The cell's own bench (benches/dev/pfd_tb.sp, now with INJ_EN held high) gives the pulse widths at tt that the
+cell's design note lists, to the picosecond it gives, and 40.3 µW over one reference period against 39 µW before.
 
 The lock run at tt (`signoff sim signoff/rajtxclock.toml loop --corner tt -j 1`, schematic) still locks, with the
-same figures as before the change. It runs in MDLL mode only, because PLL_EN and INJ_EN rise together.
+figures that the project README gives for tt before the change. It runs in MDLL mode only, because PLL_EN and INJ_EN rise together.
 
 | Figure | Lock run at tt |
 |---|---|
