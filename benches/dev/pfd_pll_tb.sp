@@ -1,5 +1,5 @@
 pfd development bench: PLL-mode pull-in and MDLL-mode match with the previous cell
-* Run by pfd_run.sh, which writes corner.inc, pfd.spice and pfd_old.spice (the cell as on main).
+* Run by pfd_run.sh, which writes corner.inc, pfd.spice and pfd_old.spice (the cell where this branch left main).
 
 .include corner.inc
 .include pfd.spice

@@ -2,7 +2,7 @@
 set -e
 [ $# -ge 1 ] || { echo "usage: $0 DECK [CORNER [BASE]]" >&2; exit 2; }
 root=$(cd "$(dirname "$0")/../.." && pwd)
-deck=$(basename "$1" .sp) corner=${2:-tt} base=${3:-main}
+deck=$(basename "$1" .sp) corner=${2:-tt} base=${3:-$(git -C "$root" merge-base HEAD main)}
 run=/tmp/pfd/$deck-$corner
 rm -rf "$run" && mkdir -p "$run/old"
 
