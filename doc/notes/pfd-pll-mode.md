@@ -43,12 +43,13 @@ edges within 1.5 ps of the feedback gate's (table below).
 
 ## Results
 
-Testbench benches/dev/pfd_pll_tb.sp, run by `benches/dev/pfd_run.sh pfd_pll_tb tt`, which netlists the cell at
-the branch's merge base with main beside the new one, so both run in one deck from their own drivers (schematic, no layout). Sources
-drive every pin through a kit inverter. The feedback train and the window follow the ring, whose period is scaled
-by fscale, and the window opens 648 ps before every eighth feedback fall and closes 463 ps after it. REF keeps
-75 MHz, and its lead is REFT's first fall ahead of the first replaced feedback fall. The PLL-mode figures are the time UP is high and the time DN is high over 12 reference cycles (tran step
-20 ps), with net = UP less DN.
+Testbench benches/dev/pfd_pll_tb.sp, run by `benches/dev/pfd_run.sh pfd_pll_tb tt`, which netlists the cell at the
+branch's merge base with main beside the new one, so both run in one deck from their own drivers (schematic, no
+layout). Sources drive every pin through a kit inverter. The feedback train and the window follow the ring, whose
+period is scaled by fscale, and the window opens 648 ps before every eighth feedback fall and closes 463 ps after
+it. REF keeps 75 MHz, and its lead is REFT's first fall ahead of the first replaced feedback fall. The PLL-mode
+figures are the time UP is high and the time DN is high over 12 reference cycles (tran step 20 ps), with net = UP
+less DN.
 
 | fscale | REF lead (ps) | UP (ns) | DN (ns) | net (ns) | net, previous cell (ns) |
 |---|---|---|---|---|---|
