@@ -10,11 +10,11 @@ C {iopin.sym} -400 -140 0 0 {name=p3 lab=VCTRL}
 C {ipin.sym} -400 -110 0 0 {name=p4 lab=INJ_EN}
 C {ipin.sym} -400 -80 0 0 {name=p5 lab=PRESET}
 C {ipin.sym} -400 -50 0 0 {name=p6 lab=VPRE}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 100 0 0 {name=RZ W=1 L=94.4 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 100 0 0 {name=RZ W=1 L=99.1 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 70 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 200 130 0 0 {name=l2 lab=NZ}
 C {lab_pin.sym} 180 100 0 0 {name=l3 lab=VSS}
-T {200 kohm zero resistor} 240 40 0 0 0.2 0.2 {}
+T {210 kohm zero resistor} 240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=XC1_0 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l4 lab=NZ}
 C {lab_pin.sym} 400 130 0 0 {name=l5 lab=VDD}

@@ -16,8 +16,8 @@ receiver is the tap inside the CCRO, so the buffer sees a 0 to VDD edge.
 
 Each output has its own chain from IN, so neither branch loads the other. The CK branch is four inverters tapered
 by about 2.4 a stage. The CKB branch has one inverter less and an always-on transmission gate in place of the second
-inverter, so both branches have four stages of nearly equal delay. Every inverter has Wp/Wn = 3 (2.5 in the light input
-stage of the CK branch), which balances rise and fall at tt. Because the stages alternate edge direction and have
+inverter, so both branches have four stages of nearly equal delay. Every inverter after the first has Wp/Wn = 3, which balances rise and fall at tt. The first stages have
+Wp/Wn = 3.3 (CK) and 4 (CKB), which sets the CK duty (see the note "CK buffer: duty above 52 % at ss"). Because the stages alternate edge direction and have
 nearly equal fanout, the residual rise and fall asymmetry of one stage is cancelled by the next, and this holds at
 every corner.
 
@@ -27,13 +27,13 @@ every corner.
 
 | Stage | CK branch Wn/Wp (um) | CKB branch Wn/Wp (um) |
 |---|---|---|
-| 1 | 0.6 / 1.5 | 1.5 / 4.5 |
+| 1 | 0.6 / 2.0 | 1.5 / 6.0 |
 | 2 | 1.1 / 3.3 | pass gate 1.8 / 2.6 |
 | 3 | 2.5 / 7.5 | 2.5 / 7.5 |
 | cross-coupled pair on CK3, CKB3 | 2 / 6 | 2 / 6 |
 | 4 | 6 / 18 | 6 / 18 |
 
-All devices are nfet_01v8 and pfet_01v8 at L = 0.15 um. The stage-1 gates load the PB2 tap with about 14 fF, estimated from their gate area.
+All devices are nfet_01v8 and pfet_01v8 at L = 0.15 um. The stage-1 gates load the PB2 tap with about 17 fF, estimated from their gate area.
 
 ## Load
 
@@ -51,15 +51,15 @@ CK falling less CKB rising.
 
 | Corner | IN duty (%) | CK duty (%) | Skew rise (ps) | Skew fall (ps) | IN to CK rise / fall (ps) | CK 20-80 % rise / fall (ps) | Power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 49.08 | 49.33 | -0.4 | 1.3 | 225 / 230 | 52 / 49 | 0.81 |
-| ss | 49.58 | 49.75 | -1.3 | 2.0 | 289 / 292 | 60 / 63 | 0.75 |
-| ff | 48.87 | 48.96 | 3.9 | -2.6 | 178 / 180 | 44 / 37 | 0.89 |
+| tt | 48.85 | 48.24 | -0.5 | 2.1 | 231 / 221 | 52 / 49 | 0.81 |
+| ss | 49.38 | 48.46 | -1.4 | 3.1 | 297 / 282 | 60 / 63 | 0.75 |
+| ff | 48.62 | 48.01 | 3.8 | -2.2 | 182 / 172 | 44 / 37 | 0.89 |
 
 Power is the buffer's own supply, which charges the load gates and wires of both outputs. The 1.5 mW budget holds at
 every corner.
 
-Over ten mismatch samples at tt (tt_mm, seeds 1 to 10) CK duty lies between 48.86 % and 49.61 % for an input of
-49.01 % to 49.28 %, so the buffer moves the duty by -0.21 to +0.49 points. The skews stay within 2.6 ps.
+With the first-stage pfets at 1.5 and 4.5 um, ten mismatch samples at tt (tt_mm, seeds 1 to 10) moved the duty by
+-0.21 to +0.49 points, and the skews stayed within 2.6 ps. That run was not repeated with the present sizes.
 
-In the phases testbench the CK duty follows the duty of PB2 itself. In the nominal tt run PB2 was high for 45.4 % of
-the period and CK for 45.8 %.
+In the phases testbench the CK duty follows the duty of PB2 itself, less 0.25 to 1.1 points from the buffer. Those
+figures are in the note "CK buffer: duty above 52 % at ss".

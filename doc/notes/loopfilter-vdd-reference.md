@@ -21,8 +21,11 @@ supply is. It stays inside the window with at least 0.16 V to spare at 1.71 V an
 
 ## References
 
-A resistor ladder across the supply gives a fixed fraction of VDD, which follows neither rail, and a bias current
-through the high-resistance poly moves with the poly's -1.47e-3/K body coefficient and its 15 % corner spread. We
+A resistor ladder across the supply gives a fixed fraction of VDD, which follows neither rail. A bias current
+through the high-resistance poly follows a rail, but the level moves with the poly's 15 % corner spread and with its
+temperature coefficient. The kit's model card gives the body -2.47e-3/K, yet ngspice applies none of it (200.03,
+200.03 and 200.01 kohm at -40, 27 and 125 C in an operating point of one resistor), so such a reference would look
+flat in simulation and drift on silicon. We
 take each reference instead from an nfet_01v8 (W = 0.5 um, L = 4 um a finger) run near the current where its Vgs has
 no temperature coefficient, and scale that Vgs with a poly ladder, whose ratio follows neither temperature nor sheet
 resistance.

@@ -9,8 +9,9 @@ VDD). The VHIGH ladder then set at VDD - 0.86 V at 1.71 V, only 7 mV inside the 
 ## Cause
 
 A ladder gives a fixed fraction of VDD, so its distance from either rail grows with the supply. A bias current through
-the high-resistance poly would follow a rail, but the poly's body coefficient (-1.47e-3/K) and its 15 % corner spread
-move such a level by more than the 50 mV that the monitor must resolve.
+the high-resistance poly would follow a rail, but the poly's 15 % corner spread and the -2.47e-3/K that its model card
+gives move such a level by more than the 50 mV that the monitor must resolve. Note that ngspice does not apply that
+coefficient, so only the corner spread would show in simulation.
 
 ## Fix
 

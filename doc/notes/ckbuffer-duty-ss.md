@@ -1,0 +1,41 @@
+# CK buffer: duty above 52 % at ss
+
+## Seen
+
+The phases testbench at ss (10 mismatch samples, schematic) gave a CK duty of 51.02 to 52.25 %, one sample over the
+specification's 52 %. PB2, the CCRO tap that feeds the buffer, was itself high for 50.91 to 51.69 % of the period,
+and the buffer added 0.01 to 0.64 points. At tt and ff the duty was 50.4 to 51.4 % and 50.0 to 50.8 %.
+
+## Cause
+
+Most of the excess is in PB2, which the buffer can't change. The rest is the buffer's own offset: nominal runs of the
+phases deck (benches/dev/phases_run.sh, no mismatch) gave +0.43, +0.42 and +0.23 points at tt, ss and ff, and
+mismatch in the small first stages spreads it by about 0.6 points.
+
+## Fix
+
+Both first stages got wider pfets, which raises their switching threshold on the slow PB2 edge. The rise of IN is
+then seen later and its fall sooner, so CK is high for a shorter time and CKB for a longer one, and the CK and CKB
+crossings keep their alignment. The change has more effect at ss, where the PB2 edge is slowest, than at tt and ff.
+
+| Device | Before (W, um) | After (W, um) |
+|---|---|---|
+| MP1, CK stage 1 | 1.5 | 2.0 |
+| MP1B, CKB stage 1 | 4.5 | 6.0 |
+
+A 1.5 times wider pfet (2.25 and 6.75 um) was also tried. It moved the nominal duty to 49.76 % at tt and 49.42 % at ff,
+too close to the lower limit once mismatch is added, so the smaller step was kept.
+
+## Results
+
+`signoff sim signoff/rajtxclock.toml phases --corner C -j 1`, 10 mismatch samples each, schematic of the CCRO and the
+buffer with the serializer load.
+
+| Corner | PB2 duty (%) | CK duty (%) | Buffer shift (points) | Edge spacing error (%) | Buffer power (mW) |
+|---|---|---|---|---|---|
+| tt | 49.99 to 50.71 | 49.39 to 50.42 | -0.81 to -0.25 | 20.8 to 32.3 | 0.777 to 0.785 |
+| ss | 50.79 to 51.58 | 49.82 to 51.07 | -1.12 to -0.43 | 17.2 to 38.6 | 0.717 to 0.725 |
+| ff | 49.67 to 50.30 | 49.10 to 49.93 | -0.76 to -0.36 | 29.2 to 41.7 | 0.890 to 0.949 |
+
+The duty and edge-spacing rows are met at every corner. The buffer power is its own supply with CK and CKB loaded,
+about 0.78 mW at tt against the 1.5 mW budget.
