@@ -51,3 +51,27 @@ lock: setup netlists
 	signoff sim signoff/rajtxclock.toml loop --corner tt
 
 .PHONY: setup test lock
+
+# CROSSINGS
+# Each entry is CORNER:VDD:TEMP. Mismatch rows stay out (--samples 0), so every bench runs once a crossing.
+CROSSINGS := ss:1.71:-40 ss:1.89:-40 ff:1.71:125 ff:1.89:125
+CROSSING_BENCHES := ccro phases pfdcp
+
+crossings: setup netlists
+	rm -rf build/crossings && mkdir -p build/crossings
+	failed=0; \
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    name=$${bench}_$${corner}_$${vdd}V_$${temp}C; \
+	    signoff sim signoff/rajtxclock.toml $$bench --corner $$corner --at vdd=$$vdd --at temp=$$temp --samples 0 \
+	      -j 1 --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+	    status=$$?; [ $$status -eq 0 ] || failed=1; \
+	    { echo "## $$bench at $$corner, $$vdd V, $$temp C (exit $$status)"; echo; \
+	      grep -E "^($$bench |row )" build/crossings/$$name.log || echo "no figures: see build/crossings/$$name.log"; \
+	      echo; } >> build/crossings/summary.md; \
+	  done; \
+	done; \
+	cat build/crossings/summary.md; exit $$failed
+
+.PHONY: crossings

@@ -1,5 +1,4 @@
 rajtxclock phases: CCRO and CK buffer at 600 MHz, CK duty and edge spacing
-.param mc_mm_switch=1
 .include serializer_load.sp
 
 * SEARCH STATE

@@ -24,8 +24,6 @@ esac
   sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' "$run/ccro.spice" | grep -v '^\.end$'
   sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' "$run/ckbuffer.spice" | grep -v '^\.end$'
   sed '1d' "$root/$deck" | sed "s#^\.include serializer_load.sp#.include $root/benches/serializer_load.sp#" | grep -v '^\.end$'
-  # the deck asks for mismatch, so a nominal run turns it off again; the last .param wins
-  [ -n "$seed" ] || echo ".param mc_mm_switch=0"
   echo ".end"
 } > "$run/deck.sp"
 cd "$run"
