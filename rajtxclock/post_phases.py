@@ -11,7 +11,7 @@ NODES = ("a0", "c0", "b1", "a2", "c2", "b0", "a1", "c1", "b2")
 FILE = "phases.txt"
 START = 8e-9  # the testbench settles for 8 ns before its measured cycles
 TARGET_HZ = 600e6
-TOLERANCE = 0.02  # the search lands within 0.2 %, so more means it failed
+TOLERANCE = 0.02  # the search aims at 0.3 % but may stop short, so only a larger error means it failed
 
 
 def _column(table, name):

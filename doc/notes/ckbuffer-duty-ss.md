@@ -20,22 +20,25 @@ crossings keep their alignment. The change has more effect at ss, where the PB2 
 
 | Device | Before (W, um) | After (W, um) |
 |---|---|---|
-| MP1, CK stage 1 | 1.5 | 2.0 |
-| MP1B, CKB stage 1 | 4.5 | 6.0 |
+| MP1, CK stage 1 | 1.5 | 1.8 |
+| MP1B, CKB stage 1 | 4.5 | 5.4 |
 
-A 1.5 times wider pfet (2.25 and 6.75 um) was also tried. It moved the nominal duty to 49.76 % at tt and 49.42 % at ff,
-too close to the lower limit once mismatch is added, so the smaller step was kept.
+We tried three steps. At 2.25 and 6.75 um the nominal duty fell to 49.76 % at tt and 49.42 % at ff, too close to the
+lower limit once mismatch is added. At 2.0 and 6.0 um every sign-off corner passed with room (tt 49.39 to 50.42 %, ss
+49.82 to 51.07 %, ff 49.10 to 49.93 %), but the slow and cold crossing (ss, 1.71 V, -40 C) fell to 47.86 %, because
+PB2's duty drops with temperature. The kept 1.8 and 5.4 um leave that crossing and the fast and hot one at low supply
+about equally inside the limits (see the note "Corner crossings").
 
 ## Results
 
 `signoff sim signoff/rajtxclock.toml phases --corner C -j 1`, 10 mismatch samples each, schematic of the CCRO and the
-buffer with the serializer load.
+buffer with the serializer load, first-stage pfets at 1.8 and 5.4 um.
 
 | Corner | PB2 duty (%) | CK duty (%) | Buffer shift (points) | Edge spacing error (%) | Buffer power (mW) |
 |---|---|---|---|---|---|
-| tt | 49.99 to 50.71 | 49.39 to 50.42 | -0.81 to -0.25 | 20.8 to 32.3 | 0.777 to 0.785 |
-| ss | 50.79 to 51.58 | 49.82 to 51.07 | -1.12 to -0.43 | 17.2 to 38.6 | 0.717 to 0.725 |
-| ff | 49.67 to 50.30 | 49.10 to 49.93 | -0.76 to -0.36 | 29.2 to 41.7 | 0.890 to 0.949 |
+| tt | 50.07 to 50.78 | 49.76 to 50.78 | -0.50 to +0.04 | 20.8 to 32.3 | 0.777 to 0.785 |
+| ss | 50.84 to 51.62 | 50.25 to 51.49 | -0.70 to -0.04 | 17.1 to 38.5 | 0.716 to 0.726 |
+| ff | 49.75 to 50.37 | 49.41 to 50.24 | -0.51 to -0.11 | 29.4 to 41.4 | 0.867 to 0.949 |
 
 The duty and edge-spacing rows are met at every corner. The buffer power is its own supply with CK and CKB loaded,
 about 0.78 mW at tt against the 1.5 mW budget.
