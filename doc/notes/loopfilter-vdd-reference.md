@@ -82,3 +82,8 @@ INJ_EN low, pump, filter and vmon as loads), VCTRL comes within 5 mV of VPRE:
 The ring start and the order read take about 0.3 us before the first band count, so VCTRL is settled when the search
 begins. The lock run's start (.ic on xdut.vctrl) needs no change, because its supply is constant from time zero and
 the operating point sets VCTRL and NZ to the same absolute level whichever rail the capacitors return to.
+
+The monitor draws 19 uW at tt (benches/dev/vmon_tb.sp, schematic). With the new filter and VPRE the pfdcp bench still
+runs at tt (`signoff sim signoff/rajtxclock.toml pfdcp --corner tt --samples 0`, nominal devices, schematic): flip
+code 3 and an untrimmed offset of 6.6 ps, as before the change. It was not run at ss or ff, where VPRE moved most
+(0.593 to 0.540 V at ss and 0.656 to 0.725 V at ff).
