@@ -17,7 +17,7 @@ With the filter on VDD, every level near VCTRL is stated against the rail it fol
 | VPRE | VDD | VDD - 1.175 V | bias, NMOS Vgs multiplier |
 
 VPRE sits at the same header Vsg at every supply, so the band search at VPRE picks the same band whatever the
-supply is. It stays inside the window with at least 0.16 V to spare at 1.71 V and 0.30 V at 1.89 V.
+supply is. It stays inside the window with at least 0.24 V to spare at 1.71 V and 0.31 V at 1.89 V.
 
 ## References
 
