@@ -261,6 +261,40 @@ def phase_errors(ref_edges, fb_edges, max_gap):
     return error
 
 
+def edge_period(edges, group=1):
+    """Mean period of a clock from edges group apart, so a pattern that repeats every group edges cancels."""
+    if isinstance(group, (bool, np.bool_)) or int(group) != group or group < 1:
+        raise ValueError(f"group must be a positive integer, got {group}")
+    group = int(group)
+    edges = _increasing(edges, "edges", group + 1)
+    step = np.diff(edges)
+    typical = float(np.median(step))
+    if np.any(step > 1.5 * typical) or np.any(step < 0.5 * typical):
+        raise ValueError("edges are not evenly spaced: one is missing or extra")
+    return float(np.mean(edges[group:] - edges[:-group])) / group
+
+
+def edges_per_cycle(ref_edges, edges):
+    """Count of edges in each interval between consecutive reference edges, the first reference edge included."""
+    ref = _increasing(ref_edges, "ref_edges", 2)
+    edges = _increasing(edges, "edges")
+    if edges[0] > ref[0] or edges[-1] < ref[-1]:
+        raise ValueError("the edges do not span the reference edges")
+    return np.diff(np.searchsorted(edges, ref, side="left"))
+
+
+def step_error_pct(measured, model, step):
+    """Largest difference of two step responses, as a share of the step in percent."""
+    measured = _vector(measured, "measured", 2)
+    model = _vector(model, "model", 2)
+    step = _number(step, "step")
+    if step == 0:
+        raise ValueError("step must not be zero")
+    if measured.size != model.size:
+        raise ValueError(f"measured has {measured.size} edges, model {model.size}")
+    return float(np.max(np.abs(measured - model)) / abs(step) * 100.0)
+
+
 def window_margin(sel_edges, edges):
     """Least distance between any select edge and any other edge."""
     sel = _vector(sel_edges, "sel_edges")

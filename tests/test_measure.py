@@ -372,6 +372,100 @@ def test_phase_errors_bad_input():
         measure.phase_errors(ref, np.append(ref[:-1], np.nan), 100 * PS)
 
 
+# PERIOD AND COUNTS
+
+def test_edge_period_known():
+    rng = np.random.default_rng(7)
+    edges = 3 * NS + np.arange(24) * T_CK * (1 + 40e-6)
+    assert measure.edge_period(edges) == pytest.approx(T_CK * (1 + 40e-6), rel=1e-7)
+    jittered = edges + rng.uniform(-0.3, 0.3, edges.size) * PS
+    assert measure.edge_period(jittered, 8) / T_CK - 1 == pytest.approx(40e-6, abs=30e-6)
+    assert measure.edge_period(edges[::2]) == pytest.approx(2 * T_CK, rel=1e-4)
+
+
+def test_edge_period_pattern_cancels():
+    pattern = np.array([-12, 3, 3, 5, 25, 10, 10, 20]) * PS
+    edges = 3 * NS + np.arange(25) * T_CK + np.resize(pattern - pattern.mean(), 25)
+    assert measure.edge_period(edges, 8) == pytest.approx(T_CK, rel=1e-9)
+    assert abs(measure.edge_period(edges[:22]) / T_CK - 1) > 50e-6
+
+
+def test_edge_period_bad_input():
+    edges = np.arange(10) * T_CK
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.edge_period(np.delete(edges, 4))
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.edge_period(np.sort(np.append(edges, 4.5 * T_CK)))
+    with pytest.raises(ValueError):
+        measure.edge_period(edges[:1])
+    with pytest.raises(ValueError):
+        measure.edge_period(edges[::-1])
+    with pytest.raises(ValueError):
+        measure.edge_period(np.append(edges, np.nan))
+    with pytest.raises(ValueError):
+        measure.edge_period(edges, 0)
+    with pytest.raises(ValueError):
+        measure.edge_period(edges, 10)
+
+
+def test_edges_per_cycle_known():
+    ref = 2 * NS + np.arange(5) / F_REF
+    ck = 2 * NS - 10 * PS + np.arange(34) * T_CK
+    assert list(measure.edges_per_cycle(ref, ck)) == [8, 8, 8, 8]
+    ck_short = np.delete(ck, 12)
+    assert list(measure.edges_per_cycle(ref, ck_short)) == [8, 7, 8, 8]
+    ck_long = np.sort(np.append(ck, 2 * NS + 3.5 / F_REF))
+    assert list(measure.edges_per_cycle(ref, ck_long)) == [8, 8, 8, 9]
+
+
+def test_edges_per_cycle_bad_input():
+    ref = 2 * NS + np.arange(5) / F_REF
+    ck = 2 * NS - 10 * PS + np.arange(34) * T_CK
+    with pytest.raises(ValueError, match="span"):
+        measure.edges_per_cycle(ref, ck[10:])
+    with pytest.raises(ValueError):
+        measure.edges_per_cycle(ref[:1], ck)
+    with pytest.raises(ValueError):
+        measure.edges_per_cycle(ref, [])
+    with pytest.raises(ValueError):
+        measure.edges_per_cycle(ref[::-1], ck)
+
+
+# STEP RESPONSE
+
+def test_step_error_known():
+    measured = np.array([-100, -82, -67, -55]) * PS
+    model = np.array([-100, -80, -64, -51]) * PS
+    assert measure.step_error_pct(measured, model, 100 * PS) == pytest.approx(4.0)
+    assert measure.step_error_pct(model, measured, -100 * PS) == pytest.approx(4.0)
+    assert measure.step_error_pct(measured, model, 50 * PS) == pytest.approx(8.0)
+    assert measure.step_error_pct(measured, -model, 100 * PS) == pytest.approx(200.0)
+
+
+def test_step_error_worst_edge_either_end():
+    base = np.full(6, -50.0) * PS
+    first = base.copy()
+    first[0] += 9 * PS
+    last = base.copy()
+    last[-1] -= 9 * PS
+    assert measure.step_error_pct(first, base, 100 * PS) == pytest.approx(9.0)
+    assert measure.step_error_pct(last, base, 100 * PS) == pytest.approx(9.0)
+
+
+def test_step_error_bad_input():
+    response = np.array([-100, -80, -64]) * PS
+    with pytest.raises(ValueError, match="edges"):
+        measure.step_error_pct(response, response[:2], 100 * PS)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(response, response, 0.0)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(None, response, 100 * PS)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(response, [np.nan, 0, 0], 100 * PS)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(response, ["x", 0, 0], 100 * PS)
+
+
 # WINDOW MARGIN
 
 def test_window_margin_known():

@@ -9,6 +9,6 @@ Forcing the fine steps only over the last 16 reference cycles did not help. A pu
 breakpoints after its first period, and a PWL source with a corner every 8.3 ps made ngspice cut its step after each
 corner, giving about four steps a corner.
 
-The lock run now takes its longest step as a hundredth of a CK cycle over the whole run, about 48,000 steps. The
-200 steps a cycle that the architecture plan (section Verification) sets for the jitter figures still stands, so the run at 200 steps stays open in the pending
-list. What the coarser step does to the TIE and spur figures has not been measured yet.
+The lock run then took its longest step as a hundredth of a CK cycle over the whole run, about 48,000 steps, and
+CI gave it about 12.5 minutes a corner. It has since been split into the specification's shorter runs at 200 steps a
+CK cycle where TIE and spur are read (note "Where the lock run's time goes").
