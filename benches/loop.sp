@@ -1,10 +1,8 @@
 rajtxclock lock run on transistors
 * Run by rajtxclock.bench_loop, which includes the models, the cells and the top level ahead of this deck
-* and sets band, vctrl0, trel, ten and tstep for the corner.
+* and sets band, trim, vctrl0, trel, ten and tstep for each run.
 
-* The trim is fixed at 3, the bang-bang flip code that the pfdcp bench finds at tt, until the logic's
-* background trim settles it at each corner.
-.param band=8 trim=3 vctrl0=0.62 pat=0
+.param band=8 trim=32 vctrl0=0.62 pat=0
 .param tref=13.3333333n tr=100p
 .param td1=16n step=100p tstep=120n
 .param trel=2n ten=10n tstop=820n tmax=16p

@@ -1,96 +1,189 @@
-"""Closed-loop lock run on transistors at one corner, started from codes and a control voltage found here."""
-
 import os
+import resource
 import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from rajtxclock import measure, spicedata
+from rajtxclock import cosim, measure, model, spicedata
+from rajtxclock.model import fit
 from rajtxclock.ngspice import Session, SimulationError
 
+# TIMING
 F_REF = 75e6
 T_REF = 1 / F_REF
 T_CK = T_REF / 8
 TD1 = 16e-9            # first reference edge
-STEP_EDGE = 4          # the reference steps by +100 ps from this edge on
-CYCLES = 60
+RELEASE = 2e-9         # OSC_EN rise
+# The ring's start kicks VCTRL down by about 20 mV through the header, and the REF stage, which draws on the ring's
+# rail, slows the ring by some thousands of ppm once REF runs. Both settle by about 40 ns, so periods are read after
+# that and the loop closes half a cycle before reference edge CLOSE.
+CLOSE = 3
+FIRST = TD1 + CLOSE * T_REF    # first injected edge
+SETTLED = FIRST - T_REF
+BAND_SETTLE = 6e-9
+STEP = 100e-12
+
+# RUNS
+LOCK_CYCLES = 18
 LAST = 16
-# Longest time step, a CK cycle over this. At 200 the run takes over an hour at one corner, past CI's time.
-STEPS = 100
+LOCK_STEPS = 200       # time steps a CK cycle where TIE and spur are read
+STEP_BEFORE = 2        # injected edges ahead of the step
+STEP_AFTER = 10
+STEP_STEPS = 100
+BAND_PERIODS, BAND_STEPS = 8, 50
+SEARCH_PERIODS = 16
+SEARCH_PPM = 50
+SEARCH_TRIES = 6
+
+# CODES
+TRIM = 3               # the pfdcp bench's flip code at tt, for a cold start that doesn't lock
 WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
+SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
 
-SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
-         "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
+LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
+              "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
+FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl)"
+
+
+@dataclass
+class Start:
+    band: int
+    trim: int
+    vctrl: float       # initial condition
+    held: float        # mean VCTRL once the ring's start has settled
+    release: float     # OSC_EN rise that puts A2's fall on the first injected edge
+    period: float
+    slope: float       # dT_CK/dVCTRL
 
 
 def deck(folder, root):
-    """The run's deck: the corner's models, the cells, the top level and the lock-run bench."""
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = ["* rajtxclock lock run", f'.include "{header}"', f'.include "{cells}"',
-            f'.include "{root}/build/netlists/rajtxclock.spice"', f'.include "{root}/benches/serializer_load.sp"']
+            f'.include "{root}/build/netlists/rajtxclock.spice"', f'.include "{root}/benches/serializer_load.sp"',
+            ".options klu"]
     body = (root / "benches/loop.sp").read_text().split("\n", 1)[1]
     path = folder / "loop_run.sp"
     path.write_text("\n".join(text) + "\n" + body)
     return path
 
 
-def run(session, name, tstop, tmax, **params):
+def cpu_seconds(pid):
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
+    clock, cpu = time.monotonic(), cpu_seconds(session.process.pid)
     session.alter(tstop=f"{tstop:.6e}", tmax=f"{tmax:.3e}", **params)
-    session.command(f"save {SAVED}\ntran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}\n"
-                    f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {SAVED}")
+    session.command(f"save {saved}\ntran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}\n"
+                    f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
+    with open(session.folder / "run_times.txt", "a") as log:
+        log.write(f"{name} {tstop * 1e9:.1f} {T_CK / tmax:.0f} {cpu_seconds(session.process.pid) - cpu:.1f} "
+                  f"{time.monotonic() - clock:.1f}\n")
     return spicedata.read_table(session.folder / f"{name}.txt")
 
 
-def free_running(session, band, vctrl, trel):
-    """Ring period and the phase of its feedback tap against the reference tap, with the loop open."""
-    data = run(session, f"free_b{band}_v{vctrl:.4f}", TD1 + 2e-9, 20e-12, band=band, vctrl0=f"{vctrl:.5f}",
-               trel=f"{trel:.6e}", ten="1", tstep="1")
+# FREE-RUNNING SEARCH
+
+def free_running(session, band, trim, vctrl, periods, steps, settle=SETTLED, phase=True):
+    """Ring period, the mean VCTRL it was read at, and the phase of A2 against the first injected edge, loop open.
+
+    The REF stage pulls the free ring a little at every reference edge, so a search reads the period over whole
+    reference cycles. A band run (phase False) reads what it gets of the periods, for a ring down to half speed.
+    """
+    if phase:
+        tstop = max(settle + (periods + 1.5) * T_CK, FIRST + T_CK)
+    else:
+        tstop = settle + 2 * periods * T_CK
+    data = run(session, f"free_b{band}_v{vctrl:.5f}_s{steps}", tstop, T_CK / steps, FREE_SAVED, band=band, trim=trim,
+               vctrl0=f"{vctrl:.6f}", trel=f"{RELEASE:.6e}", td1=f"{TD1:.6e}", ten="1", tstep="1")
     t, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
     falls = measure.crossings(t, data["v(xdut.pa2)"], vdd / 2, "fall")
-    falls = falls[falls > trel + 6e-9]
-    if len(falls) < 4:
-        raise ValueError(f"band {band} at {vctrl:.3f} V: the ring did not run after its release")
-    period = float(np.mean(np.diff(falls)))
+    falls = falls[falls > settle][:periods + 1]
+    least = periods + 1 if phase else 4
+    if len(falls) < least:
+        raise ValueError(f"band {band} at {vctrl:.3f} V: {len(falls)} ring falls after {settle * 1e9:.1f} ns, "
+                         f"{least} needed")
+    period = measure.edge_period(falls, 8 if phase else 1)
+    held = mean_between(t, data["v(xdut.vctrl)"], falls[0], falls[-1])
+    if not phase:
+        return period, held, None
     ref = measure.crossings(t, data["v(xdut.pref)"], vdd / 2, "fall")
-    ref = ref[ref > falls[0]]
-    offset = ((falls[np.searchsorted(falls, ref[0]) - 1] - ref[0]) + period / 2) % period - period / 2
-    return period, offset
+    ref = ref[np.argmin(np.abs(ref - FIRST))]
+    nearest = falls[np.argmin(np.abs(falls - ref))]
+    offset = (nearest - ref + period / 2) % period - period / 2
+    return period, held, offset
 
 
-def find_start(session, vdd):
-    """Band at the middle of the window, then the control voltage for 600 MHz, as the logic will do."""
+def find_band(session, vdd, trim):
+    """The band nearest 600 MHz at the middle of the control window."""
     middle = (WINDOW_LOW + vdd - WINDOW_HIGH) / 2
     band, tried = 8, {}
     while band not in tried:
-        tried[band] = free_running(session, band, middle, 2e-9)
-        steps = round(np.log(T_CK / tried[band][0]) / np.log(BAND_RATIO))
+        tried[band] = free_running(session, band, trim, middle, BAND_PERIODS, BAND_STEPS, RELEASE + BAND_SETTLE, False)[0]
+        steps = round(np.log(T_CK / tried[band]) / np.log(BAND_RATIO))
         band = int(np.clip(band + steps, 0, 15))
-    band = min(tried, key=lambda code: abs(np.log(tried[code][0] / T_CK)))
+    return min(tried, key=lambda code: abs(np.log(tried[code] / T_CK)))
 
-    volts, periods = [middle], [tried[band][0]]
-    offset = tried[band][1]
-    guess = middle + (0.05 if periods[0] < T_CK else -0.05)
-    for _ in range(5):
-        period, offset = free_running(session, band, guess, 2e-9)
-        volts, periods = [volts[-1], guess], [periods[-1], period]
-        if abs(period / T_CK - 1) < 2e-4:
-            break
-        slope = (periods[1] - periods[0]) / (volts[1] - volts[0])
-        guess = float(np.clip(volts[1] + (T_CK - periods[1]) / slope, WINDOW_LOW, vdd - WINDOW_HIGH))
-    return band, volts[-1], 2e-9 - offset, periods[-1]
 
+def cold_start_codes(folder):
+    """The model fitted at this corner, and the band and trim that its cold start with the logic settles on."""
+    params = model.fit_at_corner(folder / "model")
+    path = folder / "params.json"
+    fit.write_params(params, path)
+    result = cosim.cold_start(path, folder / "cold_start")
+    return params, int(result["band"][-1]), int(result["trim"][-1]), result["lock_time"] is not None
+
+
+def secant(session, band, trim, steps, vctrl, slope, limits):
+    """Secant steps on the measured period from one start until the ring is within SEARCH_PPM of 600 MHz."""
+    volts = [vctrl]
+    runs = [free_running(session, band, trim, vctrl, SEARCH_PERIODS, steps)]
+    while abs(runs[-1][0] / T_CK - 1) >= SEARCH_PPM * 1e-6:
+        if len(runs) > SEARCH_TRIES:
+            raise ValueError(f"band {band}: no VCTRL within {SEARCH_PPM} ppm of 600 MHz after {len(runs)} runs, "
+                             f"last {volts[-1]:.4f} V at {(runs[-1][0] / T_CK - 1) * 1e6:+.0f} ppm")
+        if len(runs) > 1:
+            if volts[-1] == volts[-2]:
+                raise ValueError(f"band {band}: 600 MHz lies beyond the control window's end at {volts[-1]:.3f} V, "
+                                 f"{(runs[-1][0] / T_CK - 1) * 1e6:+.0f} ppm there")
+            slope = (runs[-1][0] - runs[-2][0]) / (volts[-1] - volts[-2])
+        volts.append(float(np.clip(volts[-1] + (T_CK - runs[-1][0]) / slope, *limits)))
+        runs.append(free_running(session, band, trim, volts[-1], SEARCH_PERIODS, steps))
+    period, held, offset = runs[-1]
+    return Start(band, trim, volts[-1], held, RELEASE - offset, period, slope)
+
+
+def find_vctrl(session, vdd, band, trim):
+    """Starting VCTRL of a 600 MHz ring at the step run's and at the lock run's time step."""
+    limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
+    coarse = secant(session, band, trim, STEP_STEPS, sum(limits) / 2, SLOPE_GUESS, limits)
+    # Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the lock run's start is
+    # searched again at its own step.
+    fine = secant(session, band, trim, LOCK_STEPS, coarse.vctrl, coarse.slope, limits)
+    return coarse, fine
+
+
+# LOCK-RUN FIGURES
 
 def mean_between(t, v, start, stop):
     grid = np.linspace(start, stop, 4001)
     return float(np.mean(np.interp(grid, t, v)))
 
 
-def figures(data, vdd):
+def lock_window(cycles):
+    """The last LAST reference cycles of a run of the given count of injected edges."""
+    start = FIRST + (cycles - LAST - 0.5) * T_REF
+    return start, start + LAST * T_REF
+
+
+def figures(data, vdd, cycles=LOCK_CYCLES):
     t = data["time"]
-    start = TD1 + (CYCLES - LAST) * T_REF - T_REF / 2
-    stop = start + LAST * T_REF
+    start, stop = lock_window(cycles)
     middle = start + LAST // 2 * T_REF
     inside = lambda times: times[(times >= start) & (times < stop)]
 
@@ -100,7 +193,12 @@ def figures(data, vdd):
     if len(errors) != LAST:
         raise ValueError(f"{len(errors)} reference edges in the last {LAST} cycles")
 
-    ck_rises = inside(measure.crossings(t, data["v(ck)"], vdd / 2, "rise"))
+    # Cycles are counted between marks half a CK period from the CK rises, so a rise near REF's edge can't
+    # fall on either side of it.
+    ck_rises = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
+    lag = np.median(ck_rises[np.searchsorted(ck_rises, ref_falls)] - ref_falls)
+    counts = measure.edges_per_cycle(ref_falls + lag - T_CK / 2, ck_rises)
+    ck_rises = inside(ck_rises)
     vloc = mean_between(t, data["v(xdut.vloc)"], start, stop)
     mux_edges = np.concatenate([measure.crossings(t, data[name], vloc / 2, edge)
                                 for name in ("v(xdut.xccro.a2)", "v(xdut.xccro.rs)") for edge in ("rise", "fall")])
@@ -116,40 +214,97 @@ def figures(data, vdd):
         "spur_dbc": measure.spur_dbc(t, data["v(ck)"], F_REF, start, stop),
         "power_mw": -mean_between(t, data["i(vdd)"], start, stop) * vdd * 1e3,
         "window_margin_ps": measure.window_margin(sel_edges, mux_edges) * 1e12,
+        "ck_count_min": float(counts.min()),
+        "ck_count_max": float(counts.max()),
     }, errors
 
 
-def step_response(data, vdd):
-    """The phase error at every reference edge, for comparison with the model."""
+def edge_errors(data, vdd):
+    """The phase error at every injected reference edge, with the edge times."""
     t = data["time"]
     ref_falls = measure.crossings(t, data["v(xdut.pref)"], vdd / 2, "fall")
-    ref_falls = ref_falls[ref_falls > TD1 + T_REF / 2]
+    ref_falls = ref_falls[ref_falls > FIRST - T_REF / 2]
     fb_falls = measure.crossings(t, data["v(xdut.pa2)"], vdd / 2, "fall")
     return ref_falls, measure.phase_errors(ref_falls, fb_falls, T_CK / 2)
 
+
+def step_figures(errors):
+    """The response to the reference step from the edges around it, and the first correction's share."""
+    errors = np.asarray(errors)
+    if errors.size < STEP_BEFORE + STEP_AFTER:
+        raise ValueError(f"{errors.size} injected edges in the step run, {STEP_BEFORE + STEP_AFTER} expected")
+    base = errors[STEP_BEFORE - 1]
+    response = errors[STEP_BEFORE:STEP_BEFORE + STEP_AFTER] - base
+    return response, {
+        "step_first_error_ps": float(response[0]) * 1e12,
+        "step_correction_ps": float(response[1] - response[0]) * 1e12,
+        "step_share": float((response[1] - response[0]) / -response[0]),
+    }
+
+
+# MODEL AGREEMENT
+
+# RUNS
 
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    params, band, trim, locked = cold_start_codes(folder)
+    print("cold start: model fitted at this corner, with the logic")
+    print(f"cold_start_locked = {int(locked)}")
+
     with Session(deck(folder, root), folder) as session:
-        band, vctrl, trel, period = find_start(session, vdd)
-        print(f"start_band = {band}")
-        print(f"start_vctrl_v = {vctrl:.4f}")
-        print(f"start_period_ps = {period * 1e12:.2f}")
-        tstop = TD1 + CYCLES * T_REF - T_REF / 2 + 0.5e-9
-        data = run(session, "lock", tstop, T_CK / STEPS, band=band, vctrl0=f"{vctrl:.5f}", trel=f"{trel:.6e}",
-                   ten=f"{TD1 + 0.5 * T_REF:.6e}", tstep=f"{TD1 + (STEP_EDGE - 0.25) * T_REF:.6e}")
-    values, _ = figures(data, vdd)
-    times, errors = step_response(data, vdd)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
+        if not locked:
+            band, trim = find_band(session, vdd, TRIM), TRIM
+            print(f"cold start did not lock: band from the free-running search, trim code {TRIM}")
+        coarse, start = find_vctrl(session, vdd, band, trim)
+        print("search runs: free-running transistors, loop open")
+        print(f"start_band = {start.band}")
+        print(f"start_trim = {start.trim}")
+        print(f"start_vctrl_v = {start.held:.5f}")
+        print(f"start_error_ppm = {(start.period / T_CK - 1) * 1e6:.1f}")
+        print(f"step_start_error_ppm = {(coarse.period / T_CK - 1) * 1e6:.1f}")
+
+        tstop = lock_window(LOCK_CYCLES)[1] + 0.5e-9
+        lock = run(session, "lock", tstop, T_CK / LOCK_STEPS, band=start.band, trim=start.trim,
+                   vctrl0=f"{start.vctrl:.6f}", trel=f"{start.release:.6e}", td1=f"{TD1:.6e}",
+                   ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep="1")
+        values, lock_errors = figures(lock, vdd)
+        times, errors = edge_errors(lock, vdd)
+        np.savetxt(folder / "lock_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
+        print(f"lock run: transistors, {LOCK_CYCLES} reference cycles started in lock, {LOCK_STEPS} steps a CK cycle")
+        for name, value in values.items():
+            print(f"{name} = {value:.4f}")
+
+        # The step run starts where the lock run ended, so the model sees a step from lock. Its initial condition
+        # and release carry the lock run's move from its own start.
+        held = mean_between(lock["time"], lock["v(xdut.vctrl)"], *lock_window(LOCK_CYCLES))
+        tstop = FIRST + (STEP_BEFORE + STEP_AFTER - 0.5) * T_REF + 0.5e-9
+        step = run(session, "step", tstop, T_CK / STEP_STEPS, band=coarse.band, trim=coarse.trim,
+                   vctrl0=f"{coarse.vctrl + held - start.held:.6f}",
+                   trel=f"{coarse.release + float(np.mean(lock_errors)):.6e}", td1=f"{TD1:.6e}",
+                   ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep=f"{FIRST + (STEP_BEFORE - 0.25) * T_REF:.6e}")
+    step_times, step_errors = edge_errors(step, vdd)
+    np.savetxt(folder / "step_error.txt", np.column_stack([step_times, step_errors]), header="ref_edge_s phase_error_s")
+    response, values = step_figures(step_errors)
+    print(f"step run: transistors, {STEP_BEFORE + STEP_AFTER} reference cycles from lock, +100 ps step at edge "
+          f"{STEP_BEFORE + 1}, {STEP_STEPS} steps a CK cycle")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
+
+    predicted = model.step_response(params, STEP, STEP_AFTER, start.band, held, start.trim)
+    np.savetxt(folder / "model_step.txt", predicted, header="phase_error_s")
+    print("model agreement: model fitted at this corner against the step run")
+    print(f"step_error_pct = {measure.step_error_pct(response, predicted, STEP):.3f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, KeyError) as error:
+    except (SimulationError, RuntimeError, ValueError, KeyError) as error:
         print(f"lock run failed: {error}", file=sys.stderr)
         sys.exit(1)

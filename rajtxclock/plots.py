@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from rajtxclock import spicedata
-from rajtxclock.bench_loop import T_REF
+from rajtxclock.bench_loop import LOCK_CYCLES, STEP_BEFORE, lock_window
 
 
 def tuning_curves(bands_file, out, title):
@@ -31,19 +31,26 @@ def tuning_curves(bands_file, out, title):
 
 def lock_transient(run_folder, out, title):
     folder = Path(run_folder)
-    errors = np.loadtxt(folder / "phase_error.txt")
-    data = spicedata.read_table(folder / "lock.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
-    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3)
+    for name, label in (("lock", "lock run, 200 steps a CK cycle"), ("step", "step run, +100 ps, 100 steps")):
+        errors = np.loadtxt(folder / f"{name}_error.txt", ndmin=2)
+        data = spicedata.read_table(folder / f"{name}.txt")
+        line, = top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3, label=label)
+        bottom.plot(data["time"] * 1e9, data["v(xdut.vctrl)"] * 1e3, linewidth=0.8, color=line.get_color())
+    step = np.loadtxt(folder / "step_error.txt", ndmin=2)
+    predicted = np.loadtxt(folder / "model_step.txt", ndmin=1)
+    edges = step[STEP_BEFORE:STEP_BEFORE + predicted.size]
+    top.plot(edges[:, 0] * 1e9, (step[STEP_BEFORE - 1, 1] + predicted) * 1e12, "x", markersize=4, color="0.3",
+             label="model fitted at the corner")
+    start, stop = lock_window(LOCK_CYCLES)
+    for axis in (top, bottom):
+        axis.axvspan(start * 1e9, stop * 1e9, color="0.92", zorder=0)
     top.axhline(0, color="0.6", linewidth=0.8)
     top.set_ylabel("A2 less REF (ps)")
     top.set_title(title, fontsize=9)
-    bottom.plot(data["time"] * 1e9, data["v(xdut.vctrl)"] * 1e3, linewidth=0.8)
+    top.legend(fontsize=7)
     bottom.set_ylabel("VCTRL (mV)")
     bottom.set_xlabel("time (ns)")
-    last = data["time"][-1] - 16 * T_REF
-    for axis in (top, bottom):
-        axis.axvspan(last * 1e9, data["time"][-1] * 1e9, color="0.9", zorder=0)
     figure.tight_layout()
     figure.savefig(out)
 
