@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rajtxclock import cosim, measure, model, spicedata
+from rajtxclock.bench_pfdcp import cpu_seconds
 from rajtxclock.model import fit
 from rajtxclock.ngspice import Session, SimulationError
 
@@ -47,6 +48,7 @@ SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
 LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
               "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
 FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl)"
+SPENT = {}             # CPU and wall seconds of the transistor runs, by run
 
 
 @dataclass
@@ -71,19 +73,16 @@ def deck(folder, root):
     return path
 
 
-def cpu_seconds(pid):
-    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
 def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
     clock, cpu = time.monotonic(), cpu_seconds(session.process.pid)
     session.alter(tstop=f"{tstop:.6e}", tmax=f"{tmax:.3e}", **params)
     session.command(f"save {saved}\ntran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}\n"
                     f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
+    cpu, wall = cpu_seconds(session.process.pid) - cpu, time.monotonic() - clock
     with open(session.folder / "run_times.txt", "a") as log:
-        log.write(f"{name} {tstop * 1e9:.1f} {T_CK / tmax:.0f} {cpu_seconds(session.process.pid) - cpu:.1f} "
-                  f"{time.monotonic() - clock:.1f}\n")
+        log.write(f"{name} {tstop * 1e9:.1f} {T_CK / tmax:.0f} {cpu:.1f} {wall:.1f}\n")
+    kind = "search" if name.startswith("free") else name
+    SPENT[kind] = [sum(pair) for pair in zip(SPENT.get(kind, (0.0, 0.0)), (cpu, wall))]
     return spicedata.read_table(session.folder / f"{name}.txt")
 
 
@@ -247,6 +246,7 @@ def step_figures(errors):
 # RUNS
 
 def main():
+    started = time.monotonic()
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -298,8 +298,13 @@ def main():
     print("model agreement: model fitted at this corner against the step run")
     print(f"step_error_pct = {measure.step_error_pct(response, predicted, STEP):.3f}")
 
+    print(f"fit_cpu_s = {params['report']['fit_cpu_s']:.1f}")
+    for kind, (cpu, wall) in SPENT.items():
+        print(f"{kind}_cpu_s = {cpu:.1f}")
+        print(f"{kind}_wall_s = {wall:.1f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

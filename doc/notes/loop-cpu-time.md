@@ -30,12 +30,29 @@ about 2,400 s on the loaded machine and about 24 minutes on an idle one, before 
 four benches at once on its 8 cores, so the whole run can't stay under 25 minutes a corner. The previous CI took
 about 12.5 minutes a corner for it at 100 steps.
 
-We therefore use the specification's two runs in place of the whole one. The transistor part of the bench is now:
+We therefore use the specification's shorter runs in place of the whole one (note "Lock runs on transistors"). The
+settling run with a behavioural oscillator and divider is not built yet.
 
-- a free-running search for the band and the VCTRL of 600 MHz (loop open, 50 and 100 steps a CK cycle),
-- the lock run, 18 reference cycles on transistors started in lock at 200 steps a CK cycle, whose last 16 cycles
-  give the lock rows,
-- the step run, 12 reference cycles on transistors started in lock at 100 steps a CK cycle, with the +100 ps
-  reference step at its third injected edge, for the model's agreement.
+## Time of the bench
 
-The settling run with a behavioural oscillator and divider is not built yet.
+Run `signoff sim signoff/rajtxclock.toml loop --corner tt -j 1` took 1,899 s of CPU and about 34 minutes of wall
+time, on the same loaded machine (load average 6 to 7). Its parts, from the bench's own record of every run:
+
+| Part | Runs | Simulated (ns) | Longest step | CPU (s) | Wall (s) |
+|---|---|---|---|---|---|
+| model fit at the corner | 14 | | | 197 | 205 |
+| cold start with the logic | 1 | | | | 39 |
+| band search | 2 | 34.7 | T_CK/50 | 61 | 68 |
+| VCTRL search | 3 | 71.8 | T_CK/100 | 314 | 325 |
+| VCTRL search | 2 | 71.8 | T_CK/200 | 343 | 347 |
+| lock run | 1 | 289.8 | T_CK/200 | 715 | 800 |
+| step run | 1 | 209.8 | T_CK/100 | 227 | 236 |
+
+At the idle machine's speed (the slice above ran 1.6 times faster there) the bench would take about 20 minutes a
+corner. Whether it holds 25 minutes in CI alongside the other benches has not been run. The loop bench is now first
+in the configuration so that it starts first, and its time-out is 60 minutes to allow for a loaded machine. The
+bench prints the CPU and wall time of each part (`search_cpu_s`, `lock_cpu_s`, `step_cpu_s`, `fit_cpu_s`) and of
+the whole (`cpu_s`, `wall_s`).
+
+If CI needs more room, the first cut is one reference cycle of periods in each search run in place of two, which
+saves about 120 s at the cost of a noisier period (about 15 ppm a reading).
