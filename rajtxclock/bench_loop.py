@@ -195,7 +195,7 @@ def figures(data, vdd, cycles=LOCK_CYCLES):
     # Cycles are counted between marks half a CK period from the CK rises, so a rise near REF's edge can't
     # fall on either side of it.
     ck_rises = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
-    lag = np.median(ck_rises[np.searchsorted(ck_rises, ref_falls)] - ref_falls)
+    lag = np.median(ck_rises[np.clip(np.searchsorted(ck_rises, ref_falls), 0, ck_rises.size - 1)] - ref_falls)
     counts = measure.edges_per_cycle(ref_falls + lag - T_CK / 2, ck_rises)
     ck_rises = inside(ck_rises)
     vloc = mean_between(t, data["v(xdut.vloc)"], start, stop)
@@ -240,8 +240,6 @@ def step_figures(errors):
         "step_share": float((response[1] - response[0]) / -response[0]),
     }
 
-
-# MODEL AGREEMENT
 
 # RUNS
 
