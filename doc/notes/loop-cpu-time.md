@@ -48,6 +48,8 @@ time, on the same loaded machine (load average 6 to 7). Its parts, from the benc
 | lock run | 1 | 289.8 | T_CK/200 | 715 | 800 |
 | step run | 1 | 209.8 | T_CK/100 | 227 | 236 |
 
+The same bench took 1,919 s of CPU at ss and 2,818 s (49 minutes of wall time) at ff, where the load average was near 8.
+
 At the idle machine's speed (the slice above ran 1.6 times faster there) the bench would take about 20 minutes a
 corner. Whether it holds 25 minutes in CI alongside the other benches has not been run. The loop bench is now first
 in the configuration so that it starts first, and its time-out is 60 minutes to allow for a loaded machine. The

@@ -34,3 +34,31 @@ names its run.
 The settling run with a behavioural oscillator and divider, run until the step is under 1 ps, is not built. The
 lock run shows only the start of the settling to its static offset, and the step run the first 10 cycles after the
 step.
+
+## Results on the schematic
+
+Runs `signoff sim signoff/rajtxclock.toml loop --corner C -j 1` at tt, ss and ff. The model's cold start locked at
+no corner, so every run used the bench's own band and trim code 3.
+
+| Figure | Run | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| start_band | search | 6 | 2 | 10 | |
+| start_vctrl_v | search | 0.6471 | 0.6328 | 0.7840 | |
+| start_error_ppm | search | 1.9 | -0.3 | 2.5 | under 50 |
+| phase_error_ps | lock | 2.16 | 91.3 | 14.9 | ≤ 20 |
+| vctrl_drift_mv | lock | 0.04 | 7.49 | 0.79 | ≤ 3 |
+| tie_pp_ps | lock | 36.0 | 156.4 | 32.2 | ≤ 25 |
+| spur_dbc | lock | -31.5 | -25.6 | -35.8 | ≤ -35 |
+| power_mw | lock | 4.03 | 3.31 | 5.03 | ≤ 10 at tt |
+| window_margin_ps | lock | 163.0 | 61.2 | 214.0 | ≥ 100 |
+| ck_count_min, ck_count_max | lock | 8, 8 | 8, 8 | 8, 8 | |
+| step_share | step | 0.277 | 0.394 | 0.284 | |
+| step_error_pct | step against the model | 45.0 | 99.5 | 57.7 | ≤ 20 |
+| cpu_s | whole bench | 1,899 | 1,919 | 2,818 | |
+
+- At tt the lock run starts within 4 ps of its lock point and ends 2.2 ps from the tap tie. TIE and spur are set by
+  the injected edge's offset (row static_phase_offset), as in the 60-cycle run (39.1 ps and -31.5 dBc at 100 steps).
+- At ff the phase error swings to -15 ps and is near -7 ps at the end, so the run is not settled, and its TIE of
+  32.2 ps against 20.9 ps in the 60-cycle run includes the swing.
+- At ss the run is far from lock (note "Lock run at ss from the tt trim code").
+- The ff run had a load average near 8 on the machine, so its times are the longest.
