@@ -19,7 +19,7 @@ The CCRO is three rings of three inverting stages on a local rail VLOC. Stage 0 
 
 ## Sizes
 
-The schematics are drawn by cells/ccro/draw.py from its size table, and every sheet says so in a text line. Regenerate them with `python3 cells/ccro/draw.py` (or `--out DIR` for a trial copy) rather than editing a sheet.
+The sheets in cells/ccro are the source and are edited in xschem. Each device carries a short text giving the reason for its size, and the table below collects them.
 
 | Part | Size (W/L in um) | Reason |
 |---|---|---|
