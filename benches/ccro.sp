@@ -17,7 +17,7 @@ rpat patsrc pat 100
 * OSC_EN, SEL and REF come through bench inverters, so their sources are inverted
 ven ensrc 0 pulse({vdd} 0 0.3n 60p 60p 1 2)
 vsel selsrc 0 {vdd}
-vref refsrc 0 {vdd}
+vref refsrc 0 pwl(0 {vdd} 1 {vdd})
 xen ensrc en vdd 0 ccro_bench_inv
 xsel selsrc sel vdd 0 ccro_bench_inv
 xref refsrc ref vdd 0 ccro_bench_inv
@@ -58,6 +58,7 @@ let acc_tb = vector(8)
 let acc_period = vector(8)
 let acc_beta = vector(4)
 let acc_power = vector(2)
+let acc_drift = vector(5)
 set scale = 1
 set row = 0
 
@@ -131,27 +132,48 @@ alter @vb0[pulse] = [ 0 0 1 60p 60p 1n 2 ]
 alter @vb1[pulse] = [ 0 0 1 60p 60p 1n 2 ]
 
 * INJECTION SHARE AND POWER AT BAND 8, MID-WINDOW
-* A reference run gives the REF stage delay, the natural A2 fall 12 cycles in, the later A0 edges and the power;
-* the second run injects one REF edge 100 ps ahead of that fall through ring A's mux.
+* The free run measures the period, the REF stage delay, the natural A2 fall 12 cycles in and the power. The
+* reference run adds a REF edge 100 ps ahead of that fall with SEL held low, and the injected run repeats it with
+* SEL high, so the two differ only in the injection. REF then stays high, because each RS edge moves VLOC.
 let vc = 0.3 + 0.5*($vd - 1.15)
+set vcmid = "$&vc"
 alter vctrl dc = $&vc
 alter vb3 dc = $vd
 alter vb2 dc = 0
-let guess = 1.1/const.acc_fast[8]
-alter @vref[pulse] = [ $vd 0 3n 60p 60p 2n 1 ]
-alter @vsel[pulse] = [ $vd $vd 1 60p 60p 1n 2 ]
-let tstop = 36*guess
+let guess = 0.5/const.acc_fast[8] + 0.5/const.acc_slow[8]
+alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd ]
+let tstop = 42*guess
 let tstep = guess/60
 tran $&tstep $&tstop
-meas tran vlocavg avg v(vloc) from=2n to=$&tstop
+meas tran span trig v(pa0) val=$half rise=6 targ v(pa0) val=$half rise=10
+let period = span/4
+set period = "$&period"
+let tstop = 40*$period
+let tstep = $period/60
+set tstop = "$&tstop"
+set tstep = "$&tstep"
+let tdrift = 13*$period
+set tdrift = "$&tdrift"
+meas tran vlocavg avg v(vloc) from=8n to=$&tstop
 let lev = vlocavg/2
 set lev = "$&lev"
 meas tran trs when v(xdut.RS)=$lev fall=1
 let delay = trs - 3.03e-9
-set delay = "$&delay"
-meas tran span trig v(pa0) val=$half rise=4 targ v(pa0) val=$half rise=8
-let period = span/4
-set period = "$&period"
+meas tran tn when v(xdut.A2)=$lev fall=12
+meas tran idd avg i(vdd) from=8n to=$&tstop
+let const.acc_power[0] = -idd*$vd*1e3
+let const.acc_power[1] = vlocavg
+let tref = tn - 100e-12 - delay - 0.03e-9
+let tref2 = tref + 60e-12
+let selon = tn - 0.3*$period
+let selwidth = 0.6*$period
+set tref = "$&tref"
+set tref2 = "$&tref2"
+set selon = "$&selon"
+set selwidth = "$&selwidth"
+
+alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd $tref $vd $tref2 0 ]
+tran $tstep $tstop
 meas tran tn when v(xdut.A2)=$lev fall=12
 meas tran a0first when v(xdut.A0)=$lev rise=12
 meas tran a0mid when v(xdut.A0)=$lev rise=23
@@ -160,25 +182,48 @@ set tn = "$&tn"
 set a0first = "$&a0first"
 set a0mid = "$&a0mid"
 set a0late = "$&a0late"
-meas tran idd avg i(vdd) from=8n to=$&tstop
-let const.acc_power[0] = -idd*$vd*1e3
-let const.acc_power[1] = vlocavg
-let tref = $tn - 100e-12 - $delay - 0.03e-9
-let selon = $tn - 0.3*$period
-let selwidth = 0.6*$period
-alter @vref[pulse] = [ $vd 0 $&tref 60p 60p $period 1 ]
-alter @vsel[pulse] = [ $vd 0 $&selon 60p 60p $&selwidth 1 ]
-tran $&tstep $&tstop
-meas tran trs2 when v(xdut.RS)=$lev fall=1
+
+alter @vsel[pulse] = [ $vd 0 $selon 60p 60p $selwidth 1 ]
+tran $tstep $tstop
+meas tran trs2 when v(xdut.RS)=$lev fall=2
 meas tran b0first when v(xdut.A0)=$lev rise=12
 meas tran b0mid when v(xdut.A0)=$lev rise=23
 meas tran b0late when v(xdut.A0)=$lev rise=34
-let kept_mid = (b0mid - $a0mid)/(b0first - $a0first)
+let kept_mid = (b0mid - $a0mid)/(b0late - $a0late)
 print kept_mid
 let const.acc_beta[0] = trs2 - $tn
 let const.acc_beta[1] = b0first - $a0first
 let const.acc_beta[2] = b0late - $a0late
 let const.acc_beta[3] = $period
+
+* DRIFT AT BAND 8 WITH VSG HELD
+* Supply at both ends of its range with VCTRL following VDD, then temperature at both ends of its range. The
+* filter holds the header's Vsg through a supply change, which these runs copy.
+alter @vref[pwl] = [ 0 $vd 1 $vd ]
+alter @vsel[pulse] = [ $vd $vd 1 60p 60p 1n 2 ]
+let const.acc_drift[0] = 1/$period
+let vsg = $vd - $vcmid
+set vsg = "$&vsg"
+set supplies = ( 1.71 1.89 1.8 1.8 )
+set temps = ( none none -40 125 )
+foreach case 1 2 3 4
+  set supply = $supplies[$case]
+  set temperature = $temps[$case]
+  if $case le 2
+    let vnew = $supply
+    let cnew = $supply - $vsg
+    alter vdd dc = $&vnew
+    alter vctrl dc = $&cnew
+  else
+    alter vdd dc = $vd
+    alter vctrl dc = $vcmid
+    option temp = $temperature
+  end
+  tran $tstep $tdrift
+  meas tran r1 when v(pa0)=$half rise=6
+  meas tran r2 when v(pa0)=$half rise=10
+  let const.acc_drift[$case] = 4/(r2 - r1)
+end
 
 * FILES FOR THE POST SCRIPT
 set wr_singlescale
@@ -203,6 +248,11 @@ let index_item = vector(4)
 let value = const.acc_beta + 0
 setscale index_item
 wrdata ccro_beta.txt value
+setplot new
+let index_drift = vector(5)
+let frequency = const.acc_drift + 0
+setscale index_drift
+wrdata ccro_drift.txt frequency
 setplot new
 let index_power = vector(2)
 let quantity = const.acc_power + 0

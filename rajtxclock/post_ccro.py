@@ -13,6 +13,7 @@ BANDS = "ccro_bands.txt"
 STARTS = "ccro_starts.txt"
 BETA = "ccro_beta.txt"
 POWER = "ccro_power.txt"
+DRIFT = "ccro_drift.txt"
 WANTED_MODE = 200
 STARTS_RUN = 8
 OFFSET_LEAST = 20e-12  # an injected shift under this means the REF edge missed the mux
@@ -63,15 +64,28 @@ def beta(path):
     if period <= 0:
         raise ValueError(f"{path} gives a period of {period}")
 
-    # The injected shift is that of the A0 edge made by REF; the later one is read after B and C resettle.
-    if abs(shift_first) < OFFSET_LEAST:
-        raise ValueError(f"the injected edge moved A0 by only {shift_first * 1e12:.1f} ps")
-    if abs(shift_first) > period / 2 or abs(shift_late) > period / 2:
-        raise ValueError("an A0 shift exceeds half a period, so an edge was miscounted")
+    # Each shift is against a reference run that has the same REF edge with SEL low, so only the injection
+    # differs. The late shift is read after B and C have resettled.
+    if abs(ref_offset) < OFFSET_LEAST or abs(shift_first) < OFFSET_LEAST:
+        raise ValueError(f"REF led A2 by {ref_offset * 1e12:.1f} ps and moved A0 by {shift_first * 1e12:.1f} ps")
+    if max(abs(ref_offset), abs(shift_first), abs(shift_late)) > period / 2:
+        raise ValueError("an edge moved by more than half a period, so an edge was miscounted")
     return {
-        "beta": shift_late / shift_first,
+        "beta": shift_late / ref_offset,
         "inject_offset_ps": abs(ref_offset) * 1e12,
         "inject_shift_ps": abs(shift_first) * 1e12,
+    }
+
+
+def drift(path):
+    table = read_table(path)
+    nominal, low_supply, high_supply, cold, hot = (float(v) for v in _column(table, "frequency", path, 5))
+    if min(nominal, low_supply, high_supply, cold, hot) <= 0:
+        raise ValueError(f"{path} holds a frequency that is not positive")
+    return {
+        "supply_sensitivity_pct": abs(high_supply - low_supply) / nominal * 100,
+        "temp_drift_pct": abs(cold - hot) / nominal * 100,
+        "f_band8_mhz": nominal / 1e6,
     }
 
 
@@ -89,6 +103,7 @@ def figures(folder):
     result["wrong_mode_starts"], _ = wrong_mode_starts(folder / STARTS)
     result.update(beta(folder / BETA))
     result.update(power(folder / POWER))
+    result.update(drift(folder / DRIFT))
     return result
 
 

@@ -26,8 +26,12 @@ def starts(path, phases_deg):
           [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, np.full(8, period)])
 
 
-def beta(path, first, late):
-    write(path, ["item", "value"], [np.arange(4), [-100e-12, first, late, 1.6e-9]])
+def beta(path, first, late, offset=-100e-12):
+    write(path, ["item", "value"], [np.arange(4), [offset, first, late, 1.6e-9]])
+
+
+def drift(path, frequencies):
+    write(path, ["index", "frequency"], [np.arange(len(frequencies)), frequencies])
 
 
 # BANDS
@@ -107,6 +111,21 @@ def test_beta_known_answer(tmp_path):
     assert result["inject_shift_ps"] == pytest.approx(100.0)
 
 
+def test_beta_taken_from_ref_not_from_a0(tmp_path):
+    # A0 moved further than REF led, and the share is still counted against REF
+    beta(tmp_path / "beta.txt", -110e-12, -27e-12, offset=-80e-12)
+    result = post_ccro.beta(tmp_path / "beta.txt")
+    assert result["beta"] == pytest.approx(27 / 80)
+    assert result["inject_offset_ps"] == pytest.approx(80.0)
+    assert result["inject_shift_ps"] == pytest.approx(110.0)
+
+
+def test_beta_no_ref_lead_fails(tmp_path):
+    beta(tmp_path / "beta.txt", -100e-12, -27e-12, offset=-3e-12)
+    with pytest.raises(ValueError):
+        post_ccro.beta(tmp_path / "beta.txt")
+
+
 def test_beta_sign_kept(tmp_path):
     # a ring that moved against the injected edge must not read as a positive share
     beta(tmp_path / "beta.txt", -100e-12, 27e-12)
@@ -125,6 +144,29 @@ def test_short_starts_fail(tmp_path):
           [np.arange(6), [0] * 6, [0] * 6, np.full(6, 4e-8), np.full(6, 4.1e-8), np.full(6, period)])
     with pytest.raises(ValueError):
         post_ccro.wrong_mode_starts(tmp_path / "s.txt")
+
+
+# DRIFT
+def test_drift_known_answer(tmp_path):
+    drift(tmp_path / "d.txt", [600e6, 570e6, 627e6, 630e6, 582e6])
+    result = post_ccro.drift(tmp_path / "d.txt")
+    assert result["supply_sensitivity_pct"] == pytest.approx(9.5)
+    assert result["temp_drift_pct"] == pytest.approx(8.0)
+    assert result["f_band8_mhz"] == pytest.approx(600.0)
+
+
+def test_drift_ends_in_either_order(tmp_path):
+    drift(tmp_path / "a.txt", [600e6, 570e6, 627e6, 630e6, 582e6])
+    drift(tmp_path / "b.txt", [600e6, 627e6, 570e6, 582e6, 630e6])
+    assert post_ccro.drift(tmp_path / "a.txt") == post_ccro.drift(tmp_path / "b.txt")
+
+
+def test_drift_short_or_zero_fails(tmp_path):
+    drift(tmp_path / "short.txt", [600e6, 570e6, 627e6, 630e6])
+    drift(tmp_path / "zero.txt", [600e6, 570e6, 0.0, 630e6, 582e6])
+    for name in ("short.txt", "zero.txt", "none.txt"):
+        with pytest.raises(ValueError):
+            post_ccro.drift(tmp_path / name)
 
 
 # POWER
