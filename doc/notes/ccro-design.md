@@ -23,16 +23,16 @@ The sheets in cells/ccro are the source and are edited in xschem. Each device ca
 
 | Part | Size (W/L in um) | Reason |
 |---|---|---|
-| Ring stage | N 1.7/0.18, P 6.0/0.18 | P/N 3.5 gives equal rise and fall on VLOC (see the note on node duty), and 0.30 um left no room for the band (see the note on ring length) |
-| Coupling inverter | N 0.42/0.18, P 1.5/0.18 | a quarter of a ring stage |
-| Mux | data devices 1.5x, select devices 2x a ring stage, P stack 1.3x more | the two-high stack drives like a ring stage, and the output carries the off branch |
-| Hold devices | P 1.5/0.15, N 1.0/0.15 | hold a mux output against the one coupling inverter that fights it |
-| Tap | ring stage on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | every node sees the same receiver |
-| Header | pfet_01v8_lvt 80/0.35, 40 fingers | strong inversion over the whole window (see the note on the header) |
+| Ring stage | N 3.06/0.18, P 10.8/0.18 | P/N 3.5 gives equal rise and fall on VLOC (see the note on node duty), and 0.30 um left no room for the band (see the note on ring length). The widths hold band 0 above 660 MHz at ss behind the weaker header (see the note on drift) |
+| Coupling inverter | N 0.756/0.18, P 2.7/0.18 | a quarter of a ring stage |
+| Mux | select devices 1.5x and data devices 2x a ring stage, P side 1.3x more, select devices next to the output | the two-high stack drives like a ring stage, and a deselected input never reaches the output (see the note on the injection share) |
+| Hold devices | P 2.7/0.15, N 1.8/0.15 | hold a mux output against the one coupling inverter that fights it |
+| Tap | ring stage copy on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | every node sees the same receiver |
+| Header | pfet_01v8_lvt 54/0.35, 27 fingers | strong inversion over the whole window (see the note on the header), and weak enough that each band's range covers the drift (see the note on drift) |
 | VLOC decoupling | nfet 4 x 5/5 | about 0.8 pF |
 | Band step | nfet and pfet, 0.42 um fingers, total L from 1.47 to 4.22, folded into fingers of at most 1.5 um | one complementary pair a step, the lengths grow geometrically (see the note on band geometry) |
 | Band line drivers | N 1.0/0.15, P 2.0/0.15 on VLOC | G and GB swing exactly as the ring does |
-| Wire estimates | 4 fF on every ring node, RS and the REF stage's coupling dummy | |
+| Wire estimates | 9 fF on every ring node and RS, 4 fF on the REF stage's coupling dummy | from a floorplan sketch (see the note on the floorplan) |
 
 We chose k = 1/4 because the injection share is about 1/(3(1+k)), so k between 0.11 and 0.39 keeps it at 0.24 to 0.30 for the loop. A larger k also locks the modes more firmly and spreads the edges more evenly, but it costs contention current.
 
@@ -45,9 +45,9 @@ While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0,
 
 
 ## Testbench
-The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. A reference run and an injected run at band 8, mid-window, give the injection share (A0 read 22 cycles after the injected edge) and the power.
+The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF (A0 read 22 cycles after the injected edge). Four short runs then give the supply and temperature drift at a held Vsg.
 
-Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's header range as a share of its centre frequency (header_range_bandN_pct), the power and the mean VLOC.
+Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's header range as a share of its centre frequency (header_range_bandN_pct), the power, the mean VLOC, supply_sensitivity_pct and temp_drift_pct.
 
 ## Results (schematic)
 All runs are `signoff sim` runs of the ccro testbench, one per corner.
