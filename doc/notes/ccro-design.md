@@ -23,16 +23,16 @@ The sheets in cells/ccro are the source and are edited in xschem. Each device ca
 
 | Part | Size (W/L in um) | Reason |
 |---|---|---|
-| Ring stage | N 3.06/0.18, P 10.8/0.18 | P/N 3.5 gives equal rise and fall on VLOC (see the note on node duty), and 0.30 um left no room for the band (see the note on ring length). The widths hold band 0 above 660 MHz at ss behind the weaker header (see the note on drift) |
-| Coupling inverter | N 0.756/0.18, P 2.7/0.18 | a quarter of a ring stage |
-| Mux | select devices 1.5x and data devices 2x a ring stage, P side 1.3x more, select devices next to the output | the two-high stack drives like a ring stage, and a deselected input never reaches the output (see the note on the injection share) |
-| Hold devices | P 2.7/0.15, N 1.8/0.15 | hold a mux output against the one coupling inverter that fights it |
-| Tap | ring stage copy on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | every node sees the same receiver |
-| Header | pfet_01v8_lvt 54/0.35, 27 fingers | strong inversion over the whole window (see the note on the header), and weak enough that each band's range covers the drift (see the note on drift) |
+| Ring stage | N 1.7/0.18, P 6.0/0.18 | P/N 3.5 gives equal rise and fall on VLOC (see the note on node duty), and 0.30 um left no room for the band (see the note on ring length) |
+| Coupling inverter | N 0.42/0.18, P 1.5/0.18 | a quarter of a ring stage |
+| Mux | data devices 1.5x, select devices 2x a ring stage, P stack 1.3x more | the two-high stack drives like a ring stage, and the output carries the off branch |
+| Hold devices | P 1.5/0.15, N 1.0/0.15 | hold a mux output against the one coupling inverter that fights it |
+| Tap | ring stage on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | every node sees the same receiver |
+| Header | pfet_01v8_lvt 80/0.35, 40 fingers | strong inversion over the whole window (see the note on the header) |
 | VLOC decoupling | nfet 4 x 5/5 | about 0.8 pF |
 | Band step | nfet and pfet, 0.42 um fingers, total L from 1.47 to 4.22, folded into fingers of at most 1.5 um | one complementary pair a step, the lengths grow geometrically (see the note on band geometry) |
 | Band line drivers | N 1.0/0.15, P 2.0/0.15 on VLOC | G and GB swing exactly as the ring does |
-| Wire estimates | 9 fF on every ring node and RS, 4 fF on the REF stage's coupling dummy | from a floorplan sketch (see the note on the floorplan) |
+| Wire estimates | 4 fF on every ring node, RS and the REF stage's coupling dummy | |
 
 We chose k = 1/4 because the injection share is about 1/(3(1+k)), so k between 0.11 and 0.39 keeps it at 0.24 to 0.30 for the loop. A larger k also locks the modes more firmly and spreads the edges more evenly, but it costs contention current.
 
@@ -45,7 +45,7 @@ While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0,
 
 
 ## Testbench
-The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF (A0 read 22 cycles after the injected edge). Four short runs then give the supply and temperature drift at a held Vsg.
+The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF (A0 read 22 cycles after the injected edge). Four short runs then give the supply and temperature drift at a held Vsg (note on drift).
 
 Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's header range as a share of its centre frequency (header_range_bandN_pct), the power, the mean VLOC, supply_sensitivity_pct and temp_drift_pct.
 
@@ -60,12 +60,14 @@ All runs are `signoff sim` runs of the ccro testbench, one per corner.
 | Span at the fast end | 3.06 | 3.04 | 3.12 |
 | Least overlap (%) | 44.1 | 21.5 | 53.7 |
 | Wrong-mode starts (of 8) | 0 | 0 | 0 |
-| Injection share | 0.184 | 0.081 | 0.194 |
+| Injection share from REF | 0.345 | 0.344 | not run |
+| Supply sensitivity at a held Vsg, 1.71 to 1.89 V (%) | 14.73 | 14.19 | not run |
+| Temperature drift at a held Vsg, -40 to 125 C (%) | 13.49 | 7.70 | not run |
 | Power, band 8 mid-window (mW) | 2.22 | 1.61 | 3.21 |
 
 The header range of a band runs from 17.9 % (band 0) to 12.9 % (band 15) of its centre frequency at tt, from 13.2 % to 9.6 % at ss and from 21.8 % to 15.1 % at ff. The largest step at ff (8.41 %) is over the 8 % that the plan sets at tt.
 
-The injection share is below the 0.24 to 0.30 that the loop plan assumes, and it falls further at ss. The reading 11 cycles after injection equals the one 22 cycles after, so B and C have resettled and the share is not an artefact of the run length. The cause has not been found yet.
+The band, start and power figures are those of the first runs, since the circuit is unchanged. The injection share, supply sensitivity and temperature drift are from the reworked testbench (`signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, schematic). The earlier reading of the injection share (0.184, 0.081 and 0.194) was a testbench artefact (note on the injection share).
 
 The phases testbench (one run per mismatch sample, two samples a corner) gave:
 
@@ -78,6 +80,8 @@ The phases testbench (one run per mismatch sample, two samples a corner) gave:
 At ff the nodes sit about 1 % lower than at tt and at ss about 0.6 % higher, so a fixed P/N ratio cannot hold every node within 1 % of 50 % at all three corners.
 
 ## Drift at a fixed band
+The header range that each band needs is worked out in the note on drift, and the present header does not reach it. The first development runs are kept below.
+
 At tt, band 6 at mid-window (VCTRL 0.625 V) runs at 605 MHz, next to the 600 MHz that the band search picks at 1.80 V and 27 C. A development deck read it at other supplies and temperatures:
 
 | VDD (V) | Temperature (C) | VCTRL (V) | f (MHz) |

@@ -17,7 +17,7 @@ The ccro testbench reads band 8 at mid-window and then repeats it with the suppl
 
 needed = 8 % + 4 % + supply_sensitivity_pct + temp_drift_pct.
 
-A weaker header raises the range and cuts the temperature drift, because the header's current rises with temperature while the ring's falls. It barely moves the supply term, which stays near 13 to 14 % over the supply range. It also lowers band 0 at the fast end, so the ring stages, taps, couplings and mux were widened together by 1.8 times to hold band_high at ss.
+A weaker header raises the range and cuts the temperature drift, because the header's current rises with temperature while the ring's falls. It barely moves the supply term, which stays near 13 to 14 % over the supply range. It also lowers band 0 at the fast end, so the ring stages, taps, couplings and mux have to be widened together to hold band_high at ss.
 
 ## Attempts
 All figures are for band 8 from the development deck benches/dev/ccro_range.sp on the schematic, with the reordered mux. The first row also holds the ccro bench figures of the same design.
@@ -37,4 +37,4 @@ All figures are for band 8 from the development deck benches/dev/ccro_range.sp o
 | 54 | 1.8 | 9 | tt | 988 | 40.9 | 13.8 | 9.0 | 34.8 |
 | 54 | 1.8 | 9 | ff | 1355 | 49.6 | 13.9 | 14.8 | 40.7 |
 
-The design keeps the last three rows: header W 54 um in 27 fingers, ring widths 1.8 times the first ones, and 9 fF of wire on every node. Every corner then has a band 8 range above what it needs.
+The last three rows met the range at every corner with the mux's select devices at its output. That mux order failed the edge spacing (note on the mux order), and with the first mux order the same header and ring gave β of 0.128 at tt and 0.178 at ss (note on the injection share). The schematic therefore keeps the first header (W 80 um) and ring, and this row is not met: band 8 covers 14.6 % at tt and 10.5 % at ss against the 40.5 % and 34.3 % it needs. A header that is weak enough for the drift has to come with a ring whose β holds at 0.2 or more, which was not found in the time available.
