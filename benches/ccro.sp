@@ -134,7 +134,8 @@ alter @vb1[pulse] = [ 0 0 1 60p 60p 1n 2 ]
 * INJECTION SHARE AND POWER AT BAND 8, MID-WINDOW
 * The free run measures the period, the REF stage delay, the natural A2 fall 12 cycles in and the power. The
 * reference run adds a REF edge 100 ps ahead of that fall with SEL held low, and the injected run repeats it with
-* SEL high, so the two differ only in the injection. REF then stays high, because each RS edge moves VLOC.
+* SEL high, so the two differ only in the injection. REF then stays high in both, because RS's edges and its level
+* move the ring.
 let vc = 0.3 + 0.5*($vd - 1.15)
 set vcmid = "$&vc"
 alter vctrl dc = $&vc

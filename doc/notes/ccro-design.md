@@ -60,9 +60,9 @@ All runs are `signoff sim` runs of the ccro testbench, one per corner.
 | Span at the fast end | 3.06 | 3.04 | 3.12 |
 | Least overlap (%) | 44.1 | 21.5 | 53.7 |
 | Wrong-mode starts (of 8) | 0 | 0 | 0 |
-| Injection share from REF | 0.345 | 0.344 | not run |
-| Supply sensitivity at a held Vsg, 1.71 to 1.89 V (%) | 14.73 | 14.19 | not run |
-| Temperature drift at a held Vsg, -40 to 125 C (%) | 13.49 | 7.70 | not run |
+| Injection share from REF | 0.345 | 0.344 | 0.272 |
+| Supply sensitivity at a held Vsg, 1.71 to 1.89 V (%) | 14.73 | 14.19 | 14.44 |
+| Temperature drift at a held Vsg, -40 to 125 C (%) | 13.49 | 7.70 | 16.92 |
 | Power, band 8 mid-window (mW) | 2.22 | 1.61 | 3.21 |
 
 The header range of a band runs from 17.9 % (band 0) to 12.9 % (band 15) of its centre frequency at tt, from 13.2 % to 9.6 % at ss and from 21.8 % to 15.1 % at ff. The largest step at ff (8.41 %) is over the 8 % that the plan sets at tt.
