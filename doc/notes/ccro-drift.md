@@ -37,4 +37,4 @@ All figures are for band 8 from the development deck benches/dev/ccro_range.sp o
 | 54 | 1.8 | 9 | tt | 988 | 40.9 | 13.8 | 9.0 | 34.8 |
 | 54 | 1.8 | 9 | ff | 1355 | 49.6 | 13.9 | 14.8 | 40.7 |
 
-The last three rows met the range at every corner with the mux's select devices at its output. That mux order failed the edge spacing (note on the mux order), and with the first mux order the same header and ring gave β of 0.128 at tt and 0.178 at ss (note on the injection share). The schematic therefore keeps the first header (W 80 um) and ring, and this row is not met: band 8 covers 14.6 % at tt and 10.5 % at ss against the 40.5 % and 34.3 % it needs. A header that is weak enough for the drift has to come with a ring whose β holds at 0.2 or more, which was not found in the time available.
+The last three rows met the range at every corner with the mux's select devices at its output. That mux order failed the edge spacing (note on the mux order), and with the first mux order the same header and ring gave β of 0.128 at tt and 0.178 at ss (note on the injection share). The schematic therefore keeps the first header (W 80 um) and ring, and this row is not met: on the ccro bench band 8 covers 14.4 % at tt, 10.5 % at ss and 17.5 % at ff, against the 40.2 %, 33.9 % and 43.4 % it needs there. A header that is weak enough for the drift has to come with a ring whose β holds at 0.2 or more, which was not found in the time available.
