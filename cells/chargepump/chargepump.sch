@@ -133,12 +133,12 @@ C {lab_pin.sym} 1020 500 0 0 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MSD L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 0 {name=l85 lab=OUT}
 C {lab_pin.sym} 1220 470 0 0 {name=l86 lab=XP}
-C {lab_pin.sym} 1180 500 0 0 {name=l87 lab=DNB}
+C {lab_pin.sym} 1180 500 0 0 {name=l87 lab=DNI}
 C {lab_pin.sym} 1220 500 0 0 {name=l88 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MSDD L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 530 0 0 {name=l89 lab=DUMMY}
 C {lab_pin.sym} 1420 470 0 0 {name=l90 lab=XP}
-C {lab_pin.sym} 1380 500 0 0 {name=l91 lab=DN}
+C {lab_pin.sym} 1380 500 0 0 {name=l91 lab=DNBI}
 C {lab_pin.sym} 1420 500 0 0 {name=l92 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MTD0 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l93 lab=DD0}
@@ -408,3 +408,30 @@ C {capa.sym} 600 1900 0 0 {name=Cw9 value=1f m=1}
 C {lab_pin.sym} 600 1870 0 0 {name=l279 lab=TU}
 C {lab_pin.sym} 600 1930 0 0 {name=l280 lab=VSS}
 T {sink trim rail} 640 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=MIDN L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2070 0 0 {name=l900 lab=DNI}
+C {lab_pin.sym} 220 2130 0 0 {name=l901 lab=VSS}
+C {lab_pin.sym} 180 2100 0 0 {name=l902 lab=DN}
+C {lab_pin.sym} 220 2100 0 0 {name=l903 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MIDP L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l904 lab=VDD}
+C {lab_pin.sym} 420 2130 0 0 {name=l905 lab=DNI}
+C {lab_pin.sym} 380 2100 0 0 {name=l906 lab=DN}
+C {lab_pin.sym} 420 2100 0 0 {name=l907 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MIBN L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 0 {name=l908 lab=DNBI}
+C {lab_pin.sym} 620 2130 0 0 {name=l909 lab=VSS}
+C {lab_pin.sym} 580 2100 0 0 {name=l910 lab=DNB}
+C {lab_pin.sym} 620 2100 0 0 {name=l911 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=MIBP L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 0 {name=l912 lab=VDD}
+C {lab_pin.sym} 820 2130 0 0 {name=l913 lab=DNBI}
+C {lab_pin.sym} 780 2100 0 0 {name=l914 lab=DNB}
+C {lab_pin.sym} 820 2100 0 0 {name=l915 lab=VDD}
+T {source switches swapped through inverters: the dummy side turns on before OUT turns off} 200 2000 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2100 0 0 {name=Cw10 value=2f m=1}
+C {lab_pin.sym} 1000 2070 0 0 {name=l920 lab=DNI}
+C {lab_pin.sym} 1000 2130 0 0 {name=l921 lab=VSS}
+C {capa.sym} 1200 2100 0 0 {name=Cw11 value=2f m=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=l922 lab=DNBI}
+C {lab_pin.sym} 1200 2130 0 0 {name=l923 lab=VSS}
