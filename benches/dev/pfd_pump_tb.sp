@@ -85,6 +85,5 @@ foreach s -10e-12 10e-12
   let dbw = (db2-db1)*1e12
   echo "RESULT $&sk $&qf $&uw $&dw $&ubw $&dbw"
 end
-wrdata /tmp/pp/last.txt v(up) v(upb) v(dn) v(dnb) i(vam) v(vctrl) v(xcp.xn) v(xcp.xp) v(xcp.dummy)
 .endc
 .end

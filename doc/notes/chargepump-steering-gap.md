@@ -5,7 +5,7 @@
 At trim code 32 the PFD and pump balanced with the feedback tap 37.8 ps ahead of the reference tap (pfdcp bench at
 tt without mismatch, `signoff sim signoff/rajtxclock.toml pfdcp --corner tt --samples 0`, schematic). The pump's own
 testbench, with stand-in pulses from ideal sources, put the same code within 1.1 ps of zero. A testbench of the PFD
-and pump alone, fed from two CCRO tap cells (benches/dev/pfd_pump_tb.sp), gave -36.7 ps, so the taps and the slice
+and pump alone, fed from two CCRO tap cells (benches/dev/pfd_pump_tb.sp, run by benches/dev/pfd_pump_run.sh), gave -36.7 ps, so the taps and the slice
 were not the cause.
 
 ## Cause
