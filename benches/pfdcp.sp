@@ -53,7 +53,13 @@ xa0 a2 rs ea0 ea0b ea1 ea1b hub1 hd1 a0 vloc 0 ccro_mux
 xctrl sel osc_en pat ea0 ea0b ea1 ea1b en enb hub1 hd1 hub2 hd2 vdd 0 ccro_ctrl
 
 * REF STAGE
-xref ref rs vloc 0 ccro_stage
+* RS's stage is driven from an A1-like edge, and its coupling inverter from REF pulls RS ahead of that edge as C1
+* pulls A2.
+xra0 ref ra0 vloc 0 ccro_stage
+xra1 ra0 ra1 vloc 0 ccro_stage
+xrk1 ra1 rk1 vloc 0 ccro_couple
+xrtap1 ra1 rp1 vloc vdd 0 ccro_tap
+xref ra1 rs vloc 0 ccro_stage
 xkr ref rs vloc 0 ccro_couple
 xkd rs rsd vloc 0 ccro_couple
 
@@ -86,6 +92,8 @@ cwc1 c1 0 4f
 cwc2 c2 0 4f
 cwrs rs 0 4f
 cwrsd rsd 0 4f
+cwra0 ra0 0 4f
+cwra1 ra1 0 4f
 cwpref pref 0 8f
 cwpa2 pa2 0 8f
 cwsel sel 0 10f

@@ -48,13 +48,14 @@ LSB_GUESS = 1.5e-12       # lock skew step per trim code until two codes are kno
 SKEW_TOLERANCE = 0.5e-12
 BB_PROBES = 3
 BB_HYSTERESIS = 3e-12     # near a tie the decision depends on the one held from the cycle before
+MAPPING_POINTS = 6        # REF offsets, latest first, that the PREF delay line is fitted to
 
 # Band of 600 MHz near the middle of the window by process, as the band searches of the lock run and the phases
 # bench find it; the slice's rail search then sets the stage delay within that band.
 BANDS = {"tt": 6, "ss": 2, "ff": 10}
-BAND_NODES = ("a0", "a1", "a2", "c1", "c2", "rs")
+BAND_NODES = ("a0", "a1", "a2", "c1", "c2", "rs", "ra1")
 
-SAVED = "v(a1) v(c1) v(a2) v(a0) v(rs) v(pa2) v(pref) v(bb) v(vctrl) i(vam)"
+SAVED = "v(a1) v(c1) v(a2) v(a0) v(rs) v(ra1) v(pa2) v(pref) v(bb) v(vctrl) i(vam)"
 
 
 # MEASUREMENTS
@@ -297,17 +298,34 @@ def settle_rail(slice_, vdd):
 # SEARCHES
 
 class Mapping:
-    """REF source offset for a wanted tap skew, from the PREF and PA2 delays seen so far."""
+    """REF source offset for a wanted tap skew, from the PREF and PA2 delays seen so far.
+
+    PREF's delay is fitted as a line in the offset once two offsets are known, so a REF stage whose delay moves
+    with the offset is still placed in one or two steps.
+    """
 
     def __init__(self, pref, pa2):
-        self.pref, self.pa2 = pref, pa2
+        self.pa2 = pa2
+        self.delay, self.gain = pref, 1.0
+        self.seen = {}
 
     def offset(self, skew):
-        return self.pa2 - self.pref - skew
+        return (self.pa2 - self.delay - skew) / self.gain
 
     def learn(self, rows, offsets):
-        self.pref = float(np.mean([row["pref"] - offset for row, offset in zip(rows, offsets)]))
+        for row, offset in zip(rows, offsets):
+            self.seen[round(offset * 1e15)] = row["pref"]
         self.pa2 = float(np.mean([row["pa2"] for row in rows]))
+        keys = list(self.seen)[-MAPPING_POINTS:]
+        offsets = np.array(keys) * 1e-15
+        prefs = np.array([self.seen[key] for key in keys])
+        if offsets.size > 1 and np.ptp(offsets) > 1e-12:
+            gain, delay = np.polyfit(offsets, prefs, 1)
+            if 0.3 < gain < 1.5:
+                self.gain, self.delay = float(gain), float(delay)
+                return
+        self.gain = 1.0
+        self.delay = float(np.mean(prefs - offsets))
 
 
 class BangBang:
@@ -524,6 +542,10 @@ def main():
     print(f"trim_margin_codes = {measure.trim_margin(flip)}")
     print(f"spo_untrimmed_ps = {abs(untrimmed) * 1e12:.3f}")
     print(f"spo_signed_ps = {spo * 1e12:.3f}")
+    # The same offset at the taps, PREF's fall less PA2's at the code's lock point, signed as at A0.
+    print(f"spo_taps_ps = {abs(locks[flip]) * 1e12:.3f}")
+    print(f"spo_taps_signed_ps = {-locks[flip] * 1e12:.3f}")
+    print(f"spo_taps_untrimmed_signed_ps = {-locks[MIDDLE_CODE] * 1e12:.3f}")
     print(f"spo_untrimmed_signed_ps = {untrimmed * 1e12:.3f}")
     print(f"flip_code = {flip}")
     if np.isfinite(bang_bang.flip()):

@@ -130,10 +130,28 @@ def test_guess_lock_follows_the_codes_found():
 def test_mapping_places_ref_for_a_skew_and_learns_the_delays():
     mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
     assert mapping.offset(5 * PS) == pytest.approx(-105 * PS)
-    rows = [{"pref": 210 * PS, "pa2": 205 * PS}, {"pref": 190 * PS, "pa2": 203 * PS}]
+    # PREF moves 0.8 ps a picosecond of REF offset: 210 ps at -100 and 194 ps at -120.
+    rows = [{"pref": 210 * PS, "pa2": 205 * PS}, {"pref": 194 * PS, "pa2": 203 * PS}]
     mapping.learn(rows, [-100 * PS, -120 * PS])
-    assert mapping.pref == pytest.approx(310 * PS)
+    assert mapping.gain == pytest.approx(0.8)
+    assert mapping.delay == pytest.approx(290 * PS)
     assert mapping.pa2 == pytest.approx(204 * PS)
+    assert mapping.offset(4 * PS) == pytest.approx(-112.5 * PS)
+
+
+def test_mapping_with_one_offset_keeps_unit_gain():
+    mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
+    mapping.learn([{"pref": 210 * PS, "pa2": 206 * PS}], [-100 * PS])
+    assert mapping.gain == 1.0
+    assert mapping.offset(6 * PS) == pytest.approx(-110 * PS)
+
+
+def test_mapping_ignores_a_fitted_gain_far_from_one():
+    mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
+    rows = [{"pref": 210 * PS, "pa2": 200 * PS}, {"pref": 209 * PS, "pa2": 200 * PS}]
+    mapping.learn(rows, [-100 * PS, -120 * PS])
+    assert mapping.gain == 1.0
+    assert mapping.delay == pytest.approx(319.5 * PS)
 
 
 def test_flip_bracket_takes_the_middle_of_a_narrow_overlap():

@@ -108,24 +108,24 @@ C {lab_pin.sym} 220 470 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 180 500 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l68 lab=VDD}
 T {matches the mode switch drop} 240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MDNA L=2 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MDNA L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 530 0 0 {name=l69 lab=XP}
 C {lab_pin.sym} 420 470 0 0 {name=l70 lab=SPA}
 C {lab_pin.sym} 380 500 0 0 {name=l71 lab=PG}
 C {lab_pin.sym} 420 500 0 0 {name=l72 lab=VDD}
-T {10 uA, both modes} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MSPA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ICP_PLL 1 uA, both modes} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MSPA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 530 0 0 {name=l73 lab=SPA}
 C {lab_pin.sym} 620 470 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 620 500 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MDNB L=2 W=30 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MDNB L=2 W=38 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 530 0 0 {name=l77 lab=XP}
 C {lab_pin.sym} 820 470 0 0 {name=l78 lab=SPB}
 C {lab_pin.sym} 780 500 0 0 {name=l79 lab=PG}
 C {lab_pin.sym} 820 500 0 0 {name=l80 lab=VDD}
-T {30 uA with INJ_EN} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSPB L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {38 uA with INJ_EN, 1 uA more below} 840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSPB L=0.15 W=7.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 0 {name=l81 lab=SPB}
 C {lab_pin.sym} 1020 470 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 980 500 0 0 {name=l83 lab=INJ_ENB}
@@ -233,24 +233,24 @@ C {lab_pin.sym} 1620 930 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 1580 900 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 1620 900 0 0 {name=l160 lab=VSS}
 T {matches the mode switch drop} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MUPA L=2 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MUPA L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 0 {name=l161 lab=XN}
 C {lab_pin.sym} 220 1130 0 0 {name=l162 lab=SNA}
 C {lab_pin.sym} 180 1100 0 0 {name=l163 lab=NG}
 C {lab_pin.sym} 220 1100 0 0 {name=l164 lab=VSS}
-T {10 uA, both modes} 240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MSNA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ICP_PLL 1 uA, both modes} 240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MSNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 0 {name=l165 lab=SNA}
 C {lab_pin.sym} 420 1130 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 380 1100 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 420 1100 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MUPB L=2 W=30 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MUPB L=2 W=38 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 0 {name=l169 lab=XN}
 C {lab_pin.sym} 620 1130 0 0 {name=l170 lab=SNB}
 C {lab_pin.sym} 580 1100 0 0 {name=l171 lab=NG}
 C {lab_pin.sym} 620 1100 0 0 {name=l172 lab=VSS}
-T {30 uA with INJ_EN} 640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSNB L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {38 uA with INJ_EN, 1 uA more below} 640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSNB L=0.15 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 0 {name=l173 lab=SNB}
 C {lab_pin.sym} 820 1130 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 780 1100 0 0 {name=l175 lab=INJ_EN}
@@ -435,3 +435,14 @@ C {lab_pin.sym} 1000 2130 0 0 {name=l921 lab=VSS}
 C {capa.sym} 1200 2100 0 0 {name=Cw11 value=2f m=1}
 C {lab_pin.sym} 1200 2070 0 0 {name=l922 lab=DNBI}
 C {lab_pin.sym} 1200 2130 0 0 {name=l923 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2100 0 0 {name=MUPC L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2070 0 0 {name=l930 lab=XN}
+C {lab_pin.sym} 1420 2130 0 0 {name=l931 lab=SNB}
+C {lab_pin.sym} 1380 2100 0 0 {name=l932 lab=NG}
+C {lab_pin.sym} 1420 2100 0 0 {name=l933 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=MDNC L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2130 0 0 {name=l934 lab=XP}
+C {lab_pin.sym} 1620 2070 0 0 {name=l935 lab=SPB}
+C {lab_pin.sym} 1580 2100 0 0 {name=l936 lab=PG}
+C {lab_pin.sym} 1620 2100 0 0 {name=l937 lab=VDD}
+T {MDLL-mode fingers of 1 um, so ICP stays 40 uA with ICP_PLL at 1 uA} 1400 2000 0 0 0.2 0.2 {}
