@@ -46,7 +46,7 @@ CHARGE_SLOPES = (-120e-6, -10e-6)  # charge per skew (A), about ICP with INJ_EN 
 SETTLE_CHARGE = 0.06e-15  # 1.5 ps of skew at ICP, above the scatter of a settled cycle's charge
 LSB_GUESS = 1.5e-12       # lock skew step per trim code until two codes are known
 SKEW_TOLERANCE = 0.5e-12
-BB_PROBES = 3
+BB_PROBES = 4
 BB_HYSTERESIS = 3e-12     # near a tie the decision depends on the one held from the cycle before
 MAPPING_POINTS = 6        # REF offsets, latest first, that the PREF delay line is fitted to
 
@@ -343,21 +343,27 @@ class BangBang:
         return self.bracket()
 
     def at(self, skew):
-        """The BB decision at a tap skew: from the bracket when it lies outside, otherwise from a probe."""
+        """The BB decision at a tap skew: from the bracket when it lies outside, otherwise from a probe.
+
+        Probes after the first are placed by a secant on the probes themselves, because a single-cycle transient
+        can place PREF up to a picosecond away from where the cycles of a longer transient put it.
+        """
+        offset, last = self.mapping.offset(skew), None
         for _ in range(BB_PROBES):
             below, above = self.bracket()
             if above is not None and skew >= above:
                 return True
             if below is not None and skew <= below:
                 return False
-            offset = self.mapping.offset(skew)
             data = self.slice.transient(f"bb{self.probes}", [offset], [True], stop=T0 + BB_READ + 50e-12)
             self.probes += 1
             rows = self.slice.cycles(data, 1)
             self.mapping.learn(rows, [offset])
             self.record(rows)
-            if abs(rows[0]["skew"] - skew) < SKEW_TOLERANCE:
+            seen = rows[0]["skew"]
+            if abs(seen - skew) < SKEW_TOLERANCE:
                 return rows[0]["bb"]
+            offset, last = next_probe(offset, seen, skew, last, -self.mapping.gain), (offset, seen)
         raise ValueError(f"REF could not be placed at the skew {skew * 1e12:.2f} ps for a BB decision")
 
     def bracket(self):
@@ -368,6 +374,23 @@ class BangBang:
         if below is None or above is None:
             return float("nan")
         return (below + above) / 2
+
+
+def next_probe(offset, seen, wanted, last, slope):
+    """REF offset for the next probe towards a wanted tap skew.
+
+    offset gave the skew seen. The slope of skew against offset comes from the last probe (offset, skew) when the
+    two differ enough to give one between -1.5 and -0.3, otherwise the slope given is used.
+    """
+    if last is not None:
+        last_offset, last_seen = last
+        if abs(offset - last_offset) > 0.05e-12 and abs(seen - last_seen) > 0.05e-12:
+            secant = (seen - last_seen) / (offset - last_offset)
+            if -1.5 <= secant <= -0.3:
+                slope = secant
+    if not -1.5 <= slope <= -0.3:
+        raise ValueError(f"a skew slope of {slope:.3f} against the REF offset is outside -1.5 to -0.3")
+    return offset + (wanted - seen) / slope
 
 
 def lock_fit(first, second):

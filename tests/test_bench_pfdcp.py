@@ -154,6 +154,27 @@ def test_mapping_ignores_a_fitted_gain_far_from_one():
     assert mapping.delay == pytest.approx(319.5 * PS)
 
 
+def test_next_probe_uses_the_given_slope_first():
+    # Skew falls 1 ps a picosecond of offset: 0.6 ps short of the wanted skew means 0.6 ps less offset.
+    assert bench_pfdcp.next_probe(-100 * PS, 0.36 * PS, -0.24 * PS, None, -1.0) == pytest.approx(-99.4 * PS)
+
+
+def test_next_probe_takes_the_secant_of_two_probes():
+    # The last probe moved the skew by only 0.26 ps for 0.6 ps of offset, a slope of -0.433.
+    step = bench_pfdcp.next_probe(-99.4 * PS, 0.10 * PS, -0.75 * PS, (-100 * PS, 0.36 * PS), -1.0)
+    assert step == pytest.approx(-99.4 * PS + 0.85 * PS / (0.26 / 0.6))
+    # A secant outside -1.5 to -0.3 is noise, so the slope given is kept; in the other order too.
+    assert bench_pfdcp.next_probe(-99.4 * PS, 0.10 * PS, -0.75 * PS, (-100 * PS, 0.12 * PS), -1.0) == \
+        pytest.approx(-98.55 * PS)
+    assert bench_pfdcp.next_probe(-100 * PS, 0.12 * PS, -0.75 * PS, (-99.4 * PS, 0.10 * PS), -0.8) == \
+        pytest.approx(-100 * PS + 0.87 * PS / 0.8)
+
+
+def test_next_probe_fails_on_a_slope_of_the_wrong_sign():
+    with pytest.raises(ValueError, match="slope"):
+        bench_pfdcp.next_probe(-100 * PS, 0.36 * PS, -0.24 * PS, None, 1.0)
+
+
 def test_flip_bracket_takes_the_middle_of_a_narrow_overlap():
     skews = [1 * PS, 3 * PS, 2 * PS, 6 * PS]
     decisions = [True, False, True, True]

@@ -267,6 +267,12 @@ C {lab_pin.sym} 4200 3430 0 0 {name=l2051 lab=VSS}
 C {capa.sym} 4600 3400 0 0 {name=Cwra1 value=4f m=1}
 C {lab_pin.sym} 4600 3370 0 0 {name=l2052 lab=ra1}
 C {lab_pin.sym} 4600 3430 0 0 {name=l2400 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 3370 0 0 {name=l2401 lab=VSS}
+C {lab_pin.sym} 5220 3430 0 0 {name=l2402 lab=VSS}
+C {lab_pin.sym} 5180 3400 0 0 {name=l2403 lab=PA2}
+C {lab_pin.sym} 5220 3400 0 0 {name=l2404 lab=VSS}
+T {delays PA2 against PREF: the mux answers an injected RS about 7 ps sooner than A2 at a tap tie} 5100 3280 0 0 0.2 0.2 {}
 C {ccro/ccro_band.sym} 1000 1800 0 0 {name=xbanda0}
 C {lab_pin.sym} 1150 1510 0 0 {name=l166 lab=A0}
 C {lab_pin.sym} 850 1510 0 0 {name=l167 lab=g1}

@@ -17,8 +17,9 @@ keeps every device that shapes the two mux inputs and the mux output:
   source with 80 ps edges and loaded like a ring node. A C0-like node also drives A1's coupling inverter.
 - A2 is driven by its ring stage from A1 and its coupling inverter from C1, C2 by its stage from C1, and C2's coupling
   inverter drives A0, as in the CCRO.
-- The REF stage, its coupling inverter and its dummy coupling load are the CCRO's. REF comes from a pulse through two
-  kit inverters, as in the lock run.
+- The REF stage is the CCRO's: its two drivers, the A1-like node ra1 with A1's receivers, the stage into RS, its
+  coupling inverter from REF and its dummy coupling load. REF comes from a pulse through two kit inverters, as in
+  the lock run.
 - The mux is driven by the CCRO's own control logic from SEL. The band gate lines are tied to the local rail or to
   ground at the decoded levels of band 8, in place of the static decoder. The script reads the band's ports from the
   netlist and writes these instances, so a change of the band's line count needs no edit of the deck.
@@ -41,7 +42,9 @@ of the window at the corner's process (6 at tt, 2 at ss, 10 at ff), as the lock 
 ## Measurements
 
 All skews are tap skews, PA2 fall less PREF fall at VDD/2, so they are positive when REF comes first. Every cycle's skew
-is read from the waveforms, and the REF source is placed from the delays seen so far. A cycle's pump charge is the
+is read from the waveforms, and the REF source is placed from the delays seen so far. PREF's delay is fitted as a
+line in the REF offset over the last six offsets run, because the REF stage's coupling inverter acts ahead of its
+stage and the delay need not move one for one with the source. A cycle's pump charge is the
 integral of the output current over one reference period from 1 ns before its A2 fall.
 
 | Step | Content |
@@ -52,6 +55,7 @@ integral of the output current over one reference period from 1 ns before its A2
 | Sign at a code | The BB decision at the code's lock skew. Every measured cycle records a BB decision, and a single-cycle probe at the lock skew is run only when those decisions do not bracket it. Near a tie the decision depends on the one held from the cycle before, so decisions that overlap by up to 3 ps are taken as a tie at the middle. |
 | Flip code | measure.find_flip from code 32 (seven signs). |
 | Offset | A0's rise with SEL high at the code's lock skew is interpolated between the two cycles of its lock point. A0's rise with SEL low comes from one transient with REF at the lock skews of the flip code and of code 32. |
+| Offset at the taps | PREF's fall less PA2's fall at the flip code's lock point (spo_taps_ps, signed as the offset at A0), and at code 32. Where it differs from the offset at A0, the REF stage or the mux makes the difference, not the detectors. |
 
 The tap skew and the charge agree within about 0.3 ps between a truncation check of reltol 1e-4 with trtol 3 and a
 1 ps maximum step. The trtol of 7 that ngspice uses by default gives charges that do not even order with the skew. A

@@ -57,7 +57,8 @@ match too.
 
 ## Fix
 
-This belongs to the CCRO and has not been made or run here. Either of these should remove most of the offset:
+The REF stage now drives RS from an A1-like edge, as described in "REF stage: the edge that RS carries", which also
+records the other attempts. These were the two candidates:
 
 - Drive the REF stage from an edge shaped like A1 (a ring stage on the local rail, loaded like A1), and its coupling
   inverter from an edge one spacing earlier, as C1 drives A2.

@@ -1,0 +1,50 @@
+# REF stage: the edge that RS carries
+
+## Design
+
+RS is the REF input of ring A's mux. Its stage (xref) is a copy of stage 2 driven from ra1, an A1-like edge. REF
+reaches ra1 through two ring stages on the local rail (xra0, xra1), and ra1 carries A1's receivers: a stage input
+(xref itself), a coupling input (xrk1), a tap (xrtap1), a band (xrband1) and the 4 fF wire estimate. RS's coupling
+inverter (xkr) is still driven from REF. REF leads ra1 by two stage delays, so xkr pulls RS part of the way down
+before its stage acts, as C1's coupling inverter does for A2. RS keeps A2's load (mux input, coupling dummy xkd,
+tap, band, wire).
+
+## What was wrong
+
+With both xref and xkr driven from REF, RS fell in about 120 ps while A2, pulled first by C1, falls in about 235 ps
+(80 % to 20 % of the rail at tt). The taps tied while the mux answered RS sooner, so the trim settled with the
+injected edge early.
+
+## Attempts
+
+Every figure is from the pfdcp bench at tt without mismatch (`signoff sim signoff/rajtxclock.toml pfdcp --corner tt
+--samples 0`), schematic. The offset is at the flip code. The injection share is from the ccro bench at tt (band 8,
+mid-window, REF 100 ps ahead of the natural A2 fall), the later A0 shift over the first one.
+
+| REF stage | Offset at the flip code (ps) | First A0 shift (ps) | Injection share |
+|---|---|---|---|
+| xref and xkr from REF (as landed) | -14.5 | -104.7 | 0.150 |
+| xref from ra1, xkr from C1, C1's extra load matched on the other eight nodes and RS | -5.8 | -51.4 | 0.014 |
+| xref from ra1, xkr from a REF-derived node 50 ps ahead of ra1 (a stage and two coupling inverters from ra0) | -6.9 | -95.1 | 0.111 |
+| xref and xkr from REF, PA2 and PREF taps starting with a copy of the mux (branch D0 on), loaded like A0 without C2's coupling | -11.6 | | |
+| xref from ra1, xkr from REF (chosen) | -7.3 | -91.7 | 0.139 |
+
+The first and last share figures were measured with C1's matching loads still on every node, which cost about a
+fifth of the share. The landed design without them gave 0.184 on the ccro bench. The chosen design's share without
+them is in the table of results below.
+
+- Driving xkr from C1 copies A2's edge most closely, but RS then follows the ring. A REF edge 100 ps early moved
+  RS only 48 ps, and once B and C had resettled the ring kept 0.7 ps of the A0 shift. The loop would lose its
+  proportional path, so this was dropped.
+- A slower, coupling-shaped RS gives the mux a weaker injected edge, and the share falls with it. A REF-derived
+  leading edge bought 0.6 ps of offset over the chosen design for a fifth less share.
+- Taps that copy the mux branch without C2's coupling still switch near their input's midpoint, while the loaded
+  mux answers over the whole edge, so they recovered only 3 ps.
+
+## Results
+
+| Corner | Injection share (ccro bench) | Offset at the flip code, no mismatch (ps) |
+|---|---|---|
+| tt | | -7.3 |
+
+Not run: the phases bench with this REF stage (it adds no load to ring nodes), the lock run.
