@@ -18,7 +18,9 @@ injected edge early.
 ## Attempts
 
 Every figure is from the pfdcp bench at tt without mismatch (`signoff sim signoff/rajtxclock.toml pfdcp --corner tt
---samples 0`), schematic. The offset is at the flip code. The injection share is from the ccro bench at tt (band 8,
+--samples 0`), schematic. The offset is at the flip code. The first row was run with the landed pump and the others
+with the pump of "Charge pump: dead gap at the end of the source pulse", which moves the flip code but not the
+offset there. The injection share is from the ccro bench at tt (band 8,
 mid-window, REF 100 ps ahead of the natural A2 fall), the later A0 shift over the first one.
 
 | REF stage | Offset at the flip code (ps) | First A0 shift (ps) | Injection share |
@@ -29,9 +31,10 @@ mid-window, REF 100 ps ahead of the natural A2 fall), the later A0 shift over th
 | xref and xkr from REF, PA2 and PREF taps starting with a copy of the mux (branch D0 on), loaded like A0 without C2's coupling | -11.6 | | |
 | xref from ra1, xkr from REF (chosen) | -7.3 | -91.7 | 0.139 |
 
-The first and last share figures were measured with C1's matching loads still on every node, which cost about a
-fifth of the share. The landed design without them gave 0.184 on the ccro bench. The chosen design's share without
-them is in the table of results below.
+The first, second and last share figures were measured with C1's matching loads still on every node (the second
+design needs them, and the others were run beside it). With the same loads the landed REF stage gave 0.150, against
+0.184 without them, so the loads cost about a fifth of the share. The chosen design's share without them is in the
+results below.
 
 - Driving xkr from C1 copies A2's edge most closely, but RS then follows the ring. A REF edge 100 ps early moved
   RS only 48 ps, and once B and C had resettled the ring kept 0.7 ps of the A0 shift. The loop would lose its
@@ -41,10 +44,27 @@ them is in the table of results below.
 - Taps that copy the mux branch without C2's coupling still switch near their input's midpoint, while the loaded
   mux answers over the whole edge, so they recovered only 3 ps.
 
+## Early answer of the mux
+
+With the REF-derived leading edge (third row), RS and A2 crossed 80, 50 and 20 % of the rail within 12, 5 and 7 ps
+of each other at tt, and the injected edge still came out 6.9 ps early at a tap tie. With xkr from C1 it was 5.8 ps.
+The edge shape therefore explains only part of the offset, and the rest is in the mux. We have not found its
+cause. One candidate is the deselected branch: with SEL high the A2 branch's inner node is left at the rail and
+shares its charge into A0 when A2 falls, which the RS branch of the natural edge does not do to the same degree.
+
+Because the remaining offset has one sign at tt and ss, PA2 carries a gate load of its own (xrcpa2, nfet 1/0.3 with
+its gate on PA2). It delays PA2 at the detectors, so the BB sampler ties with RS that much later. A 1/0.5 gate moved
+the offset at the flip code from -7.3 to +5.2 ps at tt, and 1/0.3 was chosen from that.
+
 ## Results
 
-| Corner | Injection share (ccro bench) | Offset at the flip code, no mismatch (ps) |
-|---|---|---|
-| tt | | -7.3 |
+| Corner | Offset at the flip code, no mismatch (ps) | Flip code | Offset at code 32 (ps) |
+|---|---|---|---|
+| tt | +0.8 | 28 | -4.3 |
+| ss | +0.6 | 28 | -6.1 |
 
-Not run: the phases bench with this REF stage (it adds no load to ring nodes), the lock run.
+Both are pfdcp runs without mismatch on the committed design (`--samples 0`), schematic. The mismatch runs and the
+injection share are in "Detector and pump: offset rows by attempt".
+
+Not run: the phases bench with this REF stage. It adds no load to ring nodes, so edge spacing and duty should not
+move, but that was not checked.
