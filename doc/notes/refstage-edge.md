@@ -32,15 +32,16 @@ mid-window, REF 100 ps ahead of the natural A2 fall), the later A0 shift over th
 | xref from ra1, xkr from REF (chosen) | -7.3 | -91.7 | 0.139 |
 
 The first, second and last share figures were measured with C1's matching loads still on every node (the second
-design needs them, and the others were run beside it). With the same loads the landed REF stage gave 0.150, against
-0.184 without them, so the loads cost about a fifth of the share. The chosen design's share without them is in the
-results below.
+design needs them, and the others were run beside it). All of them are from the ccro bench as it was before the
+fault described in "CCRO injection share" was found: its reference run had a different REF history, and a
+deselected RS still moved the ring through the mux. They compare these designs only loosely, and they are not
+injection shares from REF.
 
-- Driving xkr from C1 copies A2's edge most closely, but RS then follows the ring. A REF edge 100 ps early moved
-  RS only 48 ps, and once B and C had resettled the ring kept 0.7 ps of the A0 shift. The loop would lose its
-  proportional path, so this was dropped.
-- A slower, coupling-shaped RS gives the mux a weaker injected edge, and the share falls with it. A REF-derived
-  leading edge bought 0.6 ps of offset over the chosen design for a fifth less share.
+- Driving xkr from C1 copies A2's edge most closely. On the old bench a REF edge 100 ps early moved RS only 48 ps,
+  and the ring seemed to keep 0.7 ps of the A0 shift, so we dropped it. That reading rests on the faulty bench, and
+  with the reordered mux and the corrected bench the share from REF is expected near beta/(1 + k), 0.27 at tt. This
+  design should be tried again.
+- A slower, coupling-shaped RS gives the mux a weaker injected edge, and on the old bench the share fell with it.
 - Taps that copy the mux branch without C2's coupling still switch near their input's midpoint, while the loaded
   mux answers over the whole edge, so they recovered only 3 ps.
 
