@@ -83,6 +83,5 @@ over about 1000 transistors. A seven-code search still needs about four two-cycl
 
 ## Corners
 
-The ss and ff runs have not given figures yet. At ss the earlier CCRO netlist's band failed the model's parameter
-check at 125 C (a negative Dsub in one NMOS bin). At ff the rail search gave an A1-to-A2 delay of 146 ps at 1.59 V,
-still too short at 1.39 V, and at 1.22 V the slice stopped switching inside the read window, so the run failed.
+The bench gives figures at tt, ss and ff. The rows at each corner are in "Detector and pump: offset rows by
+attempt".

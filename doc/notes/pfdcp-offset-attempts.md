@@ -53,3 +53,36 @@ spread.
 
 Both rows are met at ff, but with no room: sample 6 gives 9.945 ps against the 10 ps limit, and the same sample is
 the worst at tt. Without mismatch ff gave +1.0 ps at code 29. The trim LSB was 1.05 to 1.18 ps.
+
+## 4. Reordered mux and a wider PA2 gate load
+
+The CCRO's mux was redrawn with its select devices next to the output. Without the PA2 gate load the offset at the
+flip code went to -13.2 ps at tt without mismatch, and with the 1/0.3 gate to -3.6 ps, so the gate was widened to
+1.5/0.3 (-0.2 ps without mismatch).
+
+| tt sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Offset at the flip code, at A0 (ps) | +2.5 | +0.6 | -2.4 | +2.7 | +5.8 | +7.4 | -6.0 | -9.1 | +3.2 | +3.2 |
+| Offset at the flip code, at the taps (ps) | +5.0 | +4.5 | +5.8 | +5.8 | +5.4 | +7.4 | +0.5 | +2.4 | +4.1 | +8.3 |
+| Offset at code 32, at A0 (ps) | +6.4 | +18.0 | -7.6 | +25.1 | +15.1 | +32.0 | +8.2 | +7.0 | +30.4 | +19.1 |
+| Flip code | 33 | 21 | 41 | 21 | 29 | 16 | 24 | 22 | 12 | 23 |
+
+At tt both rows are met: the worst offset is 9.05 ps (sample 8) and the nearest flip code 12 codes from an end. The
+trim LSB was 1.23 to 1.46 ps. The offset at code 32 reached 32.0 ps, so the trim's 32 codes (about 42 ps) reach
+only 1.3 times the worst untrimmed offset here, short of the 1.5 the plan asks for, although every flip code has
+room.
+
+| ff sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Offset at the flip code, at A0 (ps) | +5.3 | +4.1 | -1.1 | +2.9 | +8.6 | +10.5 | -2.4 | -6.1 | +5.8 | +6.1 |
+| Offset at the flip code, at the taps (ps) | +4.4 | +3.2 | +4.8 | +4.1 | +4.7 | +6.4 | +0.3 | +2.2 | +3.4 | +7.3 |
+| Offset at code 32, at A0 (ps) | +6.2 | +15.7 | -8.1 | +15.6 | +13.3 | +26.5 | +5.7 | +6.3 | +26.1 | +18.8 |
+| Flip code | 35 | 24 | 43 | 23 | 31 | 19 | 28 | 23 | 13 | 22 |
+
+At ff static_phase_offset is missed by 0.49 ps: sample 6 gives 10.49 ps. trim_span is met (13 codes). Without
+mismatch ff gave +2.0 ps at code 29, and sample by sample ff sits about 3 ps above tt, so the gate load that
+centres tt pushes the positive tail of ff past the limit. No gate size can move the worst sample at both corners
+more than about 0.5 ps inside the limit, because the spread at one corner is already 16 to 17 ps. Most of it is
+between the taps and A0 (from -11.4 to +4.1 ps at tt), that is mismatch of the REF stage, the taps and the mux, not
+of the detectors. Larger devices there, in the CCRO's cells, are the next step. The trim LSB at ff was 1.04 to
+1.18 ps.

@@ -53,19 +53,25 @@ The edge shape therefore explains only part of the offset, and the rest is in th
 cause. One candidate is the deselected branch: with SEL high the A2 branch's inner node is left at the rail and
 shares its charge into A0 when A2 falls, which the RS branch of the natural edge does not do to the same degree.
 
-Because the remaining offset has one sign at tt and ss, PA2 carries a gate load of its own (xrcpa2, nfet 1/0.3 with
-its gate on PA2). It delays PA2 at the detectors, so the BB sampler ties with RS that much later. A 1/0.5 gate moved
-the offset at the flip code from -7.3 to +5.2 ps at tt, and 1/0.3 was chosen from that.
+Because the remaining offset has one sign at tt and ss, PA2 carries a gate load of its own (xrcpa2, an nfet with
+its gate on PA2). It delays PA2 at the detectors, so the BB sampler ties with RS that much later. With the mux as
+first drawn, a 1/0.5 gate moved the offset at the flip code from -7.3 to +5.2 ps at tt, and 1/0.3 was chosen
+from that. The mux was then redrawn with its select devices next to the output ("CCRO injection share"), after
+which the offset without the gate was -13.2 ps at tt, -3.6 ps with 1/0.3 and -0.2 ps with 1.5/0.3, the size kept.
 
 ## Results
 
-| Corner | Offset at the flip code, no mismatch (ps) | Flip code | Offset at code 32 (ps) |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| tt | +0.8 | 28 | -4.3 |
-| ss | +0.6 | 28 | -6.1 |
+| Offset at the flip code, no mismatch (ps) | -0.2 | | +2.0 |
+| Flip code, no mismatch | 28 | | 29 |
+| Injection share from REF (ccro bench) | 0.278 | 0.316 | |
 
-Both are pfdcp runs without mismatch on the committed design (`--samples 0`), schematic. The mismatch runs and the
-injection share are in "Detector and pump: offset rows by attempt".
+The offsets are from `signoff sim signoff/rajtxclock.toml pfdcp --corner C --samples 0` (tt) and from the nominal
+run of the mismatch set (ff), the shares from `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, all on the
+committed design, schematic. With the landed REF stage the same bench gave 0.335 at tt and 0.391 at ss ("CCRO
+injection share"), so driving RS's stage from ra1 costs about a sixth of the share at tt and a fifth at ss. The band rows of the ccro
+bench at ss were met (band 0 at 682.9 MHz, band 15 at 218.0 MHz, overlap 25.5 %, no wrong starts). The mismatch runs are in "Detector and pump: offset rows by attempt".
 
-Not run: the phases bench with this REF stage. It adds no load to ring nodes, so edge spacing and duty should not
-move, but that was not checked.
+Not run: the ccro bench at ff with this REF stage, the phases bench with it. The REF stage adds no load to
+ring nodes, so edge spacing and duty should not move, but that was not checked.
