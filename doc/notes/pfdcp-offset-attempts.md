@@ -86,3 +86,29 @@ more than about 0.5 ps inside the limit, because the spread at one corner is alr
 between the taps and A0 (from -11.4 to +4.1 ps at tt), that is mismatch of the REF stage, the taps and the mux, not
 of the detectors. Larger devices there, in the CCRO's cells, are the next step. The trim LSB at ff was 1.04 to
 1.18 ps.
+
+| ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Offset at the flip code, at A0 (ps) | +0.9 | -3.5 | -4.9 | +2.1 | +5.7 | +7.2 | -11.2 | -11.6 | +0.3 | +0.7 |
+| Offset at the flip code, at the taps (ps) | +6.3 | +4.9 | +6.7 | +7.1 | +8.6 | +9.8 | +0.2 | +4.3 | +4.5 | +10.4 |
+| Offset at code 32, at A0 (ps) | +4.3 | +20.7 | -13.2 | +25.6 | +12.6 | +38.3 | +10.1 | +9.2 | +31.3 | +15.8 |
+| Flip code | 33 | 19 | 40 | 20 | 30 | 15 | 22 | 21 | 14 | 25 |
+
+At ss static_phase_offset is missed by 1.58 ps: samples 7 and 8 give -11.2 and -11.6 ps. trim_span is met (14
+codes), with an LSB of 1.62 to 1.78 ps. Sample by sample ss sits about 2.5 ps below tt and ff about 3 ps above, so
+over the three corners the worst samples span -11.6 to +10.5 ps. That is wider than the 20 ps the row allows, and
+no single compensation can meet it. The offset at code 32 reached 38.3 ps (sample 6), against about 54 ps of reach
+from code 32 at this LSB.
+
+## Standing
+
+With the committed design the rows stand as follows (schematic, 10 samples each):
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| static_phase_offset, worst (ps) | 9.05 met | 11.58 missed | 10.49 missed |
+| trim_span, nearest end (codes) | 12 met | 14 met | 13 met |
+| untrimmed offset at code 32, nominal run (ps) | 10.3 | 8.5 | 8.8 |
+
+The spread comes from mismatch between the taps and A0, so the next attempt is larger devices in the REF stage,
+the two taps and the mux, or taps that follow the mux under C2's coupling.
