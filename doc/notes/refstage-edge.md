@@ -63,12 +63,12 @@ which the offset without the gate was -13.2 ps at tt, -3.6 ps with 1/0.3 and -0.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Offset at the flip code, no mismatch (ps) | -0.2 | | +2.0 |
-| Flip code, no mismatch | 28 | | 29 |
+| Offset at the flip code, no mismatch (ps) | -0.2 | -3.0 | +2.0 |
+| Flip code, no mismatch | 28 | 28 | 29 |
 | Injection share from REF (ccro bench) | 0.278 | 0.316 | |
 
 The offsets are from `signoff sim signoff/rajtxclock.toml pfdcp --corner C --samples 0` (tt) and from the nominal
-run of the mismatch set (ff), the shares from `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, all on the
+run of the mismatch set (ss, ff), the shares from `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, all on the
 committed design, schematic. With the landed REF stage the same bench gave 0.335 at tt and 0.391 at ss ("CCRO
 injection share"), so driving RS's stage from ra1 costs about a sixth of the share at tt and a fifth at ss. The band rows of the ccro
 bench at ss were met (band 0 at 682.9 MHz, band 15 at 218.0 MHz, overlap 25.5 %, no wrong starts). The mismatch runs are in "Detector and pump: offset rows by attempt".
