@@ -68,7 +68,7 @@ xtapa0 a0 pa0 vloc vdd 0 ccro_tap
 xtapa1 a1 pa1 vloc vdd 0 ccro_tap
 xtapa2 a2 pa2 vloc vdd 0 ccro_tap
 * The CCRO's gate load on PA2 delays it against PREF.
-xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtapc1 c1 pc1 vloc vdd 0 ccro_tap
 xtapc2 c2 pc2 vloc vdd 0 ccro_tap
 xtaprs rs pref vloc vdd 0 ccro_tap

@@ -267,7 +267,7 @@ C {lab_pin.sym} 4200 3430 0 0 {name=l2051 lab=VSS}
 C {capa.sym} 4600 3400 0 0 {name=Cwra1 value=4f m=1}
 C {lab_pin.sym} 4600 3370 0 0 {name=l2052 lab=ra1}
 C {lab_pin.sym} 4600 3430 0 0 {name=l2400 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 3370 0 0 {name=l2401 lab=VSS}
 C {lab_pin.sym} 5220 3430 0 0 {name=l2402 lab=VSS}
 C {lab_pin.sym} 5180 3400 0 0 {name=l2403 lab=PA2}
