@@ -100,15 +100,29 @@ over the three corners the worst samples span -11.6 to +10.5 ps. That is wider t
 no single compensation can meet it. The offset at code 32 reached 38.3 ps (sample 6), against about 54 ps of reach
 from code 32 at this LSB.
 
+## 5. First mux order again
+
+The CCRO went back to the first mux order ("CCRO mux order and edge spacing"), so the PA2 gate load is back to
+1/0.3. The cells are then the same as in attempt 3, whose tt and ff runs stand (9.51 and 9.95 ps, both met). The
+ss run of this design gave:
+
+| ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Offset at the flip code, at A0 (ps) | +3.5 | -0.4 | +0.1 | +6.6 | +8.8 | +10.2 | -7.6 | -7.1 | +5.6 | +4.8 |
+| Flip code | 33 | 19 | 40 | 20 | 30 | 15 | 22 | 20 | 15 | 25 |
+
+static_phase_offset is missed at ss by 0.21 ps (sample 6, the worst sample at tt and ff as well), and trim_span is
+met (15 codes).
+
 ## Standing
 
-With the committed design the rows stand as follows (schematic, 10 samples each):
+With the committed design (attempt 5) the rows stand as follows (schematic, 10 samples each):
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| static_phase_offset, worst (ps) | 9.05 met | 11.58 missed | 10.49 missed |
-| trim_span, nearest end (codes) | 12 met | 14 met | 13 met |
-| untrimmed offset at code 32, nominal run (ps) | 10.3 | 8.5 | 8.8 |
+| static_phase_offset, worst (ps) | 9.51 met | 10.21 missed | 9.95 met |
+| trim_span, nearest end (codes) | 12 met | 15 met | 12 met |
+| untrimmed offset at code 32, nominal run (ps) | 4.3 | 6.1 | 4.4 |
 
-The spread comes from mismatch between the taps and A0, so the next attempt is larger devices in the REF stage,
-the two taps and the mux, or taps that follow the mux under C2's coupling.
+Both met rows have almost no room, and the spread comes from mismatch between the taps and A0. The next attempt is
+larger devices in the REF stage, the two taps and the mux, or taps that follow the mux under C2's coupling.

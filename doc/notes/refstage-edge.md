@@ -57,21 +57,27 @@ Because the remaining offset has one sign at tt and ss, PA2 carries a gate load 
 its gate on PA2). It delays PA2 at the detectors, so the BB sampler ties with RS that much later. With the mux as
 first drawn, a 1/0.5 gate moved the offset at the flip code from -7.3 to +5.2 ps at tt, and 1/0.3 was chosen
 from that. The mux was then redrawn with its select devices next to the output ("CCRO injection share"), after
-which the offset without the gate was -13.2 ps at tt, -3.6 ps with 1/0.3 and -0.2 ps with 1.5/0.3, the size kept.
+which the offset without the gate was -13.2 ps at tt, -3.6 ps with 1/0.3 and -0.2 ps with 1.5/0.3, the size used
+while that mux stood.
+
+The CCRO then went back to the first mux order ("CCRO mux order and edge spacing"), and the gate is 1/0.3 again.
 
 ## Results
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Offset at the flip code, no mismatch (ps) | -0.2 | -3.0 | +2.0 |
+| Offset at the flip code, no mismatch (ps) | +0.8 | +0.6 | +1.0 |
 | Flip code, no mismatch | 28 | 28 | 29 |
-| Injection share from REF (ccro bench) | 0.278 | 0.316 | |
+| Injection share from REF, reordered mux (ccro bench) | 0.278 | 0.316 | |
 
-The offsets are from `signoff sim signoff/rajtxclock.toml pfdcp --corner C --samples 0` (tt) and from the nominal
-run of the mismatch set (ss, ff), the shares from `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, all on the
-committed design, schematic. With the landed REF stage the same bench gave 0.335 at tt and 0.391 at ss ("CCRO
-injection share"), so driving RS's stage from ra1 costs about a sixth of the share at tt and a fifth at ss. The band rows of the ccro
-bench at ss were met (band 0 at 682.9 MHz, band 15 at 218.0 MHz, overlap 25.5 %, no wrong starts). The mismatch runs are in "Detector and pump: offset rows by attempt".
+The offsets are from `signoff sim signoff/rajtxclock.toml pfdcp --corner C --samples 0` (tt, ss) and from the
+nominal run of the mismatch set (ff), on the committed design, schematic. The shares are from `signoff sim
+signoff/rajtxclock.toml ccro --corner C -j 1` with the reordered mux, the only mux the corrected bench was run
+with here. With the landed REF stage that bench gave 0.335 at tt and 0.391 at ss ("CCRO injection share"), so
+driving RS's stage from ra1 cost about a sixth of the share at tt and a fifth at ss. The band rows of the ccro bench
+at ss were met with the reordered mux (band 0 at 682.9 MHz, band 15 at 218.0 MHz, overlap 25.5 %, no wrong
+starts). The mismatch runs are in "Detector and pump: offset rows by attempt".
 
-Not run: the ccro bench at ff with this REF stage, the phases bench with it. The REF stage adds no load to
-ring nodes, so edge spacing and duty should not move, but that was not checked.
+Not run: the ccro bench with the first mux order and this REF stage, so its injection share is not known; the
+ccro bench at ff; the phases bench. The REF stage adds no load to ring nodes, so edge spacing and duty should not
+move, but that was not checked.
