@@ -185,23 +185,94 @@ C {lab_pin.sym} 7550 980 0 0 {name=l151 lab=A0}
 C {lab_pin.sym} 7550 1000 0 0 {name=l152 lab=VLOC}
 C {lab_pin.sym} 7550 1020 0 0 {name=l153 lab=VSS}
 C {ccro/ccro_stage.sym} 8200 1000 0 0 {name=xref}
-C {lab_pin.sym} 8050 980 0 0 {name=l154 lab=REF}
+C {lab_pin.sym} 8050 980 0 0 {name=l154 lab=ra1}
 C {lab_pin.sym} 8350 980 0 0 {name=l155 lab=RS}
 C {lab_pin.sym} 8350 1000 0 0 {name=l156 lab=VLOC}
 C {lab_pin.sym} 8350 1020 0 0 {name=l157 lab=VSS}
-T {REF stage: copy of stage 2} 8100 880 0 0 0.2 0.2 {}
+T {REF stage: copy of stage 2, from an A1-like edge} 8100 880 0 0 0.2 0.2 {}
 C {ccro/ccro_couple.sym} 9000 1000 0 0 {name=xkr}
 C {lab_pin.sym} 8850 980 0 0 {name=l158 lab=REF}
 C {lab_pin.sym} 9150 980 0 0 {name=l159 lab=RS}
 C {lab_pin.sym} 9150 1000 0 0 {name=l160 lab=VLOC}
 C {lab_pin.sym} 9150 1020 0 0 {name=l161 lab=VSS}
-T {as C1 into A2} 8900 880 0 0 0.2 0.2 {}
+T {as C1 into A2, pulls RS ahead of its stage} 8900 880 0 0 0.2 0.2 {}
 C {ccro/ccro_couple.sym} 200 1800 0 0 {name=xkd}
 C {lab_pin.sym} 50 1780 0 0 {name=l162 lab=RS}
 C {lab_pin.sym} 350 1780 0 0 {name=l163 lab=rsd}
 C {lab_pin.sym} 350 1800 0 0 {name=l164 lab=VLOC}
 C {lab_pin.sym} 350 1820 0 0 {name=l165 lab=VSS}
 T {as A2 into B2} 100 1680 0 0 0.2 0.2 {}
+C {ccro/ccro_stage.sym} 200 3400 0 0 {name=xra0}
+C {lab_pin.sym} 50 3380 0 0 {name=l2000 lab=REF}
+C {lab_pin.sym} 350 3380 0 0 {name=l2001 lab=ra0}
+C {lab_pin.sym} 350 3400 0 0 {name=l2002 lab=VLOC}
+C {lab_pin.sym} 350 3420 0 0 {name=l2003 lab=VSS}
+T {REF stage drivers} 100 3280 0 0 0.2 0.2 {}
+C {ccro/ccro_stage.sym} 1000 3400 0 0 {name=xra1}
+C {lab_pin.sym} 850 3380 0 0 {name=l2004 lab=ra0}
+C {lab_pin.sym} 1150 3380 0 0 {name=l2005 lab=ra1}
+C {lab_pin.sym} 1150 3400 0 0 {name=l2006 lab=VLOC}
+C {lab_pin.sym} 1150 3420 0 0 {name=l2007 lab=VSS}
+T {loaded like A1} 900 3280 0 0 0.2 0.2 {}
+C {ccro/ccro_couple.sym} 1800 3400 0 0 {name=xrk1}
+C {lab_pin.sym} 1650 3380 0 0 {name=l2008 lab=ra1}
+C {lab_pin.sym} 1950 3380 0 0 {name=l2009 lab=rk1}
+C {lab_pin.sym} 1950 3400 0 0 {name=l2010 lab=VLOC}
+C {lab_pin.sym} 1950 3420 0 0 {name=l2011 lab=VSS}
+T {as A1 into B1} 1700 3280 0 0 0.2 0.2 {}
+C {ccro/ccro_tap.sym} 2600 3400 0 0 {name=xrtap1}
+C {lab_pin.sym} 2450 3370 0 0 {name=l2012 lab=ra1}
+C {lab_pin.sym} 2750 3370 0 0 {name=l2013 lab=rp1}
+C {lab_pin.sym} 2750 3390 0 0 {name=l2014 lab=VLOC}
+C {lab_pin.sym} 2750 3410 0 0 {name=l2015 lab=VDD}
+C {lab_pin.sym} 2750 3430 0 0 {name=l2016 lab=VSS}
+T {as the tap of A1} 2500 3280 0 0 0.2 0.2 {}
+C {ccro/ccro_band.sym} 3400 3700 0 0 {name=xrband1}
+C {lab_pin.sym} 3550 3410 0 0 {name=l2017 lab=ra1}
+C {lab_pin.sym} 3250 3410 0 0 {name=l2018 lab=g1}
+C {lab_pin.sym} 3250 3430 0 0 {name=l2019 lab=g2}
+C {lab_pin.sym} 3250 3450 0 0 {name=l2020 lab=g3}
+C {lab_pin.sym} 3250 3470 0 0 {name=l2021 lab=g4}
+C {lab_pin.sym} 3250 3490 0 0 {name=l2022 lab=g5}
+C {lab_pin.sym} 3250 3510 0 0 {name=l2023 lab=g6}
+C {lab_pin.sym} 3250 3530 0 0 {name=l2024 lab=g7}
+C {lab_pin.sym} 3250 3550 0 0 {name=l2025 lab=g8}
+C {lab_pin.sym} 3250 3570 0 0 {name=l2026 lab=g9}
+C {lab_pin.sym} 3250 3590 0 0 {name=l2027 lab=g10}
+C {lab_pin.sym} 3250 3610 0 0 {name=l2028 lab=g11}
+C {lab_pin.sym} 3250 3630 0 0 {name=l2029 lab=g12}
+C {lab_pin.sym} 3250 3650 0 0 {name=l2030 lab=g13}
+C {lab_pin.sym} 3250 3670 0 0 {name=l2031 lab=g14}
+C {lab_pin.sym} 3250 3690 0 0 {name=l2032 lab=g15}
+C {lab_pin.sym} 3250 3710 0 0 {name=l2033 lab=gb1}
+C {lab_pin.sym} 3250 3730 0 0 {name=l2034 lab=gb2}
+C {lab_pin.sym} 3250 3750 0 0 {name=l2035 lab=gb3}
+C {lab_pin.sym} 3250 3770 0 0 {name=l2036 lab=gb4}
+C {lab_pin.sym} 3250 3790 0 0 {name=l2037 lab=gb5}
+C {lab_pin.sym} 3250 3810 0 0 {name=l2038 lab=gb6}
+C {lab_pin.sym} 3250 3830 0 0 {name=l2039 lab=gb7}
+C {lab_pin.sym} 3250 3850 0 0 {name=l2040 lab=gb8}
+C {lab_pin.sym} 3250 3870 0 0 {name=l2041 lab=gb9}
+C {lab_pin.sym} 3250 3890 0 0 {name=l2042 lab=gb10}
+C {lab_pin.sym} 3250 3910 0 0 {name=l2043 lab=gb11}
+C {lab_pin.sym} 3250 3930 0 0 {name=l2044 lab=gb12}
+C {lab_pin.sym} 3250 3950 0 0 {name=l2045 lab=gb13}
+C {lab_pin.sym} 3250 3970 0 0 {name=l2046 lab=gb14}
+C {lab_pin.sym} 3250 3990 0 0 {name=l2047 lab=gb15}
+C {lab_pin.sym} 3550 3430 0 0 {name=l2048 lab=VLOC}
+C {lab_pin.sym} 3550 3450 0 0 {name=l2049 lab=VSS}
+C {capa.sym} 4200 3400 0 0 {name=Cwra0 value=4f m=1}
+C {lab_pin.sym} 4200 3370 0 0 {name=l2050 lab=ra0}
+C {lab_pin.sym} 4200 3430 0 0 {name=l2051 lab=VSS}
+C {capa.sym} 4600 3400 0 0 {name=Cwra1 value=4f m=1}
+C {lab_pin.sym} 4600 3370 0 0 {name=l2052 lab=ra1}
+C {lab_pin.sym} 4600 3430 0 0 {name=l2400 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 3370 0 0 {name=l2401 lab=VSS}
+C {lab_pin.sym} 5220 3430 0 0 {name=l2402 lab=VSS}
+C {lab_pin.sym} 5180 3400 0 0 {name=l2403 lab=PA2}
+C {lab_pin.sym} 5220 3400 0 0 {name=l2404 lab=VSS}
+T {delays PA2 against PREF: the mux answers an injected RS about 7 ps sooner than A2 at a tap tie} 5100 3280 0 0 0.2 0.2 {}
 C {ccro/ccro_band.sym} 1000 1800 0 0 {name=xbanda0}
 C {lab_pin.sym} 1150 1510 0 0 {name=l166 lab=A0}
 C {lab_pin.sym} 850 1510 0 0 {name=l167 lab=g1}
