@@ -122,7 +122,7 @@ xplldrv pllsrc pll_en vddx 0 pfdcp_inv
 * DETECTORS, PUMP AND FILTER
 * The filter is held at VPRE by its preset switch, and vam carries the pump's output current.
 xbias vdd 0 ibias vbn vbp vpre bias
-xpfd vdd 0 pref pa2 win pll_en up upb dn dnb pfd
+xpfd vdd 0 pref pa2 win pll_en inj_en up upb dn dnb pfd
 xbb vdd 0 pref pa2 win bb bbsampler
 xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
 vam cpout vctrl 0
