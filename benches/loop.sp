@@ -2,7 +2,7 @@ rajtxclock lock run on transistors
 * Run by rajtxclock.bench_loop, which includes the models, the cells and the top level ahead of this deck
 * and sets band, trim, vctrl0, trel, ten and tstep for each run.
 
-.param band=8 trim=32 vctrl0=0.62 pat=0
+.param band=8 trim=32 vctrl0=0.62 vnz0=0.62 pat=0
 .param tref=13.3333333n tr=100p
 .param td1=16n step=100p tstep=120n
 .param trel=2n ten=10n tstop=820n tmax=16p
@@ -50,7 +50,9 @@ xo2load order2 vddx 0 loop_logicin
 xvlload vlow vddx 0 loop_logicin
 xvhload vhigh vddx 0 loop_logicin
 
-.ic v(xdut.vctrl)={vctrl0}
+* C1 starts where the ring's start will leave VCTRL. With R at 210 kohm, C2 and C1 need about 40 ns to meet again
+* after the start's kick, and the bypass closing at the loop's start would otherwise move VCTRL by that difference.
+.ic v(xdut.vctrl)={vctrl0} v(xdut.xlf.nz)={vnz0}
 
 * BENCH CELLS
 .subckt refdriver in out vdd vss

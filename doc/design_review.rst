@@ -139,3 +139,124 @@ the schematic where a block bench could show it.
        slower than RS's. The REF stage must copy that drive (a stage from an A1-like edge and a coupling inverter
        from an edge one spacing earlier). Not fixed yet.
      - Row static_phase_offset (pfdcp bench), listed in the pending list with its figure.
+
+Review of the first landing
+---------------------------
+
+The schematics, benches, pending list and sign-off figures of the first landing were read as at a design review,
+and its CI was run again on a clean clone. Each row gives the failing case from those figures, the fix and the run
+that covers it now. Figures are from the schematic unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The REF stage copied A2's load and swing but not its edge. RS fell in 120 ps from a sharp REF while A2, pulled
+       first by C1's coupling inverter, falls in 235 ps, so the taps tied while the mux answered RS sooner. With the
+       PFD and pump balancing about 38 ps off a tap tie at code 32, the worst seed left the injected edge 54.9 ps off
+       at the flip code at tt and the flip code ran to an end of the trim in 3 of 10 seeds.
+     - high
+     - Two causes were found and fixed. The PFD's complementary outputs led by 21 to 24 ps at the end of each pulse,
+       so the pump's source side lost about 1.8 fC a cycle in a gap with nowhere to steer. Its switches now take
+       their gates through two small inverters, which moved the code-32 balance from -37.8 ps to about -10 ps. RS's
+       stage is now driven from an A1-like edge (REF through two ring stages loaded like A1), and a small gate load on
+       PA2 ties the bang-bang sampler where the mux answers. Driving RS's coupling inverter from C1 copied A2's edge
+       best but was dropped on a share reading that later proved faulty, so it stays to be tried again.
+     - Rows static_phase_offset and trim_span (pfdcp bench, which now prints the offset at the taps and at A0
+       apart). trim_span is met at every corner. static_phase_offset is 9.5 ps at tt and 9.9 ps at ff and misses at
+       ss by a fraction of a picosecond (pending list).
+   * - 17
+     - A band chosen at one supply and temperature can't hold at another. The filter was referenced to VSS while the
+       header is a PMOS from VDD, and the header works in triode.
+     - high
+     - The loop filter's capacitors now return to VDD, so a supply step leaves the header's Vsg where the loop put it
+       (1.6 mV of Vsg for a 180 mV step, against 177 mV before). VLOW, VPRE and the window's fast end are stated
+       against VSS, VHIGH and the slow end against VDD. The band's header range is not yet wide enough: band 8 covers
+       14 % at tt and 10.5 % at ss against about 40 % and 34 % needed for a step, the search error and the remaining
+       drift (supply 14 % and temperature 8 to 17 % at a held Vsg). A weaker header with a wider ring covered the
+       range but cost injection share and edge spacing, so it was withdrawn.
+     - The ccro bench prints supply_sensitivity_pct and temp_drift_pct. The logic bench's drift case (model) locks
+       at 1.89 V and -40 C and drifts to 1.71 V and 125 C. Listed in the pending list (drift).
+   * - 18
+     - The lock run could not fit CI at the step density that jitter needs: 50 minutes a corner recorded at 100
+       steps a CK cycle, twice that at 200.
+     - medium
+     - The lock run is split as the specification allows: a free-running search for the VCTRL of 600 MHz, 18
+       reference cycles on transistors started in lock at 200 steps a CK cycle with KLU, and a 12-cycle step run. The
+       bench prints the CPU time of each part and runs first in CI.
+     - CI wall time printed by the CI script. The settling run with a behavioural oscillator and divider is not
+       built (pending list).
+   * - 19
+     - The injection share read 0.18 at tt and 0.08 at ss against 0.24 to 0.30 planned.
+     - high
+     - The circuit was not the cause. The ccro bench compared the injected run with a reference run whose REF history
+       differed, and RS's own level moves the ring through the deselected mux branch. The reference run now carries
+       the same REF edge with SEL low, and beta is read from REF's lead at the mux: 0.28 at tt and 0.27 at ss with
+       the new REF stage. RS's level still slows ring A by about 0.8 % while RS is low, a mux fault that stays open
+       because moving the select devices to the output spoiled the edge spacing at ss.
+     - beta printed by the ccro bench at every corner; row model_agreement.
+   * - 20
+     - One trim code served every corner: code 3, tt's flip code, left 70 ps of phase error at ss.
+     - high
+     - The lock runs start from the band and trim that the logic settles on in the model's cold start at the corner.
+     - Rows lock_corners, lock_hold, window_margin and det_jitter (lock run at every corner).
+   * - 21
+     - PLL mode was built but never run, with a damping of 0.18.
+     - high
+     - ICP_PLL is 1 uA and R 210 kohm, so R*ICP_PLL is 0.21 V (0.24 V at high resistance) and the damping with the
+       model's fitted gain is at least 0.5 at every corner. Running PLL mode in the model also showed that the PFD
+       lost REF once it left the injection window, so a band a few percent off ran VCTRL to the slow end. The PFD's
+       REF side now sees every REF edge while INJ_EN is low and the feedback side keeps the window, so PLL mode has
+       frequency detection. Its MDLL-mode pulses are unchanged within 0.25 ps.
+     - Rows pullin_margin and lock_time (model cold start with the logic at every corner); PFD block bench in PLL mode.
+   * - 22
+     - CK duty reached 52.25 % in one seed at ss.
+     - medium
+     - The buffer's first-stage pfets were widened from 1.5 and 4.5 um to 1.8 and 5.4 um, which gives 50.3 to 51.5 %
+       at ss, with tt and ff inside.
+     - Row duty (phases bench, 10 seeds at every corner).
+   * - 23
+     - The CCRO's schematics were written by a program and said so.
+     - low
+     - The writer is gone. The sheets are the source, with the reasons for the sizes beside the devices. The netlist
+       was unchanged by the move.
+     - Read at the next review.
+   * - 24
+     - The header can't saturate inside the window, so a VDD-referenced filter removes only the gate's share of the
+       supply term.
+     - high
+     - The plan no longer claims saturation. The remaining drift at a fixed code is what row 17 sizes the header
+       range for.
+     - As row 17.
+   * - 25
+     - A replica REF edge needs C1 in the offset bench.
+     - medium
+     - The chosen REF stage takes no edge from C1, so the pfdcp slice needs none. If RS's coupling inverter is later
+       driven from C1, the slice must move C1 with A2 through the skew sweep.
+     - Rows static_phase_offset and trim_span.
+   * - 26
+     - At an injection share of 0.08 the slow corner's loop was set by beta.
+     - high
+     - The share was a bench fault (row 19). With 0.27 at ss the model gives an MDLL-mode damping of at least 0.6 at
+       every corner with the pump's ICP of 40 uA, so no pump-current code is needed.
+     - beta from REF (ccro bench); rows random_jitter and model_agreement; stretch row loop_bandwidth.
+   * - 27
+     - The two lock runs showed the start state, not lock, at ss: a 200 ppm start error leaves 15 to 33 ps of phase
+       error against beta.
+     - high
+     - The VCTRL of 600 MHz is found on transistors to 50 ppm, at both step densities because trap moves the period
+       by about 240 ppm between them, reading whole reference cycles after the release has settled. A separate step
+       run started in lock gives the cycle-by-cycle correction that the model is compared with.
+     - Rows lock_corners, det_jitter, ref_spur, window_margin and model_agreement.
+   * - 28
+     - The lock-time budget was short, and LOCK could never rise at ss from a count of bang-bang sign changes.
+     - high
+     - LOCK rises after two reversals of the background trim's direction with VLOW and VHIGH low and TRIM off its
+       ends.
+     - Row lock_time (model with the logic at every corner); logic bench cases.

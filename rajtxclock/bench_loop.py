@@ -40,7 +40,7 @@ SEARCH_PPM = 50
 SEARCH_TRIES = 6
 
 # CODES
-TRIM = 3               # the pfdcp bench's flip code at tt, for a cold start that doesn't lock
+TRIM = 28              # the pfdcp bench's flip code at tt without mismatch, for a cold start that doesn't lock
 WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
 SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
@@ -49,6 +49,8 @@ LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) 
               "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
 FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl)"
 SPENT = {}             # CPU and wall seconds of the transistor runs, by run
+KICK = {}              # VCTRL's drop at the ring's start, read once a corner
+KICK_READ = 6e-9       # after the release
 
 
 @dataclass
@@ -99,7 +101,8 @@ def free_running(session, band, trim, vctrl, periods, steps, settle=SETTLED, pha
     else:
         tstop = settle + 2 * periods * T_CK
     data = run(session, f"free_b{band}_v{vctrl:.5f}_s{steps}", tstop, T_CK / steps, FREE_SAVED, band=band, trim=trim,
-               vctrl0=f"{vctrl:.6f}", trel=f"{RELEASE:.6e}", td1=f"{TD1:.6e}", ten="1", tstep="1")
+               vctrl0=f"{vctrl:.6f}", vnz0=f"{vctrl - KICK.get('volts', 0.0):.6f}", trel=f"{RELEASE:.6e}",
+               td1=f"{TD1:.6e}", ten="1", tstep="1")
     t, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
     falls = measure.crossings(t, data["v(xdut.pa2)"], vdd / 2, "fall")
     falls = falls[falls > settle][:periods + 1]
@@ -157,9 +160,23 @@ def secant(session, band, trim, steps, vctrl, slope, limits):
     return Start(band, trim, volts[-1], held, RELEASE - offset, period, slope)
 
 
+def read_kick(session, band, trim, vctrl):
+    """VCTRL's drop at the ring's start, with C1 and C2 starting together.
+
+    C1 then starts this much lower in every later run, so C2 and C1 sit together once the ring runs and the bypass
+    closing at the loop's start moves nothing.
+    """
+    data = run(session, f"kick_b{band}_v{vctrl:.5f}", RELEASE + KICK_READ, T_CK / STEP_STEPS, FREE_SAVED, band=band,
+               trim=trim, vctrl0=f"{vctrl:.6f}", vnz0=f"{vctrl:.6f}", trel=f"{RELEASE:.6e}", td1=f"{TD1:.6e}",
+               ten="1", tstep="1")
+    KICK["volts"] = vctrl - float(np.interp(RELEASE + KICK_READ, data["time"], data["v(xdut.vctrl)"]))
+    return KICK["volts"]
+
+
 def find_vctrl(session, vdd, band, trim):
     """Starting VCTRL of a 600 MHz ring at the step run's and at the lock run's time step."""
     limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
+    read_kick(session, band, trim, sum(limits) / 2)
     coarse = secant(session, band, trim, STEP_STEPS, sum(limits) / 2, SLOPE_GUESS, limits)
     # Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the lock run's start is
     # searched again at its own step.
@@ -261,13 +278,14 @@ def main():
         print(f"start_band = {start.band}")
         print(f"start_trim = {start.trim}")
         print(f"start_vctrl_v = {start.held:.5f}")
+        print(f"start_kick_mv = {KICK['volts'] * 1e3:.2f}")
         print(f"start_error_ppm = {(start.period / T_CK - 1) * 1e6:.1f}")
         print(f"step_start_error_ppm = {(coarse.period / T_CK - 1) * 1e6:.1f}")
 
         tstop = lock_window(LOCK_CYCLES)[1] + 0.5e-9
         lock = run(session, "lock", tstop, T_CK / LOCK_STEPS, band=start.band, trim=start.trim,
-                   vctrl0=f"{start.vctrl:.6f}", trel=f"{start.release:.6e}", td1=f"{TD1:.6e}",
-                   ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep="1")
+                   vctrl0=f"{start.vctrl:.6f}", vnz0=f"{start.vctrl - KICK['volts']:.6f}",
+                   trel=f"{start.release:.6e}", td1=f"{TD1:.6e}", ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep="1")
         values, lock_errors = figures(lock, vdd)
         times, errors = edge_errors(lock, vdd)
         np.savetxt(folder / "lock_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
@@ -281,6 +299,7 @@ def main():
         tstop = FIRST + (STEP_BEFORE + STEP_AFTER - 0.5) * T_REF + 0.5e-9
         step = run(session, "step", tstop, T_CK / STEP_STEPS, band=coarse.band, trim=coarse.trim,
                    vctrl0=f"{coarse.vctrl + held - start.held:.6f}",
+                   vnz0=f"{coarse.vctrl + held - start.held - KICK['volts']:.6f}",
                    trel=f"{coarse.release + float(np.mean(lock_errors)):.6e}", td1=f"{TD1:.6e}",
                    ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep=f"{FIRST + (STEP_BEFORE - 0.25) * T_REF:.6e}")
     step_times, step_errors = edge_errors(step, vdd)

@@ -108,6 +108,7 @@ def fake_ring(monkeypatch, slope, vctrl_600, runs):
         runs.append((vctrl, steps))
         return loop.T_CK + slope * (vctrl - vctrl_600), vctrl - 0.005, 10e-12
     monkeypatch.setattr(loop, "free_running", free_running)
+    monkeypatch.setattr(loop, "read_kick", lambda *args: loop.KICK.setdefault("volts", 0.02))
 
 
 def test_secant_reaches_the_tolerance(monkeypatch):
@@ -141,3 +142,30 @@ def test_vctrl_found_again_at_the_lock_step(monkeypatch):
     coarse, fine = loop.find_vctrl(None, 1.8, 6, 3)
     assert {steps for _, steps in runs} == {loop.STEP_STEPS, loop.LOCK_STEPS}
     assert coarse.vctrl == pytest.approx(0.66, abs=1e-4) and fine.vctrl == pytest.approx(0.66, abs=1e-4)
+
+
+def test_kick_is_the_drop_at_the_read_time(monkeypatch):
+    def run(session, name, tstop, tmax, saved=None, **params):
+        assert params["vnz0"] == params["vctrl0"]
+        t = np.linspace(0, tstop, 101)
+        return {"time": t, "v(xdut.vctrl)": np.where(t < loop.RELEASE, 0.65, 0.628)}
+    monkeypatch.setattr(loop, "run", run)
+    monkeypatch.setattr(loop, "KICK", {})
+    assert loop.read_kick(None, 6, 28, 0.65) == pytest.approx(0.022)
+    assert loop.KICK["volts"] == pytest.approx(0.022)
+
+
+def test_kick_that_raises_vctrl_keeps_its_sign(monkeypatch):
+    def run(session, name, tstop, tmax, saved=None, **params):
+        t = np.linspace(0, tstop, 101)
+        return {"time": t, "v(xdut.vctrl)": np.where(t < loop.RELEASE, 0.60, 0.61)}
+    monkeypatch.setattr(loop, "run", run)
+    monkeypatch.setattr(loop, "KICK", {})
+    assert loop.read_kick(None, 6, 28, 0.60) == pytest.approx(-0.01)
+
+
+def test_kick_without_vctrl_fails(monkeypatch):
+    monkeypatch.setattr(loop, "run", lambda *args, **params: {"time": np.linspace(0, 1e-8, 11)})
+    monkeypatch.setattr(loop, "KICK", {})
+    with pytest.raises(KeyError):
+        loop.read_kick(None, 6, 28, 0.60)
