@@ -40,7 +40,7 @@ SEARCH_PPM = 50
 SEARCH_TRIES = 6
 
 # CODES
-TRIM = 28              # the pfdcp bench's flip code at tt without mismatch, for a cold start that doesn't lock
+TRIM = 27              # the pfdcp bench's flip code at tt without mismatch, for a cold start that doesn't lock
 WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
 SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
