@@ -130,10 +130,49 @@ def test_guess_lock_follows_the_codes_found():
 def test_mapping_places_ref_for_a_skew_and_learns_the_delays():
     mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
     assert mapping.offset(5 * PS) == pytest.approx(-105 * PS)
-    rows = [{"pref": 210 * PS, "pa2": 205 * PS}, {"pref": 190 * PS, "pa2": 203 * PS}]
+    # PREF moves 0.8 ps a picosecond of REF offset: 210 ps at -100 and 194 ps at -120.
+    rows = [{"pref": 210 * PS, "pa2": 205 * PS}, {"pref": 194 * PS, "pa2": 203 * PS}]
     mapping.learn(rows, [-100 * PS, -120 * PS])
-    assert mapping.pref == pytest.approx(310 * PS)
+    assert mapping.gain == pytest.approx(0.8)
+    assert mapping.delay == pytest.approx(290 * PS)
     assert mapping.pa2 == pytest.approx(204 * PS)
+    assert mapping.offset(4 * PS) == pytest.approx(-112.5 * PS)
+
+
+def test_mapping_with_one_offset_keeps_unit_gain():
+    mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
+    mapping.learn([{"pref": 210 * PS, "pa2": 206 * PS}], [-100 * PS])
+    assert mapping.gain == 1.0
+    assert mapping.offset(6 * PS) == pytest.approx(-110 * PS)
+
+
+def test_mapping_ignores_a_fitted_gain_far_from_one():
+    mapping = bench_pfdcp.Mapping(pref=300 * PS, pa2=200 * PS)
+    rows = [{"pref": 210 * PS, "pa2": 200 * PS}, {"pref": 209 * PS, "pa2": 200 * PS}]
+    mapping.learn(rows, [-100 * PS, -120 * PS])
+    assert mapping.gain == 1.0
+    assert mapping.delay == pytest.approx(319.5 * PS)
+
+
+def test_next_probe_uses_the_given_slope_first():
+    # Skew falls 1 ps a picosecond of offset: 0.6 ps short of the wanted skew means 0.6 ps less offset.
+    assert bench_pfdcp.next_probe(-100 * PS, 0.36 * PS, -0.24 * PS, None, -1.0) == pytest.approx(-99.4 * PS)
+
+
+def test_next_probe_takes_the_secant_of_two_probes():
+    # The last probe moved the skew by only 0.26 ps for 0.6 ps of offset, a slope of -0.433.
+    step = bench_pfdcp.next_probe(-99.4 * PS, 0.10 * PS, -0.75 * PS, (-100 * PS, 0.36 * PS), -1.0)
+    assert step == pytest.approx(-99.4 * PS + 0.85 * PS / (0.26 / 0.6))
+    # A secant outside -1.5 to -0.3 is noise, so the slope given is kept; in the other order too.
+    assert bench_pfdcp.next_probe(-99.4 * PS, 0.10 * PS, -0.75 * PS, (-100 * PS, 0.12 * PS), -1.0) == \
+        pytest.approx(-98.55 * PS)
+    assert bench_pfdcp.next_probe(-100 * PS, 0.12 * PS, -0.75 * PS, (-99.4 * PS, 0.10 * PS), -0.8) == \
+        pytest.approx(-100 * PS + 0.87 * PS / 0.8)
+
+
+def test_next_probe_fails_on_a_slope_of_the_wrong_sign():
+    with pytest.raises(ValueError, match="slope"):
+        bench_pfdcp.next_probe(-100 * PS, 0.36 * PS, -0.24 * PS, None, 1.0)
 
 
 def test_flip_bracket_takes_the_middle_of_a_narrow_overlap():
