@@ -111,8 +111,8 @@ module rajtxclock_sequencer (
     count_fast = count_value > TARGET_COUNT;
 
     bb_sum_next = bb ? bb_sum + 6'sd1 : bb_sum - 6'sd1;
-    if (bb_sum_next > 6'sd0) direction = DOWN;
-    else if (bb_sum_next < 6'sd0) direction = UP;
+    if (bb_sum_next > 6'sd0) direction = UP;
+    else if (bb_sum_next < 6'sd0) direction = DOWN;
     else direction = NONE;
     case (direction)
       UP: trim_moved = trim_code + 6'd1;
@@ -335,7 +335,7 @@ module rajtxclock_sequencer (
 
           // TRIM SEARCH ON THE BB SIGN
           // Each step waits 8 cycles for the loop to move, then takes the sign over the next 8. BB high means
-          // the feedback edge is late, which a lower code corrects.
+          // the feedback edge is late, which a higher code corrects.
           TRIM_SEARCH: begin
             if (timer[3:0] >= 4'd8) bb_sum <= bb_sum_next;
             if (timer[3:0] == 4'd15) begin

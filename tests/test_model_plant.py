@@ -128,3 +128,23 @@ def test_drift_with_a_strong_supply_term_leaves_the_window():
     params["filter"] = dict(PARAMS["filter"], reference="vdd")
     _, _, margin = loop.drift(params, 32, (1.89, 27.0), (1.71, 27.0), steps=20, cycles=5)
     assert margin < 0
+
+
+def pll_pull_in(ring_scale, cycles=300):
+    params = json.loads(json.dumps(PARAMS))
+    params["pump"]["pll"] = {"up": 1e-6, "dn": 1e-6, "overlap_charge": 0.0}
+    vpre = params["filter"]["vpre"]
+    exact = Plant(params).period(6, vpre) / (T_REF / 8)
+    plant = Plant(params, frequency_scale=exact * ring_scale)
+    run(plant, 4, band=6, osc_en=1, preset=1)
+    outputs = run(plant, cycles, band=6, osc_en=1, preset=0, pll_en=1, inj_en=0)
+    return vpre, plant, outputs
+
+
+@pytest.mark.parametrize("ring_scale", [0.98, 1.03])
+def test_pll_mode_pulls_in_from_either_side(ring_scale):
+    vpre, plant, outputs = pll_pull_in(ring_scale)
+    moved = plant.vctrl() - vpre
+    assert (moved < -0.02) if ring_scale < 1 else (moved > 0.02)
+    assert plant.period(6, plant.vctrl()) == pytest.approx(T_REF / 8, rel=2e-3)
+    assert max(o.vctrl for o in outputs) - min(o.vctrl for o in outputs) < 0.5

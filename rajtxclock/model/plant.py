@@ -543,18 +543,25 @@ class _State:
             self.ref_in_window = None
             self.fb_in_window = None
             if self.rs_level == 0:
-                self.ref_tap_fall()
+                self.ref_tap_fall(opening=True)
             if self.level[A2] == 0:
                 self.fb_tap_fall()
         elif not self.win and self.window_open is not None:
             self.window_close()
 
     # DETECTORS
-    def ref_tap_fall(self):
+    def pll_gate(self):
+        """The PFD's REF gate is held open while INJ_EN is low, so PLL mode compares REF with the divided clock."""
+        return self.controls.pll_en and not self.controls.inj_en
+
+    def ref_tap_fall(self, opening=False):
+        if self.pll_gate() and not opening and not self.up:
+            self.up = 1
+            self.pfd_update()
         if self.window_open is None or self.ref_in_window is not None:
             return
         self.ref_in_window = self.now
-        if self.controls.pll_en and not self.up:
+        if self.controls.pll_en and not self.pll_gate() and not self.up:
             self.up = 1
             self.pfd_update()
         self.decide_bb()

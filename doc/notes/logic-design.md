@@ -58,8 +58,9 @@ The times are in REF cycles (13.33 ns) and are those of the RTL.
   with VLOW and VHIGH low move on to MDLL mode. A step past band 0 or 15 sets the band-range flag and FAULT. A third
   step sets the PLL-timeout flag and FAULT, so at most two steps are taken.
 - The trim search is binary from code 32. Each step waits 8 cycles and then sums BB over the next 8. BB high means
-  the feedback edge is late, which a lower code corrects, so a bit is kept only when BB was mostly low.
-- Background trim sums BB over 16 cycles and moves TRIM one code against the sum (no move on a tie). A move to 0 or
+  the feedback edge is late, which a higher code corrects, so a bit is kept only when BB was mostly high.
+- Background trim sums BB over 16 cycles and moves TRIM one code up when the sum is positive and one code down when
+  it is negative (no move on a tie). A move to 0 or
   63 sets the trim-end flag and FAULT. LOCK rises once the direction of the moves has reversed twice, with VLOW and
   VHIGH low and TRIM off its ends.
 - After LOCK, any of these drops LOCK and sets the loss-of-lock flag: BB unchanged for 256 cycles, VLOW or VHIGH

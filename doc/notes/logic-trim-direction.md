@@ -1,27 +1,32 @@
 # Logic: direction of the trim
 
-The first cold start with the model's plant ran the trim search to code 62, and the background trim then took TRIM
-to 63 and raised FAULT with the trim-end flag (cold start with the hand-set tt parameter file, model).
+The logic first lowered TRIM when BB was high. That was the wrong way round, and every cold start on a plant fitted
+from the detector benches ran TRIM to an end code and stopped with the trim-end flag.
 
 ## Cause
 
-The RTL raised the code when BB was high. BB high means REF came before A2, so the feedback edge is late. A higher
-code moves the lock point later (feedback edge 37 ps after REF at code 32, bang-bang flip at code 3 on the pfdcp
-bench at tt, schematic), so a late edge needs a lower code.
+The direction was taken from the first lock run on transistors, which printed only the size of the phase error at
+code 32 (37.3 ps) and not its sign. The sign was read as the feedback edge after REF. Two benches that print signs
+say the opposite:
+
+| Bench (tt, schematic) | Skew sign | Code 0 | Code 32 | Flip code |
+|---|---|---|---|---|
+| pfdcp bench, pump of the first landing | PA2 fall less PREF fall at lock | +3.1 ps | -37.8 ps | 3 |
+| model's detectors bench | A2 tap less REF tap at zero net charge | +1.1 ps | -42.7 ps | near 1 |
+
+Both benches place the feedback tap at a signed offset from REF and read the charge or the BB decision. In the pfdcp
+bench the BB decision turns from 0 to 1 as the skew (PA2 less PREF) rises, and in the model's bench a positive skew
+(REF first) stretches UP. So a negative lock point is a feedback edge that leads, and BB (1 when REF came before A2)
+reads 0 there. The lock point falls as the code rises, so:
+
+- BB high (feedback late) needs a higher code, which moves the lock point earlier;
+- BB low (feedback early) needs a lower code.
 
 ## Fix
 
-BB high now lowers the code, in the trim search and in the background trim. The same cold start then locked in
-10.89 µs with TRIM settling between codes 2 and 4, next to the flip code 3 of the pfdcp bench.
+The trim search and the background trim now raise TRIM when BB was mostly high and lower it when BB was mostly low.
+The sequencer's direction decision is the only change, and the binary search keeps a bit when BB was mostly high.
+The plant needs no change for this, because its BB and lock point follow the detectors bench's own signs.
 
-## The model's later pump parameters
-
-The model's tt parameter file was later rebuilt from its own detector bench (pump currents and overlap charge by
-trim code). With it the plant's lock point (feedback less reference) falls with the code, from +1.8 ps at code 0
-to −37.6 ps at code 32, the mirror image of the lock run on transistors, which put the feedback edge 37.3 ps after
-REF at code 32 and 5.0 ps off at code 3. The logic bench's cold start then runs TRIM to 63 and stops with the
-trim-end flag, and every case that needs LOCK misses (logic bench at tt, model). We keep the direction that the
-transistor runs give, and the sign of the fitted overlap charge is left to the model.
-
-As a check, a copy of that parameter file with UP and DN swapped and the overlap charge negated (made by hand for
-this check and not kept) gave a cold start that locked in 10.46 µs with TRIM at codes 2 and 3.
+The earlier version of this note reported a cold start locking at codes 2 to 4 with the old direction. That run
+used a hand-set parameter file whose pump sides had the wrong sign, so the two errors cancelled.
