@@ -126,7 +126,8 @@ async def case_band_short_3pct(dut):
 async def case_trim_out_of_reach(dut):
     checks = Checks("trim_out_of_reach")
     plant = make_plant(PARAMS)
-    points = [plant.lock_point(code) for code in range(64)]
+    # Codes where one pump side no longer acts have no balance, and their lock points run off to either side.
+    points = [plant.lock_point(code) for code in range(64) if min(plant.pump_side(code, 1)[:2]) > 0]
     offset = min(-max(points) - 20e-12, -min(points) + 20e-12, key=abs)
     checks.notes["extra_offset_ps"] = offset * 1e12
     harness = await started(dut, extra_offset_s=offset)
@@ -232,11 +233,14 @@ async def case_wrong_order_in_lock(dut):
     checks.finish()
 
 
-# With the trim frozen, a BB held high must drop LOCK after 256 cycles and not before.
+# With the trim frozen, a BB held high must drop LOCK after 256 cycles and not before. BB is driven low first,
+# because the plant's own BB may already have been high for some cycles and the count runs from its last change.
 @cocotb.test()
 async def case_bb_held(dut):
     checks, harness = await locked(dut, "bb_held")
     await harness.write(CTRL, ENABLE | TRIM_FREEZE)
+    harness.force["BB"] = 0
+    await harness.cycles(4)
     harness.force["BB"] = 1
     start = len(harness.record["lock"])
     dropped = await harness.until(lambda: not harness.lock, 300)

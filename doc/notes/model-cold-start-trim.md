@@ -1,14 +1,14 @@
-# Model: cold start ends with the trim at its top code
+# Model: cold start ended with the trim at its top code
 
-In the model bench's cold start at tt (`signoff sim signoff/rajtxclock.toml model --corner tt`, model fitted at tt,
-with the logic), the logic finds band 6 and closes PLL and MDLL mode, and then the trim search walks TRIM up to 62.
-VCTRL leaves the window near 9.5 us and settles at 0 V, and LOCK never rises. Rows lock_time and pullin_margin fail
-(no lock time, margin -300 mV).
+In the model bench's cold start at tt (model fitted at tt, with the logic), the logic found band 6 and closed PLL
+and MDLL mode, and then the trim search walked TRIM up to 62. VCTRL left the window near 9.5 us and LOCK never rose.
+Rows lock_time and pullin_margin failed (no lock time, margin -300 mV).
 
 ## Cause
 
-The detectors bench (PFD, pump and BB sampler on the corner's netlists, tap skews set by bench sources) gives these
-pump sides at tt. The lock point is the tap skew (A2 less REF) of zero net charge.
+The logic ran the trim the wrong way. The detectors bench (PFD, pump and BB sampler on the corner's netlists, tap
+skews set by bench sources) gave these pump sides at tt with the pump of the first landing. The lock point is the
+tap skew (A2 less REF) of zero net charge.
 
 | Code | I_UP (uA) | I_DN (uA) | Charge at zero skew (fC) | Lock point (ps) |
 |---|---|---|---|---|
@@ -18,26 +18,19 @@ pump sides at tt. The lock point is the tap skew (A2 less REF) of zero net charg
 | 48 | 19.0 | 17.7 | -2.78 | -157.5 |
 | 63 | 0.2 | -5.1 | -3.82 | none |
 
-- At code 32 the balance sits with A2's tap 42.7 ps ahead of REF's, so BB reads 0 (the BB offset is -0.5 ps).
-  The logic answers BB = 0 by raising TRIM, and every higher code pushes the balance further negative.
-- Lowering TRIM would reach the flip only near code 1, which the logic's end-code rule would also stop.
-- The trim changes the pump current as well as its offset. Both sides fall from code 0 to code 63, and at code 63
-  neither side acts, so VCTRL is discharged by the overlap charge alone.
+At code 32 the balance sits with A2's tap 42.7 ps ahead of REF's, so BB reads 0 (the BB offset is -0.5 ps). A
+higher code moves the balance earlier still, so BB = 0 needs a lower code. The logic raised TRIM on BB = 0 because
+its direction came from a lock run that printed only the size of the error. The pfdcp bench agrees with this
+bench in sign (-37.8 ps at code 32, flip at code 3), and the note on the direction of the trim gives the check.
 
-The README states the code-32 balance as the feedback tap 37.3 ps after the reference tap (lock run at tt), and the
-flip code as 3. The magnitude agrees with this bench and the sign does not. The model takes its own bench's sign.
+## Fix
 
-## What the pump branch changes
+The logic now raises TRIM when BB is mostly high and lowers it when BB is mostly low. The plant was right and is
+unchanged in this respect.
 
-A copy of this branch with the pump branch's chargepump sheet (not merged, `signoff sim ... model --corner tt` on
-the copy) balances at -6.8 ps at code 32, +16.0 ps at code 16 and +38.5 ps at code 0, so its flip lies inside the
-range near code 28. The sense is the same as above: a lower code moves A2 later. The logic lowers TRIM when BB is
-high, so the cold start on that copy also ran TRIM to 63 and did not lock.
+## Result
 
-With the fitted codes of that copy mirrored (code c read as 63 - c, model only), the cold start locked at
-10.9 us from reset release, settled on band 6 and code 36, and kept VCTRL at least 207 mV inside the window.
-
-## Status
-
-Not fixed here. The trim's direction must agree between the logic (BB high lowers TRIM) and the pump (a lower code
-moves the balance towards a later A2). One of the two must turn round.
+With the pump branch's chargepump, the filter branch's filter and the pllmode branch's PFD merged, the regenerated
+tt fit balances at -6.6 ps at code 32. The cold start (`signoff sim signoff/rajtxclock.toml model --corner tt`,
+model fitted at tt from the schematic) locked at 11.66 us from reset release on band 5 and code 28, and the
+background trim then moved between codes 27 and 28.
