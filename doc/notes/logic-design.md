@@ -123,44 +123,51 @@ alone for the model bench.
 |---|---|
 | cold_start | LOCK within 15 µs, held 300 cycles, no fault flag |
 | band_short_1pct, band_short_3pct | band 0 at the window's fast end (0.30 V) 1 % or 3 % short of 600 MHz: FAULT with band range, never LOCK |
-| trim_out_of_reach | offset of the lock point's middle value plus twice the trim's reach: FAULT with trim end, never LOCK |
+| trim_out_of_reach | offset that puts every code's lock point 20 ps past the nearer end of the trim's reach, over the codes where both pump sides act: FAULT with trim end, never LOCK |
 | wrong_first_start | first start in the 80° mode: one retry, then LOCK |
 | three_wrong_starts | 80°, 320° and 80° starts: FAULT with three wrong starts |
 | pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code faster at that count |
 | reference_jump | REF moved by half a period after LOCK: LOCK low and the loss-of-lock flag |
 | vctrl_window_end | supply stepped to 85 % after LOCK, VCTRL runs to the window's end: LOCK low and the loss-of-lock flag |
 | wrong_order_in_lock | ORDER held at an 80° code after LOCK: LOCK low within 10 cycles, not raised again in 300, loss-of-lock flag |
-| bb_held | trim frozen and BB held high after LOCK: LOCK low 250 to 262 cycles later, loss-of-lock flag |
+| bb_held | trim frozen, BB driven low for 4 cycles and then held high after LOCK: LOCK low 250 to 262 cycles after the rise, loss-of-lock flag |
 | registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
 | drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C and back over 3000 cycles |
 
 ## Results
 
-Two runs, both of the model and not of transistors. The first is `signoff sim signoff/rajtxclock.toml logic --corner
-tt -j 1 --out build/signoff/logic` with the model's tt parameter file as merged last, which was rebuilt from the
-model's own block benches. The second ran the same cases on a copy of that file with the pump's UP and DN swapped and
-its overlap charge negated, made by hand to match the sign of the transistor lock run and not kept (see the note on
-the direction of the trim).
+`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic2`, on the model (not on
+transistors), with the tt parameter file regenerated from the schematic netlists of the pllmode, pump and filter
+branches. It gave unknown_outputs = 0, failures = 1 and cases = 13, and took 348 s of CPU.
 
-| Case | Merged file | Mirrored pump |
-|---|---|---|
-| cold_start | missed, trim end | passed, LOCK in 10.46 µs |
-| band_short_1pct | missed, PLL timeout | missed, PLL timeout |
-| band_short_3pct | missed, PLL timeout | missed, PLL timeout |
-| trim_out_of_reach | passed | passed |
-| wrong_first_start | missed, trim end | passed |
-| three_wrong_starts | passed | passed |
-| pll_count_64_vlow | passed | passed |
-| reference_jump | missed, no LOCK to lose | passed |
-| vctrl_window_end | missed, no LOCK to lose | passed |
-| wrong_order_in_lock | missed, no LOCK to lose | passed |
-| bb_held | missed, no LOCK to lose | passed (LOCK fell after 260 cycles) |
-| registers | missed, no LOCK | missed, PLL timeout after the retry |
-| drift | missed, PLL timeout at 1.89 V and −40 C | missed, the same |
+| Case | Outcome |
+|---|---|
+| cold_start | passed, LOCK in 11.66 µs |
+| band_short_1pct, band_short_3pct | passed, band-range flag after bands 8, 4, 2, 1 and 0 |
+| trim_out_of_reach | passed, offset -43.4 ps |
+| wrong_first_start, three_wrong_starts | passed |
+| pll_count_64_vlow | passed, band 6 to 5 at a count of 64 |
+| reference_jump, vctrl_window_end, wrong_order_in_lock | passed |
+| bb_held | passed, LOCK fell 259 cycles after BB rose |
+| registers | passed |
+| drift | missed, LOCK lost during the ramp with the trim-end and loss-of-lock flags, VCTRL from 0 V to 1.83 V |
 
-The reset test gave unknown_outputs = 0. The merged file gave failures = 10 of 13 cases. The misses with the
-mirrored pump all come from PLL mode losing REF (see the note on PLL-mode pull-in). With the model's first, hand-set
-tt parameter file, the cold start locked in 10.89 µs with TRIM settling between codes 2 and 4.
+The drift case misses because the ring at a held band cannot follow the supply and temperature ramp inside the
+control window (the tt fit gives +8.5 % per 100 mV of supply). The model's note on drift gives the cause, which is
+in the CCRO. The case stays in as a miss.
+
+The run before it, with the same RTL and plant, missed two more cases, whose stimulus the bench then corrected:
+
+- trim_out_of_reach took its offset from all 64 codes. The fitted DN current falls below zero between codes 48 and
+  63 (-8.8 µA at code 63), so the lock points near code 60 ran to -605 ps and +555 ps, and the offset came out at
+  +1474 ps, outside the injection window. The logic then never reached a trim end. The case now uses only the codes
+  where both pump sides act.
+- bb_held counted from the cycle the hold began, and LOCK fell after 244 cycles. The logic counts from BB's last
+  change, and the plant's BB had already been high before the hold (by about 12 cycles, from the count). BB is now
+  driven low for 4 cycles before it is held high.
+
+Earlier runs, with the trim's direction reversed and a PFD that gated REF with the window in PLL mode, are
+described in the notes on the trim's direction and on PLL-mode pull-in.
 
 The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy of the 11-case bench with the hand-set
 file (`python3 -m rajtxclock.bench_logic`), gave 4 failures with pll_count_64_vlow missed, against 3 on the clean

@@ -32,8 +32,9 @@ Divider and window. A1's falling edge clocks a Johnson counter by eight. PLL_EN'
 clocks later, EN and ENS are registered from state 5, and WIN = EN (X + not Y) with X = C2 and Y = C0, SEL the same
 with ENS. DIV falls on state 4 and rises on state 0.
 
-Detectors. Each tap falling inside the window (or already low when it opens) sets its PFD flop. Both set, the PFD
-resets after its fitted reset time. The pump puts -I_UP while UP alone is on, +I_DN while DN alone is on, and the
+Detectors. Each tap falling inside the window (or already low when it opens) sets its PFD flop. In PLL mode
+(INJ_EN low) the REF side is not gated, so every REF tap fall sets UP. Both set, the PFD resets after its fitted
+reset time. The pump puts -I_UP while UP alone is on, +I_DN while DN alone is on, and the
 fitted charge at zero skew spread over the overlap, so the lock point is Q0/I_UP or Q0/I_DN. I_UP, I_DN and Q0 are
 interpolated over the trim codes they were measured at. BB is 1 when REF's tap falls before A2's by more than the
 fitted BB offset. The order sampler reads B1, C1 and B0 at A0's rise (011 in the 200 degree mode).
