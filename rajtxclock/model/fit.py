@@ -259,7 +259,9 @@ def fit_shape(points):
 DETECTOR_CYCLE = 6e-9
 DETECTOR_SKEWS = np.array([-30, 0, 30]) * 1e-12
 BB_SKEWS = np.array([-30, -6, -3, -1, 0, 1, 3, 6, 30]) * 1e-12
-PLL_SKEWS = np.array([-200, 0, 200]) * 1e-12
+# REF moves in PLL mode, where the window gates only the feedback side. At 1 uA a skew of 200 ps gives less charge
+# than the switches' own steering charge, so the skews are as wide as the cycle allows.
+PLL_SKEWS = np.array([-1200, 0, 1200]) * 1e-12
 TRIM_CODES = (0, 16, 32, 48, 63)
 DETECTOR_EDGE = 80e-12
 WINDOW_BEFORE = 700e-12
@@ -275,8 +277,9 @@ def detector_run(corner, name, trim, inj_en, skews, vctrl):
         centre = (k + 1) * DETECTOR_CYCLE
         centres.append(centre)
         back = centre + DETECTOR_CYCLE / 2
-        ref += [(centre - edge / 2, 0.0), (centre + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
-        fb += [(centre + skew - edge / 2, 0.0), (centre + skew + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
+        ref_at, fb_at = (centre, centre + skew) if inj_en else (centre - skew, centre)
+        ref += [(ref_at - edge / 2, 0.0), (ref_at + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
+        fb += [(fb_at - edge / 2, 0.0), (fb_at + edge / 2, vdd), (back, vdd), (back + edge, 0.0)]
         opening, closing = centre - WINDOW_BEFORE, centre + WINDOW_AFTER
         win += [(opening, vdd), (opening + edge, 0.0), (closing, 0.0), (closing + edge, vdd)]
     stop = (len(skews) + 1) * DETECTOR_CYCLE
