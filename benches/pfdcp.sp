@@ -68,7 +68,7 @@ xtapa0 a0 pa0 vloc vdd 0 ccro_tap
 xtapa1 a1 pa1 vloc vdd 0 ccro_tap
 xtapa2 a2 pa2 vloc vdd 0 ccro_tap
 * The CCRO's gate load on PA2 delays it against PREF.
-xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtapc1 c1 pc1 vloc vdd 0 ccro_tap
 xtapc2 c2 pc2 vloc vdd 0 ccro_tap
 xtaprs rs pref vloc vdd 0 ccro_tap
@@ -122,7 +122,7 @@ xplldrv pllsrc pll_en vddx 0 pfdcp_inv
 * DETECTORS, PUMP AND FILTER
 * The filter is held at VPRE by its preset switch, and vam carries the pump's output current.
 xbias vdd 0 ibias vbn vbp vpre bias
-xpfd vdd 0 pref pa2 win pll_en up upb dn dnb pfd
+xpfd vdd 0 pref pa2 win pll_en inj_en up upb dn dnb pfd
 xbb vdd 0 pref pa2 win bb bbsampler
 xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
 vam cpout vctrl 0

@@ -17,7 +17,7 @@ With the filter on VDD, every level near VCTRL is stated against the rail it fol
 | VPRE | VDD | VDD - 1.175 V | bias, NMOS Vgs multiplier |
 
 VPRE sits at the same header Vsg at every supply, so the band search at VPRE picks the same band whatever the
-supply is. It stays inside the window with at least 0.16 V to spare at 1.71 V and 0.30 V at 1.89 V.
+supply is. It stays inside the window with at least 0.24 V to spare at 1.71 V and 0.31 V at 1.89 V.
 
 ## References
 
@@ -82,3 +82,8 @@ INJ_EN low, pump, filter and vmon as loads), VCTRL comes within 5 mV of VPRE:
 The ring start and the order read take about 0.3 us before the first band count, so VCTRL is settled when the search
 begins. The lock run's start (.ic on xdut.vctrl) needs no change, because its supply is constant from time zero and
 the operating point sets VCTRL and NZ to the same absolute level whichever rail the capacitors return to.
+
+The monitor draws 19 uW at tt (benches/dev/vmon_tb.sp, schematic). With the new filter and VPRE the pfdcp bench still
+runs at tt (`signoff sim signoff/rajtxclock.toml pfdcp --corner tt --samples 0`, nominal devices, schematic): flip
+code 3 and an untrimmed offset of 6.6 ps, as before the change. It was not run at ss or ff, where VPRE moved most
+(0.593 to 0.540 V at ss and 0.656 to 0.725 V at ff).
