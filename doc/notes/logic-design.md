@@ -136,13 +136,15 @@ alone for the model bench.
 
 ## Results
 
-`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic2`, on the model (not on
-transistors), with the tt parameter file regenerated from the schematic netlists of the pllmode, pump and filter
-branches. It gave unknown_outputs = 0, failures = 1 and cases = 13, and took 348 s of CPU.
+`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic3`, on the model (not on
+transistors), with the tt parameter file regenerated from the schematic netlists of the main line (CCRO, pump,
+filter and the PFD's PLL-mode gate). It gave unknown_outputs = 0, failures = 1 and cases = 13, and took 334 s of
+CPU. The same RTL and cases on the tt fit made before the main line's CCRO was merged gave the same outcomes, with
+LOCK at 11.66 µs.
 
 | Case | Outcome |
 |---|---|
-| cold_start | passed, LOCK in 11.66 µs |
+| cold_start | passed, LOCK in 10.46 µs |
 | band_short_1pct, band_short_3pct | passed, band-range flag after bands 8, 4, 2, 1 and 0 |
 | trim_out_of_reach | passed, offset -43.4 ps |
 | wrong_first_start, three_wrong_starts | passed |
@@ -150,13 +152,14 @@ branches. It gave unknown_outputs = 0, failures = 1 and cases = 13, and took 348
 | reference_jump, vctrl_window_end, wrong_order_in_lock | passed |
 | bb_held | passed, LOCK fell 259 cycles after BB rose |
 | registers | passed |
-| drift | missed, LOCK lost during the ramp with the trim-end and loss-of-lock flags, VCTRL from 0 V to 1.83 V |
+| drift | missed, LOCK lost during the ramp with the trim-end and loss-of-lock flags, VCTRL from 0 V to 1.87 V |
 
 The drift case misses because the ring at a held band cannot follow the supply and temperature ramp inside the
-control window (the tt fit gives +8.5 % per 100 mV of supply). The model's note on drift gives the cause, which is
+control window (the tt fit gives +8.4 % per 100 mV of supply). The model's note on drift gives the cause, which is
 in the CCRO. The case stays in as a miss.
 
-The run before it, with the same RTL and plant, missed two more cases, whose stimulus the bench then corrected:
+An earlier run, with the same RTL on the tt fit made before the main line's CCRO was merged, missed two more
+cases, whose stimulus the bench then corrected:
 
 - trim_out_of_reach took its offset from all 64 codes. The fitted DN current falls below zero between codes 48 and
   63 (-8.8 µA at code 63), so the lock points near code 60 ran to -605 ps and +555 ps, and the offset came out at
