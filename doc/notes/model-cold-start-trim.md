@@ -30,7 +30,7 @@ unchanged in this respect.
 
 ## Result
 
-With the pump branch's chargepump, the filter branch's filter and the pllmode branch's PFD merged, the regenerated
-tt fit balances at -6.6 ps at code 32. The cold start (`signoff sim signoff/rajtxclock.toml model --corner tt`,
-model fitted at tt from the schematic) locked at 11.66 us from reset release on band 5 and code 28, and the
-background trim then moved between codes 27 and 28.
+With the circuits of the main line (its CCRO and pump, the filter with its 210 kohm zero, and the PFD's PLL-mode
+gate), the regenerated fits balance at -6.6 ps (tt) and -9.3 ps (ss) at code 32, so the flip lies just below code
+32. The cold starts (`signoff sim signoff/rajtxclock.toml model --corner C`, model fitted at the corner from the
+schematic) locked at 10.46 us on band 6 and code 28 at tt, and at 10.71 us on band 2 and code 27 at ss.

@@ -75,28 +75,32 @@ delay at zero skew, and the injected edge has no static offset of its own in the
 
 ## Results
 
-Figures from `signoff sim signoff/rajtxclock.toml model --corner C`, one corner at a time, model fitted at the
-corner from the schematic netlists of this branch (the filter branch merged, the pump as on the main line). The
-loop figures are taken at the fit's 600 MHz band and code 32 where the cold start did not lock.
+Figures from `signoff sim signoff/rajtxclock.toml model --corner C -j 1`, one corner at a time, model fitted at the
+corner from the schematic netlists of the main line. Every cold start locked, so the loop figures are taken at the
+band and code it settled on.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time (us) | no lock | no lock | no lock |
-| pullin_margin, VCTRL margin (mV) | -300 | -850 | -850 |
-| random_jitter, estimate (ps) | not run | 2.95 (ring 2.75, pump and bias 1.08) | not run |
-| loop_bandwidth (MHz) | 6.99 | 7.17 | 8.08 |
-| beta, fitted (ring alone) | 0.337 (0.343) | 0.329 (0.334) | 0.316 (0.319) |
-| G, fitted (8 kt ICP / C) | 0.043 (0.058) | 0.051 (0.058) | 0.081 (0.087) |
-| Damping, MDLL mode | 0.89 | 0.80 | 0.61 |
-| Cold start: band, trim, fault | 6, 62, none | 4, 32, PLL timeout | 12, 32, PLL timeout |
+| lock_time (us) | 10.46 | 10.71 | 10.90 |
+| pullin_margin, VCTRL margin (mV) | 297.9 | 196.0 | 236.2 |
+| random_jitter, estimate (ps) | not run | 3.06 (ring 2.85, pump and bias 1.10) | not run |
+| loop_bandwidth (MHz) | 7.65 | 6.90 | 8.30 |
+| beta, fitted (ring alone) | 0.305 (0.313) | 0.304 (0.314) | 0.298 (0.313) |
+| G, fitted (8 kt ICP / C) | 0.0735 (0.0753) | 0.0544 (0.0566) | 0.0949 (0.1000) |
+| Damping, MDLL mode | 0.611 | 0.709 | 0.524 |
+| Cold start: band, trim | 6, 28 | 2, 27 | 10, 28 |
+| Lock point at code 32 (ps) | -6.63 | -9.30 | -4.17 |
 | Drift margin, from cold and high supply / from hot and low (mV) | -850 / -850 | -850 / -850 | -850 / -850 |
-| Fit runs, fit CPU (s) | 14, 142 | 14, 137 | 14, 431 |
-| Whole bench CPU (s) | 227 | 227 | 505 |
+| Fit runs, fit CPU (s) | 14, 182 | 14, 109 | 14, 463 |
+| Whole bench CPU (s) | 267 | 210 | 541 |
 
-The cold starts fail for the reasons in the notes on the cold start's trim and on PLL mode, and the model's beta is
-above the CCRO bench's (note on the injection share). At ff the three tuning runs take most of the time, because
-every operating point of the CCRO there needs gmin stepping.
+- loop_bandwidth misses the specification's 1.5 to 3 MHz at every corner. The injection share alone (beta near 0.3)
+  puts the -3 dB point at 4.4 MHz (beta 0.305, pump held off, computed from the recursion), so the pump and
+  filter cannot bring it into the range. The note on the injection share
+  gives the model's beta against the CCRO bench's.
+- The drift cases lose lock at every corner, as the note on drift describes.
+- At ff the three tuning runs take most of the time, because every operating point of the CCRO there needs gmin
+  stepping. The bench stays above 6 minutes of CPU at ff.
 
-Not run: the start_modes, frequency_scale and extra_offset_s cases (the logic bench uses them), mismatch samples,
-and the random jitter at tt and ff. No circuit fault for a model row is entered, because lock_time and pullin_margin
-already fail without one and random_jitter at ss stayed met (3.24 ps) with C1 cut to a tenth on a copy.
+Not run: the start_modes, frequency_scale and extra_offset_s cases here (the logic bench runs them at tt), mismatch
+samples, and the random jitter at tt and ff. The circuit fault for row lock_time has its own note.
