@@ -7,18 +7,20 @@ entered against row lock_time.
 
 ## Runs
 
-Both runs are `signoff sim signoff/rajtxclock.toml model --corner tt -j 1`, model fitted at tt from the schematic,
-on the tree before the main line's CCRO and pump were merged (pllmode, pump and filter branches merged), with the
-PLL-mode pump fit at skews of 1.2 ns.
+Every run is `signoff sim signoff/rajtxclock.toml model --corner tt -j 1`, model fitted at tt from the schematic.
+The first pair is on the main line's circuits, the fault applied to a copy.
 
 | Figure | Clean | With the fault |
 |---|---|---|
-| icp_pll_ua | 1.58 (fit at 200 ps skews) | -0.005 |
-| cold start | LOCK at 11.66 us, band 5, code 28 | no LOCK, band 6, code 32 |
-| lock_time row | met | no figure, so failed |
+| icp_pll_ua | 1.12 | -0.005 |
+| cold start | LOCK at 10.46 us, band 6, code 28 | no LOCK, band 6, code 59, VCTRL at 0 V at the end |
+| lock_time row | met, 10.46 us | no figure, so failed |
+| pullin_margin row | met, 297.9 mV | missed, -850 mV |
 
-With the fault the bench goes on to the loop figures at the fit's 600 MHz band, where the plant did not settle in
-MDLL mode, and the bench exited non-zero. So every row of the bench fails with this fault, not only lock_time.
+On the tree before the main line's CCRO was merged, the fault also stopped the cold start short of LOCK (band 6,
+code 32, ICP_PLL read as -0.005 uA, against LOCK at 11.66 us on the clean copy with the PLL-mode fit at 200 ps). The
+bench then stopped in its loop figures, where the plant did not settle in MDLL mode at the fit's 600 MHz band, and
+exited non-zero.
 
 ## The first attempt
 
