@@ -169,8 +169,8 @@ that covers it now. Figures are from the schematic unless a row says model.
        PA2 ties the bang-bang sampler where the mux answers. Driving RS's coupling inverter from C1 copied A2's edge
        best but was dropped on a share reading that later proved faulty, so it stays to be tried again.
      - Rows static_phase_offset and trim_span (pfdcp bench, which now prints the offset at the taps and at A0
-       apart). trim_span is met at every corner. static_phase_offset is 9.5 ps at tt and 9.9 ps at ff and misses at
-       ss by a fraction of a picosecond (pending list).
+       apart). Both are met at every corner: the worst of 10 seeds is 6.1, 7.2 and 7.2 ps at tt, ss and ff, and the
+       flip code stays at least 18 codes from either end.
    * - 17
      - A band chosen at one supply and temperature can't hold at another. The filter was referenced to VSS while the
        header is a PMOS from VDD, and the header works in triode.
@@ -209,8 +209,8 @@ that covers it now. Figures are from the schematic unless a row says model.
    * - 21
      - PLL mode was built but never run, with a damping of 0.18.
      - high
-     - ICP_PLL is 1 uA and R 210 kohm, so R*ICP_PLL is 0.21 V (0.24 V at high resistance) and the damping with the
-       model's fitted gain is at least 0.5 at every corner. Running PLL mode in the model also showed that the PFD
+     - ICP_PLL is 1 uA and R 210 kohm, so R*ICP_PLL is 0.20 to 0.24 V and the PLL-mode damping with the model's
+       fitted gain is 0.65, 0.69 and 0.57 at tt, ss and ff. Running PLL mode in the model also showed that the PFD
        lost REF once it left the injection window, so a band a few percent off ran VCTRL to the slow end. The PFD's
        REF side now sees every REF edge while INJ_EN is low and the feedback side keeps the window, so PLL mode has
        frequency detection. Its MDLL-mode pulses are unchanged within 0.25 ps.
@@ -243,8 +243,9 @@ that covers it now. Figures are from the schematic unless a row says model.
    * - 26
      - At an injection share of 0.08 the slow corner's loop was set by beta.
      - high
-     - The share was a bench fault (row 19). With 0.27 at ss the model gives an MDLL-mode damping of at least 0.6 at
-       every corner with the pump's ICP of 40 uA, so no pump-current code is needed.
+     - The share was a bench fault (row 19). With 0.27 at ss the model gives an MDLL-mode damping of 0.61, 0.71 and
+       0.52 at tt, ss and ff with the pump's ICP of 40 uA, so no pump-current code is needed. The bandwidth is then
+       set by the share and reads 6.9 to 8.3 MHz in the model, above the stretch row's 3 MHz.
      - beta from REF (ccro bench); rows random_jitter and model_agreement; stretch row loop_bandwidth.
    * - 27
      - The two lock runs showed the start state, not lock, at ss: a 200 ppm start error leaves 15 to 33 ps of phase
