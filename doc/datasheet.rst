@@ -7,8 +7,8 @@ replaces one edge of ring A, and a charge-pump loop trims the ring so that the r
 coincide. A background trim of the pump offset, run by the logic, removes the static phase offset that is left.
 
 Every figure below is from the schematic (transistor netlists made from the xschem cells, with junction areas and
-estimated wire loads). Nothing is drawn or extracted yet, and the logic, the model and the edge combiner are not
-built yet, so no figure comes from them. Each figure names the run that made it. Runs named ``signoff sim BENCH``
+estimated wire loads) or from the edge-by-edge model fitted on it, and says which. Nothing is drawn or extracted
+yet, and the edge combiner is not built yet. Each figure names the run that made it. Runs named ``signoff sim BENCH``
 are the project's sign-off benches run one at a time (``signoff sim signoff/rajtxclock.toml BENCH --corner C``);
 runs named ``dev/NAME`` are block benches in benches/dev.
 
@@ -92,7 +92,10 @@ Ports
      - out
      - VCTRL within 50 mV of the low or high end of the control window (0.30 V to VDD - 0.85 V)
 
-Until the logic is built these are the top level's own ports, driven by the benches.
+These are the analog top level's ports. The SystemVerilog logic (rtl/, top module ``rajtxclock_logic``) drives
+BAND, TRIM, OSC_EN, PAT, PLL_EN, INJ_EN and PRESET and reads DIV, BB, ORDER, VLOW and VHIGH; its own ports are REF,
+RST_N, the register port (REG_ADDR[3:0], REG_WDATA[7:0], REG_WE, REG_RDATA[7:0]), LOCK and FAULT. The two are joined
+in the benches; a single top level comes with the OpenROAD flow.
 
 Results
 -------
@@ -124,25 +127,25 @@ Blocks
      - 0.22 mW
      - dev/divider_tb, tt
    * - pfd
-     - tristate PFD with matched window gates, 281 ps reset overlap
+     - tristate PFD with matched window gates, 281 ps reset overlap; the REF gate is open while INJ_EN is low
      - 0.04 mW
      - dev/pfd_tb, tt
    * - chargepump
-     - current-steering pump, 39 uA (MDLL) and 9.8 uA (PLL), 6-bit trim
+     - current-steering pump, 39.4 uA (MDLL) and 1.0 uA sink, 1.3 uA source (PLL), 6-bit trim
      - 0.33 mW
      - dev/chargepump_tb, tt
    * - loopfilter
-     - C1 2.07 pF with R 20 kohm, C2 0.29 pF, bypass and preset switches
+     - C1 2.07 pF with R 210 kohm, C2 0.29 pF, both on VDD, bypass and preset switches
      - none
      - dev/loopfilter_tb, tt
    * - bias
-     - IBIAS mirror, VBN, VBP, VPRE (0.626 V)
-     - 0.17 mW with IBIAS
+     - IBIAS mirror, VBN, VBP, VPRE at VDD - 1.175 V
+     - 0.08 mW with IBIAS
      - dev/bias_tb, tt
    * - vmon
-     - VLOW at 0.351 V, VHIGH at VDD - 0.902 V
-     - 0.03 mW
-     - dev/vmon_tb, tt
+     - VLOW at 0.35 V (from VSS), VHIGH at VDD - 0.90 V (from VDD)
+     - 0.02 mW
+     - dev/vmon_rails, tt
    * - bbsampler
      - arbiter and hold latch on the two taps, 3.4 ps worst offset over 10 samples
      - 0.02 mW
@@ -180,54 +183,84 @@ Trim ranges
      - 281 to 980 MHz at tt, span 3.06
      - signoff sim ccro, each corner
    * - Pump offset trim
-     - 64, code 32 balanced
-     - 1.45 ps (tt), 1.67 to 1.87 ps (ss), 1.20 to 1.49 ps (ff) with the PFD's pulse widths
-     - +46/-46 ps (tt), +59/-57 ps (ss), +39/-40 ps (ff) from code 32
-     - dev/chargepump_tb, each corner
+     - 64, flip near code 27 without mismatch
+     - 1.23 to 1.40 ps (tt), 1.67 to 1.88 ps (ss), 1.05 to 1.20 ps (ff) at the lock point
+     - about 40 ps (tt), 52 ps (ss) and 33 ps (ff) from code 32 to either end, against a worst untrimmed offset of
+       13.9, 19.0 and 11.1 ps
+     - signoff sim pfdcp, each corner, 10 samples
    * - Header (VCTRL)
      - 0.30 V to VDD - 0.85 V
      -
      - 17.9 % (band 0) to 12.9 % (band 15) of a band's centre frequency at tt
      - signoff sim ccro, tt
 
-In the detector-and-pump bench, with the real PFD driving the pump, a code moves the lock point by 1.19 to 1.34 ps
-at tt and 0.94 to 1.15 ps at ff over the 10 samples (signoff sim pfdcp).
+The flip code of the bang-bang sampler lies between codes 18 and 40 over the 10 samples at every corner, at least
+18 codes from either end (signoff sim pfdcp).
 
 Register map
 ------------
 
-The register block belongs to the SystemVerilog logic, which is not built yet. Its map is planned as below.
+The register block sits in the logic on REF. Writes are taken on REF's rising edge; REG_RDATA follows REG_ADDR.
 
 .. list-table::
    :header-rows: 1
 
    * - Address
      - Name
-     - Contents
+     - Bits
+     - Reset
+     - Access
    * - 0
      - CTRL
-     - enable, restart, manual band, manual trim, trim freeze
+     - 0 enable, 1 restart (reads 0), 2 manual band, 3 manual trim, 4 trim freeze
+     - 0x01
+     - read, write
    * - 1
      - STATUS
-     - LOCK, FAULT, sequencer state
+     - 0 LOCK, 1 FAULT, 7:4 sequencer state
+     - 0x00
+     - read
    * - 2
      - BAND
-     - band code (read, write in manual)
+     - 3:0 band code on the pin; a write sets the manual band
+     - 8
+     - read, write in manual band
    * - 3
      - TRIM
-     - pump trim code (read, write in manual)
+     - 5:0 trim code on the pin; a write sets the manual trim
+     - 32
+     - read, write in manual trim
    * - 4
      - FAULTS
-     - wrong mode, band range, PLL timeout, trim end, loss of lock (sticky, write 1 to clear)
+     - 0 wrong mode, 1 band range, 2 PLL timeout, 3 trim end, 4 loss of lock
+     - 0x00
+     - read, write 1 to clear (sticky)
    * - 5
      - ORDER
-     - last order code, retries
+     - 2:0 ORDER code at the last check, 5:4 wrong starts
+     - 0x00
+     - read
    * - 6
      - COUNT
-     - last DIV count
+     - last DIV count over 64 REF cycles
+     - 0x00
+     - read
    * - 7
      - ID
      - design revision
+     - 0x01
+     - read
+
+Start-up
+--------
+
+After RST_N the logic presets BAND 8, TRIM 32 and VCTRL at VPRE for 4 REF cycles, releases the ring and reads ORDER
+16 cycles later (a wrong mode restarts from the other held pattern, the third wrong start raises FAULT). A binary
+band search then counts DIV over 64 REF cycles five times, PLL mode pulls the ring in until three counts of 64 in a
+row with VLOW and VHIGH low, and MDLL mode follows. A binary trim search on the bang-bang sign (16 cycles a step) and
+the background trim come last, and LOCK rises after two reversals of the background trim's direction. In the
+model's cold start with the logic this took 10.46 us at tt, 10.71 us at ss and 10.90 us at ff (model bench, model
+fitted on the schematic at each corner).
 
 Area
 ----
