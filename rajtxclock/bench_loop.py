@@ -83,7 +83,7 @@ def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
     cpu, wall = cpu_seconds(session.process.pid) - cpu, time.monotonic() - clock
     with open(session.folder / "run_times.txt", "a") as log:
         log.write(f"{name} {tstop * 1e9:.1f} {T_CK / tmax:.0f} {cpu:.1f} {wall:.1f}\n")
-    kind = "search" if name.startswith("free") else name
+    kind = "search" if name.startswith(("free", "kick")) else name
     SPENT[kind] = [sum(pair) for pair in zip(SPENT.get(kind, (0.0, 0.0)), (cpu, wall))]
     return spicedata.read_table(session.folder / f"{name}.txt")
 
