@@ -100,13 +100,15 @@ in the benches; a single top level comes with the OpenROAD flow.
 Results
 -------
 
-The figures per row, with the bench and corner that made each, are in the results table of the README. In short, at tt
-on the schematic: the 16 bands span 281 to 980 MHz with 44 % overlap (ccro bench), CK duty is 50.4 to 51.4 % over 10
-mismatch samples (phases bench), and the lock run at trim code 3 holds lock with a 5.0 ps phase error, 0.20 mV of
-control drift and 4.03 mW of supply power (lock run). At ff the same code gives a 3.0 ps phase error, 20.9 ps of TIE,
--35.7 dBc of spur and 5.03 mW; at ss it leaves a 70 ps phase error (lock runs at ff and ss, schematic). The TIE and
-spur rows are not met at tt and ss, and the static phase offset row is not met at the bang-bang flip code (pfdcp
-bench); the reasons are in the pending list.
+The figures per row, with the bench, corner and source of each, are in the results table of the README, from the CI
+run of this design on a clean clone. In short, on the schematic: the 16 bands span 281 to 980 MHz at tt with 44 %
+overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.6 to 51.8 % and the edge spacing within 42 % over
+10 mismatch samples at every corner (phases bench); the injected edge's static phase offset at the bang-bang flip
+code is at most 7.2 ps over 10 samples at every corner, with the flip code at least 18 codes from either end of the
+trim (pfdcp bench); and the IP draws 3.96 mW in the lock run at tt. In the model fitted at each corner, the logic
+takes the IP from reset to LOCK in 10.46 to 10.90 us with VCTRL at least 196 mV inside the control window, and the
+random jitter at ss is estimated at 3.1 ps rms. The 18-cycle lock runs do not start in lock on this design and miss
+the lock, jitter, spur and window rows (the reasons are in the pending list and the note on the lock run's start).
 
 Blocks
 ------
@@ -158,10 +160,10 @@ Blocks
      - split inverter chains to CK and CKB with a cross-coupled pair, serializer loads
      - 0.78 mW with loads
      - signoff sim phases, tt
-   * - all blocks in lock
+   * - all blocks in the lock run
      -
-     - 4.03 mW
-     - signoff sim loop, tt, trim code 3
+     - 3.96 mW
+     - CI run, loop bench, tt, band 6, trim 28
 
 The block figures come from each block's own bench; the sum differs from the lock run's because the blocks run at
 other conditions there (the CCRO at band 6 near 600 MHz, the pump with the real PFD pulses).

@@ -205,7 +205,9 @@ that covers it now. Figures are from the schematic unless a row says model.
      - One trim code served every corner: code 3, tt's flip code, left 70 ps of phase error at ss.
      - high
      - The lock runs start from the band and trim that the logic settles on in the model's cold start at the corner.
-     - Rows lock_corners, lock_hold, window_margin and det_jitter (lock run at every corner).
+     - Rows lock_corners, lock_hold, window_margin and det_jitter (lock run at every corner). The cold start locks at
+       every corner and gives the codes, but the 18-cycle lock runs still miss these rows because they close the loop
+       with the ring hundreds of ppm off (pending list).
    * - 21
      - PLL mode was built but never run, with a damping of 0.18.
      - high
@@ -254,7 +256,9 @@ that covers it now. Figures are from the schematic unless a row says model.
      - The VCTRL of 600 MHz is found on transistors to 50 ppm, at both step densities because trap moves the period
        by about 240 ppm between them, reading whole reference cycles after the release has settled. A separate step
        run started in lock gives the cycle-by-cycle correction that the model is compared with.
-     - Rows lock_corners, det_jitter, ref_spur, window_margin and model_agreement.
+     - Rows lock_corners, det_jitter, ref_spur, window_margin and model_agreement. The search meets 50 ppm, but the
+       loop closes with the ring 600 ppm (tt) to 2,600 ppm (ss) slower than the search read it, partly through a step
+       of VCTRL when the bypass closes across the 210 kohm resistor, so these rows are missed (pending list).
    * - 28
      - The lock-time budget was short, and LOCK could never rise at ss from a count of bang-bang sign changes.
      - high
