@@ -37,12 +37,12 @@ clone, at the corner shown (10 mismatch samples where the row asks for them). Ro
 | trim_span | ≥ 2 codes | 21 to 29 | 23 to 31 | 18 to 30 | schematic, pfdcp, 10 samples | met |
 | untrimmed_offset (reported) | | 3.5 | 8.9 | 2.0 | schematic, pfdcp | reported |
 | lock_typical | ≤ 20 ps | 29.7 | | | schematic, loop (lock run) | missed, met on the first landing |
-| lock_corners | ≤ 20 ps | 29.7 | 128.3 | FF_PE | schematic, loop (lock run) | missed |
-| lock_hold | ≤ 3 mV | 2.13 | 9.91 | FF_DR | schematic, loop (lock run) | missed at ss, met on the first landing |
-| ref_spur | ≤ -35 dBc | -31.4 | -25.4 | FF_SP | schematic, loop (lock run) | missed |
-| det_jitter | ≤ 25 ps | 73.7 | 210.6 | FF_TIE | schematic, loop (lock run) | missed |
-| power | ≤ 10 mW | 3.96 | 3.27 | FF_PW | schematic, loop (lock run) | met |
-| window_margin | ≥ 100 ps | 153.4 | 53.3 | FF_WM | schematic, loop (lock run) | missed at ss |
+| lock_corners | ≤ 20 ps | 29.7 | 128.3 | 27.9 | schematic, loop (lock run) | missed |
+| lock_hold | ≤ 3 mV | 2.13 | 9.91 | 0.96 | schematic, loop (lock run) | missed at ss, met on the first landing |
+| ref_spur | ≤ -35 dBc | -31.4 | -25.4 | -35.7 | schematic, loop (lock run) | missed at tt, ss |
+| det_jitter | ≤ 25 ps | 73.7 | 210.6 | 66.6 | schematic, loop (lock run) | missed |
+| power | ≤ 10 mW | 3.96 | 3.27 | 4.93 | schematic, loop (lock run) | met |
+| window_margin | ≥ 100 ps | 153.4 | 53.3 | 203.5 | schematic, loop (lock run) | missed at ss |
 | model_agreement | ≤ 20 % | 27.9 | 72.6 | FF_SE | model against schematic, loop (step run) | missed |
 | lock_time | ≤ 15 us | 10.46 | 10.71 | 10.90 | model, model bench | met |
 | pullin_margin | ≥ 50 mV | 298 | 196 | 236 | model, model bench | met |
