@@ -43,7 +43,7 @@ clone, at the corner shown (10 mismatch samples where the row asks for them). Ro
 | det_jitter | ≤ 25 ps | 73.7 | 210.6 | 66.6 | schematic, loop (lock run) | missed |
 | power | ≤ 10 mW | 3.96 | 3.27 | 4.93 | schematic, loop (lock run) | met |
 | window_margin | ≥ 100 ps | 153.4 | 53.3 | 203.5 | schematic, loop (lock run) | missed at ss |
-| model_agreement | ≤ 20 % | 27.9 | 72.6 | FF_SE | model against schematic, loop (step run) | missed |
+| model_agreement | ≤ 20 % | 27.9 | 72.6 | 40.6 | model against schematic, loop (step run) | missed |
 | lock_time | ≤ 15 us | 10.46 | 10.71 | 10.90 | model, model bench | met |
 | pullin_margin | ≥ 50 mV | 298 | 196 | 236 | model, model bench | met |
 | random_jitter | ≤ 8 ps | | 3.06 | | model estimate, model bench | met |
@@ -69,9 +69,9 @@ logic through cocotb). Random jitter is an estimate from .noise of the ring stag
 sensitivity from charge kicks, shaped by the loop; it is not from a noisy transient. The logic rows come from the
 logic bench at tt (Icarus reset test, and 13 cocotb cases closed around the model's tt fit).
 
-Plots, made from those runs' folders: doc/plots/tuning_tt.png (ccro bench at tt), doc/plots/lock_tt.png,
-lock_ss.png and lock_ff.png (lock runs of the loop bench's development runs on the branch before the circuits were
-merged), doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK
+Plots, made from those runs' folders: doc/plots/tuning_tt.png (ccro bench at tt, first landing), doc/plots/lock_tt.png,
+lock_ss.png and lock_ff.png (lock and step runs of the loop bench in the CI run, with the model's step response),
+doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK
 against time) and doc/plots/phase_noise_ss.png (model estimate by source at ss).
 
 ## Using it
