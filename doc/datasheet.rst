@@ -134,8 +134,9 @@ Blocks
      - dev/pfd_tb, tt
    * - chargepump
      - current-steering pump, 39.4 uA (MDLL) and 1.0 uA sink, 1.3 uA source (PLL), 6-bit trim
-     - 0.33 mW
-     - dev/chargepump_tb, tt
+     - 0.33 mW (first landing's pump, not rerun)
+     - currents: DC operating points of the pump and bias netlists at tt (note on the PLL-mode current); power:
+       dev/chargepump_tb, tt, first landing
    * - loopfilter
      - C1 2.07 pF with R 210 kohm, C2 0.29 pF, both on VDD, bypass and preset switches
      - none
