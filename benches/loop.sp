@@ -1,11 +1,12 @@
 rajtxclock lock run on transistors
 * Run by rajtxclock.bench_loop, which includes the models, the cells and the top level ahead of this deck
-* and sets band, trim, vctrl0, trel, ten and tstep for each run.
+* and sets band, trim, vctrl0, vnz0, trel, ten, tinj and tstep for each run. The search runs raise INJ_EN alone,
+* which closes the filter's bypass as in lock while PLL_EN, low, keeps the PFD and the injection off.
 
 .param band=8 trim=32 vctrl0=0.62 vnz0=0.62 pat=0
 .param tref=13.3333333n tr=100p
 .param td1=16n step=100p tstep=120n
-.param trel=2n ten=10n tstop=820n tmax=16p
+.param trel=2n ten=10n tinj=10n tstop=820n tmax=16p
 
 * SUPPLIES
 * The IP's own supply is measured; the reference driver and the serializer load sit on vddx.
@@ -33,7 +34,7 @@ vt0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 vpat pat 0 {vdd*pat}
 vosc osc_en 0 pwl(0 0 {trel} 0 {trel+tr} {vdd})
 vpll pll_en 0 pwl(0 0 {ten} 0 {ten+tr} {vdd})
-vinj inj_en 0 pwl(0 0 {ten} 0 {ten+tr} {vdd})
+vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj+tr} {vdd})
 vpre preset 0 0
 
 * THE IP

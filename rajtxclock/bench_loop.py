@@ -17,27 +17,31 @@ F_REF = 75e6
 T_REF = 1 / F_REF
 T_CK = T_REF / 8
 TD1 = 16e-9            # first reference edge
-RELEASE = 2e-9         # OSC_EN rise
+RELEASE = 2e-9         # OSC_EN rise of the first search run
 # The ring's start kicks VCTRL down by about 20 mV through the header, and the REF stage, which draws on the ring's
-# rail, slows the ring by some thousands of ppm once REF runs. Both settle by about 40 ns, so periods are read after
-# that and the loop closes half a cycle before reference edge CLOSE.
+# rail, slows the ring by some thousands of ppm once REF runs. Both settle by about 40 ns, and the loop closes half a
+# cycle before reference edge CLOSE. A search run closes the filter's bypass at the same time and reads the periods
+# after it, at the VCTRL that the lock run will start from.
 CLOSE = 3
 FIRST = TD1 + CLOSE * T_REF    # first injected edge
-SETTLED = FIRST - T_REF
+CLOSING = FIRST - 0.5 * T_REF  # PLL_EN and INJ_EN rise
+SETTLED = CLOSING + 1e-9       # the bypass has settled
 BAND_SETTLE = 6e-9
 STEP = 100e-12
 
 # RUNS
-LOCK_CYCLES = 18
+LOCK_CYCLES = 18       # injected edges of the lock part of the run; its last LAST give the lock rows
 LAST = 16
 LOCK_STEPS = 200       # time steps a CK cycle where TIE and spur are read
-STEP_BEFORE = 2        # injected edges ahead of the step
-STEP_AFTER = 10
-STEP_STEPS = 100
+STEP_BEFORE = 2        # lock-part edges ahead of the step in the step response
+STEP_AFTER = 10        # edges read after the +100 ps step, which follows the lock part in the same run
+STEP_STEPS = 100       # the coarse search's step
 BAND_PERIODS, BAND_STEPS = 8, 50
 SEARCH_PERIODS = 16
 SEARCH_PPM = 50
+SEARCH_PHASE = 3e-12   # A2's fall against REF's at the first injected edge, at the lock run's step
 SEARCH_TRIES = 6
+SLOPE_MIN_MOVE = 0.5e-3  # the secant takes a new slope only from runs at least this far apart in VCTRL
 
 # CODES
 TRIM = 27              # the pfdcp bench's flip code at tt without mismatch, for a cold start that doesn't lock
@@ -47,20 +51,35 @@ SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
 
 LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
               "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
-FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl)"
+FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl) v(xdut.xlf.nz)"
 SPENT = {}             # CPU and wall seconds of the transistor runs, by run
 KICK = {}              # VCTRL's drop at the ring's start, read once a corner
 KICK_READ = 6e-9       # after the release
+RUNS = []              # names of the runs made, so no two share a file
+
+
+@dataclass
+class Point:
+    """Where a run starts: C2's and C1's initial voltages and OSC_EN's rise."""
+    vctrl: float
+    vnz: float
+    release: float
+
+
+@dataclass
+class Reading:
+    period: float
+    held: float        # mean VCTRL over the periods read
+    offset: float      # A2's fall less REF's at the first injected edge (phase runs)
+    gap: float         # VCTRL less C1's node over the cycle before the bypass closes (phase runs)
 
 
 @dataclass
 class Start:
     band: int
     trim: int
-    vctrl: float       # initial condition
-    held: float        # mean VCTRL once the ring's start has settled
-    release: float     # OSC_EN rise that puts A2's fall on the first injected edge
-    period: float
+    point: Point
+    reading: Reading
     slope: float       # dT_CK/dVCTRL
 
 
@@ -76,6 +95,8 @@ def deck(folder, root):
 
 
 def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
+    RUNS.append(name)
+    name = f"{name}_{sum(1 for made in RUNS if made == name)}" if RUNS.count(name) > 1 else name
     clock, cpu = time.monotonic(), cpu_seconds(session.process.pid)
     session.alter(tstop=f"{tstop:.6e}", tmax=f"{tmax:.3e}", **params)
     session.command(f"save {saved}\ntran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}\n"
@@ -90,43 +111,49 @@ def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
 
 # FREE-RUNNING SEARCH
 
-def free_running(session, band, trim, vctrl, periods, steps, settle=SETTLED, phase=True):
-    """Ring period, the mean VCTRL it was read at, and the phase of A2 against the first injected edge, loop open.
+def free_running(session, band, trim, point, periods, steps, settle=SETTLED, phase=True):
+    """The ring's period from a start point, with the PFD and the injection off.
 
-    The REF stage pulls the free ring a little at every reference edge, so a search reads the period over whole
-    reference cycles. A band run (phase False) reads what it gets of the periods, for a ring down to half speed.
+    A phase run closes the filter's bypass as the lock run does and reads the periods after it. The REF stage pulls
+    the free ring a little at every reference edge, so it reads whole reference cycles, and the pull depends on
+    where the ring stands against REF, so the lock run starts from the same point as the search run that it follows.
+    A band run (phase False) keeps the bypass open and reads what it gets of the periods, for a ring down to half
+    speed.
     """
     if phase:
         tstop = max(settle + (periods + 1.5) * T_CK, FIRST + T_CK)
     else:
         tstop = settle + 2 * periods * T_CK
-    data = run(session, f"free_b{band}_v{vctrl:.5f}_s{steps}", tstop, T_CK / steps, FREE_SAVED, band=band, trim=trim,
-               vctrl0=f"{vctrl:.6f}", vnz0=f"{vctrl - KICK.get('volts', 0.0):.6f}", trel=f"{RELEASE:.6e}",
-               td1=f"{TD1:.6e}", ten="1", tstep="1")
+    data = run(session, f"free_b{band}_v{point.vctrl:.5f}_s{steps}", tstop, T_CK / steps, FREE_SAVED, band=band,
+               trim=trim, vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}", trel=f"{point.release:.6e}",
+               td1=f"{TD1:.6e}", ten="1", tinj=f"{CLOSING:.6e}" if phase else "1", tstep="1")
     t, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
     falls = measure.crossings(t, data["v(xdut.pa2)"], vdd / 2, "fall")
     falls = falls[falls > settle][:periods + 1]
     least = periods + 1 if phase else 4
     if len(falls) < least:
-        raise ValueError(f"band {band} at {vctrl:.3f} V: {len(falls)} ring falls after {settle * 1e9:.1f} ns, "
+        raise ValueError(f"band {band} at {point.vctrl:.3f} V: {len(falls)} ring falls after {settle * 1e9:.1f} ns, "
                          f"{least} needed")
     period = measure.edge_period(falls, 8 if phase else 1)
     held = mean_between(t, data["v(xdut.vctrl)"], falls[0], falls[-1])
     if not phase:
-        return period, held, None
+        return Reading(period, held, None, None)
     ref = measure.crossings(t, data["v(xdut.pref)"], vdd / 2, "fall")
     ref = ref[np.argmin(np.abs(ref - FIRST))]
     nearest = falls[np.argmin(np.abs(falls - ref))]
     offset = (nearest - ref + period / 2) % period - period / 2
-    return period, held, offset
+    gap = mean_between(t, data["v(xdut.vctrl)"] - data["v(xdut.xlf.nz)"], CLOSING - T_REF, CLOSING)
+    return Reading(period, held, offset, gap)
 
 
 def find_band(session, vdd, trim):
     """The band nearest 600 MHz at the middle of the control window."""
     middle = (WINDOW_LOW + vdd - WINDOW_HIGH) / 2
+    point = Point(middle, middle - KICK.get("volts", 0.0), RELEASE)
     band, tried = 8, {}
     while band not in tried:
-        tried[band] = free_running(session, band, trim, middle, BAND_PERIODS, BAND_STEPS, RELEASE + BAND_SETTLE, False)[0]
+        tried[band] = free_running(session, band, trim, point, BAND_PERIODS, BAND_STEPS, RELEASE + BAND_SETTLE,
+                                   False).period
         steps = round(np.log(T_CK / tried[band]) / np.log(BAND_RATIO))
         band = int(np.clip(band + steps, 0, 15))
     return min(tried, key=lambda code: abs(np.log(tried[code] / T_CK)))
@@ -141,47 +168,69 @@ def cold_start_codes(folder):
     return params, int(result["band"][-1]), int(result["trim"][-1]), result["lock_time"] is not None
 
 
-def secant(session, band, trim, steps, vctrl, slope, limits):
-    """Secant steps on the measured period from one start until the ring is within SEARCH_PPM of 600 MHz."""
-    volts = [vctrl]
-    runs = [free_running(session, band, trim, vctrl, SEARCH_PERIODS, steps)]
-    while abs(runs[-1][0] / T_CK - 1) >= SEARCH_PPM * 1e-6:
-        if len(runs) > SEARCH_TRIES:
-            raise ValueError(f"band {band}: no VCTRL within {SEARCH_PPM} ppm of 600 MHz after {len(runs)} runs, "
-                             f"last {volts[-1]:.4f} V at {(runs[-1][0] / T_CK - 1) * 1e6:+.0f} ppm")
+def next_point(point, reading, slope, limits):
+    """The start that should put the ring on 600 MHz, and A2 on REF at the first injected edge.
+
+    C1 and C2 take the secant step together. OSC_EN moves by the phase error, and by the phase that the new period
+    will gain or lose over the periods from release to the first injected edge.
+    """
+    step = float(np.clip(point.vctrl + (T_CK - reading.period) / slope, *limits)) - point.vctrl
+    periods = (FIRST - point.release) / reading.period
+    release = point.release - reading.offset + periods * (reading.period - T_CK)
+    # A whole CK period earlier or later puts the neighbouring fall on the edge, and keeps OSC_EN near RELEASE.
+    release -= T_CK * round((release - RELEASE) / T_CK)
+    return Point(point.vctrl + step, point.vnz + step, release)
+
+
+def secant(session, band, trim, steps, point, slope, limits, phase_tol=None):
+    """Runs from a start until the ring is within SEARCH_PPM of 600 MHz, and within the phase given.
+
+    The slope is taken against the VCTRL that each run held while its periods were read.
+    """
+    runs = []
+    while True:
+        reading = free_running(session, band, trim, point, SEARCH_PERIODS, steps)
+        runs.append((point, reading))
+        error = reading.period / T_CK - 1
+        if abs(error) < SEARCH_PPM * 1e-6 and (phase_tol is None or abs(reading.offset) < phase_tol):
+            return Start(band, trim, point, reading, slope)
+        if len(runs) >= SEARCH_TRIES:
+            raise ValueError(f"band {band}: no start within {SEARCH_PPM} ppm and {phase_tol} s after {len(runs)} runs "
+                             f"at {steps} steps; last {point.vctrl:.4f} V at {error * 1e6:+.0f} ppm, "
+                             f"phase {reading.offset * 1e12:+.1f} ps")
         if len(runs) > 1:
-            if volts[-1] == volts[-2]:
-                raise ValueError(f"band {band}: 600 MHz lies beyond the control window's end at {volts[-1]:.3f} V, "
-                                 f"{(runs[-1][0] / T_CK - 1) * 1e6:+.0f} ppm there")
-            slope = (runs[-1][0] - runs[-2][0]) / (volts[-1] - volts[-2])
-        volts.append(float(np.clip(volts[-1] + (T_CK - runs[-1][0]) / slope, *limits)))
-        runs.append(free_running(session, band, trim, volts[-1], SEARCH_PERIODS, steps))
-    period, held, offset = runs[-1]
-    return Start(band, trim, volts[-1], held, RELEASE - offset, period, slope)
+            (before, then), (now, last) = runs[-2], runs[-1]
+            if abs(last.held - then.held) >= SLOPE_MIN_MOVE:
+                slope = (last.period - then.period) / (last.held - then.held)
+            elif now.vctrl == before.vctrl and now.vctrl in limits and abs(error) >= SEARCH_PPM * 1e-6:
+                raise ValueError(f"band {band}: 600 MHz lies beyond the control window's end at {now.vctrl:.3f} V, "
+                                 f"{error * 1e6:+.0f} ppm there")
+        point = next_point(point, reading, slope, limits)
 
 
 def read_kick(session, band, trim, vctrl):
-    """VCTRL's drop at the ring's start, with C1 and C2 starting together.
-
-    C1 then starts this much lower in every later run, so C2 and C1 sit together once the ring runs and the bypass
-    closing at the loop's start moves nothing.
-    """
+    """VCTRL's drop at the ring's start, with C1 and C2 starting together: the first guess of C1's start."""
     data = run(session, f"kick_b{band}_v{vctrl:.5f}", RELEASE + KICK_READ, T_CK / STEP_STEPS, FREE_SAVED, band=band,
                trim=trim, vctrl0=f"{vctrl:.6f}", vnz0=f"{vctrl:.6f}", trel=f"{RELEASE:.6e}", td1=f"{TD1:.6e}",
-               ten="1", tstep="1")
+               ten="1", tinj="1", tstep="1")
     KICK["volts"] = vctrl - float(np.interp(RELEASE + KICK_READ, data["time"], data["v(xdut.vctrl)"]))
     return KICK["volts"]
 
 
-def find_vctrl(session, vdd, band, trim):
-    """Starting VCTRL of a 600 MHz ring at the step run's and at the lock run's time step."""
+def find_start(session, vdd, band, trim):
+    """The lock run's start: first to 50 ppm at the coarse step, then at the lock run's step with the phase.
+
+    Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the lock run's start is
+    searched again at its own step. C1 starts below C2 by the ring start's kick, so the bypass closing moves VCTRL
+    little.
+    """
     limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
-    read_kick(session, band, trim, sum(limits) / 2)
-    coarse = secant(session, band, trim, STEP_STEPS, sum(limits) / 2, SLOPE_GUESS, limits)
-    # Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the lock run's start is
-    # searched again at its own step.
-    fine = secant(session, band, trim, LOCK_STEPS, coarse.vctrl, coarse.slope, limits)
-    return coarse, fine
+    middle = sum(limits) / 2
+    read_kick(session, band, trim, middle)
+    coarse = secant(session, band, trim, STEP_STEPS, Point(middle, middle - KICK["volts"], RELEASE), SLOPE_GUESS,
+                    limits)
+    point = next_point(coarse.point, coarse.reading, coarse.slope, limits)
+    return secant(session, band, trim, LOCK_STEPS, point, coarse.slope, limits, SEARCH_PHASE)
 
 
 # LOCK-RUN FIGURES
@@ -273,46 +322,45 @@ def main():
         if not locked:
             band, trim = find_band(session, vdd, TRIM), TRIM
             print(f"cold start did not lock: band from the free-running search, trim code {TRIM}")
-        coarse, start = find_vctrl(session, vdd, band, trim)
+        start = find_start(session, vdd, band, trim)
         print("search runs: free-running transistors, loop open")
         print(f"start_band = {start.band}")
         print(f"start_trim = {start.trim}")
-        print(f"start_vctrl_v = {start.held:.5f}")
+        print(f"start_vctrl_v = {start.reading.held:.5f}")
         print(f"start_kick_mv = {KICK['volts'] * 1e3:.2f}")
-        print(f"start_error_ppm = {(start.period / T_CK - 1) * 1e6:.1f}")
-        print(f"step_start_error_ppm = {(coarse.period / T_CK - 1) * 1e6:.1f}")
+        print(f"start_error_ppm = {(start.reading.period / T_CK - 1) * 1e6:.1f}")
+        print(f"start_phase_ps = {start.reading.offset * 1e12:.2f}")
+        print(f"start_gap_mv = {start.reading.gap * 1e3:.3f}")
 
-        tstop = lock_window(LOCK_CYCLES)[1] + 0.5e-9
+        # One run from the last search run's start: the loop closes, LOCK_CYCLES injected edges give the lock rows,
+        # and REF then steps by +100 ps for STEP_AFTER more.
+        tstep = FIRST + (LOCK_CYCLES - 0.25) * T_REF
+        tstop = FIRST + (LOCK_CYCLES + STEP_AFTER - 0.5) * T_REF + 0.5e-9
         lock = run(session, "lock", tstop, T_CK / LOCK_STEPS, band=start.band, trim=start.trim,
-                   vctrl0=f"{start.vctrl:.6f}", vnz0=f"{start.vctrl - KICK['volts']:.6f}",
-                   trel=f"{start.release:.6e}", td1=f"{TD1:.6e}", ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep="1")
-        values, lock_errors = figures(lock, vdd)
-        times, errors = edge_errors(lock, vdd)
-        np.savetxt(folder / "lock_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
-        print(f"lock run: transistors, {LOCK_CYCLES} reference cycles started in lock, {LOCK_STEPS} steps a CK cycle")
-        for name, value in values.items():
-            print(f"{name} = {value:.4f}")
-
-        # The step run starts where the lock run ended, so the model sees a step from lock. Its initial condition
-        # and release carry the lock run's move from its own start.
-        held = mean_between(lock["time"], lock["v(xdut.vctrl)"], *lock_window(LOCK_CYCLES))
-        tstop = FIRST + (STEP_BEFORE + STEP_AFTER - 0.5) * T_REF + 0.5e-9
-        step = run(session, "step", tstop, T_CK / STEP_STEPS, band=coarse.band, trim=coarse.trim,
-                   vctrl0=f"{coarse.vctrl + held - start.held:.6f}",
-                   vnz0=f"{coarse.vctrl + held - start.held - KICK['volts']:.6f}",
-                   trel=f"{coarse.release + float(np.mean(lock_errors)):.6e}", td1=f"{TD1:.6e}",
-                   ten=f"{FIRST - 0.5 * T_REF:.6e}", tstep=f"{FIRST + (STEP_BEFORE - 0.25) * T_REF:.6e}")
-    step_times, step_errors = edge_errors(step, vdd)
-    np.savetxt(folder / "step_error.txt", np.column_stack([step_times, step_errors]), header="ref_edge_s phase_error_s")
-    response, values = step_figures(step_errors)
-    print(f"step run: transistors, {STEP_BEFORE + STEP_AFTER} reference cycles from lock, +100 ps step at edge "
-          f"{STEP_BEFORE + 1}, {STEP_STEPS} steps a CK cycle")
+                   vctrl0=f"{start.point.vctrl:.6f}", vnz0=f"{start.point.vnz:.6f}",
+                   trel=f"{start.point.release:.6e}", td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}", tinj=f"{CLOSING:.6e}",
+                   tstep=f"{tstep:.6e}")
+    values, lock_errors = figures(lock, vdd)
+    times, errors = edge_errors(lock, vdd)
+    np.savetxt(folder / "lock_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
+    print(f"lock run: transistors, {LOCK_CYCLES} reference cycles from the searched start, {LOCK_STEPS} steps a CK "
+          f"cycle, the last {LAST} read")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
+    first = LOCK_CYCLES - STEP_BEFORE
+    np.savetxt(folder / "step_error.txt", np.column_stack([times, errors])[first:first + STEP_BEFORE + STEP_AFTER],
+               header="ref_edge_s phase_error_s")
+    response, values = step_figures(errors[first:])
+    print(f"step: the same run, REF +100 ps from injected edge {LOCK_CYCLES + 1}, {STEP_AFTER} edges read, "
+          f"{LOCK_STEPS} steps a CK cycle")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+    held = mean_between(lock["time"], lock["v(xdut.vctrl)"], *lock_window(LOCK_CYCLES))
     predicted = model.step_response(params, STEP, STEP_AFTER, start.band, held, start.trim)
     np.savetxt(folder / "model_step.txt", predicted, header="phase_error_s")
-    print("model agreement: model fitted at this corner against the step run")
+    print("model agreement: model fitted at this corner against the step")
     print(f"step_error_pct = {measure.step_error_pct(response, predicted, STEP):.3f}")
 
     print(f"fit_cpu_s = {params['report']['fit_cpu_s']:.1f}")

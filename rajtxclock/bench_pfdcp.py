@@ -19,6 +19,8 @@ T0 = 2.0e-9               # nominal A2 fall of the first cycle
 EDGE = 80e-12             # edges of the bench sources
 WIN_OPEN = 7 * T_CK / 18  # window from phase 160 to phase 40 around the A2 fall at 300
 WIN_CLOSE = 5 * T_CK / 18
+SEL_OPEN = 8 * T_CK / 18  # select while PB2 is low, from phase 140 to phase 320
+SEL_CLOSE = 1 * T_CK / 18
 A0_LATEST = 1.3e-9        # A0 rises 0.4 to 0.9 ns after the A2 fall and falls about 0.4 ns later
 CHARGE_LEAD = 1e-9        # a cycle's charge is counted from this long before its A2 fall, after PLL_EN rises
 BB_READ = 1.6e-9          # near a tie BB settles up to 300 ps after the window closes
@@ -201,17 +203,17 @@ class Slice:
         A2 fall of cycle k, selects[k] whether SEL is high around it."""
         vdd = self.vdd
         ref, win, sel = [(0.0, 0.0)], [(0.0, vdd)], [(0.0, vdd)]
+        gate = lambda opening, closing: [(opening - EDGE / 2, vdd), (opening + EDGE / 2, 0.0),
+                                         (closing - EDGE / 2, 0.0), (closing + EDGE / 2, vdd)]
         for k, (offset, selected) in enumerate(zip(refs, selects)):
             nominal = T0 + k * T_REF
             rise = nominal + offset
             ref += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
                     (nominal + T_REF / 2 - EDGE / 2, vdd), (nominal + T_REF / 2 + EDGE / 2, 0.0)]
             opening, closing = nominal - WIN_OPEN + self.tap_delay, nominal + WIN_CLOSE + self.tap_delay
-            gate = [(opening - EDGE / 2, vdd), (opening + EDGE / 2, 0.0),
-                    (closing - EDGE / 2, 0.0), (closing + EDGE / 2, vdd)]
-            win += gate
+            win += gate(opening, closing)
             if selected:
-                sel += gate
+                sel += gate(nominal - SEL_OPEN + self.tap_delay, nominal + SEL_CLOSE + self.tap_delay)
         stop = stop or T0 + len(refs) * T_REF - CHARGE_LEAD + 20e-12
         for wave in (ref, win, sel):
             if wave[-1][0] < stop:

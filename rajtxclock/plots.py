@@ -32,16 +32,15 @@ def tuning_curves(bands_file, out, title):
 def lock_transient(run_folder, out, title):
     folder = Path(run_folder)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
-    for name, label in (("lock", "lock run, 200 steps a CK cycle"), ("step", "step run, +100 ps, 100 steps")):
-        errors = np.loadtxt(folder / f"{name}_error.txt", ndmin=2)
-        data = spicedata.read_table(folder / f"{name}.txt")
-        line, = top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3, label=label)
-        bottom.plot(data["time"] * 1e9, data["v(xdut.vctrl)"] * 1e3, linewidth=0.8, color=line.get_color())
+    errors = np.loadtxt(folder / "lock_error.txt", ndmin=2)
+    data = spicedata.read_table(folder / "lock.txt")
+    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3, label="lock run, 200 steps a CK cycle")
+    bottom.plot(data["time"] * 1e9, data["v(xdut.vctrl)"] * 1e3, linewidth=0.8)
     step = np.loadtxt(folder / "step_error.txt", ndmin=2)
     predicted = np.loadtxt(folder / "model_step.txt", ndmin=1)
     edges = step[STEP_BEFORE:STEP_BEFORE + predicted.size]
     top.plot(edges[:, 0] * 1e9, (step[STEP_BEFORE - 1, 1] + predicted) * 1e12, "x", markersize=4, color="0.3",
-             label="model fitted at the corner")
+             label="model fitted at the corner, after the +100 ps step")
     start, stop = lock_window(LOCK_CYCLES)
     for axis in (top, bottom):
         axis.axvspan(start * 1e9, stop * 1e9, color="0.92", zorder=0)

@@ -103,45 +103,133 @@ def test_window_not_running_fails():
 
 # SEARCH
 
-def fake_ring(monkeypatch, slope, vctrl_600, runs):
-    def free_running(session, band, trim, vctrl, periods, steps, settle=None, phase=True):
-        runs.append((vctrl, steps))
-        return loop.T_CK + slope * (vctrl - vctrl_600), vctrl - 0.005, 10e-12
+def fake_ring(monkeypatch, slope, vctrl_600, runs, phase_gain=1.0):
+    """A ring whose period follows the VCTRL it holds, 5 mV under C1's start, and whose phase at the first injected
+    edge follows OSC_EN."""
+    def free_running(session, band, trim, point, periods, steps, settle=None, phase=True):
+        runs.append((point, steps))
+        held = point.vnz - 0.005
+        period = loop.T_CK + slope * (held - vctrl_600)
+        offset = phase_gain * (point.release - 2.3e-9) + (loop.FIRST - point.release) / period * (period - loop.T_CK)
+        offset = (offset + period / 2) % period - period / 2
+        return loop.Reading(period, held, offset, 1e-3)
     monkeypatch.setattr(loop, "free_running", free_running)
-    monkeypatch.setattr(loop, "read_kick", lambda *args: loop.KICK.setdefault("volts", 0.02))
+    monkeypatch.setattr(loop, "read_kick", lambda *args: loop.KICK.setdefault("volts", 0.015))
 
 
 def test_secant_reaches_the_tolerance(monkeypatch):
     runs = []
     fake_ring(monkeypatch, 450e-12, 0.7312, runs)
-    start = loop.secant(None, 6, 3, 100, 0.625, loop.SLOPE_GUESS, (0.3, 0.95))
-    assert abs(start.period / loop.T_CK - 1) < loop.SEARCH_PPM * 1e-6
-    assert start.vctrl == pytest.approx(0.7312, abs=1e-4)
-    assert start.held == pytest.approx(start.vctrl - 0.005)
-    assert start.release == pytest.approx(loop.RELEASE - 10e-12)
+    start = loop.secant(None, 6, 3, 100, loop.Point(0.625, 0.605, loop.RELEASE), loop.SLOPE_GUESS, (0.3, 0.95))
+    assert abs(start.reading.period / loop.T_CK - 1) < loop.SEARCH_PPM * 1e-6
+    assert start.reading.held == pytest.approx(0.7312, abs=1e-4)
+    assert len(runs) <= 4
+
+
+def test_secant_meets_the_phase(monkeypatch):
+    runs = []
+    fake_ring(monkeypatch, 450e-12, 0.7312, runs)
+    start = loop.secant(None, 6, 3, 200, loop.Point(0.70, 0.69, loop.RELEASE), loop.SLOPE_GUESS, (0.3, 0.95),
+                        loop.SEARCH_PHASE)
+    assert abs(start.reading.offset) < loop.SEARCH_PHASE
+    assert start.point.release == pytest.approx(2.3e-9, abs=loop.SEARCH_PHASE)
+    assert start.point.vctrl - start.point.vnz == pytest.approx(0.01)
+    assert start.reading.held == pytest.approx(0.7312, abs=1e-4)
     assert len(runs) <= 4
 
 
 def test_secant_slower_ring_moves_down(monkeypatch):
     runs = []
     fake_ring(monkeypatch, 300e-12, 0.41, runs)
-    start = loop.secant(None, 6, 3, 200, 0.625, loop.SLOPE_GUESS, (0.3, 0.95))
-    assert start.vctrl == pytest.approx(0.41, abs=1e-4)
+    start = loop.secant(None, 6, 3, 200, loop.Point(0.625, 0.605, loop.RELEASE), loop.SLOPE_GUESS, (0.3, 0.95))
+    assert start.reading.held == pytest.approx(0.41, abs=1e-4)
     assert all(steps == 200 for _, steps in runs)
 
 
 def test_secant_out_of_window_fails(monkeypatch):
     fake_ring(monkeypatch, 300e-12, 1.2, [])
     with pytest.raises(ValueError, match="beyond"):
-        loop.secant(None, 6, 3, 100, 0.625, loop.SLOPE_GUESS, (0.3, 0.95))
+        loop.secant(None, 6, 3, 100, loop.Point(0.625, 0.605, loop.RELEASE), loop.SLOPE_GUESS, (0.3, 0.95))
 
 
-def test_vctrl_found_again_at_the_lock_step(monkeypatch):
+def test_secant_that_cant_meet_the_phase_fails(monkeypatch):
+    fake_ring(monkeypatch, 450e-12, 0.7312, [], phase_gain=-1.0)
+    with pytest.raises(ValueError, match="no start"):
+        loop.secant(None, 6, 3, 200, loop.Point(0.70, 0.69, loop.RELEASE), loop.SLOPE_GUESS, (0.3, 0.95),
+                    loop.SEARCH_PHASE)
+
+
+def test_start_found_again_at_the_lock_step(monkeypatch):
     runs = []
     fake_ring(monkeypatch, 300e-12, 0.66, runs)
-    coarse, fine = loop.find_vctrl(None, 1.8, 6, 3)
-    assert {steps for _, steps in runs} == {loop.STEP_STEPS, loop.LOCK_STEPS}
-    assert coarse.vctrl == pytest.approx(0.66, abs=1e-4) and fine.vctrl == pytest.approx(0.66, abs=1e-4)
+    start = loop.find_start(None, 1.8, 6, 3)
+    assert [steps for _, steps in runs][0] == loop.STEP_STEPS and runs[-1][1] == loop.LOCK_STEPS
+    assert start.reading.held == pytest.approx(0.66, abs=1e-4)
+    assert runs[0][0].vnz == pytest.approx(runs[0][0].vctrl - 0.015)
+
+
+def test_next_point_known_moves():
+    point = loop.Point(0.65, 0.63, 2.2e-9)
+    slow = loop.T_CK * (1 + 500e-6)
+    after = loop.next_point(point, loop.Reading(slow, 0.64, 10e-12, 1e-3), 300e-12, (0.3, 0.95))
+    # 500 ppm slow at 300 ps/V: C1 and C2 down by T_CK * 500e-6 / 300e-12 V
+    step = -loop.T_CK * 500e-6 / 300e-12
+    assert after.vnz == pytest.approx(0.63 + step) and after.vctrl == pytest.approx(0.65 + step)
+    periods = (loop.FIRST - 2.2e-9) / slow
+    assert after.release == pytest.approx(2.2e-9 - 10e-12 + periods * (slow - loop.T_CK))
+    late = loop.next_point(point, loop.Reading(loop.T_CK, 0.64, -10e-12, 0.0), 300e-12, (0.3, 0.95))
+    assert late.release == pytest.approx(2.21e-9)
+    assert late.vctrl == pytest.approx(0.65) and late.vnz == pytest.approx(0.63)
+
+
+def test_next_point_stops_at_the_window_end():
+    point = loop.Point(0.90, 0.88, loop.RELEASE)
+    after = loop.next_point(point, loop.Reading(loop.T_CK * 1.01, 0.89, 0.0, 0.0), -300e-12, (0.3, 0.95))
+    assert after.vctrl == pytest.approx(0.95) and after.vnz == pytest.approx(0.93)
+
+
+def test_next_point_keeps_release_near_its_start():
+    point = loop.Point(0.65, 0.63, loop.RELEASE + 0.45 * loop.T_CK)
+    after = loop.next_point(point, loop.Reading(loop.T_CK, 0.64, -0.2 * loop.T_CK, 0.0), 300e-12, (0.3, 0.95))
+    assert abs(after.release - loop.RELEASE) <= loop.T_CK / 2
+    assert after.release == pytest.approx(loop.RELEASE - 0.35 * loop.T_CK)
+
+
+def test_free_running_reads_phase_and_gap(monkeypatch):
+    vdd, period = 1.8, loop.T_CK * (1 + 100e-6)
+    t = np.arange(0, loop.SETTLED + (loop.SEARCH_PERIODS + 3) * loop.T_CK, 2e-12)
+    falls = loop.RELEASE + 0.3e-9 + np.arange(0, 60) * period
+    pa2 = square(t, falls - period / 2, falls)
+    refs = loop.TD1 + np.arange(4) * loop.T_REF
+    pref = square(t, refs + loop.T_REF / 2, refs)
+    ahead = falls[np.argmin(np.abs(falls - loop.FIRST))] - loop.FIRST
+    seen = {}
+
+    def run(session, name, tstop, tmax, saved=None, **params):
+        seen.update(params)
+        return {"time": t, "v(xdut.pa2)": pa2, "v(xdut.pref)": pref,
+                "v(xdut.vctrl)": np.where(t < loop.CLOSING, 0.640, 0.6415), "v(xdut.xlf.nz)": np.full_like(t, 0.642)}
+    monkeypatch.setattr(loop, "run", run)
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    reading = loop.free_running(None, 6, 28, loop.Point(0.660, 0.645, loop.RELEASE), loop.SEARCH_PERIODS, 200)
+    assert reading.period == pytest.approx(period, rel=1e-6)
+    assert reading.offset == pytest.approx(ahead, abs=0.5e-12)
+    assert reading.gap == pytest.approx(-2e-3, abs=1e-6)
+    assert reading.held == pytest.approx(0.6415)
+    # the bypass closes where the loop will, and the PFD stays off
+    assert float(seen["tinj"]) == pytest.approx(loop.CLOSING) and float(seen["ten"]) > 1e-6
+
+
+def test_free_running_without_c1_fails(monkeypatch):
+    t = np.arange(0, loop.SETTLED + (loop.SEARCH_PERIODS + 3) * loop.T_CK, 2e-12)
+    falls = loop.RELEASE + np.arange(0, 60) * loop.T_CK
+    refs = loop.TD1 + np.arange(4) * loop.T_REF
+    monkeypatch.setattr(loop, "run", lambda *args, **params: {
+        "time": t, "v(xdut.pa2)": square(t, falls - loop.T_CK / 2, falls),
+        "v(xdut.pref)": square(t, refs + loop.T_REF / 2, refs), "v(xdut.vctrl)": np.full_like(t, 0.64)})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(KeyError):
+        loop.free_running(None, 6, 28, loop.Point(0.66, 0.645, loop.RELEASE), loop.SEARCH_PERIODS, 200)
 
 
 def test_kick_is_the_drop_at_the_read_time(monkeypatch):

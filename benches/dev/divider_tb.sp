@@ -32,12 +32,15 @@ Va1 sa1 0 pulse('vdd' 0 't0 + 240/360*per' 50p 50p 'per/2 - 50p' 'per')
 Vc2 sc2 0 pulse('vdd' 0 't0 + 160/360*per' 50p 50p 'per/2 - 50p' 'per')
 Vc0 sc0 0 pulse('vdd' 0 't0 + 40/360*per' 50p 50p 'per/2 - 50p' 'per')
 Va2 sa2 0 pulse('vdd' 0 't0 + 120/360*per' 50p 50p 'per/2 - 50p' 'per')
+Vb2 sb2 0 pulse('vdd' 0 't0 + 320/360*per' 50p 50p 'per/2 - 50p' 'per')
 Xa1a sa1 pa1a vdd binv
 Xc2a sc2 pc2a vdd binv
 Xc0a sc0 pc0a vdd binv
 Xa1b sa1 pa1b vdd binv
 Xc2b sc2 pc2b vdd binv
 Xc0b sc0 pc0b vdd binv
+Xb2a sb2 pb2a vdd binv
+Xb2b sb2 pb2b vdd binv
 Xa2 sa2 a2 vdd binv
 
 * REF: 75 MHz, rising at phase 300 of cycle 2 (A) or cycle 5 (B)
@@ -60,8 +63,8 @@ Xinja sinja inja vdd binv
 Xinjb sinjb injb vdd binv
 
 * DEVICES UNDER TEST
-Xda vdda 0 pa1a pc2a pc0a refa osca plla inja wina sela diva divider
-Xdb vddb 0 pa1b pc2b pc0b refb oscb pllb injb winb selb divb divider
+Xda vdda 0 pa1a pc2a pc0a refa osca plla inja wina sela diva pb2a divider
+Xdb vddb 0 pa1b pc2b pc0b refb oscb pllb injb winb selb divb pb2b divider
 Xlwa wina vdd load10
 Xlsa sela vdd load10
 Xlda diva vdd load5

@@ -85,3 +85,58 @@ C {opin.sym} -400 -1560 0 0 {name=p12 lab=HUB2}
 C {opin.sym} -400 -1520 0 0 {name=p13 lab=HD2}
 C {iopin.sym} -400 -1480 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -400 -1440 0 0 {name=p15 lab=VSS}
+C {ccro/ccro_inv.sym} 200 400 0 0 {name=x1b}
+C {lab_pin.sym} 50 380 0 0 {name=l55 lab=SEL}
+C {lab_pin.sym} 350 380 0 0 {name=l56 lab=selb}
+C {lab_pin.sym} 350 400 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 350 420 0 0 {name=l58 lab=VSS}
+C {ccro/ccro_nand2.sym} 2600 400 0 0 {name=x4b}
+C {lab_pin.sym} 2450 380 0 0 {name=l59 lab=SEL}
+C {lab_pin.sym} 2450 400 0 0 {name=l60 lab=OSC_EN}
+C {lab_pin.sym} 2750 380 0 0 {name=l61 lab=E1B}
+C {lab_pin.sym} 2750 400 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 2750 420 0 0 {name=l63 lab=VSS}
+C {ccro/ccro_nand2.sym} 2600 600 0 0 {name=x4c}
+C {lab_pin.sym} 2450 580 0 0 {name=l64 lab=SEL}
+C {lab_pin.sym} 2450 600 0 0 {name=l65 lab=OSC_EN}
+C {lab_pin.sym} 2750 580 0 0 {name=l66 lab=E1B}
+C {lab_pin.sym} 2750 600 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 2750 620 0 0 {name=l68 lab=VSS}
+C {ccro/ccro_nand2.sym} 2600 800 0 0 {name=x4d}
+C {lab_pin.sym} 2450 780 0 0 {name=l69 lab=SEL}
+C {lab_pin.sym} 2450 800 0 0 {name=l70 lab=OSC_EN}
+C {lab_pin.sym} 2750 780 0 0 {name=l71 lab=E1B}
+C {lab_pin.sym} 2750 800 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 2750 820 0 0 {name=l73 lab=VSS}
+C {ccro/ccro_inv.sym} 3400 400 0 0 {name=x5b}
+C {lab_pin.sym} 3250 380 0 0 {name=l74 lab=E1B}
+C {lab_pin.sym} 3550 380 0 0 {name=l75 lab=E1}
+C {lab_pin.sym} 3550 400 0 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 3550 420 0 0 {name=l77 lab=VSS}
+C {ccro/ccro_nand2.sym} 4200 400 0 0 {name=x6b}
+C {lab_pin.sym} 4050 380 0 0 {name=l78 lab=selb}
+C {lab_pin.sym} 4050 400 0 0 {name=l79 lab=OSC_EN}
+C {lab_pin.sym} 4350 380 0 0 {name=l80 lab=E0B}
+C {lab_pin.sym} 4350 400 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 4350 420 0 0 {name=l82 lab=VSS}
+C {ccro/ccro_nand2.sym} 4200 600 0 0 {name=x6c}
+C {lab_pin.sym} 4050 580 0 0 {name=l83 lab=selb}
+C {lab_pin.sym} 4050 600 0 0 {name=l84 lab=OSC_EN}
+C {lab_pin.sym} 4350 580 0 0 {name=l85 lab=E0B}
+C {lab_pin.sym} 4350 600 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 4350 620 0 0 {name=l87 lab=VSS}
+C {ccro/ccro_nand2.sym} 4200 800 0 0 {name=x6d}
+C {lab_pin.sym} 4050 780 0 0 {name=l88 lab=selb}
+C {lab_pin.sym} 4050 800 0 0 {name=l89 lab=OSC_EN}
+C {lab_pin.sym} 4350 780 0 0 {name=l90 lab=E0B}
+C {lab_pin.sym} 4350 800 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 4350 820 0 0 {name=l92 lab=VSS}
+C {ccro/ccro_inv.sym} 5000 400 0 0 {name=x7b}
+C {lab_pin.sym} 4850 380 0 0 {name=l93 lab=E0B}
+C {lab_pin.sym} 5150 380 0 0 {name=l94 lab=E0}
+C {lab_pin.sym} 5150 400 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 5150 420 0 0 {name=l96 lab=VSS}
+T {SELECT DRIVERS} 2450 -100 0 0 0.3 0.3 {}
+T {E0B and E1B each drive a 15.6 um select pfet in ring A's mux. Four NAND2s in parallel on each, with doubled} 2450 -60 0 0 0.2 0.2 {}
+T {inverters around them, let the mux follow SEL within about two gate delays, so the window at the mux closes} 2450 -40 0 0 0.2 0.2 {}
+T {well before A2's next edge at ss.} 2450 -20 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {ipin.sym} -400 -130 0 0 {name=p9 lab=INJ_EN}
 C {opin.sym} -400 -100 0 0 {name=p10 lab=WIN}
 C {opin.sym} -400 -70 0 0 {name=p11 lab=SEL}
 C {opin.sym} -400 -40 0 0 {name=p12 lab=DIV}
+C {ipin.sym} -400 -10 0 0 {name=p13 lab=XS}
 T {INPUT BUFFERS} -400 -600 0 0 0.3 0.3 {}
 C {divider/divider_clkinv.sym} 0 -400 0 0 {name=xclk}
 C {lab_pin.sym} -150 -420 0 0 {name=l1 lab=CLK}
@@ -173,12 +174,13 @@ C {lab_pin.sym} 1350 1200 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 1350 1220 0 1 {name=l125 lab=VSS}
 C {divider/divider_gate.sym} 1600 1200 0 0 {name=xsel}
 C {lab_pin.sym} 1450 1180 0 0 {name=l126 lab=ENSB}
-C {lab_pin.sym} 1450 1200 0 0 {name=l127 lab=XB}
-C {lab_pin.sym} 1450 1220 0 0 {name=l128 lab=Y}
+C {lab_pin.sym} 1450 1200 0 0 {name=l127 lab=XS}
+C {lab_pin.sym} 1450 1220 0 0 {name=l128 lab=VDD}
 C {lab_pin.sym} 1750 1180 0 1 {name=l129 lab=SEL}
 C {lab_pin.sym} 1750 1200 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 1750 1220 0 1 {name=l131 lab=VSS}
-T {same gate as WIN, so both edges match} 1460 1130 0 0 0.2 0.2 {}
+T {SEL is XS low: the ring's own half period, which closes at the mux well before A2's next edge} 1460 1110 0 0 0.2 0.2 {}
+T {(WIN's later close would let the mux reconnect A2 just as A2 switches)} 1460 1130 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} -400 1600 0 0 0.3 0.3 {}
 C {capa.sym} 0 1800 0 0 {name=Cw1 value=8f m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l132 lab=CLKB}
@@ -187,11 +189,11 @@ T {CLKB to eight flops, 80 um} 30 1790 0 0 0.2 0.2 {}
 C {capa.sym} 400 1800 0 0 {name=Cw2 value=2f m=1}
 C {lab_pin.sym} 400 1770 0 0 {name=l134 lab=XB}
 C {lab_pin.sym} 400 1830 0 0 {name=l135 lab=VSS}
-T {XB to both window gates} 430 1790 0 0 0.2 0.2 {}
+T {XB to the window gate} 430 1790 0 0 0.2 0.2 {}
 C {capa.sym} 800 1800 0 0 {name=Cw3 value=2f m=1}
 C {lab_pin.sym} 800 1770 0 0 {name=l136 lab=Y}
 C {lab_pin.sym} 800 1830 0 0 {name=l137 lab=VSS}
-T {Y to both window gates} 830 1790 0 0 0.2 0.2 {}
+T {Y to the window gate} 830 1790 0 0 0.2 0.2 {}
 C {capa.sym} 1200 1800 0 0 {name=Cw4 value=2f m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l138 lab=LOAD}
 C {lab_pin.sym} 1200 1830 0 0 {name=l139 lab=VSS}

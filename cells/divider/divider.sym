@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -49.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -82 0 0 0.2 0.2 {}
-P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
+P 4 5 130 -70 -130 -70 -130 90 130 90 130 -70 {}
 B 5 147.5 -62.5 152.5 -57.5 {name=VDD dir=inout}
 L 7 130 -60 150 -60 {}
 T {VDD} 125 -64 0 1 0.2 0.2 {}
@@ -42,3 +42,6 @@ T {SEL} 125 -4 0 1 0.2 0.2 {}
 B 5 147.5 17.5 152.5 22.5 {name=DIV dir=out}
 L 4 130 20 150 20 {}
 T {DIV} 125 16 0 1 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=XS dir=in}
+L 4 -150 80 -130 80 {}
+T {XS} -125 76 0 0 0.2 0.2 {}

@@ -44,6 +44,7 @@ C {lab_pin.sym} 1050 0 0 1 {name=l34 lab=REF}
 C {lab_pin.sym} 1050 20 0 1 {name=l35 lab=OSC_EN}
 C {lab_pin.sym} 1050 40 0 1 {name=l36 lab=PLL_EN}
 C {lab_pin.sym} 1050 60 0 1 {name=l37 lab=INJ_EN}
+C {lab_pin.sym} 1050 80 0 1 {name=l126 lab=PB2}
 C {lab_pin.sym} 1350 -20 0 0 {name=l38 lab=WIN}
 C {lab_pin.sym} 1350 0 0 0 {name=l39 lab=SEL}
 C {lab_pin.sym} 1350 20 0 0 {name=l40 lab=DIV}
@@ -158,7 +159,7 @@ T {order sampler data route} 2020 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 1170 0 0 {name=l119 lab=PB0}
 C {lab_pin.sym} 2000 1230 0 0 {name=l120 lab=VSS}
 C {capa.sym} 2200 1200 0 0 {name=Cw_pb2 value=5f m=1}
-T {buffer input route} 2220 1240 0 0 0.2 0.2 {}
+T {buffer input and select phase route} 2220 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 1170 0 0 {name=l121 lab=PB2}
 C {lab_pin.sym} 2200 1230 0 0 {name=l122 lab=VSS}
 C {capa.sym} 2400 1200 0 0 {name=Cw_vctrl value=20f m=1}
