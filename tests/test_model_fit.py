@@ -7,10 +7,10 @@ from rajtxclock.model import fit
 
 
 def test_tuning_fit_recovers_coefficients():
-    truth = [20.3, -0.074, 0.27, -0.36, 0.006]
+    truth = [20.3, -0.074, 0.27, -0.36, 0.006, 1e-4, 0.05, -0.002, 3e-4]
     points = []
     for band in (0, 5, 10, 15):
-        for vsg in (0.95, 1.175, 1.5):
+        for vsg in (0.95, 1.05, 1.175, 1.3, 1.5):
             basis = fit.tuning_basis(band, vsg, 1.175)
             points.append((band, vsg, math.exp(np.dot(basis, truth))))
     coefficients, residual = fit.fit_tuning(points, 1.175)

@@ -13,11 +13,14 @@ import numpy as np
 from rajtxclock import measure, spicedata
 from rajtxclock.ngspice import FAILURE, SimulationError
 
+from .plant import ring_frequency, tuning_terms
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "model"
 
 # TUNING PLAN
 TUNING_BANDS = (0, 5, 10, 15)
+TUNING_STEPS = (0.0, 0.25, 0.5, 0.75, 1.0)  # VCTRL from the window's low end to its high end
 WINDOW_LOW = 0.30          # fast end of the control window (V)
 WINDOW_HIGH_DROP = 0.85    # slow end below VDD (V)
 SLOT_CYCLES = 6
@@ -150,13 +153,12 @@ def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
 
 
 def tuning_basis(band, vsg, center):
-    x = vsg - center
-    return [1.0, band, x, x * x, band * x]
+    return tuning_terms(band, vsg - center)
 
 
 def fit_tuning(points, center):
     """Least-squares fit of ln f over band and Vsg; points are (band, vsg, frequency)."""
-    if len(points) < 6:
+    if len(points) < 2 * len(tuning_terms(0, 0.0)):
         raise ValueError(f"{len(points)} tuning points are too few for the fit")
     rows = np.array([tuning_basis(band, vsg, center) for band, vsg, _ in points])
     values = np.log([f for _, _, f in points])
@@ -454,14 +456,15 @@ def fit_at_corner(workdir=None):
 
     # TUNING
     points = []
-    for label, vctrl in (("fast", WINDOW_LOW), ("middle", middle), ("slow", high)):
-        periods, _ = tuning_run(corner, f"tuning_{label}", vctrl, TUNING_BANDS)
+    for share in TUNING_STEPS:
+        vctrl = WINDOW_LOW + share * (high - WINDOW_LOW)
+        periods, _ = tuning_run(corner, f"tuning_{round(100 * share)}", vctrl, TUNING_BANDS)
         points += [(band, vdd - vctrl, 1 / period) for band, period in zip(TUNING_BANDS, periods)]
     vsg_center = vdd - middle
     log_f, residual = fit_tuning(points, vsg_center)
     report["tuning_residual_pct"] = 100 * (math.exp(residual) - 1)
     ring = {"vsg_center": vsg_center, "vsg_range": [vdd - high - 0.1, vdd - WINDOW_LOW + 0.1], "log_f": log_f}
-    band = int(np.argmin([abs(math.exp(log_f[0] + log_f[1] * b) - 600e6) for b in range(16)]))
+    band = int(np.argmin([abs(ring_frequency(ring, b, vsg_center) - 600e6) for b in range(16)]))
 
     # DRIFT AT A HELD VSG
     periods, vloc = tuning_run(corner, "supply", middle, [band] * 3, supplies=[vdd, vdd - DRIFT_VDD, vdd + DRIFT_VDD])

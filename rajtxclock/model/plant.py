@@ -96,12 +96,16 @@ class NodeDelay:
 
 
 # TUNING
+def tuning_terms(band, x):
+    """Terms of ln f in the band code and the header's Vsg less the window's middle."""
+    return [1.0, band, x, x * x, band * x, band * band, x ** 3, band * x * x, band * band * x]
+
+
 def ring_frequency(ring, band, vsg):
     """Free-running 200 degree mode frequency at the supply and temperature of the fit."""
     low, high = ring["vsg_range"]
     x = min(max(vsg, low), high) - ring["vsg_center"]
-    a0, a_band, a_v, a_vv, a_bv = ring["log_f"]
-    return math.exp(a0 + a_band * band + a_v * x + a_vv * x * x + a_bv * band * x)
+    return math.exp(float(np.dot(ring["log_f"], tuning_terms(band, x))))
 
 
 # FILTER
