@@ -41,6 +41,7 @@ SEARCH_PERIODS = 16
 SEARCH_PPM = 50
 SEARCH_PHASE = 3e-12   # A2's fall against REF's at the first injected edge, at the lock run's step
 SEARCH_TRIES = 6
+TRAP_SHIFT = -235e-6   # the ring's period at 200 steps a CK cycle against 100, in the searches at tt, ss and ff
 SLOPE_MIN_MOVE = 0.5e-3  # the secant takes a new slope only from runs at least this far apart in VCTRL
 
 # CODES
@@ -221,16 +222,24 @@ def find_start(session, vdd, band, trim):
     """The lock run's start: first to 50 ppm at the coarse step, then at the lock run's step with the phase.
 
     Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the lock run's start is
-    searched again at its own step. C1 starts below C2 by the ring start's kick, so the bypass closing moves VCTRL
-    little.
+    searched again at its own step, from the coarse answer moved by that shift. C1 starts below C2 by the ring
+    start's kick, so the bypass closing moves VCTRL little.
     """
     limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
     middle = sum(limits) / 2
     read_kick(session, band, trim, middle)
     coarse = secant(session, band, trim, STEP_STEPS, Point(middle, middle - KICK["volts"], RELEASE), SLOPE_GUESS,
                     limits)
-    point = next_point(coarse.point, coarse.reading, coarse.slope, limits)
+    point = next_point(coarse.point, at_lock_step(coarse.point, coarse.reading), coarse.slope, limits)
     return secant(session, band, trim, LOCK_STEPS, point, coarse.slope, limits, SEARCH_PHASE)
+
+
+def at_lock_step(point, reading):
+    """What a coarse reading should read at the lock run's step: the period shorter by TRAP_SHIFT, and A2 earlier at
+    the first injected edge by that over the periods from release."""
+    period = reading.period * (1 + TRAP_SHIFT)
+    periods = (FIRST - point.release) / reading.period
+    return Reading(period, reading.held, reading.offset + periods * (period - reading.period), reading.gap)
 
 
 # LOCK-RUN FIGURES

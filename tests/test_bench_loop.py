@@ -257,3 +257,13 @@ def test_kick_without_vctrl_fails(monkeypatch):
     monkeypatch.setattr(loop, "KICK", {})
     with pytest.raises(KeyError):
         loop.read_kick(None, 6, 28, 0.60)
+
+
+def test_coarse_reading_moved_to_the_lock_step():
+    point = loop.Point(0.65, 0.63, loop.RELEASE)
+    moved = loop.at_lock_step(point, loop.Reading(loop.T_CK, 0.64, 2e-12, 0.0))
+    periods = (loop.FIRST - loop.RELEASE) / loop.T_CK
+    assert moved.period == pytest.approx(loop.T_CK * (1 + loop.TRAP_SHIFT))
+    # about 32 periods at -235 ppm: A2 12.5 ps earlier
+    assert moved.offset == pytest.approx(2e-12 + periods * loop.T_CK * loop.TRAP_SHIFT)
+    assert moved.offset < 2e-12 - 10e-12
