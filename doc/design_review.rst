@@ -265,3 +265,47 @@ that covers it now. Figures are from the schematic unless a row says model.
      - LOCK rises after two reversals of the background trim's direction with VLOW and VHIGH low and TRIM off its
        ends.
      - Row lock_time (model with the logic at every corner); logic bench cases.
+
+Review of the merged design's lock runs
+---------------------------------------
+
+The CI run of the merged design missed lock_typical and lock_hold, which the first landing had met. Short runs of
+the lock deck with the loop open, with INJ_EN alone and with the loop closed were compared edge by edge at tt and
+ss. Each row gives the failing case, the fix and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - SEL was the window gate that also makes WIN. It closed about 540 ps after the reference edge, and ring A's mux
+       followed SEL through three minimum gates driving a 15.6 um select pfet. At ss the A2 branch was enabled again
+       180 ps after A2's next rise, so A0's fall waited for E0 and each injection left the ring 36 ps late: the
+       phase error grew to 128 ps. At tt the same cost 28 ps of a 33 ps correction.
+     - high
+     - SEL is PB2 low, half a ring period from B2's fall eight edge spacings before A2's fall to its rise one after,
+       on an input of its own; WIN keeps its gate. The select path has four NAND2s in parallel on each of E0B and
+       E1B. The pfdcp bench places SEL at PB2's edges.
+     - Rows lock_corners, lock_hold, window_margin (lock run at every corner, now 323 to 348 ps); note
+       "Lock run: the select window closed at the mux after A2's next edge".
+   * - 30
+     - The lock run did not start where its search had read the ring. The REF stage pulls the free ring by an
+       amount that depends on the ring's phase against REF, so moving OSC_EN by the search's phase error left the
+       first edge 18 ps off at tt; and C2 sat 2 to 3 mV under C1 when the bypass closed.
+     - high
+     - The search moves OSC_EN with VCTRL and runs with the bypass closing where the loop will close, reading the
+       periods after it. The lock run starts from the last search run's own point, and carries the +100 ps step at
+       its end, so the step response starts from lock.
+     - Rows lock_typical, lock_corners, lock_hold and model_agreement (lock run); the search's
+       start_error_ppm and start_phase_ps.
+   * - 31
+     - The model's tuning fit put the slope at the lock point 38 % high at tt and 43 % high at ff, so its step
+       response overshot the transistors' by up to 20 % of the step.
+     - medium
+     - The tuning fit reads five control voltages and takes nine terms.
+     - Row model_agreement; note "Model: tuning slope at the lock point".

@@ -50,3 +50,12 @@ lock_typical (tt) and lock_hold (ss), met on the first landing, are missed, so C
 next steps are a search that reads the ring with the loop closed and the pump held (or a search on the lock run's
 own first cycles), and short runs that swap one block at a time back to the first landing's, as was done for the
 step at the loop's start.
+
+## Resolution
+
+Both causes were found. The select window closed at the mux after A2's next edge, so every injection left the ring
+late (note "Lock run: the select window closed at the mux after A2's next edge"), and the lock run did not start
+from the point that its search had read, because the REF stage's pull on the free ring depends on the ring's phase
+and C2 still sat under C1 when the bypass closed. The search now closes the bypass where the loop will and the lock
+run starts from the last search run's own point (note "Lock runs on transistors"). The lock runs then started within
+2 ps of REF and met lock_typical, lock_corners and lock_hold at every corner.

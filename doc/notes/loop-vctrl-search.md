@@ -42,3 +42,9 @@ why. Each row is one reference cycle of eight periods.
   search measured.
 - The search runs at 100 steps a CK cycle for the step run and again at 200 steps, from the first answer, for the
   lock run.
+
+## Since then
+
+The search now also moves OSC_EN until A2 meets REF at the first injected edge within 3 ps, closes the filter's
+bypass with INJ_EN at the loop's closing time and reads the periods after it, and the lock run starts from the last
+search run's own point (note "Lock runs on transistors").
