@@ -125,8 +125,8 @@ Blocks
      - 2.22 mW at band 8, middle of the window
      - signoff sim ccro, tt
    * - divider
-     - TSPC divide-by-8, injection window and select
-     - 0.22 mW
+     - TSPC divide-by-8; WIN from PC2 and PC0 for the PFD and BB sampler, SEL while PB2 is low for ring A's mux
+     - 0.21 mW
      - dev/divider_tb, tt
    * - pfd
      - tristate PFD with matched window gates, 281 ps reset overlap; the REF gate is open while INJ_EN is low

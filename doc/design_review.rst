@@ -256,9 +256,9 @@ that covers it now. Figures are from the schematic unless a row says model.
      - The VCTRL of 600 MHz is found on transistors to 50 ppm, at both step densities because trap moves the period
        by about 240 ppm between them, reading whole reference cycles after the release has settled. A separate step
        run started in lock gives the cycle-by-cycle correction that the model is compared with.
-     - Rows lock_corners, det_jitter, ref_spur, window_margin and model_agreement. The search meets 50 ppm, but the
-       loop closes with the ring 600 ppm (tt) to 2,600 ppm (ss) slower than the search read it, partly through a step
-       of VCTRL when the bypass closes across the 210 kohm resistor, so these rows are missed (pending list).
+     - Rows lock_corners, det_jitter, ref_spur, window_margin and model_agreement. On the merged design the loop
+       closed with the ring 600 ppm (tt) to 2,600 ppm (ss) slower than the search read it; rows 29 and 30 below give
+       the causes and fixes.
    * - 28
      - The lock-time budget was short, and LOCK could never rise at ss from a count of bang-bang sign changes.
      - high

@@ -9,6 +9,9 @@ from .interface import F_REF, T_REF, Controls
 from .plant import Plant, load_params
 
 PULL_IN_CYCLES = 600
+PULL_IN_LIMIT = 3000
+PULLED_IN = 5e-12
+PULL_IN_SPAN = 100
 SETTLE_CYCLES = 1500
 SETTLE_SPAN = 20
 SETTLED = 0.02e-12
@@ -83,7 +86,7 @@ def pll_damping(kt, icp, r, c1, c2, divide=8):
 
 
 # LOCK AND STEP
-def locked_plant(params, band, vctrl, trim, **options):
+def locked_plant(params, band, vctrl, trim, pull_in_limit=PULL_IN_CYCLES, **options):
     """A plant pulled into MDLL lock at the given band, trim and VCTRL.
 
     The ring frequency is scaled so that the fitted tuning gives exactly eight reference periods at vctrl,
@@ -106,8 +109,13 @@ def locked_plant(params, band, vctrl, trim, **options):
     real = dict(pll)
     weak = 0.1 / plant.params["filter"]["r"]
     pll.update(up=weak, dn=weak, overlap_charge=0.0)
-    for _ in range(PULL_IN_CYCLES):
-        plant.step(Controls(**base, inj_en=0))
+    # A ring with a weak slope at its lock point pulls in over some thousands of cycles, slipping cycles first, so
+    # a caller may let the pull-in go on past PULL_IN_CYCLES until the error has stayed small.
+    near = 0
+    for cycle in range(pull_in_limit):
+        near = near + 1 if abs(plant.step(Controls(**base, inj_en=0)).phase_error) < PULLED_IN else 0
+        if cycle + 1 >= PULL_IN_CYCLES and near >= PULL_IN_SPAN:
+            break
     pll.update(real)
     # A single small change is no test, because the response passes its turning points slowly.
     history = []
@@ -152,7 +160,7 @@ def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
     if not points:
         raise ValueError(f"no band reaches 600 MHz at {start[0]} V and {start[1]} C")
     band = min(points, key=lambda b: abs(points[b] - middle))
-    plant, controls = locked_plant(params, band, points[band], trim, vdd=start[0], temp=start[1])
+    plant, controls = locked_plant(params, band, points[band], trim, PULL_IN_LIMIT, vdd=start[0], temp=start[1])
     margin = float("inf")
     for k in range(1, steps + 1):
         share = k / steps

@@ -7,7 +7,7 @@ that the replaced edge and the reference coincide. The CCRO is three rings of th
 coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 ```
- REF ─► REF stage (ring rail) ─► ring A mux ◄── SEL = EN·(X + not Y) ◄── divider ÷8 (EN)
+ REF ─► REF stage (ring rail) ─► ring A mux ◄── SEL = ENS·(not PB2) ◄── divider ÷8 (ENS)
             │ tap                    ▲ A2 tap                                 ▲
             ├──► PFD ◄───────────────┤                                        │
             │     │ UP/DN            │                                        │
@@ -20,49 +20,49 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads) or from the edge-by-edge model fitted on it at the corner; nothing is drawn or extracted yet. Each comes from
-the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of this design on a clean
-clone, at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
+the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 10375ce on a
+clean clone, at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 540 MHz | 281 | 219 | 373 | schematic, ccro | met |
+| band_low | ≤ 540 MHz | 281 | 219 | 374 | schematic, ccro | met |
 | band_high | ≥ 660 MHz | 980 | 734 | 1358 | schematic, ccro | met |
-| band_overlap | ≥ 20 % | 44.2 | 21.4 | 53.8 | schematic, ccro | met |
+| band_overlap | ≥ 20 % | 44.4 | 21.3 | 49.8 | schematic, ccro | met |
 | start_mode | 0 starts | 0 | 0 | 0 | schematic, ccro | met |
 | band_high_extracted (stretch) | ≥ 825 MHz | 980 | 734 | 1358 | schematic, ccro | missed at ss |
-| duty | 48 to 52 % | 50.0 to 51.0 | 50.6 to 51.8 | 49.6 to 50.4 | schematic, phases, 10 samples | met |
-| edge_spacing | ≤ 50 % | 20.2 to 32.8 | 17.4 to 39.7 | 29.1 to 42.3 | schematic, phases, 10 samples | met |
-| static_phase_offset | ≤ 10 ps | 0.9 to 6.1 | 0.7 to 7.2 | 0.6 to 7.2 | schematic, pfdcp, 10 samples | met |
-| trim_span | ≥ 2 codes | 21 to 29 | 23 to 31 | 18 to 30 | schematic, pfdcp, 10 samples | met |
-| untrimmed_offset (reported) | | 3.5 | 8.9 | 2.0 | schematic, pfdcp | reported |
-| lock_typical | ≤ 20 ps | 29.7 | | | schematic, loop (lock run) | missed, met on the first landing |
-| lock_corners | ≤ 20 ps | 29.7 | 128.3 | 27.9 | schematic, loop (lock run) | missed |
-| lock_hold | ≤ 3 mV | 2.13 | 9.91 | 0.96 | schematic, loop (lock run) | missed at ss, met on the first landing |
-| ref_spur | ≤ -35 dBc | -31.4 | -25.4 | -35.7 | schematic, loop (lock run) | missed at tt, ss |
-| det_jitter | ≤ 25 ps | 73.7 | 210.6 | 66.6 | schematic, loop (lock run) | missed |
-| power | ≤ 10 mW | 3.96 | 3.27 | 4.93 | schematic, loop (lock run) | met |
-| window_margin | ≥ 100 ps | 153.4 | 53.3 | 203.5 | schematic, loop (lock run) | missed at ss |
-| model_agreement | ≤ 20 % | 27.9 | 72.6 | 40.6 | model against schematic, loop (step run) | missed |
-| lock_time | ≤ 15 us | 10.46 | 10.71 | 10.90 | model, model bench | met |
-| pullin_margin | ≥ 50 mV | 298 | 196 | 236 | model, model bench | met |
-| random_jitter | ≤ 8 ps | | 3.06 | | model estimate, model bench | met |
-| loop_bandwidth (stretch) | 1.5 to 3 MHz | 7.65 | 6.90 | 8.30 | model, model bench | missed |
+| duty | 48 to 52 % | 50.2 to 51.0 | 50.8 to 51.7 | 49.8 to 50.5 | schematic, phases, 10 samples | met |
+| edge_spacing | ≤ 50 % | 21.4 to 30.5 | 21.7 to 30.0 | 30.7 to 44.1 | schematic, phases, 10 samples | met |
+| static_phase_offset | ≤ 10 ps | 0.3 to 5.7 | 0.7 to 8.6 | 0.0 to 6.3 | schematic, pfdcp, 10 samples | met |
+| trim_span | ≥ 2 codes | 19 to 31 | 22 to 31 | 17 to 30 | schematic, pfdcp, 10 samples | met |
+| untrimmed_offset (reported) | | 6.3 | 10.4 | 4.6 | schematic, pfdcp | reported |
+| lock_typical | ≤ 20 ps | 6.1 | | | schematic, loop (lock run) | met |
+| lock_corners | ≤ 20 ps | 6.1 | 14.6 | 5.9 | schematic, loop (lock run) | met |
+| lock_hold | ≤ 3 mV | 0.06 | 0.81 | 0.55 | schematic, loop (lock run) | met |
+| ref_spur | ≤ -35 dBc | -33.4 | -28.9 | -37.4 | schematic, loop (lock run) | missed at tt, ss |
+| det_jitter | ≤ 25 ps | 42.5 | 62.7 | 38.6 | schematic, loop (lock run) | missed |
+| power | ≤ 10 mW | 3.97 | 3.27 | 4.93 | schematic, loop (lock run) | met |
+| window_margin | ≥ 100 ps | 347.6 | 337.0 | 323.2 | schematic, loop (lock run) | met |
+| model_agreement | ≤ 20 % | 7.3 | 2.5 | 11.6 | model against schematic, loop (step after the lock run) | met |
+| lock_time | ≤ 15 us | 10.47 | 10.70 | 10.90 | model, model bench | met |
+| pullin_margin | ≥ 50 mV | 254 | 175 | 184 | model, model bench | met |
+| random_jitter | ≤ 8 ps | | 3.04 | | model estimate, model bench | met |
+| loop_bandwidth (stretch) | 1.5 to 3 MHz | 7.30 | 6.84 | 8.05 | model, model bench | missed |
 | logic_reset | 0 outputs | 0 | | | Icarus, logic | met |
 | logic_cases | ≥ 8 | 13 | | | model with the logic, logic | met |
 | logic_bench | 0 failures | 1 | | | model with the logic, logic | missed (drift case) |
 | flow rows, logic_power | | | | | flow | not built |
 
 The lock rows come from the loop bench. It fits the model at the corner, and the model's cold start with the logic
-settles the codes (band 6 and trim 28 at tt, band 2 and trim 27 at ss, band 10 and trim 28 at ff). A free-running
-search on transistors then finds the VCTRL of 600 MHz to 50 ppm at 100 and at 200 steps a CK cycle, a run of 18
-reference cycles started there at 200 steps a CK cycle gives the lock rows from its last 16, and a 12-cycle step
-run at 100 steps (+100 ps at the third injected edge) gives the transistors' response that the model is compared
-with. On this design the lock run does not start in lock: the loop closes with the ring about 600 ppm slow at tt
-and 2,600 ppm slow at ss against the free-running search, so the phase error rises to 30 ps at tt and 128 ps at ss
-before the pump pulls it back, and the 18 cycles end before it settles. The first landing's 60-cycle run met
-lock_typical and lock_hold; that miss fails CI until it is mended (doc/notes/loop-filter-kick.md). The settling
-run with a behavioural oscillator and divider is not built.
+settles the codes (band 6 and trim 28 at tt, band 2 and trim 27 at ss, band 10 and trim 28 at ff). A search on
+transistors with the PFD and the injection off, and the filter's bypass closing where the loop will close, finds
+the start: VCTRL within 50 ppm of 600 MHz and OSC_EN's time that puts A2 within 3 ps of REF at the first injected
+edge, first at 100 and then at 200 steps a CK cycle. One run from that start at 200 steps closes the loop; the last
+16 of its 18 injected edges give the lock rows, and a +100 ps step of REF then gives the response that the model is
+compared with over 10 edges. The runs started within 2 ps of REF and stayed within 15 ps at every corner. Jitter
+and spur are missed because REF's own edges move the ring in lock (pending list). The settling run with a
+behavioural oscillator and divider is not built. The loop bench took 1,192 s at tt, 1,141 s at ss and 1,686 s at ff
+in that CI run (wall time, of which the lock run 606, 580 and 623 s).
 
 The model rows come from the model bench (model fitted at the corner on the schematic, cold start from RST_N with the
 logic through cocotb). Random jitter is an estimate from .noise of the ring stages, pump and bias and the stage
@@ -70,7 +70,7 @@ sensitivity from charge kicks, shaped by the loop; it is not from a noisy transi
 logic bench at tt (Icarus reset test, and 13 cocotb cases closed around the model's tt fit).
 
 Plots, made from those runs' folders: doc/plots/tuning_tt.png (ccro bench at tt, first landing), doc/plots/lock_tt.png,
-lock_ss.png and lock_ff.png (lock and step runs of the loop bench in the CI run, with the model's step response),
+lock_ss.png and lock_ff.png (lock runs of the loop bench, with the model's step response),
 doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK
 against time) and doc/plots/phase_noise_ss.png (model estimate by source at ss).
 
