@@ -102,13 +102,17 @@ Results
 
 The figures per row, with the bench, corner and source of each, are in the results table of the README, from the CI
 run of this design on a clean clone. In short, on the schematic: the 16 bands span 281 to 980 MHz at tt with 44 %
-overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.6 to 51.8 % and the edge spacing within 42 % over
+overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.8 to 51.7 % and the edge spacing within 44 % over
 10 mismatch samples at every corner (phases bench); the injected edge's static phase offset at the bang-bang flip
-code is at most 7.2 ps over 10 samples at every corner, with the flip code at least 18 codes from either end of the
-trim (pfdcp bench); and the IP draws 3.96 mW in the lock run at tt. In the model fitted at each corner, the logic
-takes the IP from reset to LOCK in 10.46 to 10.90 us with VCTRL at least 196 mV inside the control window, and the
-random jitter at ss is estimated at 3.1 ps rms. The 18-cycle lock runs do not start in lock on this design and miss
-the lock, jitter, spur and window rows (the reasons are in the pending list and the note on the lock run's start).
+code is at most 8.6 ps over 10 samples at every corner, with the flip code at least 17 codes from either end of the
+trim (pfdcp bench). In the lock runs on transistors the reference-to-feedback error stays within 6.1 ps at tt,
+14.6 ps at ss and 5.9 ps at ff over the last 16 reference cycles, VCTRL moves by at most 0.81 mV, the select window
+keeps at least 323 ps from every A2 and RS edge at the mux, and the IP draws 3.97 mW at tt (loop bench). CK's
+deterministic jitter (38.6 to 62.7 ps) and the reference spur at tt and ss (-33.4 and -28.9 dBc) are missed,
+because REF's own edges move the ring in lock. In the model fitted at each corner, the logic takes the IP from
+reset to LOCK in 10.47 to 10.90 us with VCTRL at least 175 mV inside the control window, the random jitter at ss
+is estimated at 3.0 ps rms, and the model's response to a +100 ps reference step follows the transistors' within
+2.5 to 11.6 % of the step.
 
 Blocks
 ------
@@ -163,7 +167,7 @@ Blocks
      - signoff sim phases, tt
    * - all blocks in the lock run
      -
-     - 3.96 mW
+     - 3.97 mW
      - CI run, loop bench, tt, band 6, trim 28
 
 The block figures come from each block's own bench; the sum differs from the lock run's because the blocks run at
@@ -262,7 +266,7 @@ After RST_N the logic presets BAND 8, TRIM 32 and VCTRL at VPRE for 4 REF cycles
 band search then counts DIV over 64 REF cycles five times, PLL mode pulls the ring in until three counts of 64 in a
 row with VLOW and VHIGH low, and MDLL mode follows. A binary trim search on the bang-bang sign (16 cycles a step) and
 the background trim come last, and LOCK rises after two reversals of the background trim's direction. In the
-model's cold start with the logic this took 10.46 us at tt, 10.71 us at ss and 10.90 us at ff (model bench, model
+model's cold start with the logic this took 10.47 us at tt, 10.70 us at ss and 10.90 us at ff (model bench, model
 fitted on the schematic at each corner).
 
 Area

@@ -69,10 +69,12 @@ logic through cocotb). Random jitter is an estimate from .noise of the ring stag
 sensitivity from charge kicks, shaped by the loop; it is not from a noisy transient. The logic rows come from the
 logic bench at tt (Icarus reset test, and 13 cocotb cases closed around the model's tt fit).
 
-Plots, made from those runs' folders: doc/plots/tuning_tt.png (ccro bench at tt, first landing), doc/plots/lock_tt.png,
-lock_ss.png and lock_ff.png (lock runs of the loop bench, with the model's step response),
-doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK
-against time) and doc/plots/phase_noise_ss.png (model estimate by source at ss).
+Plots: doc/plots/tuning_tt.png (ccro bench at tt, first landing); doc/plots/lock_tt.png, lock_ss.png and
+lock_ff.png (lock runs of the loop bench with the model's step response, from the folders of the CI run of commit
+10375ce, whose circuits, benches and model step response are those of this design);
+doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK against
+time) and doc/plots/phase_noise_ss.png (model estimate by source at ss), from `signoff sim signoff/rajtxclock.toml
+model --corner C` runs of this design.
 
 ## Using it
 
