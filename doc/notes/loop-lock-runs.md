@@ -72,8 +72,9 @@ Phase error at the injected edges of the lock part (ps):
 - Each run starts within 2 ps of REF and settles toward a static error of about -4 to -6 ps at the taps. At ss the
   first injections move the ring by -14 ps before the pump brings it back, so ss shows the slowest settling.
 - TIE is set by REF's own edges: within each reference cycle the CK period that holds REF's rise is 23 ps long at
-  tt, and the injection's period 16 ps long, while the others run 13 ps short to keep the mean (note "REF stage on
-  the ring's rail"). That also sets the spur.
+  tt, and the injection's period 16 ps long, while the others run 13 ps short to keep the mean. The REF stage
+  draws from the ring's rail, and RS's level loads A0 through the deselected mux branch. That also sets the spur
+  (pending list).
 - The model's integral path was too strong at tt and ff: its three-point tuning fit gave 247 and 316 ppm/mV at the
   lock points against 179 and 221 ppm/mV from the search runs. The tuning fit now reads five control voltages with
   a cubic in Vsg (note "Model: tuning slope at the lock point").
