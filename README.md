@@ -20,7 +20,7 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads) or from the edge-by-edge model fitted on it at the corner; nothing is drawn or extracted yet. Each comes from
-the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 10375ce on a
+the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit aa4e25a on a
 clean clone, at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
 `signoff/pending` with their reasons.
 
