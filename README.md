@@ -61,8 +61,8 @@ edge, first at 100 and then at 200 steps a CK cycle. One run from that start at 
 16 of its 18 injected edges give the lock rows, and a +100 ps step of REF then gives the response that the model is
 compared with over 10 edges. The runs started within 2 ps of REF and stayed within 15 ps at every corner. Jitter
 and spur are missed because REF's own edges move the ring in lock (pending list). The settling run with a
-behavioural oscillator and divider is not built. The loop bench took 1,192 s at tt, 1,141 s at ss and 1,686 s at ff
-in that CI run (wall time, of which the lock run 606, 580 and 623 s).
+behavioural oscillator and divider is not built. The loop bench took 1,320 s at tt, 1,271 s at ss and 1,914 s at ff
+in that CI run (wall time, of which the lock run 697, 672 and 712 s; CPU 1,285, 1,237 and 1,880 s).
 
 The model rows come from the model bench (model fitted at the corner on the schematic, cold start from RST_N with the
 logic through cocotb). Random jitter is an estimate from .noise of the ring stages, pump and bias and the stage
