@@ -97,7 +97,8 @@ def deck(folder, root):
 
 def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
     RUNS.append(name)
-    name = f"{name}_{sum(1 for made in RUNS if made == name)}" if RUNS.count(name) > 1 else name
+    count = RUNS.count(name)
+    name = f"{name}_{count}" if count > 1 else name
     clock, cpu = time.monotonic(), cpu_seconds(session.process.pid)
     session.alter(tstop=f"{tstop:.6e}", tmax=f"{tmax:.3e}", **params)
     session.command(f"save {saved}\ntran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}\n"
