@@ -49,8 +49,8 @@ set vd = "$&vtmp"
 let vtmp = v(vdd)/2
 set half = "$&vtmp"
 setplot const
-let acc_fast = vector(16)
-let acc_slow = vector(16)
+let acc_fast = vector(16)*0
+let acc_slow = vector(16)*0
 let acc_pat = vector(8)
 let acc_band = vector(8)
 let acc_ta = vector(8)
@@ -99,10 +99,16 @@ foreach side 0 1
     let tstop = t0 + 4*slot
     let tstep = gmin/(50*margin)
     tran $&tstep $&tstop
+    let edge_wave = v(pa0)
+    let edge_level = $half
     foreach k 0 1 2 3
-      let td = t0 + $k*slot + 1.2*gmax*($k gt 0)
-      meas tran r1 when v(pa0)=$half rise=1 td=$&td
-      meas tran r2 when v(pa0)=$half rise=2 td=$&td
+      let edge_start = t0 + $k*slot + 1.2*gmax*($k gt 0)
+      let edge_which = 1
+      .include rise_after.inc
+      let r1 = edge_time
+      let edge_which = 2
+      .include rise_after.inc
+      let r2 = edge_time
       let code = $first + $k*(1 - 2*down)
       set code = "$&code"
       if $side eq 0
@@ -115,9 +121,13 @@ foreach side 0 1
         set scale = "$&ratio"
       end
     end
-    let td = t0 + 3*slot + 1.2*gmax
-    meas tran ta when v(pa0)=$half rise=1 td=$&td
-    meas tran tb when v(pb0)=$half rise=1 td=$&ta
+    * B0 is read after the first rise of the last slot
+    let ta = r1
+    let edge_wave = v(pb0)
+    let edge_start = ta
+    let edge_which = 1
+    .include rise_after.inc
+    let tb = edge_time
     let const.acc_pat[$row] = $side
     let const.acc_band[$row] = $first
     let const.acc_ta[$row] = ta

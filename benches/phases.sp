@@ -109,8 +109,15 @@ while $state lt 2
   end
 
   * PERIOD
-  meas tran first when v(PA0)=half rise=$first_rise td=$from
-  meas tran second when v(PA0)=half rise=$last_rise td=$from
+  let edge_wave = v(PA0)
+  let edge_level = half
+  let edge_start = $from
+  let edge_which = $first_rise
+  .include rise_after.inc
+  let first = edge_time
+  let edge_which = $last_rise
+  .include rise_after.inc
+  let second = edge_time
   let freq = ($last_rise - $first_rise)/(second-first)
   let predict = 1/freq
   set predict = "$&predict"
@@ -213,8 +220,15 @@ save v(xccro.a0) v(xccro.c0) v(xccro.b1) v(xccro.a2) v(xccro.c2) v(xccro.b0) v(x
 tran 10p 15n
 let half = v(VDD)[0]/2
 meas tran vctrl_v avg v(VCTRL) from=8n to=15n
-meas tran first when v(PA0)=half rise=1 td=8n
-meas tran second when v(PA0)=half rise=3 td=8n
+let edge_wave = v(PA0)
+let edge_level = half
+let edge_start = 8e-9
+let edge_which = 1
+.include rise_after.inc
+let first = edge_time
+let edge_which = 3
+.include rise_after.inc
+let second = edge_time
 let f_mhz = 2e-6/(second-first)
 let found_band = $band
 let pbuf = -v(VDDBUF)*i(vbuf)

@@ -53,6 +53,13 @@ def wrong_mode_starts(path):
     a0 = _column(table, "t_a0", path, STARTS_RUN)
     b0 = _column(table, "t_b0", path, STARTS_RUN)
     period = _column(table, "period", path, STARTS_RUN)
+
+    # A rise that the run did not reach is written as 0, which gives a period that is not positive or a B0 rise
+    # before its A0 rise.
+    if np.any(period <= 0):
+        raise ValueError(f"{path} holds a period that is not positive")
+    if np.any(a0 <= 0) or np.any(b0 <= a0) or np.any(b0 - a0 >= period):
+        raise ValueError(f"{path} holds a B0 rise that is not within one period after its A0 rise")
     modes = [measure.coupling_mode(a, b, p) for a, b, p in zip(a0, b0, period)]
     return sum(mode != WANTED_MODE for mode in modes), modes
 

@@ -84,6 +84,18 @@ def test_band_short_file_fails(tmp_path):
         post_ccro.band_figures(tmp_path / "b.txt")
 
 
+def test_band_not_reached_fails(tmp_path):
+    # a slot whose rise was not reached reads 0 or a negative frequency
+    for code, value in ((0, -2.1e8), (15, -2.1e8), (7, 0.0)):
+        for side in ("fast", "slow"):
+            fast = 1.1e9 / 1.077 ** np.arange(16)
+            slow = fast / 1.15
+            (fast if side == "fast" else slow)[code] = value
+            bands(tmp_path / "b.txt", fast=fast, slow=slow)
+            with pytest.raises(ValueError):
+                post_ccro.band_figures(tmp_path / "b.txt")
+
+
 # STARTS
 def test_wrong_modes_counted(tmp_path):
     starts(tmp_path / "s.txt", [200, 205, 80, 195, 320, 200, 202, 198])
@@ -95,6 +107,30 @@ def test_wrong_modes_counted(tmp_path):
 def test_all_right_modes(tmp_path):
     starts(tmp_path / "s.txt", [200, 201, 199, 207, 193, 200, 185, 215])
     assert post_ccro.wrong_mode_starts(tmp_path / "s.txt")[0] == 0
+
+
+def starts_with(path, a0, b0, period):
+    write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period"],
+          [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, period])
+
+
+def test_start_rise_not_reached_fails(tmp_path):
+    period = np.full(8, 1.6e-9)
+    a0 = np.full(8, 40e-9)
+    b0 = a0 + 0.55 * period
+    cases = {
+        "b0_missing": (a0, np.where(np.arange(8) == 3, 0.0, b0), period),
+        "a0_missing": (np.where(np.arange(8) == 5, 0.0, a0), b0, period),
+        "period_negative": (a0, b0, np.where(np.arange(8) == 0, -40e-9, period)),
+        # a 200 degree phase one period late is not the B0 rise after this A0 rise
+        "b0_late": (a0, np.where(np.arange(8) == 6, a0 + 1.55 * period, b0), period),
+    }
+    for name, columns in cases.items():
+        starts_with(tmp_path / f"{name}.txt", *columns)
+        with pytest.raises(ValueError):
+            post_ccro.wrong_mode_starts(tmp_path / f"{name}.txt")
+    starts_with(tmp_path / "good.txt", a0, b0, period)
+    assert post_ccro.wrong_mode_starts(tmp_path / "good.txt")[0] == 0
 
 
 def test_garbled_starts_fail(tmp_path):

@@ -26,7 +26,7 @@ pfdcp figures are printed without a verdict and are compared here with the rows 
 
 | Crossing | ccro: band_low, band_high (MHz), overlap (%), wrong starts | phases: band, duty (%), edge spacing (%) | pfdcp: flip code, offset at A0 (ps), trim margin |
 |---|---|---|---|
-| ss, 1.71 V, -40 C | no figures: band 12 read 257 MHz at the fast end, below band 13 | 3, 48.37, **53.46** | 31, -3.99, 31 |
+| ss, 1.71 V, -40 C | 207, 767, 76.5, 0 (rerun, see below) | 3, 48.37, **53.46** | 31, -3.99, 31 |
 | ss, 1.89 V, -40 C | 231, 967, 82.6, 0 | 6, 49.56, 36.01 | 28, -3.66, 28 |
 | ff, 1.71 V, 125 C | 292, 1008, **-8.1**, 0 | 6, 51.70, 35.78 | no figures: rail search |
 | ff, 1.89 V, 125 C | 323, 1177, **8.2**, 0 | 8, 51.94, 44.93 | no figures: rail search |
@@ -38,14 +38,16 @@ Misses, none mended yet:
   range of the drift item (note "CCRO header range and drift at a fixed band") seen at a fixed corner. The phases
   bench still found 600 MHz in band 6 and band 8 there.
 - Edge spacing at ss, 1.71 V and -40 C, 53.5 % against 50 %, as in the earlier run (52.2 %), from the ring nodes.
-- The ccro bench at ss, 1.71 V and -40 C read band 12 at the fast end at 257 MHz, slower than band 13 (314 MHz),
-  and its post script refused the table. The ring was settled and in its mode; ngspice's `meas ... td=` took the
-  rise's time from the wrong pair of points (note "ccro testbench: reading the last code slot"). With the bench's
-  fix (commit 441e7fd, not yet in the committed bench) that crossing gives band_low 206.7 MHz, band_high 767.5 MHz,
-  an overlap of 76.5 %, beta 0.255 and no wrong starts.
 - The pfdcp bench stopped at both ff, 125 C crossings: its rail search asked for a slice rail of 1.8 and 2.0 V,
   beyond its range, so the slice could not reach the stage delay it aims at. Whether the bench's aim or the slice
   is wrong there was not found.
+
+In this run the ccro bench at ss, 1.71 V and -40 C read band 12 at the fast end at 257 MHz, slower than band 13
+(314 MHz), and its post script refused the table. The ring was settled and in its mode, and ngspice's `meas ... td=`
+had taken the rise's time from the wrong pair of points (note "ccro testbench: reading the last code slot"). The ccro
+figures in the table are from the testbench with that fix, run alone at this crossing (schematic,
+/work/runs/ccrobench_cross). Band 12 now reads 337.3 MHz, beta is 0.255, and the stretch row band_high_extracted is
+missed at 767.5 MHz against 825, as it is at ss.
 
 ## Not run
 
