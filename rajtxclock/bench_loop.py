@@ -36,9 +36,10 @@ STEP = 100e-12
 LOCK_CYCLES = 18       # injected edges of the lock part of the run; its last LAST give the lock rows
 LAST = 16
 LOCK_STEPS = 200       # time steps a CK cycle where TIE and spur are read
-STEP_BEFORE = 2        # lock-part edges ahead of the step in the step response
-STEP_AFTER = 10        # edges read after the +100 ps step, which follows the lock part in the same run
-STEP_STEPS = 100       # the coarse search's step
+STEP_LOCKED = 6        # injected edges of the step run ahead of the step; its start is the coarse search's
+STEP_BEFORE = 2        # of those, the edges read ahead of the step
+STEP_AFTER = 10        # edges read after the +100 ps step
+STEP_STEPS = 100       # time steps a CK cycle of the coarse search and the step run
 BAND_PERIODS, BAND_STEPS = 8, 50
 SEARCH_PERIODS = 16
 SEARCH_PPM = 50
@@ -52,6 +53,10 @@ TRIM = 27              # the pfdcp bench's flip code at tt without mismatch, for
 WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
 SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
+# The fit's tuning bench holds REF still and loads the taps with bench inverters. In the search runs REF's edges pull
+# the ring through the REF stage and the taps drive the buffer, and the ring held 0.90 to 0.95 % slower than the fit
+# at the same VCTRL at tt, ss and ff, so the first search run aims that much faster on the fitted curve.
+SEARCH_PULL = 0.0092
 
 LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
               "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
@@ -222,13 +227,12 @@ def read_kick(session, band, trim, vctrl):
     return KICK["volts"]
 
 
-def find_start(session, vdd, band, trim, guess=None, slope=SLOPE_GUESS):
-    """The lock run's start: first to 50 ppm at the coarse step, then at the lock run's step with the phase.
+def coarse_start(session, vdd, band, trim, guess=None, slope=SLOPE_GUESS):
+    """A start within 50 ppm of 600 MHz at the coarse step.
 
-    The coarse search starts where the fitted ring runs at 600 MHz (guess, the VCTRL to be held, with its slope), or
-    at the middle of the window without one. Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK
-    cycle, so the lock run's start is searched again at its own step, from the coarse answer moved by that shift. C1
-    starts below C2 by the ring start's kick, so the bypass closing moves VCTRL little.
+    The search starts where the fitted ring runs at 600 MHz (guess, the VCTRL to be held, with its slope), or at the
+    middle of the window without one. C1 starts below C2 by the ring start's kick, so the bypass closing moves VCTRL
+    little.
     """
     limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
     held = sum(limits) / 2 if guess is None else float(np.clip(guess, *limits))
@@ -236,14 +240,24 @@ def find_start(session, vdd, band, trim, guess=None, slope=SLOPE_GUESS):
     # With a guess C1 starts on it, so the ring holds it once the kick has settled.
     c2 = held if guess is None else min(held + kick, limits[1])
     first = Point(c2, c2 - kick, RELEASE)
-    coarse = secant(session, band, trim, STEP_STEPS, first, slope, limits)
+    return secant(session, band, trim, STEP_STEPS, first, slope, limits)
+
+
+def fine_start(session, vdd, coarse):
+    """The lock run's start: 50 ppm and the phase at the lock run's step.
+
+    Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the search starts again at the
+    lock run's step, from the coarse answer moved by that shift.
+    """
+    limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
     point = next_point(coarse.point, at_lock_step(coarse.point, coarse.reading), coarse.slope, limits)
-    return secant(session, band, trim, LOCK_STEPS, point, coarse.slope, limits, SEARCH_PHASE)
+    return secant(session, coarse.band, coarse.trim, LOCK_STEPS, point, coarse.slope, limits, SEARCH_PHASE)
 
 
 def fitted_start(params, band, vdd):
-    """VCTRL at which the fitted ring runs at 600 MHz in the band, and dT_CK/dVCTRL there; None off the window."""
-    vctrl = lock_vctrl(params, band)
+    """VCTRL at which the fitted ring, less the search runs' pull, runs at 600 MHz in the band, and dT_CK/dVCTRL
+    there; None off the window."""
+    vctrl = lock_vctrl(params, band, T_CK * (1 - SEARCH_PULL))
     if vctrl in (WINDOW_LOW, vdd - WINDOW_HIGH):
         return None, SLOPE_GUESS
     return vctrl, ring_gain(params, band, vctrl)
@@ -255,6 +269,19 @@ def at_lock_step(point, reading):
     period = reading.period * (1 + TRAP_SHIFT)
     periods = (FIRST - point.release) / reading.period
     return Reading(period, reading.held, reading.offset + periods * (period - reading.period), reading.gap)
+
+
+def step_run(folder, root, coarse, vdd):
+    """The step run: from the coarse search's start moved onto REF's phase, STEP_LOCKED injected edges in lock, then
+    REF +100 ps for STEP_AFTER more, at the coarse step. It has its own ngspice and runs beside the lock run."""
+    limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
+    point = next_point(coarse.point, coarse.reading, coarse.slope, limits)
+    tstep = FIRST + (STEP_LOCKED - 0.25) * T_REF
+    tstop = FIRST + (STEP_LOCKED + STEP_AFTER - 0.5) * T_REF + 0.5e-9
+    with Session(deck(folder, root), folder, "ngspice_step.log") as session:
+        return run(session, "step", tstop, T_CK / STEP_STEPS, band=coarse.band, trim=coarse.trim,
+                   vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}", trel=f"{point.release:.6e}",
+                   td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}", tinj=f"{CLOSING:.6e}", tstep=f"{tstep:.6e}")
 
 
 # LOCK-RUN FIGURES
@@ -342,12 +369,14 @@ def main():
     print("cold start: model fitted at this corner, with the logic")
     print(f"cold_start_locked = {int(locked)}")
 
-    with Session(deck(folder, root), folder) as session:
+    with Session(deck(folder, root), folder) as session, ThreadPoolExecutor(2) as pool:
         if not locked:
             band, trim = find_band(session, vdd, TRIM), TRIM
             print(f"cold start did not lock: band from the free-running search, trim code {TRIM}")
         guess, slope = fitted_start(params, band, vdd)
-        start = find_start(session, vdd, band, trim, guess, slope)
+        coarse = coarse_start(session, vdd, band, trim, guess, slope)
+        stepped = pool.submit(step_run, folder, root, coarse, vdd)
+        start = fine_start(session, vdd, coarse)
         print("search runs: free-running transistors, loop open")
         print(f"start_band = {start.band}")
         print(f"start_trim = {start.trim}")
@@ -357,24 +386,23 @@ def main():
         print(f"start_phase_ps = {start.reading.offset * 1e12:.2f}")
         print(f"start_gap_mv = {start.reading.gap * 1e3:.3f}")
 
-        # The settling run has its own ngspice and runs beside the lock run; it prints its figures while the lock
-        # run, which prints nothing, goes on.
-        with ThreadPoolExecutor(1) as pool:
-            settling = pool.submit(settling_run, folder, params, start.band, start.trim, start.reading.held)
+        # The settling run and the step run have their own ngspice and run beside the lock run; the settling run
+        # prints its figures while the lock run, which prints nothing, goes on.
+        settling = pool.submit(settling_run, folder, params, start.band, start.trim, start.reading.held)
 
-            # One run from the last search run's start: the loop closes, LOCK_CYCLES injected edges give the lock
-            # rows, and REF then steps by +100 ps for STEP_AFTER more.
-            tstep = FIRST + (LOCK_CYCLES - 0.25) * T_REF
-            tstop = FIRST + (LOCK_CYCLES + STEP_AFTER - 0.5) * T_REF + 0.5e-9
-            lock = run(session, "lock", tstop, T_CK / LOCK_STEPS, band=start.band, trim=start.trim,
-                       vctrl0=f"{start.point.vctrl:.6f}", vnz0=f"{start.point.vnz:.6f}",
-                       trel=f"{start.point.release:.6e}", td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}",
-                       tinj=f"{CLOSING:.6e}", tstep=f"{tstep:.6e}")
-            try:
-                settling.result()
-                settled = True
-            except NotSettled:
-                settled = False
+        # One run from the last search run's start: the loop closes, and LOCK_CYCLES injected edges give the lock
+        # rows.
+        tstop = FIRST + (LOCK_CYCLES - 0.5) * T_REF + 0.5e-9
+        lock = run(session, "lock", tstop, T_CK / LOCK_STEPS, band=start.band, trim=start.trim,
+                   vctrl0=f"{start.point.vctrl:.6f}", vnz0=f"{start.point.vnz:.6f}",
+                   trel=f"{start.point.release:.6e}", td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}",
+                   tinj=f"{CLOSING:.6e}", tstep="1")
+        step = stepped.result()
+        try:
+            settling.result()
+            settled = True
+        except NotSettled:
+            settled = False
     values, lock_errors = figures(lock, vdd)
     times, errors = edge_errors(lock, vdd)
     np.savetxt(folder / "lock_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
@@ -383,19 +411,21 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
-    first = LOCK_CYCLES - STEP_BEFORE
+    times, errors = edge_errors(step, vdd)
+    first = STEP_LOCKED - STEP_BEFORE
     np.savetxt(folder / "step_error.txt", np.column_stack([times, errors])[first:first + STEP_BEFORE + STEP_AFTER],
                header="ref_edge_s phase_error_s")
     response, values = step_figures(errors[first:])
-    print(f"step: the same run, REF +100 ps from injected edge {LOCK_CYCLES + 1}, {STEP_AFTER} edges read, "
-          f"{LOCK_STEPS} steps a CK cycle")
+    print(f"step run: transistors, {STEP_LOCKED} reference cycles in lock from the coarse search's start, then REF "
+          f"+100 ps, {STEP_AFTER} edges read, {STEP_STEPS} steps a CK cycle")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
-    held = mean_between(lock["time"], lock["v(xdut.vctrl)"], *lock_window(LOCK_CYCLES))
+    held = mean_between(step["time"], step["v(xdut.vctrl)"], FIRST + (first - 0.5) * T_REF,
+                        FIRST + (STEP_LOCKED - 0.5) * T_REF)
     predicted = model.step_response(params, STEP, STEP_AFTER, start.band, held, start.trim)
     np.savetxt(folder / "model_step.txt", predicted, header="phase_error_s")
-    print("model agreement: model fitted at this corner against the step")
+    print("model agreement: model fitted at this corner against the step run")
     print(f"step_error_pct = {measure.step_error_pct(response, predicted, STEP):.3f}")
 
     print(f"fit_cpu_s = {params['report']['fit_cpu_s']:.1f}")

@@ -38,13 +38,13 @@ def ring_gain(params, band, vctrl):
     return abs(plant.period(band, vctrl + delta) - plant.period(band, vctrl - delta)) / (2 * delta)
 
 
-def lock_vctrl(params, band):
-    """VCTRL at which the fitted ring runs at eight reference periods, inside the control window."""
+def lock_vctrl(params, band, period=T_CK):
+    """VCTRL at which the fitted ring runs at the period (eight reference periods), inside the control window."""
     from scipy.optimize import brentq
 
     plant = Plant(params)
     low, high = fit.WINDOW_LOW, plant.vdd - fit.WINDOW_HIGH_DROP
-    error = lambda v: plant.period(band, v) - T_CK
+    error = lambda v: plant.period(band, v) - period
     if error(low) * error(high) > 0:
         return low if abs(error(low)) < abs(error(high)) else high
     return brentq(error, low, high)
@@ -161,6 +161,7 @@ def figures(params, params_path, folder, corner, vdd):
 
     report = params["report"]
     print(f"fit_runs = {report['fit_runs']}")
+    print(f"fit_kept = {report.get('fit_kept', 0)}")
     print(f"fit_cpu_s = {report['fit_cpu_s']:.1f}")
     print(f"tuning_residual_pct = {report['tuning_residual_pct']:.2f}")
     print(f"slice_period_ratio = {report['slice_period_ratio']:.3f}")

@@ -39,8 +39,10 @@ def lock_transient(run_folder, out, title):
     step = np.loadtxt(folder / "step_error.txt", ndmin=2)
     predicted = np.loadtxt(folder / "model_step.txt", ndmin=1)
     edges = step[STEP_BEFORE:STEP_BEFORE + predicted.size]
+    top.plot(step[:, 0] * 1e9, step[:, 1] * 1e12, "s-", markersize=3, color="tab:orange",
+             label="step run, 100 steps a CK cycle, REF +100 ps")
     top.plot(edges[:, 0] * 1e9, (step[STEP_BEFORE - 1, 1] + predicted) * 1e12, "x", markersize=4, color="0.3",
-             label="model fitted at the corner, after the +100 ps step")
+             label="model fitted at the corner, after the step")
     start, stop = lock_window(LOCK_CYCLES)
     for axis in (top, bottom):
         axis.axvspan(start * 1e9, stop * 1e9, color="0.92", zorder=0)

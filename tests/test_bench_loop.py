@@ -168,8 +168,10 @@ def test_secant_that_cant_meet_the_phase_fails(monkeypatch):
 def test_start_found_again_at_the_lock_step(monkeypatch):
     runs = []
     fake_ring(monkeypatch, 300e-12, 0.66, runs)
-    start = loop.find_start(None, 1.8, 6, 3)
-    assert [steps for _, steps in runs][0] == loop.STEP_STEPS and runs[-1][1] == loop.LOCK_STEPS
+    coarse = loop.coarse_start(None, 1.8, 6, 3)
+    assert all(steps == loop.STEP_STEPS for _, steps in runs)
+    start = loop.fine_start(None, 1.8, coarse)
+    assert runs[-1][1] == loop.LOCK_STEPS
     assert start.reading.held == pytest.approx(0.66, abs=1e-4)
     assert runs[0][0].vnz == pytest.approx(runs[0][0].vctrl - 0.015)
 
@@ -278,7 +280,7 @@ def test_coarse_reading_moved_to_the_lock_step():
 def test_start_from_the_fitted_guess(monkeypatch):
     runs = []
     fake_ring(monkeypatch, 300e-12, 0.66, runs)
-    start = loop.find_start(None, 1.8, 6, 3, guess=0.6575, slope=300e-12)
+    start = loop.fine_start(None, 1.8, loop.coarse_start(None, 1.8, 6, 3, guess=0.6575, slope=300e-12))
     assert runs[0][0].vnz == pytest.approx(0.6575)
     assert runs[0][0].vctrl == pytest.approx(0.6575 + 0.015)
     assert start.reading.held == pytest.approx(0.66, abs=1e-4)
@@ -289,9 +291,12 @@ def test_fitted_start_on_a_known_plant():
     params = json.loads(CASE.read_text())
     vctrl, slope = loop.fitted_start(params, params["band_600"], params["vdd"])
     plant = Plant(params)
-    assert plant.period(params["band_600"], vctrl) == pytest.approx(loop.T_CK, rel=1e-6)
+    # the fitted ring aims 0.92 % fast, where the search runs' ring holds 600 MHz
+    assert plant.period(params["band_600"], vctrl) == pytest.approx(loop.T_CK * (1 - 0.0092), rel=1e-6)
+    assert plant.period(params["band_600"], vctrl) < loop.T_CK
     assert slope > 0
-    assert plant.period(params["band_600"], vctrl + 1e-3) == pytest.approx(loop.T_CK + 1e-3 * slope, rel=1e-4)
+    assert plant.period(params["band_600"], vctrl + 1e-3) == pytest.approx(
+        plant.period(params["band_600"], vctrl) + 1e-3 * slope, rel=1e-4)
 
 
 def test_fitted_start_off_the_window_gives_none():
