@@ -357,3 +357,13 @@ and neither fails a row.
      - low
      - Not fixed yet. Fit the pump's balance at the lock point's VCTRL.
      - Settling run's settle_trim_min and settle_trim_max against start_trim (loop bench).
+   * - 35
+     - The fit's tuning bench holds REF still and loads the taps with bench inverters, so the fitted ring runs 0.90
+       to 0.95 % faster at a given VCTRL than the transistor ring in the loop deck, where REF's edges pull the ring
+       through the REF stage and the taps drive the buffer. The model's lock VCTRL is 36 to 45 mV above the
+       transistors' at tt, ss and ff, which moves its pull-in margin and cold-start VCTRL by as much.
+     - low
+     - The loop bench's search aims 0.92 % fast on the fitted curve, so it starts near the transistors' VCTRL (note
+       "Loop bench time in CI"). The fit itself is not fixed yet: a tuning run with REF running and the buffer on
+       the taps.
+     - Loop bench's start_vctrl_v against the fitted guess; note "Loop bench time in CI".

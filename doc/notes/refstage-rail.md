@@ -374,6 +374,18 @@ Every other row of that run held. Its lock runs gave:
 | Power (mW) | at most 10 at tt | 3.98 | 3.29 | 4.95 |
 | settle_cycles (settling run) | | 44 | 21 | 58 |
 
+## A third version: larger receivers on VDD
+
+The second version's mismatch spread came mostly from the small VDD inverters at the end of the PREF and PA2 taps,
+whose threshold mismatch moves the edge that the PFD and the BB sampler see. On the second version we widened the
+VDD inverter of both taps to P 6/0.3 and N 3/0.3 (ccro_tap and ccro_tapd) and the PA2 dummy to 7.9/2.2. The pfdcp
+bench's ten mismatch samples (schematic, each corner) then put the injected-edge offset at -3.7 to +5.3 ps at tt,
+-7.8 to +4.5 ps at ss and -6.1 to +5.3 ps at ff, within the row's 10 ps, with beta 0.366 at ss and 0.269 at ff. The
+phases bench at ss with mismatch then missed edge_spacing in one sample (50.4 % against 50 %) and the CK duty moved
+down by about 1.5 points (48.9 to 50.3 %), because the wider inverters load the nodes unequally. The tap's P to N
+ratio was not tuned for it, and neither the loop bench nor the ccro bench ran on this version. Its branch was not
+kept in the repository, so the design is not in the tree; the sizes above are all of it.
+
 ## Not run
 
 For the first version: the mismatch samples of the pfdcp bench, the phases bench at tt and ff, the crossings of
