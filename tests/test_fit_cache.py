@@ -33,10 +33,11 @@ def test_second_fit_of_the_same_corner_is_kept(corner_env):
     assert second["report"]["fit_folder"] == str((tmp_path / "loop").resolve())
 
 
-def test_header_comment_alone_keeps_the_fit(corner_env):
-    tmp_path, header, _, calls = corner_env
+def test_comment_lines_alone_keep_the_fit(corner_env):
+    tmp_path, header, netlist, calls = corner_env
     fit.fit_at_corner(tmp_path / "loop")
     header.write_text("* tt, another bench\n.temp 27\n")
+    netlist.write_text("* The cells of bench model\n.subckt ccro a b\n.ends\n")
     fit.fit_at_corner(tmp_path / "model")
     assert len(calls) == 1
 

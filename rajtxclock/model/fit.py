@@ -457,9 +457,11 @@ def filter_values(ports, devices, values):
 def fit_key(corner):
     """What the fit depends on: the corner's header and netlist, the block benches and the project's code."""
     digest = hashlib.sha256()
-    header = "".join(line for line in corner.header.read_text().splitlines(True) if not line.startswith("*"))
+    # signoff titles each bench's header and netlist with the bench's name
+    header, netlist = ("".join(line for line in path.read_text().splitlines(True) if not line.startswith("*"))
+                       for path in (corner.header, corner.netlist))
     sources = sorted(BENCHES.glob("*")) + sorted((ROOT / "rajtxclock").rglob("*.py"))
-    for text in [header, corner.netlist.read_text()] + [path.read_text() for path in sources if path.is_file()]:
+    for text in [header, netlist] + [path.read_text() for path in sources if path.is_file()]:
         digest.update(hashlib.sha256(text.encode()).digest())
     digest.update(f"{corner.process} {corner.vdd} {corner.temp}".encode())
     return digest.hexdigest()[:24]
