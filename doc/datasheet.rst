@@ -101,20 +101,20 @@ Results
 -------
 
 The figures per row, with the bench, corner and source of each, are in the results table of the README, from the CI
-run of commit db12980 on a clean clone. In short, on the schematic: the 16 bands span 281 to 980 MHz at tt with 44 %
+run of commit 518b98e on a clean clone. In short, on the schematic: the 16 bands span 281 to 980 MHz at tt with 44 %
 overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.8 to 51.7 % and the edge spacing within 44.4 %
 over 10 mismatch samples at every corner (phases bench); the injected edge's static phase offset at the bang-bang
 flip code is at most 9.5 ps over 10 samples at every corner, with the flip code at least 17 codes from either end of
-the trim (pfdcp bench). In the lock runs on transistors the reference-to-feedback error stays within 5.4 ps at tt,
-15.1 ps at ss and 6.0 ps at ff over the last 16 reference cycles, VCTRL moves by at most 0.82 mV, the select window
+the trim (pfdcp bench). In the lock runs on transistors the reference-to-feedback error stays within 4.1 ps at tt,
+15.2 ps at ss and 6.0 ps at ff over the last 16 reference cycles, VCTRL moves by at most 0.83 mV, the select window
 keeps at least 323 ps from every A2 and RS edge at the mux, and the IP draws 3.97 mW at tt (loop bench). CK's
-deterministic jitter (39.2 to 63.1 ps) and the reference spur at tt and ss (-33.4 and -28.9 dBc) are missed,
+deterministic jitter (39.3 to 63.3 ps) and the reference spur at tt and ss (-33.4 and -28.9 dBc) are missed,
 because REF's own edges move the ring in lock. In the settling run of the same bench (behavioural CCRO and divider
 fitted at the corner, the other blocks on transistors, the logic by d_cosim) a +100 ps reference step settles to
-within 1 ps of its final band in 23, 26 and 73 reference cycles at tt, ss and ff. In the model fitted at each
+within 1 ps of its final band in 23, 26 and 74 reference cycles at tt, ss and ff. In the model fitted at each
 corner, the logic takes the IP from reset to LOCK in 10.47 to 10.90 us with VCTRL at least 175 mV inside the
 control window, the random jitter at ss is estimated at 3.0 ps rms, and the model's response to a +100 ps reference
-step follows the transistors' within 2.5 to 11.6 % of the step.
+step follows the transistors' (a step run of its own on transistors) within 5.1 to 13.1 % of the step.
 
 Blocks
 ------

@@ -20,7 +20,7 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads) or from the edge-by-edge model fitted on it at the corner; nothing is drawn or extracted yet. Each comes from
-the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit db12980 on a
+the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 518b98e on a
 clean clone, at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
 `signoff/pending` with their reasons.
 
@@ -28,7 +28,7 @@ clean clone, at the corner shown (10 mismatch samples where the row asks for the
 |---|---|---|---|---|---|---|
 | band_low | ≤ 540 MHz | 281 | 219 | 374 | schematic, ccro | met |
 | band_high | ≥ 660 MHz | 980 | 734 | 1358 | schematic, ccro | met |
-| band_overlap | ≥ 20 % | 44.4 | 21.3 | 49.8 | schematic, ccro | met |
+| band_overlap | ≥ 20 % | 44.4 | 21.3 | 54.3 | schematic, ccro | met |
 | start_mode | 0 starts | 0 | 0 | 0 | schematic, ccro | met |
 | band_high_extracted (stretch) | ≥ 825 MHz | 980 | 734 | 1358 | schematic, ccro | missed at ss |
 | duty | 48 to 52 % | 50.3 to 51.0 | 50.8 to 51.7 | 49.8 to 50.5 | schematic, phases, 10 samples | met |
@@ -36,14 +36,14 @@ clean clone, at the corner shown (10 mismatch samples where the row asks for the
 | static_phase_offset | ≤ 10 ps | 0.0 to 6.4 | 0.6 to 9.5 | 0.5 to 6.3 | schematic, pfdcp, 10 samples | met |
 | trim_span | ≥ 2 codes | 19 to 31 | 21 to 31 | 17 to 30 | schematic, pfdcp, 10 samples | met |
 | untrimmed_offset (reported) | | 3.2 | 2.7 | 3.5 | schematic, pfdcp | reported |
-| lock_typical | ≤ 20 ps | 5.4 | | | schematic, loop (lock run) | met |
-| lock_corners | ≤ 20 ps | 5.4 | 15.1 | 6.0 | schematic, loop (lock run) | met |
-| lock_hold | ≤ 3 mV | 0.08 | 0.82 | 0.58 | schematic, loop (lock run) | met |
+| lock_typical | ≤ 20 ps | 4.1 | | | schematic, loop (lock run) | met |
+| lock_corners | ≤ 20 ps | 4.1 | 15.2 | 6.0 | schematic, loop (lock run) | met |
+| lock_hold | ≤ 3 mV | 0.12 | 0.83 | 0.59 | schematic, loop (lock run) | met |
 | ref_spur | ≤ -35 dBc | -33.4 | -28.9 | -37.4 | schematic, loop (lock run) | missed at tt, ss |
-| det_jitter | ≤ 25 ps | 41.9 | 63.1 | 39.2 | schematic, loop (lock run) | missed |
+| det_jitter | ≤ 25 ps | 41.0 | 63.3 | 39.3 | schematic, loop (lock run) | missed |
 | power | ≤ 10 mW | 3.97 | | | schematic, loop (lock run) | met |
-| window_margin | ≥ 100 ps | 348.3 | 337.0 | 323.2 | schematic, loop (lock run) | met |
-| model_agreement | ≤ 20 % | 7.3 | 2.5 | 11.6 | model against schematic, loop (step after the lock run) | met |
+| window_margin | ≥ 100 ps | 349.6 | 337.0 | 323.2 | schematic, loop (lock run) | met |
+| model_agreement | ≤ 20 % | 6.2 | 5.1 | 13.1 | model against schematic, loop (step run) | met |
 | lock_time | ≤ 15 us | 10.47 | 10.70 | 10.90 | model, model bench | met |
 | pullin_margin | ≥ 50 mV | 254 | 175 | 184 | model, model bench | met |
 | random_jitter | ≤ 8 ps | | 3.04 | | model estimate, model bench | met |
@@ -57,22 +57,27 @@ The lock rows come from the loop bench. It fits the model at the corner, and the
 settles the codes (band 6 and trim 28 at tt, band 2 and trim 27 at ss, band 10 and trim 28 at ff). A search on
 transistors with the PFD and the injection off, and the filter's bypass closing where the loop will close, finds
 the start: VCTRL within 50 ppm of 600 MHz and OSC_EN's time that puts A2 within 3 ps of REF at the first injected
-edge, first at 100 and then at 200 steps a CK cycle, starting where the fitted ring runs at 600 MHz. One run from
-that start at 200 steps closes the loop; the last 16 of its 18 injected edges give the lock rows, and a +100 ps step
-of REF then gives the response that the model is compared with over 10 edges. Jitter and spur are missed because
-REF's own edges move the ring in lock (pending list).
+edge, first at 100 and then at 200 steps a CK cycle. It starts 0.92 % fast on the fitted curve, because the fit holds
+REF still and the transistor ring in the loop deck runs that much slower (design review row 35). One run from that
+start at 200 steps closes the loop, and the last 16 of its 18 injected edges give the lock rows. The step run, in its
+own ngspice beside it, starts from the coarse search's answer moved onto REF's phase, holds lock for 6 injected
+edges and then takes a +100 ps step of REF, at 100 steps a CK cycle; its response over 10 edges is what the model
+is compared with. Jitter and spur are missed because REF's own edges move the ring in lock (pending list).
 
 Beside the lock run the loop bench makes the settling run: a behavioural CCRO and divider fitted at the corner, the
 PFD, pump, filter, bias, monitor and BB sampler on transistors and the logic in Icarus by d_cosim, from the same
 codes and VCTRL, with REF stepped by +100 ps. In the same CI run the error stayed within 1 ps of its final band 23,
-26 and 73 reference cycles after the step at tt, ss and ff (settle_cycles), with an overshoot of 15.8, 17.0 and
+26 and 74 reference cycles after the step at tt, ss and ff (settle_cycles), with an overshoot of 15.8, 17.0 and
 20.3 ps; at ff most of that time is the background trim walking to the transistors' balance, and the trim then
 cycles through two or three codes, which leaves a final band of 1.4 to 3.2 ps (note "Loop settling run").
 
-CI took 2,357 s on 8 cores (the spec stage 1,849 s, the faults 440 s), against 3,836 s before the fit ran its
-independent runs four at a time and the phases and pfdcp benches were made faster; it is still over its 30-minute
-aim. The loop bench took 1,162 s at tt, 1,118 s at ss and 1,372 s at ff (wall time, of which the lock run 517, 490
-and 521 s; CPU 1,218, 1,158 and 1,654 s).
+CI took 5,295 s on 8 cores for commit 518b98e (tests 73 s, the spec stage 4,383 s, the faults 828 s), far over
+its 30-minute aim. That run is not a clean measure: for its first 20 minutes the fault runs of a stopped CI run were
+still running beside it, and two ccro bench runs shared the machine throughout. The spec stage hands out its runs in
+the order of the specification's rows, so the loop benches start only once every ccro, phases and pfdcp run has
+started, and in this run they took 2,153, 1,969 and 2,776 s at tt, ss and ff (search 930, 737 and 1,308 s, lock run
+899, 922 and 847 s, the step run beside them). The model bench now takes the loop bench's fit of the same corner,
+and the step response has its own shorter run (note "Loop bench time in CI").
 
 The model rows come from the model bench (model fitted at the corner on the schematic, cold start from RST_N with the
 logic through cocotb). Random jitter is an estimate from .noise of the ring stages, pump and bias and the stage

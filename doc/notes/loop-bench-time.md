@@ -1,7 +1,7 @@
 # Loop bench time in CI
 
-In the CI run of commit 4be2f2b on a clean clone (started at the same time as two other engineers' ccro runs, load
-average 10 to 19 on 8 cores) the loop bench started only after every ccro, phases and pfdcp run had been handed out,
+In the CI run of commit 4be2f2b on a clean clone (while two other ccro bench runs shared the machine, load average
+10 to 19 on 8 cores) the loop bench started only after every ccro, phases and pfdcp run had been handed out,
 about 1,300 s into the spec stage, because signoff hands out runs in the order of the specification's rows. Each
 loop bench then spent most of its time in three places: the fit, the VCTRL search and the one long transistor run.
 The figures below are from that run's own record (`run_times.txt`, the printed `*_cpu_s`) and from a loop bench at
@@ -48,3 +48,23 @@ Loop bench at tt on the changed bench without the aimed start, schematic, agains
 The lock rows are the same run as before up to its 18th cycle, so they agree to the printed digits. The step run's
 first injected edge was +1.7 ps off REF (the lock run's +1.1 ps), and by its sixth edge, the last before the step, it
 stood at -4.0 ps, where the lock run stood at -3.9 ps. Its error against the model moved from 7.3 to 6.2 %.
+
+## Its CI run
+`.ci/run` on a clean clone of commit 518b98e (schematic). For its first 20 minutes the fault runs of an earlier CI
+run that had been stopped were still running beside it, and two ccro bench runs on the drawn CCRO shared the machine
+throughout, so its times are longer than an idle machine's and compare only roughly with the run of 4be2f2b.
+
+| Part (wall, s) | tt | ss | ff |
+|---|---|---|---|
+| Search (kick, coarse and fine runs) | 930 | 737 | 1,308 |
+| Coarse runs at 100 steps | 4 | 3 | 4 |
+| Step run, beside the fine search and the lock run | 513 | 503 | 546 |
+| Lock run, 18 cycles | 899 | 922 | 847 |
+| Whole bench | 2,153 | 1,969 | 2,776 |
+
+The model bench took the loop bench's fit at every corner (`fit_kept = 1`). The aimed start put the first coarse
+run within 2.5 mV (tt), 0.3 mV (ss) and 1 mV (ff) of the VCTRL that the search ended on, against 36 to 45 mV before,
+but the secant still took three or four runs to reach 50 ppm at tt and ff, so the search gained less than hoped. At
+tt the first step, taken with the fitted ring's slope, went from 0.6551 to 0.6576 V for an answer of 0.6562 V, and
+the secant then took two more runs; why the steps from there were short was not looked into. The lock rows and the
+model's agreement held (README results table).
