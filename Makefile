@@ -36,6 +36,22 @@ build/netlists build/symbols:
 
 .PHONY: netlists symbols
 
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ccro.gds
+
+build/layout/ccro.gds: layout/ccro.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/ccro.tcl < /dev/null > magic.log 2>&1
+	grep -q '^drc 0$$' build/layout/magic.log || { grep -A20 '^drc ' build/layout/magic.log; exit 1; }
+
+# LVS refuses the ideal wire estimates of the schematic, so the drawn CCRO is compared without them.
+build/netlists/ccro_drawn.spice: build/netlists/ccro.spice
+	grep -v '^Cw' $< > $@
+
+.PHONY: layout
+
 # SET-UP AND TESTS
 PIP_PACKAGES := numpy scipy pytest matplotlib cocotb
 
