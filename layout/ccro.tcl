@@ -387,10 +387,10 @@ proc header {} {
 }
 
 # TOP CELL
-proc place {cell x y} {
+proc place {cell x y {orient 0}} {
     load ccro
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [g $x] [g $y]
+    getcell $cell $orient child 0 0 parent [g $x] [g $y]
 }
 
 proc vline {layer x y1 y2} {
@@ -453,20 +453,33 @@ set slices {
 }
 set count [expr {[llength $slices] / 5}]
 set right [expr {$count * $slice}]
+set ynodes [expr {$ybus(RS) + 0.21}]
+
+# The REF stage's two slices are mirrored, so its stages sit next to A0's mux.
+proc sx {rx} {
+    upvar xs xs mirror mirror
+    global slice
+    expr {$mirror ? $xs + $slice - $rx : $xs + $rx}
+}
+
 set xs 0
 foreach {node drive inputs tap out} $slices {
-    foreach row {band_c band_b band_a} {place $row $xs $ybase($row)}
-    place $drive $xs $ybase(drive)
-    place $tap $xs $ybase(tap)
+    set mirror [expr {$node in {ra1 RS}}]
+    set orient [expr {$mirror ? "h" : "0"}]
+    set x0 [expr {$mirror ? $xs + $slice : $xs}]
+    foreach row {band_c band_b band_a} {place $row $x0 $ybase($row) $orient}
+    place $drive $x0 $ybase(drive) $orient
+    place $tap $x0 $ybase(tap) $orient
     set dtop [expr {$ybase(drive) + [lindex $size($drive) 1]}]
 
-    # node riser from the band's lowest track to its bus
-    vline m3 [expr {$xs + $node_x}] [expr {$ybase(band_c) + 0.7}] [expr {$ybus($node) + 0.21}]
-    via3 [expr {$xs + $node_x}] $ybus($node)
+    # Every riser onto a node bus runs to the last node bus, so the nine node wires stay equal.
+    set xn [sx $node_x]
+    vline m3 $xn [expr {$ybase(band_c) + 0.7}] [expr {$node eq "ra1" ? $ybus(ra1) + 0.21 : $ynodes}]
+    via3 $xn $ybus($node)
 
     foreach riser [lindex $size($drive) 3] {
         lassign $riser net rx ends
-        set x [expr {$xs + $rx}]
+        set x [sx $rx]
         if {$net eq "TM"} {
             vline m3 $x $dtop $ybase(tap)
         } elseif {[dict exists $inputs $net]} {
@@ -476,28 +489,29 @@ foreach {node drive inputs tap out} $slices {
                 vline m3 $x $dtop $ytap
                 via12 $x $ytap
             } elseif {$bus ne "-"} {
-                vline m3 $x $dtop [expr {$ybus($bus) + 0.21}]
+                set ybus_top [expr {$ybus($bus) < $ybus(ra1) ? $ynodes : $ybus($bus) + 0.21}]
+                vline m3 $x $dtop $ybus_top
                 via3 $x $ybus($bus)
             }
         }
     }
     set ttop [expr {$ybase(tap) + [lindex $size($tap) 1]}]
-    if {$out ne "rp1"} {pin m3 [expr {$xs + 3.0}] [expr {$ttop - 0.2}] $out}
+    if {$out ne "rp1"} {pin m3 [sx 3.0] [expr {$ttop - 0.2}] $out}
 
     # supply straps through the slice
-    vline m3 [expr {$xs + 0.6}] 0 [expr {$yrail(VSS) + 1.0}]
-    vline m3 [expr {$xs + 1.3}] 0 [expr {$yrail(VLOC) + 1.0}]
-    vline m3 [expr {$xs + 2.0}] $ybase(tap) [expr {$yrail(VDD) + 1.0}]
+    vline m3 [sx 0.6] 0 [expr {$yrail(VSS) + 1.0}]
+    vline m3 [sx 1.3] 0 [expr {$yrail(VLOC) + 1.0}]
+    vline m3 [sx 2.0] $ybase(tap) [expr {$yrail(VDD) + 1.0}]
     foreach row {band_c band_b band_a drive} {
         set h [lindex $size([expr {$row eq "drive" ? $drive : $row}]) 1]
-        via12 [expr {$xs + 0.6}] [expr {$ybase($row) + 0.24}]
-        via12 [expr {$xs + 1.3}] [expr {$ybase($row) + $h - 0.24}]
+        via12 [sx 0.6] [expr {$ybase($row) + 0.24}]
+        via12 [sx 1.3] [expr {$ybase($row) + $h - 0.24}]
     }
-    via12 [expr {$xs + 0.6}] [expr {$ybase(tap) + 0.24}]
-    via12 [expr {$xs + 2.0}] [expr {$ttop - 0.24}]
-    via3 [expr {$xs + 0.6}] $yrail(VSS)
-    via3 [expr {$xs + 1.3}] $yrail(VLOC)
-    via3 [expr {$xs + 2.0}] $yrail(VDD)
+    via12 [sx 0.6] [expr {$ybase(tap) + 0.24}]
+    via12 [sx 2.0] [expr {$ttop - 0.24}]
+    via3 [sx 0.6] $yrail(VSS)
+    via3 [sx 1.3] $yrail(VLOC)
+    via3 [sx 2.0] $yrail(VDD)
     set xs [expr {$xs + $slice}]
 }
 
@@ -597,9 +611,11 @@ foreach riser [lindex $size(decoder_logic) 3] {
 # header over the rails
 place header 0 $ybase(header)
 set htop [expr {$ybase(header) + [lindex $size(header) 1]}]
-vline m3 0.6 $yrail(VSS) [expr {$ybase(header) + 0.5}]
+vline m3 0.6 [expr {$yrail(VSS) - 0.21}] [expr {$ybase(header) + 0.5}]
+via3 0.6 $yrail(VSS)
 via12 0.6 [expr {$ybase(header) + 0.24}]
-vline m3 2.0 $yrail(VDD) [expr {$htop - 0.05}]
+vline m3 2.0 [expr {$yrail(VDD) - 0.21}] [expr {$htop - 0.05}]
+via3 2.0 $yrail(VDD)
 via12 2.0 [expr {$htop - 0.24}]
 foreach riser [lindex $size(header) 3] {
     lassign $riser net rx ends
