@@ -18,12 +18,12 @@ proc via3 {x y} {square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0
 proc via12 {x y} {via1 $x $y; via2 $x $y}
 proc via123 {x y} {via1 $x $y; via2 $x $y; via3 $x $y}
 
-# Gate contact on the channel side only: top for N, bottom for P.
-proc devcell {type w l} {
+# The gate contact is on one side only: top for N and bottom for P, or the reverse when the
+# gates leave through the outer channels.
+proc devcell {type w l top} {
     global devcache
-    set key "$type $w $l"
+    set key "$type $w $l $top"
     if {![dict exists $devcache $key]} {
-        set top [expr {[string match n* $type] ? 1 : 0}]
         units internal
         set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 guard 0 \
             topc $top botc [expr {1 - $top}] full_metal 1]
@@ -34,14 +34,18 @@ proc devcell {type w l} {
 }
 
 # Place a device by the centre of its diffusion; return the gate pad centre.
-proc device {type w l x y} {
-    set cell [devcell $type $w $l]
-    if {[string match n* $type]} {
-        set oy [expr {$y + 0.155}]
-        set gy [expr {$y + $w / 2.0 + 0.275}]
+proc device {type w l x y {outer 0}} {
+    set n [string match n* $type]
+    set top [expr {$n != $outer}]
+    set cell [devcell $type $w $l $top]
+    set shift [expr {$n ? 0.155 : 0.18}]
+    set reach [expr {$n ? 0.275 : 0.32}]
+    if {$top} {
+        set oy [expr {$y + $shift}]
+        set gy [expr {$y + $w / 2.0 + $reach}]
     } else {
-        set oy [expr {$y - 0.18}]
-        set gy [expr {$y - $w / 2.0 - 0.32}]
+        set oy [expr {$y - $shift}]
+        set gy [expr {$y - $w / 2.0 - $reach}]
     }
     box values 0 0 0 0
     getcell $cell child 0 0 parent [g $x] [g $oy]
@@ -63,23 +67,36 @@ proc ntap {x1 x2 y} {
 }
 
 # ROW OF DEVICE COLUMNS
-# A column is {N P}, each {type W L gate source drain} or {}. Nets reach three channels of
+# A column is {N P}, each {type W L gate source drain} or {}, and an empty column may give the
+# gate length whose pitch it keeps. Nets reach three channels of
 # horizontal met2 tracks: below the N devices (bot), between the gates (mid), above the P
 # devices (top); tracks lists channel, net and track number. Tracks in span run the whole
 # width, so that rows placed side by side share them. A riser is {net x ends}: a met3 column
 # through the net's tracks, carried to the row's bottom or top edge, or tied to VSS or the rail.
-proc row {name rail frame width cols tracks span risers} {
+proc row {name rail frame width cols tracks span risers {outer 0}} {
     load $name
     lassign $frame nb nm nt hn hp
     set pitch 0.56
-    set ybot [expr {0.9}]
-    set ynb [expr {$ybot + $pitch * $nb}]
-    set ynt [expr {$ynb + $hn}]
-    set ymid [expr {$ynt + 0.75}]
-    set ypb [expr {$ymid + $pitch * $nm + 0.3}]
-    set ypt [expr {$ypb + $hp}]
-    set ytop [expr {$ypt + 0.5}]
-    set yr [expr {$ytop + $pitch * $nt + 0.25}]
+    set ybot 0.9
+    if {$outer} {
+        set ynb [expr {$ybot + $pitch * ($nb - 1) + 0.75}]
+        set ynt [expr {$ynb + $hn}]
+        set ymid [expr {$ynt + 0.5}]
+        set ypb [expr {$ymid + $pitch * ($nm - 1) + 0.5}]
+        set ypt [expr {$ypb + $hp}]
+        set ytop [expr {$ypt + 0.8}]
+        set yr [expr {$ytop + $pitch * ($nt - 1) + 0.45}]
+        set ywell [expr {$ynt + 0.45}]
+    } else {
+        set ynb [expr {$ybot + $pitch * $nb}]
+        set ynt [expr {$ynb + $hn}]
+        set ymid [expr {$ynt + 0.75}]
+        set ypb [expr {$ymid + $pitch * $nm + 0.3}]
+        set ypt [expr {$ypb + $hp}]
+        set ytop [expr {$ypt + 0.5}]
+        set yr [expr {$ytop + $pitch * $nt + 0.25}]
+        set ywell [expr {$ypb - 0.8}]
+    }
     set height [expr {$yr + 0.48}]
     set base [dict create bot $ybot mid $ymid top $ytop]
     set ytrack [dict create]
@@ -90,9 +107,9 @@ proc row {name rail frame width cols tracks span risers} {
     set x 0.3
     set drops [dict create]
     foreach col $cols {
-        lassign $col n p
-        set l 0
-        if {$n ne ""} {set l [lindex $n 2]}
+        lassign $col n p l
+        if {$l eq ""} {set l 0}
+        if {$n ne ""} {set l [expr {max($l, [lindex $n 2])}]}
         if {$p ne ""} {set l [expr {max($l, [lindex $p 2])}]}
         set xc [expr {$x + ($l + 1.0) / 2.0}]
         set x [expr {$x + $l + 1.0}]
@@ -100,16 +117,27 @@ proc row {name rail frame width cols tracks span risers} {
             if {$dev eq ""} continue
             lassign $dev type w l gate s d
             set off [expr {$l / 2.0 + 0.145}]
+            # edge faces the source and drain channel, back faces the rail
             if {$side eq "n"} {
-                set gy [device $type $w $l $xc [expr {$ynb + $w / 2.0}]]
-                set edge $ynb; set supply VSS; set ysupply 0.24; set channel bot
+                set supply VSS; set ysupply 0.24
+                if {$outer} {
+                    set edge $ynt; set back [expr {$ynt - $w}]; set channel mid; set gchannel bot
+                } else {
+                    set edge $ynb; set back $ynb; set channel bot; set gchannel mid
+                }
             } else {
-                set gy [device $type $w $l $xc [expr {$ypt - $w / 2.0}]]
-                set edge $ypt; set supply $rail; set ysupply [expr {$yr + 0.24}]; set channel top
+                set supply $rail; set ysupply [expr {$yr + 0.24}]
+                if {$outer} {
+                    set edge $ypb; set back [expr {$ypb + $w}]; set channel mid; set gchannel top
+                } else {
+                    set edge $ypt; set back $ypt; set channel top; set gchannel mid
+                }
             }
+            set yc [expr {($edge + $back) / 2.0 + ($edge == $back ? ($side eq "n" ? $w : -$w) / 2.0 : 0)}]
+            set gy [device $type $w $l $xc $yc $outer]
             foreach net [list $s $d] sx [list [expr {$xc - $off}] [expr {$xc + $off}]] {
                 if {$net eq $supply} {
-                    rect m1 [expr {$sx - 0.115}] $edge [expr {$sx + 0.115}] $ysupply
+                    rect m1 [expr {$sx - 0.115}] $back [expr {$sx + 0.115}] $ysupply
                 } else {
                     set ty [dict get $ytrack $channel $net]
                     rect m1 [expr {$sx - 0.115}] $edge [expr {$sx + 0.115}] $ty
@@ -117,10 +145,10 @@ proc row {name rail frame width cols tracks span risers} {
                     dict lappend drops "$channel $net" $sx
                 }
             }
-            set ty [dict get $ytrack mid $gate]
+            set ty [dict get $ytrack $gchannel $gate]
             rect m1 [expr {$xc - 0.115}] $gy [expr {$xc + 0.115}] $ty
             via1 $xc $ty
-            dict lappend drops "mid $gate" $xc
+            dict lappend drops "$gchannel $gate" $xc
         }
     }
     set width [expr {max($width, $x + 0.3)}]
@@ -146,8 +174,9 @@ proc row {name rail frame width cols tracks span risers} {
             }
         }
         set ylo [tcl::mathfunc::min {*}$ys]; set yhi [tcl::mathfunc::max {*}$ys]
-        if {$ylo > 0} {set ylo [expr {$ylo - 0.19}]}
-        if {$yhi < $height} {set yhi [expr {$yhi + 0.19}]}
+        set reach [expr {$ylo == $yhi ? 0.4 : 0.19}]
+        if {$ylo > 0} {set ylo [expr {$ylo - $reach}]}
+        if {$yhi < $height} {set yhi [expr {$yhi + $reach}]}
         rect m3 [expr {$rx - 0.15}] $ylo [expr {$rx + 0.15}] $yhi
     }
 
@@ -169,13 +198,14 @@ proc row {name rail frame width cols tracks span risers} {
     rect m1 0 $yr $width $height
     ptap 0.3 [expr {$width - 0.3}] 0.24
     ntap 0.3 [expr {$width - 0.3}] [expr {$yr + 0.24}]
-    rect nwell -0.2 [expr {$ypb - 0.8}] [expr {$width + 0.2}] [expr {$height + 0.25}]
+    rect nwell -0.2 $ywell [expr {$width + 0.2}] [expr {$height + 0.25}]
     return [list $width $height $ytrack $risers]
 }
 
 # LEAF ROWS
 set slice 28.0
 set node_x 27.4
+set tap_x 15.285
 set drive_frame {4 10 4 1.7 6}
 set band_units {1 {1 1.47} 2 {2 0.79} 3 {2 0.87} 4 {2 0.93} 5 {2 1.0} 6 {2 1.09} 7 {2 1.17} 8 {2 1.25}
     9 {2 1.35} 10 {2 1.45} 11 {3 1.04} 12 {3 1.13} 13 {3 1.22} 14 {3 1.32} 15 {3 1.41}}
@@ -185,21 +215,22 @@ proc inv {n p gate out {nrail VSS} {prail VLOC}} {
     list [list nfet_01v8 {*}$n $gate $nrail $out] [list pfet_01v8 {*}$p $gate $prail $out]
 }
 
+# The band's gates leave through the outer channels, so one track in the middle collects the node.
 proc band_row {name units} {
     global band_units slice node_x
     set cols {}
-    set tracks {bot NODE 0 top NODE 0}
+    set tracks {mid NODE 0}
     set span {}
-    set count [llength $units]
     foreach j $units index [lsearch -all $units *] {
         lassign [dict get $band_units $j] nf l
         for {set f 0} {$f < $nf} {incr f} {
             lappend cols [list [list nfet_01v8 0.42 $l G$j NODE NODE] [list pfet_01v8 0.42 $l GB$j NODE NODE]]
         }
-        lappend tracks mid G$j $index mid GB$j [expr {$count + $index}]
-        lappend span "mid G$j" "mid GB$j"
+        lappend tracks bot G$j $index top GB$j $index
+        lappend span "bot G$j" "top GB$j"
     }
-    row $name VLOC [list 1 [expr {2 * $count}] 1 0.42 0.42] $slice $cols $tracks $span [list [list NODE $node_x {}]]
+    set count [llength $units]
+    row $name VLOC [list $count 1 $count 0.42 0.42] $slice $cols $tracks $span [list [list NODE $node_x {}]] 1
 }
 
 # Columns of a mux with the wide devices split into fingers of at most 6 um (P) and 1.7 um (N).
@@ -218,11 +249,12 @@ proc mux_columns {} {
 }
 
 # Driver row of a slice: the node's driver, the coupling inverter into it and the tap's first stage.
+# Every kind ends with the tap in the thirteenth column, so the tap's riser is at the same place.
 proc drive_row {name kind {tied 0}} {
-    global drive_frame slice node_x
+    global drive_frame slice node_x tap_x
     set stage {{1.7 0.18} {6 0.18}}
     set couple {{0.42 0.18} {1.5 0.18}}
-    set x 15.7
+    set x 16.0
     set risers {}
     switch $kind {
         mux {
@@ -231,7 +263,6 @@ proc drive_row {name kind {tied 0}} {
             set tracks {mid E0 0 mid HD 1 mid D0 2 mid E0B 3 mid D1 4 mid E1 5 mid E1B 6 mid HUB 7
                 mid CIN 8 mid OUT 9 bot n0 0 bot n1 1 bot OUT 2 bot TM 3 top p0 0 top p1 1 top OUT 2 top TM 3}
             set inputs {D0 D1 E0 E0B E1 E1B HUB HD CIN}
-            set x 16.0
         }
         stage {
             set cols [list [inv {*}$stage IN OUT] [inv {*}$couple CIN OUT] [inv {*}$stage OUT TM]]
@@ -243,7 +274,7 @@ proc drive_row {name kind {tied 0}} {
                 [inv {*}$stage OUT TM]]
             set tracks {mid ra1 0 mid REF 1 mid OUT 2 bot rsd 1 bot OUT 2 bot TM 3 top rsd 1 top OUT 2 top TM 3}
             set inputs {ra1 REF}
-            lappend risers [list rsd 14.2 {}]
+            lappend risers [list rsd 6.2 {}]
         }
         ra {
             set cols [list [inv {*}$stage REF ra0] [inv {*}$stage ra0 OUT] [inv {*}$couple OUT rk1] \
@@ -251,9 +282,10 @@ proc drive_row {name kind {tied 0}} {
             set tracks {mid REF 0 mid ra0 1 mid OUT 2 bot ra0 0 bot rk1 1 bot OUT 2 bot TM 3
                 top ra0 0 top rk1 1 top OUT 2 top TM 3}
             set inputs {REF}
-            lappend risers [list ra0 13.4 {}] [list rk1 14.2 {}]
+            lappend risers [list ra0 5.0 {}] [list rk1 6.2 {}]
         }
     }
+    set cols [concat [lrepeat [expr {13 - [llength $cols]}] {{} {} 0.18}] $cols]
     foreach net $inputs {
         set ends top
         if {$tied && $net eq "D1"} {set ends rail}
@@ -261,13 +293,13 @@ proc drive_row {name kind {tied 0}} {
         lappend risers [list $net $x $ends]
         set x [expr {$x + 0.75}]
     }
-    lappend risers [list TM 25.5 top] [list OUT $node_x {bottom top}]
+    lappend risers [list TM $tap_x bottom] [list OUT $node_x {bottom top}]
     row $name VLOC $drive_frame $slice $cols $tracks {} $risers
 }
 
 # Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2.
 proc tap_row {name load} {
-    global slice
+    global slice tap_x
     set cols [list [inv {1 0.15} {2 0.15} TM OUT VSS VDD]]
     set tracks {mid TM 0 bot OUT 0 top OUT 0}
     if {$load} {
@@ -275,7 +307,7 @@ proc tap_row {name load} {
         lappend tracks mid OUT 1
     }
     row $name VDD {1 2 1 1 2} $slice $cols $tracks {} \
-        [list [list OUT 3.0 top] [list TM 25.5 bottom]]
+        [list [list OUT 3.0 top] [list TM $tap_x bottom]]
 }
 
 # LOGIC ROWS
@@ -420,113 +452,176 @@ set size(control) [control]
 set size(header) [header]
 load ccro
 
-# floorplan, bottom up
+# Rows stack outwards from the bus channel: drivers next to it, then the band, then the taps.
+# The slices fold around the channel in coupling order, ra1 to A1 below from left to right,
+# B1 to C2 above from right to left, and the REF stage's slices are mirrored so its stages sit
+# next to A0's mux.
+set lower {ra1 drive_ra {REF REF} tap rp1 1
+    RS drive_rs {ra1 ra1 REF REF} tap PREF 1
+    A0 drive_mux {D0 A2 D1 RS E0 E0 E0B E0B E1 E1 E1B E1B HUB HUB1 HD HD1 CIN C2} tap PA0 0
+    B0 drive_mux_tied {D0 B2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB2 HD HD2 CIN A0} tap PB0 0
+    C0 drive_mux_tied {D0 C2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB1 HD HD1 CIN B0} tap PC0 0
+    A1 drive_stage {IN A0 CIN C0} tap PA1 0}
+set upper {C2 drive_stage {IN C1 CIN B2} tap PC2 0
+    B2 drive_stage {IN B1 CIN A2} tap PB2 0
+    A2 drive_stage {IN A1 CIN C1} tap_load PA2 0
+    C1 drive_stage {IN C0 CIN B1} tap PC1 0
+    B1 drive_stage {IN B0 CIN A1} tap PB1 0}
+set right [expr {[llength $lower] / 6 * $slice}]
 set gap 1.2
+
+# vertical plan
 set y 0
-foreach row {band_c band_b band_a drive} {
-    set ybase($row) $y
-    set h [lindex $size([expr {$row eq "drive" ? "drive_mux" : $row}]) 1]
-    set y [expr {$y + $h + $gap}]
+foreach rail {VSS VLOC VDD} {set yrail(low,$rail) [expr {$y + 1.5}]; set y [expr {$y + 3.5}]}
+set y [expr {$y + 0.5}]
+foreach row {tap band_c band_b band_a drive} {
+    set ybase(low,$row) $y
+    set y [expr {$y + [lindex $size([expr {$row eq "drive" ? "drive_mux" : $row}]) 1] + $gap}]
 }
-set buses {A0 B0 C0 A1 B1 C1 A2 B2 C2 RS ra1 REF E0 E0B E1 E1B EN ENB HUB1 HD1 HUB2 HD2}
-set ybus0 [expr {$y + 0.5}]
-foreach bus $buses index [lsearch -all $buses *] {set ybus($bus) [expr {$ybus0 + $index}]}
-set ybase(tap) [expr {$ybus0 + [llength $buses] + 0.5}]
-set y [expr {$ybase(tap) + [lindex $size(tap) 1] + 1.5}]
-foreach rail {VSS VLOC VDD} {set yrail($rail) [expr {$y + 1.5}]; set y [expr {$y + 3.5}]}
+# Node buses sit 2 um apart and 3 um from their static neighbours (controls below, RS above).
+set controls {REF ra1 E0 E0B E1 E1B EN ENB HUB1 HD1 HUB2 HD2}
+set nodes {A0 B0 C0 A1 B1 C1 A2 B2 C2 RS}
+set ybus_low [expr {$y - $gap + 1.0}]
+set y [expr {$ybus_low + 0.5}]
+foreach bus $controls {set ybus($bus) $y; set y [expr {$y + 1.0}]}
+set y [expr {$y + 2.0}]
+foreach bus $nodes {
+    set ybus($bus) $y
+    set y [expr {$y + ($bus eq "C2" ? 3.0 : 2.0)}]
+}
+set ybus_high [expr {$y - 1.0}]
+set y [expr {$ybus_high + 1.0}]
+foreach row {drive band_a band_b band_c tap} {
+    set ybase(high,$row) $y
+    set y [expr {$y + [lindex $size([expr {$row eq "drive" ? "drive_mux" : $row}]) 1] + $gap}]
+}
+foreach rail {VSS VLOC VDD} {set yrail(high,$rail) [expr {$y + 1.5}]; set y [expr {$y + 3.5}]}
 set ybase(header) [expr {$y + 0.5}]
 set left -88.0
 
-# slices in coupling order, the REF stage beside A0
-set slices {
-    ra1 drive_ra {REF REF} tap rp1
-    RS drive_rs {ra1 ra1 REF REF} tap PREF
-    A0 drive_mux {D0 A2 D1 RS E0 E0 E0B E0B E1 E1 E1B E1B HUB HUB1 HD HD1 CIN C2} tap PA0
-    B0 drive_mux_tied {D0 B2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB2 HD HD2 CIN A0} tap PB0
-    C0 drive_mux_tied {D0 C2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB1 HD HD1 CIN B0} tap PC0
-    A1 drive_stage {IN A0 CIN C0} tap PA1
-    B1 drive_stage {IN B0 CIN A1} tap PB1
-    C1 drive_stage {IN C0 CIN B1} tap PC1
-    A2 drive_stage {IN A1 CIN C1} tap_load PA2
-    B2 drive_stage {IN B1 CIN A2} tap PB2
-    C2 drive_stage {IN C1 CIN B2} tap PC2
-}
-set count [expr {[llength $slices] / 5}]
-set right [expr {$count * $slice}]
-set ynodes [expr {$ybus(RS) + 0.21}]
-
-# The REF stage's two slices are mirrored, so its stages sit next to A0's mux.
-proc sx {rx} {
-    upvar xs xs mirror mirror
-    global slice
+# Local to global coordinates of the current slice: x mirrored for the REF stage, y flipped below
+# the channel for the taps and above it for everything else.
+proc gx {rx} {
+    upvar #0 xs xs mirror mirror slice slice
     expr {$mirror ? $xs + $slice - $rx : $xs + $rx}
 }
 
-set xs 0
-foreach {node drive inputs tap out} $slices {
-    set mirror [expr {$node in {ra1 RS}}]
-    set orient [expr {$mirror ? "h" : "0"}]
-    set x0 [expr {$mirror ? $xs + $slice : $xs}]
-    foreach row {band_c band_b band_a} {place $row $x0 $ybase($row) $orient}
-    place $drive $x0 $ybase(drive) $orient
-    place $tap $x0 $ybase(tap) $orient
-    set dtop [expr {$ybase(drive) + [lindex $size($drive) 1]}]
-
-    # Every riser onto a node bus runs to the last node bus, so the nine node wires stay equal.
-    set xn [sx $node_x]
-    vline m3 $xn [expr {$ybase(band_c) + 0.7}] [expr {$node eq "ra1" ? $ybus(ra1) + 0.21 : $ynodes}]
-    via3 $xn $ybus($node)
-
-    foreach riser [lindex $size($drive) 3] {
-        lassign $riser net rx ends
-        set x [sx $rx]
-        if {$net eq "TM"} {
-            vline m3 $x $dtop $ybase(tap)
-        } elseif {[dict exists $inputs $net]} {
-            set bus [dict get $inputs $net]
-            if {$bus eq "VDD"} {
-                set ytap [expr {$ybase(tap) + [lindex $size($tap) 1] - 0.24}]
-                vline m3 $x $dtop $ytap
-                via12 $x $ytap
-            } elseif {$bus ne "-"} {
-                set ybus_top [expr {$ybus($bus) < $ybus(ra1) ? $ynodes : $ybus($bus) + 0.21}]
-                vline m3 $x $dtop $ybus_top
-                via3 $x $ybus($bus)
-            }
-        }
-    }
-    set ttop [expr {$ybase(tap) + [lindex $size($tap) 1]}]
-    if {$out ne "rp1"} {pin m3 [sx 3.0] [expr {$ttop - 0.2}] $out}
-
-    # supply straps through the slice
-    vline m3 [sx 0.6] 0 [expr {$yrail(VSS) + 1.0}]
-    vline m3 [sx 1.3] 0 [expr {$yrail(VLOC) + 1.0}]
-    vline m3 [sx 2.0] $ybase(tap) [expr {$yrail(VDD) + 1.0}]
-    foreach row {band_c band_b band_a drive} {
-        set h [lindex $size([expr {$row eq "drive" ? $drive : $row}]) 1]
-        via12 [sx 0.6] [expr {$ybase($row) + 0.24}]
-        via12 [sx 1.3] [expr {$ybase($row) + $h - 0.24}]
-    }
-    via12 [sx 0.6] [expr {$ybase(tap) + 0.24}]
-    via12 [sx 2.0] [expr {$ttop - 0.24}]
-    via3 [sx 0.6] $yrail(VSS)
-    via3 [sx 1.3] $yrail(VLOC)
-    via3 [sx 2.0] $yrail(VDD)
-    set xs [expr {$xs + $slice}]
+proc gy {row cell ry} {
+    upvar #0 side side ybase ybase size size
+    set h [lindex $size($cell) 1]
+    set flip [expr {($side eq "low") == ($row eq "tap")}]
+    expr {$flip ? $ybase($side,$row) + $h - $ry : $ybase($side,$row) + $ry}
 }
 
+proc place_row {row cell} {
+    global side ybase size xs mirror slice
+    set h [lindex $size($cell) 1]
+    set flip [expr {($side eq "low") == ($row eq "tap")}]
+    set orient [lindex {0 h v 180} [expr {$mirror + 2 * $flip}]]
+    set x [expr {$mirror ? $xs + $slice : $xs}]
+    set y [expr {$flip ? $ybase($side,$row) + $h : $ybase($side,$row)}]
+    place $cell $x $y $orient
+}
+
+# The upper slices are shifted, so none of their risers meets one from below in the channel.
+set shift(low) 0
+set shift(high) 8.0
+foreach side {low high} slices [list $lower $upper] {
+    set xs $shift($side)
+    set toward [expr {$side eq "low" ? $ybus_high : $ybus_low}]
+    foreach {node drive inputs tap out mirror} $slices {
+        foreach row {band_c band_b band_a} {place_row $row $row}
+        place_row drive $drive
+        place_row tap $tap
+        set dedge [gy drive $drive [lindex $size($drive) 1]]
+
+        # Every riser onto a node bus crosses the whole channel, so the nine node wires stay equal.
+        set xn [gx $node_x]
+        set yfar [gy band_c band_c [expr {[dict get [lindex $size(band_c) 2] mid NODE] + ($side eq "low" ? -0.19 : 0.19)}]]
+        vline m3 $xn [expr {min($yfar, $toward)}] [expr {max($yfar, $toward)}]
+        via3 $xn $ybus($node)
+
+        foreach riser [lindex $size($drive) 3] {
+            lassign $riser net rx ends
+            set x [gx $rx]
+            if {$net eq "TM"} {
+                set ytap [gy tap $tap [lindex $size($tap) 1]]
+                vline m3 $x [expr {min([gy drive $drive 0], $ytap)}] [expr {max([gy drive $drive 0], $ytap)}]
+            } elseif {[dict exists $inputs $net]} {
+                set bus [dict get $inputs $net]
+                if {$bus eq "VDD"} {
+                    set ytap [gy tap $tap [expr {[lindex $size($tap) 1] - 0.24}]]
+                    vline m3 $x [expr {min($dedge, $ytap)}] [expr {max($dedge, $ytap)}]
+                    via12 $x $ytap
+                } elseif {$bus ne "-"} {
+                    set y [expr {$bus in $nodes ? $toward : $ybus($bus) + ($side eq "low" ? 0.21 : -0.21)}]
+                    vline m3 $x [expr {min($dedge, $y)}] [expr {max($dedge, $y)}]
+                    via3 $x $ybus($bus)
+                }
+            }
+        }
+        if {$out ne "rp1"} {pin m3 [gx 3.0] [gy tap $tap [expr {[lindex $size($tap) 1] - 0.2}]] $out}
+
+        # supply straps through the slice, to the wide rails on its own side
+        foreach net {VSS VLOC VDD} rx {0.6 1.3 2.0} {
+            set x [gx $rx]
+            set y0 [expr {$side eq "low" ? $yrail(low,$net) - 0.21 : $yrail(high,$net) + 0.21}]
+            set y1 [expr {$net eq "VDD" ? [gy tap $tap 0] : $dedge}]
+            vline m3 $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]
+            via3 $x $yrail($side,$net)
+        }
+        foreach row {band_c band_b band_a drive} cell [list band_c band_b band_a $drive] {
+            via12 [gx 0.6] [gy $row $cell 0.24]
+            via12 [gx 1.3] [gy $row $cell [expr {[lindex $size($cell) 1] - 0.24}]]
+        }
+        via12 [gx 0.6] [gy tap $tap 0.24]
+        via12 [gx 2.0] [gy tap $tap [expr {[lindex $size($tap) 1] - 0.24}]]
+        set xs [expr {$xs + $slice}]
+    }
+}
+set mirror 0
+
 # node buses run the full width, so the nine node wires are equally long
-foreach bus {A0 B0 C0 A1 B1 C1 A2 B2 C2 RS ra1 REF} {hline m4 $ybus($bus) 0 $right}
+foreach bus [concat $nodes {ra1 REF}] {hline m4 $ybus($bus) 0 $right}
 foreach bus {RS A0 A2} {pin m4 [expr {$right - 1.0}] $ybus($bus) $bus 0}
 pin m4 0.5 $ybus(REF) REF
 
-# wide rails
-foreach rail {VSS VLOC VDD} {
-    rect m4 [expr {$left - 3.0}] [expr {$yrail($rail) - 1.5}] $right [expr {$yrail($rail) + 1.5}]
-    pin m4 [expr {$right - 1.0}] $yrail($rail) $rail
+# wide rails on both sides, joined past the last slice
+set xjoin [expr {$right + 0.8}]
+foreach rail {VSS VLOC VDD} index {0 1 2} {
+    set x [expr {$xjoin + 0.7 * $index}]
+    foreach side {low high} {
+        rect m4 [expr {$left - 3.0}] [expr {$yrail($side,$rail) - 1.5}] [expr {$right + 3.0}] [expr {$yrail($side,$rail) + 1.5}]
+        via3 $x $yrail($side,$rail)
+    }
+    vline m3 $x [expr {$yrail(low,$rail) - 0.21}] [expr {$yrail(high,$rail) + 0.21}]
+    pin m4 [expr {$right - 1.0}] $yrail(high,$rail) $rail
 }
 
-# control, decoder and their straps on the left
+# control right of the slices, its rails tied to the joining straps
+set ybase(control) $ybase(low,drive)
+set xcontrol [expr {$right + 4.0}]
+place control $xcontrol $ybase(control)
+set ctop [expr {$ybase(control) + [lindex $size(control) 1]}]
+foreach y [list [expr {$ybase(control) + 0.24}] [expr {$ctop - 0.24}]] net {VSS VDD} {
+    rect m1 [expr {$xjoin - 0.3}] [expr {$y - 0.24}] $xcontrol [expr {$y + 0.24}]
+    via12 [expr {$xjoin + ($net eq "VSS" ? 0 : 1.4)}] $y
+}
+foreach riser [lindex $size(control) 3] {
+    lassign $riser net rx ends
+    set x [expr {$xcontrol + $rx}]
+    if {$ends eq "top"} {
+        vline m3 $x $ctop [expr {$ybus($net) + 0.21}]
+        via3 $x $ybus($net)
+    } elseif {$ends eq "bottom"} {
+        pin m3 $x [expr {$ybase(control) + 0.2}] $net
+    }
+}
+foreach bus {E0 E0B E1 E1B EN ENB HUB1 HD1 HUB2 HD2} {
+    hline m4 $ybus($bus) [expr {2 * $slice}] [expr {$xcontrol + [lindex $size(control) 0]}]
+}
+
+# decoder below the band rows on the left, its rails strapped to the lower wide rails
 proc strap_rows {rows} {
     global left ybase size xbase
     foreach {cell rail} $rows {
@@ -539,50 +634,47 @@ proc strap_rows {rows} {
     }
 }
 
-set ybase(control) $ybase(drive)
 set ybase(decoder_drive) [expr {-[lindex $size(decoder_drive) 1] - 3.0}]
 set ybase(decoder_logic) [expr {$ybase(decoder_drive) - 14.0 - [lindex $size(decoder_logic) 1]}]
+
 # The drivers' inputs sit right of every decoder output, so the met4 jogs between them never cross.
 set first 1e9
 foreach riser [lindex $size(decoder_drive) 3] {
     if {[lindex $riser 2] eq "bottom"} {set first [expr {min($first, [lindex $riser 1])}]}
 }
-array set xbase [list control $left decoder_logic $left decoder_drive [expr {-$first}]]
-foreach cell {control decoder_drive decoder_logic} {place $cell $xbase($cell) $ybase($cell)}
-strap_rows {control VDD decoder_drive VLOC decoder_logic VDD}
+array set xbase [list decoder_logic $left decoder_drive [expr {-$first}]]
+foreach cell {decoder_drive decoder_logic} {place $cell $xbase($cell) $ybase($cell)}
+strap_rows {decoder_drive VLOC decoder_logic VDD}
 foreach rail {VSS VLOC VDD} x {2.0 1.3 0.6} {
-    vline m3 [expr {$left - $x}] $ybase(decoder_logic) [expr {$yrail($rail) + 1.0}]
-    via3 [expr {$left - $x}] $yrail($rail)
+    vline m3 [expr {$left - $x}] $ybase(decoder_logic) [expr {$yrail(low,$rail) + 0.21}]
+    via3 [expr {$left - $x}] $yrail(low,$rail)
 }
 
-set ctop [expr {$ybase(control) + [lindex $size(control) 1]}]
-foreach riser [lindex $size(control) 3] {
-    lassign $riser net rx ends
-    set x [expr {$left + $rx}]
-    if {$ends eq "top"} {
-        vline m3 $x $ctop [expr {$ybus($net) + 0.21}]
-        via3 $x $ybus($net)
-    } elseif {$ends eq "bottom"} {
-        pin m3 $x [expr {$ybase(control) + 0.2}] $net
-    }
-}
-foreach bus {E0 E0B E1 E1B EN ENB HUB1 HD1 HUB2 HD2} {hline m4 $ybus($bus) $left [expr {5 * $slice}]}
-
-# band lines: decoder drivers up to the band tracks, which are carried out to their risers
+# band lines: decoder drivers up to the band tracks on both sides, carried out to their risers
 set dtop [expr {$ybase(decoder_drive) + [lindex $size(decoder_drive) 1]}]
 set ytracks [dict create]
-foreach {row units} $band_rows {
-    dict for {net y} [dict get [lindex $size($row) 2] mid] {dict set ytracks $net [expr {$ybase($row) + $y}]}
+foreach side {low high} {
+    foreach {row units} $band_rows {
+        foreach channel {bot top} {
+            dict for {net y} [dict get [lindex $size($row) 2] $channel] {
+                dict lappend ytracks $net [list [gy $row $row $y] [expr {$shift($side) + 0.5}]]
+            }
+        }
+    }
 }
 set drive_x [dict create]
 foreach riser [lindex $size(decoder_drive) 3] {
     lassign $riser net rx ends
     set x [expr {$xbase(decoder_drive) + $rx}]
     if {$ends eq "top"} {
-        set y [dict get $ytracks $net]
-        vline m3 $x $dtop [expr {$y + 0.19}]
-        via2 $x $y
-        rect m2 [expr {$x - 0.19}] [expr {$y - 0.115}] 0.5 [expr {$y + 0.115}]
+        set ytop $dtop
+        foreach track [dict get $ytracks $net] {
+            lassign $track y xend
+            via2 $x $y
+            rect m2 [expr {$x - 0.19}] [expr {$y - 0.115}] $xend [expr {$y + 0.115}]
+            set ytop [expr {max($ytop, $y + 0.19)}]
+        }
+        vline m3 $x $dtop $ytop
     } elseif {$ends eq "bottom"} {
         dict set drive_x $net $x
     }
@@ -608,20 +700,20 @@ foreach riser [lindex $size(decoder_logic) 3] {
     }
 }
 
-# header over the rails
+# header over the upper rails
 place header 0 $ybase(header)
 set htop [expr {$ybase(header) + [lindex $size(header) 1]}]
-vline m3 0.6 [expr {$yrail(VSS) - 0.21}] [expr {$ybase(header) + 0.5}]
-via3 0.6 $yrail(VSS)
+vline m3 0.6 [expr {$yrail(high,VSS) - 0.21}] [expr {$ybase(header) + 0.5}]
+via3 0.6 $yrail(high,VSS)
 via12 0.6 [expr {$ybase(header) + 0.24}]
-vline m3 2.0 [expr {$yrail(VDD) - 0.21}] [expr {$htop - 0.05}]
-via3 2.0 $yrail(VDD)
+vline m3 2.0 [expr {$yrail(high,VDD) - 0.21}] [expr {$htop - 0.05}]
+via3 2.0 $yrail(high,VDD)
 via12 2.0 [expr {$htop - 0.24}]
 foreach riser [lindex $size(header) 3] {
     lassign $riser net rx ends
     if {$net eq "VLOC"} {
-        vline m3 $rx [expr {$yrail(VLOC) - 0.21}] $ybase(header)
-        via3 $rx $yrail(VLOC)
+        vline m3 $rx [expr {$yrail(high,VLOC) - 0.21}] $ybase(header)
+        via3 $rx $yrail(high,VLOC)
     } else {
         pin m3 $rx [expr {$ybase(header) + 0.2}] $net
     }
@@ -637,6 +729,6 @@ drc on
 drc check
 drc catchup
 puts "drc [drc list count total]"
-foreach {why places} [drc listall why] {puts "  $why: [llength $places] $places"}
+foreach {why places} [drc listall why] {puts "  $why: [llength $places] [lrange $places 0 3]"}
 gds write ccro.gds
 quit -noprompt
