@@ -46,11 +46,17 @@ build/layout/ccro.gds: layout/ccro.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/ccro.tcl < /dev/null > magic.log 2>&1
 	grep -q '^drc 0$$' build/layout/magic.log || { grep -A20 '^drc ' build/layout/magic.log; exit 1; }
 
+# A picture of the drawn cell for the notes, by KLayout's Python module.
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/ccro.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ccro.gds doc/plots/ccro_layout.png
+
 # LVS refuses the ideal wire estimates of the schematic, so the drawn CCRO is compared without them.
 build/netlists/ccro_drawn.spice: build/netlists/ccro.spice
 	grep -v '^Cw' $< > $@
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 # SET-UP AND TESTS
 PIP_PACKAGES := numpy scipy pytest matplotlib cocotb

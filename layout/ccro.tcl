@@ -16,7 +16,6 @@ proc via1 {x y} {square m1 $x $y 0.18; square m2 $x $y 0.18; square via1 $x $y 0
 proc via2 {x y} {square m2 $x $y 0.19; square m3 $x $y 0.19; square via2 $x $y 0.14}
 proc via3 {x y} {square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16}
 proc via12 {x y} {via1 $x $y; via2 $x $y}
-proc via123 {x y} {via1 $x $y; via2 $x $y; via3 $x $y}
 
 # The gate contact is on one side only: top for N and bottom for P, or the reverse when the
 # gates leave through the outer channels.
@@ -33,7 +32,8 @@ proc devcell {type w l top} {
     return [dict get $devcache $key]
 }
 
-# Place a device by the centre of its diffusion; return the gate pad centre.
+# Place a device by the centre of its diffusion; return the gate pad centre. The generator
+# draws the diffusion off its origin, away from the gate contact, by 0.155 um (N) or 0.18 um (P).
 proc device {type w l x y {outer 0}} {
     set n [string match n* $type]
     set top [expr {$n != $outer}]
@@ -68,11 +68,12 @@ proc ntap {x1 x2 y} {
 
 # ROW OF DEVICE COLUMNS
 # A column is {N P}, each {type W L gate source drain} or {}, and an empty column may give the
-# gate length whose pitch it keeps. Nets reach three channels of
-# horizontal met2 tracks: below the N devices (bot), between the gates (mid), above the P
-# devices (top); tracks lists channel, net and track number. Tracks in span run the whole
-# width, so that rows placed side by side share them. A riser is {net x ends}: a met3 column
-# through the net's tracks, carried to the row's bottom or top edge, or tied to VSS or the rail.
+# gate length whose pitch it keeps. Nets run on horizontal met2 tracks in three channels: below
+# the N devices (bot), between them and the P devices (mid), above the P devices (top). Gates
+# use the mid channel and sources and drains the outer ones, or the reverse with outer set.
+# Tracks in span run the whole width, so that rows placed side by side share them. A riser is
+# {net x ends}: a met3 column through the net's tracks, carried to the row's bottom or top edge,
+# or tied to VSS or the rail.
 proc row {name rail frame width cols tracks span risers {outer 0}} {
     load $name
     lassign $frame nb nm nt hn hp
@@ -121,19 +122,22 @@ proc row {name rail frame width cols tracks span risers {outer 0}} {
             if {$side eq "n"} {
                 set supply VSS; set ysupply 0.24
                 if {$outer} {
-                    set edge $ynt; set back [expr {$ynt - $w}]; set channel mid; set gchannel bot
+                    set yc [expr {$ynt - $w / 2.0}]; set edge $ynt; set back [expr {$ynt - $w}]
+                    set channel mid; set gchannel bot
                 } else {
-                    set edge $ynb; set back $ynb; set channel bot; set gchannel mid
+                    set yc [expr {$ynb + $w / 2.0}]; set edge $ynb; set back $ynb
+                    set channel bot; set gchannel mid
                 }
             } else {
                 set supply $rail; set ysupply [expr {$yr + 0.24}]
                 if {$outer} {
-                    set edge $ypb; set back [expr {$ypb + $w}]; set channel mid; set gchannel top
+                    set yc [expr {$ypb + $w / 2.0}]; set edge $ypb; set back [expr {$ypb + $w}]
+                    set channel mid; set gchannel top
                 } else {
-                    set edge $ypt; set back $ypt; set channel top; set gchannel mid
+                    set yc [expr {$ypt - $w / 2.0}]; set edge $ypt; set back $ypt
+                    set channel top; set gchannel mid
                 }
             }
-            set yc [expr {($edge + $back) / 2.0 + ($edge == $back ? ($side eq "n" ? $w : -$w) / 2.0 : 0)}]
             set gy [device $type $w $l $xc $yc $outer]
             foreach net [list $s $d] sx [list [expr {$xc - $off}] [expr {$xc + $off}]] {
                 if {$net eq $supply} {
@@ -409,13 +413,16 @@ proc control {} {
 }
 
 proc header {} {
-    set cols {}
-    for {set i 0} {$i < 4} {incr i} {lappend cols [list {nfet_01v8 5 5 VLOC VSS VSS} {}]}
-    for {set i 0} {$i < 40} {incr i} {lappend cols [list {} {pfet_01v8_lvt 2 0.35 VCTRL VDD VLOC}]}
-    set x [expr {0.3 + 4 * 6.0 + 40 * 1.35}]
-    row header VDD {0 2 1 5 2} 0 $cols {mid VLOC 0 mid VCTRL 1 top VLOC 0} {} \
+    set cols [lrepeat 40 {{} {pfet_01v8_lvt 2 0.35 VCTRL VDD VLOC}}]
+    set x [expr {0.3 + 40 * 1.35}]
+    row header VDD {0 1 1 0 2} 0 $cols {mid VCTRL 0 top VLOC 0} {} \
         [list [list VLOC [expr {$x + 0.5}] bottom] [list VLOC [expr {$x + 1.5}] bottom] \
             [list VCTRL [expr {$x + 2.5}] bottom]]
+}
+
+proc decap {} {
+    row decap VLOC {0 1 0 5 0} 0 [lrepeat 4 {{nfet_01v8 5 5 VLOC VSS VSS} {}}] {mid VLOC 0} {} \
+        [list [list VLOC 6.3 rail]]
 }
 
 # TOP CELL
@@ -450,6 +457,7 @@ set size(decoder_logic) [decoder_logic]
 set size(decoder_drive) [decoder_drive]
 set size(control) [control]
 set size(header) [header]
+set size(decap) [decap]
 load ccro
 
 # Rows stack outwards from the bus channel: drivers next to it, then the band, then the taps.
@@ -698,6 +706,18 @@ foreach riser [lindex $size(decoder_logic) 3] {
     } elseif {$ends eq "bottom"} {
         pin m3 $x [expr {$ybase(decoder_logic) + 0.2}] $net
     }
+}
+
+# decoupling under the upper rails, left of the slices
+set xdecap -60.0
+set ydecap [expr {$yrail(high,VSS) - 1.5}]
+place decap $xdecap $ydecap
+set ytop [expr {$ydecap + [lindex $size(decap) 1] - 0.24}]
+foreach {net y} [list VSS [expr {$ydecap + 0.24}] VLOC $ytop] x {1.0 2.0} {
+    set x [expr {$xdecap + $x}]
+    via12 $x $y
+    vline m3 $x [expr {min($y, $yrail(high,$net)) - 0.21}] [expr {max($y, $yrail(high,$net)) + 0.21}]
+    via3 $x $yrail(high,$net)
 }
 
 # header over the upper rails
