@@ -60,6 +60,11 @@ let acc_beta = vector(4)
 let acc_power = vector(2)
 let acc_drift = vector(5)
 set scale = 1
+* A ring much slower than the schematic (the drawn one) sets ccro_scale in its configuration's start-up
+* lines, so the first group's slots hold its periods.
+if $?ccro_scale
+  set scale = $ccro_scale
+end
 set row = 0
 
 * BANDS IN GROUPS OF FOUR CODES, STARTS

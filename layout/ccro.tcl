@@ -507,8 +507,9 @@ foreach rail {VSS VLOC VDD} {set yrail(high,$rail) [expr {$y + 1.5}]; set y [exp
 set ybase(header) [expr {$y + 0.5}]
 set left -88.0
 
-# Local to global coordinates of the current slice: x mirrored for the REF stage, y flipped below
-# the channel for the taps and above it for everything else.
+# Local to global coordinates of the current slice. x is mirrored for the REF stage. y is flipped
+# for the tap rows below the channel and for every other row above it, so that the driver rows
+# face the channel and the tap rows face their wide rails.
 proc gx {rx} {
     upvar #0 xs xs mirror mirror slice slice
     expr {$mirror ? $xs + $slice - $rx : $xs + $rx}

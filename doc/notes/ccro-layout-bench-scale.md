@@ -1,0 +1,12 @@
+# ccro testbench: first slots too short for the drawn ring
+
+## What was seen
+The first ccro run on the extracted CCRO at ss (`signoff sim signoff/ccro.toml ccro --corner ss -j 1 --samples 0`, folder /work/runs/layout_ccro_ss_first) printed no figure. The B0 read in the last slot of the first group failed (`meas tran edge_time when edge_wave=8.550000e-01 rise=8 failed!`), and the post script refused the run. The run at tt (/work/runs/layout_ccro_tt_first) finished.
+
+## Cause
+The testbench sizes each group's code slots from a guessed period, which starts at 1 ns for band 0 at the fast end and is rescaled by the measured period of each group's first code. The first group therefore runs with slots for the schematic's ring. The extracted ring's band 0 period is 2.42 ns at tt and about 3.2 ns at ss (the first two rises in the ss run's log, 7.005 and 10.206 ns), so the second rise of a slot can fall in the next code's slot, and at ss the run ended before B0's rise.
+
+## Fix
+The testbench takes its first scale from the ngspice variable `ccro_scale` when it is set, and keeps 1 otherwise, so the schematic's runs are unchanged. signoff/ccro.toml sets it to 3.5 in its start-up lines, which gives the first group slots that hold the extracted ring's periods at tt and ss with room for the slowest code of the group. The later groups are rescaled from the measured periods as before.
+
+At tt, band 0 (413.28 MHz) and band 15 (193.58 MHz) of the first run come from slots that were long enough, and they agree with the rerun below. Its codes 1 to 3 at the fast end could be read across a code change, so its step and overlap figures are not used.
