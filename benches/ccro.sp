@@ -61,9 +61,11 @@ let acc_power = vector(2)
 let acc_drift = vector(5)
 set scale = 1
 * A ring much slower than the schematic (the drawn one) sets ccro_scale in its configuration's start-up
-* lines, so the first group's slots hold its periods.
+* lines. It stretches the first group's slots, which come before any measured period, and keeps their
+* time step.
+set stretch = 1
 if $?ccro_scale
-  set scale = $ccro_scale
+  set stretch = $ccro_scale
 end
 set row = 0
 
@@ -89,8 +91,8 @@ foreach side 0 1
     let margin = 1 + 0.25*($first eq 0)
     let gmin = 1.0e-9*(1 + 0.2*$side)*1.078^lowest*$scale
     let gmax = gmin*1.078^3
-    let slot = 3.2*gmax*margin
-    let t0 = 0.4e-9 + 3.5*gmax*margin
+    let slot = 3.2*gmax*margin*$stretch
+    let t0 = 0.4e-9 + 3.5*gmax*margin*$stretch
     let high = $vd*(1 - down)
     let low = $vd*down
     let td0 = t0 + slot
@@ -107,7 +109,7 @@ foreach side 0 1
     let edge_wave = v(pa0)
     let edge_level = $half
     foreach k 0 1 2 3
-      let edge_start = t0 + $k*slot + 1.2*gmax*($k gt 0)
+      let edge_start = t0 + $k*slot + 1.2*gmax*$stretch*($k gt 0)
       let edge_which = 1
       .include rise_after.inc
       let r1 = edge_time
@@ -140,6 +142,7 @@ foreach side 0 1
     let const.acc_period[$row] = r2 - r1
     let next = $row + 1
     set row = "$&next"
+    set stretch = 1
   end
 end
 alter vpat dc = 0

@@ -7,6 +7,6 @@ The first ccro run on the extracted CCRO at ss (`signoff sim signoff/ccro.toml c
 The testbench sizes each group's code slots from a guessed period, which starts at 1 ns for band 0 at the fast end and is rescaled by the measured period of each group's first code. The first group therefore runs with slots for the schematic's ring. The extracted ring's band 0 period is 2.42 ns at tt and about 3.2 ns at ss (the first two rises in the ss run's log, 7.005 and 10.206 ns), so the second rise of a slot can fall in the next code's slot, and at ss the run ended before B0's rise.
 
 ## Fix
-The testbench takes its first scale from the ngspice variable `ccro_scale` when it is set, and keeps 1 otherwise, so the schematic's runs are unchanged. signoff/ccro.toml sets it to 3.5 in its start-up lines, which gives the first group slots that hold the extracted ring's periods at tt and ss with room for the slowest code of the group. The later groups are rescaled from the measured periods as before.
+The testbench reads the ngspice variable `ccro_scale` when it is set, and keeps 1 otherwise, so the schematic's runs are unchanged. It stretches the first group's start, slots and measure starts by that factor and keeps their time step, which stays at 62.5 steps of the schematic's band 0 period. The later groups are sized from the measured periods as before. signoff/ccro.toml sets it to 3.5 in its start-up lines, which holds the slowest code of the first group at tt and ss.
 
-At tt, band 0 (413.28 MHz) and band 15 (193.58 MHz) of the first run come from slots that were long enough, and they agree with the rerun below. Its codes 1 to 3 at the fast end could be read across a code change, so its step and overlap figures are not used.
+A first try scaled the guessed period itself, and with it the time step. At tt that left 43 steps in a period of band 0, under the 50 that a frequency needs, and band 0 read 412.71 MHz against 413.28 MHz at 155 steps in the first run (runs /work/runs/layout_ccro_tt_coarse and layout_ccro_ss_coarse, kept for the record).
