@@ -39,7 +39,7 @@ build/netlists build/symbols:
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ccro.gds
+layout: build/layout/ccro.gds build/netlists/ccro_drawn.spice
 
 build/layout/ccro.gds: layout/ccro.tcl
 	rm -rf build/layout && mkdir -p build/layout
