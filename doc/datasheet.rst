@@ -274,4 +274,5 @@ fitted on the schematic at each corner).
 Area
 ----
 
-No block is drawn yet, so no area is given.
+The CCRO, with its muxes, REF stage, taps, band, decoder, header and decoupling, covers 81,493 um2 as drawn
+(layout/ccro.tcl, area from `signoff run signoff/ccro.toml`). No other block is drawn yet, so no other area is given.

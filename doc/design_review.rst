@@ -367,3 +367,11 @@ and neither fails a row.
        "Loop bench time in CI"). The fit itself is not fixed yet: a tuning run with REF running and the buffer on
        the taps.
      - Loop bench's start_vctrl_v against the fitted guess; note "Loop bench time in CI".
+   * - 36
+     - The first layout of the CCRO runs at 0.42 of its schematic (band 0 at the fast end 413 MHz at tt, 309 MHz at
+       ss on the extracted netlist), so no band reaches 600 MHz at tt. Every node wire is a 168 um bus in a channel
+       with risers across it, about 80 fF a node against the schematic's 4 fF.
+     - high
+     - Not fixed yet. Short node wires (each node's loads within its slice and its neighbours'), and the ring resized
+       for the extracted load.
+     - Row band_high_drawn (signoff/ccro.toml, ccro bench on the extracted CCRO); note "CCRO layout".

@@ -91,6 +91,16 @@ doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model benc
 time) and doc/plots/phase_noise_ss.png (model estimate by source at ss), from `signoff sim signoff/rajtxclock.toml
 model --corner C` runs of this design.
 
+## The drawn CCRO
+
+The CCRO is drawn by one Magic script, layout/ccro.tcl (`make layout`, into build/layout), with the nine node slices in
+coupling order folded around a channel of node buses (note "CCRO layout", picture doc/plots/ccro_layout.png). It
+passes the kit's DRC and LVS in `signoff run signoff/ccro.toml` and covers 81,493 um2. On its extracted netlist the
+ccro bench puts band 0 at the fast end at 413 MHz at tt and 309 MHz at ss (`signoff sim signoff/ccro.toml ccro`,
+extracted layout), 0.42 of the schematic, because every node carries about 80 fF of wire, so band_high_drawn is
+missed and the loop can't lock on the drawn ring yet. The benches of signoff/rajtxclock.toml still simulate the
+schematic CCRO (pending list).
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine with the kit in `$PDK_ROOT`:
@@ -106,9 +116,9 @@ logic-case CASE=NAME` runs one case of the logic bench alone.
 
 The project needs these tools: `signoff` (the project's sign-off command; only a run whose last line is
 `SIGNOFF PASS` is signed off), ngspice, xschem, Icarus Verilog, Yosys, Python 3.11 with numpy, scipy and cocotb, and
-the sky130A kit. CI (`.ci/run`)
-installs what it uses, builds the netlists, runs the tests, then `signoff run` on every configuration in `signoff/`,
-and prints the open items in `signoff/pending`.
+Magic and the sky130A kit. CI (`.ci/run`)
+installs what it uses, builds the netlists, runs the tests, draws the CCRO, then `signoff run` on every configuration
+in `signoff/` at the same time, and prints the open items in `signoff/pending`.
 
 ## Layout
 
@@ -116,10 +126,11 @@ and prints the open items in `signoff/pending`.
 |---|---|
 | cells/ | one xschem schematic a block, netlisted to build/netlists by `make netlists`; cells/rajtxclock is the top level |
 | benches/ | the signed-off benches (ccro, phases, pfdcp, lock run) and the serializer load; benches/dev holds block benches |
+| layout/ | the Magic script that draws the CCRO, and the script of its picture |
 | rtl/ | the SystemVerilog logic: start-up sequencer, band search, PLL and MDLL modes, trim, lock detection, registers |
 | rajtxclock/ | Python measurements, the command benches and the cocotb harness |
 | rajtxclock/model/ | the edge-by-edge model, its fit from the block benches in benches/model, and its jitter estimate |
-| signoff/ | the sign-off configuration, the copy of the locked specification table, and the open items |
+| signoff/ | the sign-off configurations (the IP, and the drawn CCRO), the copies of the locked specification table, and the open items |
 | doc/ | datasheet, design review, plots and design notes |
 | tests/ | pytest tests, the logic bench's cocotb cases and reset test, the cases they read, and the planted faults |
 
