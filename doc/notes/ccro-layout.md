@@ -59,21 +59,21 @@ The ccro testbench runs on the extracted netlist through signoff/ccro.toml. Its 
 
 | Figure | tt drawn | tt schematic | ss drawn | ss schematic | ff drawn | ff schematic |
 |---|---|---|---|---|---|---|
-| f_high_mhz (band 0, VCTRL 0.30 V) | 413.09 | 980 | 309.10 | 734 | FF_HIGH | 1358 |
-| f_low_mhz (band 15, VCTRL VDD - 0.85 V) | 193.58 | 281 | 150.92 | 219 | FF_LOW | 374 |
-| overlap_pct | 71.93 | 44.4 | 58.38 | 21.3 | FF_OVERLAP | 54.3 |
-| beta | 0.313 | 0.299 | 0.298 | about 0.30 | FF_BETA | 0.250 |
-| span at the fast end | 1.82 | 3.06 | 1.82 | | FF_SPAN | 3.12 |
-| step_max_pct | 5.07 | 7.90 | 5.11 | | FF_STEP | 8.16 |
-| f_band8_mhz (mid-window) | 299.27 | 521.83 | 224.78 | | FF_BAND8 | 715.21 |
-| power_mw (band 8, mid-window) | 2.36 | 2.22 | 1.68 | | FF_POWER | 3.22 |
-| wrong_mode_starts | 0 | 0 | 0 | | FF_WRONG | 0 |
+| f_high_mhz (band 0, VCTRL 0.30 V) | 413.09 | 980 | 309.10 | 734 | 573.26 | 1358 |
+| f_low_mhz (band 15, VCTRL VDD - 0.85 V) | 193.58 | 281 | 150.92 | 219 | 257.19 | 374 |
+| overlap_pct | 71.93 | 44.4 | 58.38 | 21.3 | not read | 54.3 |
+| beta | 0.313 | 0.299 | 0.298 | about 0.30 | not read | 0.250 |
+| span at the fast end | 1.82 | 3.06 | 1.82 | | not read | 3.12 |
+| step_max_pct | 5.07 | 7.90 | 5.11 | | not read | 8.16 |
+| f_band8_mhz (mid-window) | 299.27 | 521.83 | 224.78 | | not read | 715.21 |
+| power_mw (band 8, mid-window) | 2.36 | 2.22 | 1.68 | | not read | 3.22 |
+| wrong_mode_starts | 0 | 0 | 0 | | not read | 0 |
 
-The drawn figures are from `signoff sim signoff/ccro.toml ccro --corner C -j 1 --samples 0 --out /work/runs/layout_ccro_C` on the extracted final layout (the netlists in the run folders equal what `signoff extract` gives for it). The schematic's f_high, f_low and overlap are the CI figures, and its tt and ff beta, span, step, band 8 and power come from the schematic runs /work/runs/ccrobench_tt and ccrobench_ff. The runs took 1158 s (tt), 1038 s (ss) and FF_TIME s (ff) of wall time, two at a time beside another CI run, against about 600 s for the schematic at tt. `signoff extract signoff/ccro.toml ccro` takes 15 to 20 s, and `signoff run signoff/ccro.toml --only drawn` (DRC in both decks, LVS and extraction) 24 s.
+The drawn figures are from `signoff sim signoff/ccro.toml ccro --corner C -j 1 --samples 0 --out /work/runs/layout_ccro_C` on the extracted final layout (the netlists in the run folders equal what `signoff extract` gives for it). The schematic's f_high, f_low and overlap are the CI figures, and its tt and ff beta, span, step, band 8 and power come from the schematic runs /work/runs/ccrobench_tt and ccrobench_ff. The ff run (/work/runs/layout_ccro_ff) stopped at the bench's 45 minutes, after the 16 band codes at both window ends but before the injection and drift runs, so the post script gave no figure. Its f_high and f_low are read from the run log's rise times in the same slots as the post script reads them (which gives 413.09 and 193.58 MHz for the tt run and 1357.84 and 374.02 MHz for the schematic's ff run, as printed), and nothing else is read at ff. The runs took 1158 s (tt), 1038 s (ss) and 2711 s (ff, stopped) of wall time, two at a time beside another CI run, against about 600 s for the schematic at tt. `signoff extract signoff/ccro.toml ccro` takes 15 to 20 s, and `signoff run signoff/ccro.toml --only drawn` (DRC in both decks, LVS and extraction) 24 s.
 
 ## What the extraction costs
 
-The drawn ring runs at 0.42 of the schematic at the fast end at tt and at ss, and at 0.69 at the slow end. That is below the 0.45 to 0.8 that other extracted rings have kept, and band_high_drawn (660 MHz) is missed at every corner run. At tt not even band 0 at the fast end reaches 600 MHz, so the drawn CCRO cannot lock as it stands.
+The drawn ring runs at 0.42 of the schematic at the fast end at tt, ss and ff, and at 0.69 at the slow end. That is below the 0.45 to 0.8 that other extracted rings have kept, and band_high_drawn (660 MHz) is missed at every corner run. At tt not even band 0 at the fast end reaches 600 MHz, so the drawn CCRO cannot lock as it stands.
 
 The loss is the node wiring. Every node carries 65 to 83 fF of extracted wiring, counted as it loads the edge, against the schematic's 4 fF. If the frequency follows the node's charge, the two ratios put the schematic's node at about 50 fF at band 0 and about 150 fF at band 15, so the same added wiring costs far more at the fast end. For the same reason the band's span at the fast end falls from 3.06 to 1.82, each step shrinks (5.1 % against 7.9 %), and the header covers more of a band, so the overlap grows. The injection share from REF is unchanged.
 
