@@ -86,7 +86,8 @@ logic bench at tt (Icarus reset test, and 13 cocotb cases closed around the mode
 
 Plots: doc/plots/tuning_tt.png (ccro bench at tt, first landing); doc/plots/lock_tt.png, lock_ss.png and
 lock_ff.png (lock runs of the loop bench with the model's step response, from the folders of the CI run of commit
-10375ce, whose circuits, lock run and model step response are those of this design);
+10375ce, whose circuits and lock run are those of this design; their step response is the older one that followed
+the lock run in the same run, before the step run had its own);
 doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK against
 time) and doc/plots/phase_noise_ss.png (model estimate by source at ss), from `signoff sim signoff/rajtxclock.toml
 model --corner C` runs of this design.
