@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
-LEAVES := ccro divider pfd chargepump loopfilter bias vmon bbsampler ordersampler ckbuffer
+LEAVES := ccro regulator divider pfd chargepump loopfilter bias vmon bbsampler ordersampler ckbuffer
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 
 # NETLISTS
