@@ -76,7 +76,7 @@ set vd = "$&vtmp"
 let vtmp = v(vdd)/2
 set half = "$&vtmp"
 setplot const
-let acc = vector(20)*0
+let acc = vector(22)*0
 
 * LOADS
 * Load 0 is the lightest and load 1 the heaviest.
@@ -172,6 +172,9 @@ foreach load 0 1
   .include rise_after.inc
   let high_b = edge_time
   let const.acc[$row + 6] = 100*abs((low_b - low_a)/(high_b - high_a) - 1)
+  meas tran vloc_low avg v(vloc) from=low_a to=low_b
+  meas tran vloc_high avg v(vloc) from=high_a to=high_b
+  let const.acc[20 + $load] = (vloc_high - vloc_low)*1e3
   alter @vdd[pwl] = [ 0 $vd 1 $vd ]
   alter @vddr[pwl] = [ 0 $vd 1 $vd ]
   alter @vddl[pwl] = [ 0 $vd 1 $vd ]
@@ -260,9 +263,12 @@ let step_overshoot_light_pct = const.acc[9]
 let step_overshoot_heavy_pct = const.acc[19]
 let supply_light_pct = const.acc[6]
 let supply_heavy_pct = const.acc[16]
+let vloc_shift_light_mv = const.acc[20]
+let vloc_shift_heavy_mv = const.acc[21]
 print supply_pct phase_lost_light_ps phase_lost_heavy_ps dip_mv pm_light_deg pm_heavy_deg startup_ns power_mw
 print startup_overshoot_mv ring_light_ma ring_heavy_ma ratio_light ratio_heavy crossover_light_mhz crossover_heavy_mhz
 print step_overshoot_light_pct step_overshoot_heavy_pct supply_light_pct supply_heavy_pct
+print vloc_shift_light_mv vloc_shift_heavy_mv
 rusage everything
 .endc
 .end

@@ -37,7 +37,7 @@ C {lab_pin.sym} 1820 170 0 0 {name=l16 lab=NT}
 C {lab_pin.sym} 1820 230 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 1820 200 0 0 {name=l19 lab=VSS}
-T {tail, 16 x MB: about 130 uA} 1840 140 0 0 0.2 0.2 {}
+T {tail, 16 x MB: about 140 uA} 1840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M1 L=1 W=21 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l20 lab=NM}
 C {lab_pin.sym} 220 630 0 0 {name=l21 lab=NT}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1420 970 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1420 1030 0 0 {name=l62 lab=VG}
 C {lab_pin.sym} 1380 1000 0 0 {name=l63 lab=VG}
 C {lab_pin.sym} 1420 1000 0 0 {name=l64 lab=VDD}
-T {header copy at 1/5 (its fingers): gate pole near 4 x the crossover at the lightest load} 1440 940 0 0 0.2 0.2 {}
+T {header copy at 1/5 (its fingers): gate pole well above the crossover at the lightest load} 1440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 200 1400 0 0 {name=R1 W=1 L=7.125 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1370 0 0 {name=l65 lab=VLOC}
 C {lab_pin.sym} 200 1430 0 0 {name=l66 lab=VFB}

@@ -126,7 +126,7 @@ in `signoff/` at the same time, and prints the open items in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | cells/ | one xschem schematic a block, netlisted to build/netlists by `make netlists`; cells/rajtxclock is the top level |
-| benches/ | the signed-off benches (ccro, phases, pfdcp, lock run) and the serializer load; benches/dev holds block benches |
+| benches/ | the signed-off benches (ccro, phases, pfdcp, regulator, lock run) and the serializer load; benches/dev holds block benches |
 | layout/ | the Magic script that draws the CCRO, and the script of its picture |
 | rtl/ | the SystemVerilog logic: start-up sequencer, band search, PLL and MDLL modes, trim, lock detection, registers |
 | rajtxclock/ | Python measurements, the command benches and the cocotb harness |
