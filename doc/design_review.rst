@@ -375,3 +375,68 @@ and neither fails a row.
      - Not fixed yet. Short node wires (each node's loads within its slice and its neighbours'), and the ring resized
        for the extracted load.
      - Row band_high_drawn (signoff/ccro.toml, ccro bench on the extracted CCRO); note "CCRO layout".
+
+Review of the third landing: the ring's rail
+--------------------------------------------
+
+The landed design, its lock waveforms and the drift case of the logic bench were read again. The header in triode
+passes the supply to the ring, so a band chosen at one end of the supply and temperature range can't hold lock at the
+other. The fix is a regulated rail, and the four findings after the first follow from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The header (pfet_01v8_lvt 80/0.35 in triode, 0.13 V across it at tt) passes VDD to VLOC, 14 % of frequency
+       over 1.71 to 1.89 V at a fixed band. Band 8's range is 14.4, 10.5 and 17.3 % at tt, ss and ff against 40.2,
+       33.9 and 43.3 % needed, so the drift case loses LOCK. A header in saturation would leave about 1 kOhm on the
+       rail, and one 36 fC correction would then cost about 40 ps of phase.
+     - high
+     - The header becomes the pass device of a regulator (cell regulator) that holds VLOC at 1.15 times VCTRL,
+       referenced to VSS, with about 30 pF on VLOC. The cell and its bench are built (note "Regulator of the
+       CCRO's local rail"). The loop around it (filter on VSS, the control's new sign, window, vmon, pump, logic
+       and model) is designed but not in the product yet, because under it static_phase_offset and trim_span miss
+       under mismatch at tt and edge_spacing misses at ff on the landed ring.
+     - Regulator bench rows regulator_supply (missed at the top of the window, the header's dropout at 1.71 V) and
+       the others of the regulator; the drift cases of the logic bench once the loop is on the regulator.
+   * - 38
+     - A regulator whose loop crosses over at 10 to 40 MHz behind 20 pF leaves 800 to 200 Ohm on the rail, so 8 to
+       32 ps of each 30 ps correction comes back and beta falls to 0.18 at best.
+     - high
+     - The regulator is specified by the phase lost by the next reference edge to 36 fC drawn in 100 ps. Its error
+       amplifier has an integral zero near 30 MHz, so its gain below that pulls the dip's integral back within the
+       13.3 ns, and a current-mode gate drive keeps the gate's pole near four times the crossover.
+     - Rows regulator_phase_light, regulator_phase_heavy, regulator_dip, regulator_margin_light and
+       regulator_margin_heavy (regulator bench); beta on the ccro bench at the next reference edge once the ccro
+       bench runs on the regulator.
+   * - 39
+     - A band range of 12 % + D covers the drift one way only: a lock 6 % fast of VPRE that then heats needs 19 to
+       24 % of fast headroom against 8 to 11 % left inside VHIGH's guard.
+     - high
+     - Not in the product yet. The window runs 1.05 to 1.30 V against VSS, the widest the pump's source allows at
+       1.71 V, and each band's VLOC range must reach 12 % + 2D + both guards. On the ring resized for the rail the
+       ccro bench (development runs on the schematic, not the product) read 55 to 61 % at tt and 65 to 73 % at ff but 41 to 45 % at ss, and the ring's drift at a held
+       VCTRL now rises with temperature (13 % at tt, 18 % at ss over -40 to 125 C).
+     - Logic bench drift cases in both directions; the ccro bench's range and drift figures.
+   * - 40
+     - The oscillator gain rises to about 530 MHz/V, so R*ICP_PLL = 0.25 V moves the frequency about 20 % a pulse,
+       trips VLOW or VHIGH, and PLL mode steps the band to FAULT.
+     - high
+     - Not in the product yet. In development runs on the regulated rail the gain measured 1.31 to 1.37 GHz/V at tt, R is 50 kOhm and
+       ICP_PLL 1 uA (kick 47 to 64 mV), and vmon reads C1's node behind R.
+     - Rows pullin_margin, lock_time and random_jitter (model bench) once the loop is on the regulator.
+   * - 41
+     - With about 58 fF a node, 734 MHz at ss on the schematic gives 646 to 660 MHz once drawn and with the
+       regulator's drop, no margin over band_high_drawn.
+     - high
+     - Not in the product yet. Ring stages 1.5 times wider, a tap first stage of a third of a ring stage, a band of
+       single-finger steps with a span of about 1.85, and 22 fF of wire estimate a node. Band 0 at the fast end then
+       read 789 MHz at ss on the schematic with the regulator (development run, not the product), against 726 MHz aimed for the drawing, but the bare
+       node stays near 50 fF (35 fF aimed), because the band's 30 devices a node set a floor on its off state.
+     - Row band_high_drawn once the layout follows; stretch row band_high_extracted (825 MHz at ss, missed at 789).
