@@ -6,16 +6,10 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MH L=0.35 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 lab=VLOC}
-C {lab_pin.sym} 180 200 0 0 {name=l2 lab=VCTRL}
+C {lab_pin.sym} 180 200 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 220 170 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VDD}
 T {low-threshold header, L 0.35: strong inversion over the whole window at every corner} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MD L=5 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 580 200 0 0 {name=l6 lab=VLOC}
-C {lab_pin.sym} 620 230 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l8 lab=VSS}
-T {VLOC decoupling, about 0.8 pF} 640 140 0 0 0.2 0.2 {}
 C {ccro/ccro_ctrl.sym} 1800 200 0 0 {name=xctrl}
 C {lab_pin.sym} 1650 90 0 0 {name=l9 lab=SEL}
 C {lab_pin.sym} 1650 110 0 0 {name=l10 lab=OSC_EN}
@@ -719,7 +713,7 @@ C {lab_pin.sym} 3000 1830 0 0 {name=l567 lab=VSS}
 T {node wire} 3040 1740 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -2000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1960 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -1920 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} -400 -1920 0 0 {name=p3 lab=VG}
 C {iopin.sym} -400 -1880 0 0 {name=p4 lab=VLOC}
 C {ipin.sym} -400 -1840 0 0 {name=p5 lab=REF}
 C {ipin.sym} -400 -1800 0 0 {name=p6 lab=SEL}
