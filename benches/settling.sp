@@ -1,6 +1,6 @@
 rajtxclock settling run: behavioural CCRO and divider around the transistor PFD, pump, filter, bias, monitor and sampler
-* Run by rajtxclock.settling, which includes the models, the cells and the CCRO's devices on VCTRL (subcircuit
-* settling_vctrl_load) ahead of this deck, sets the parameters from the fit and builds the logic (logic.vvp) in
+* Run by rajtxclock.settling, which includes the models, the cells and the CCRO's header (subcircuit
+* settling_header) ahead of this deck, sets the parameters from the fit and builds the logic (logic.vvp) in
 * the run folder. Time-like nodes of the behavioural blocks are in picoseconds (1 V = 1 ps).
 
 .param trim=28 vctrl0=0.65 vrail=1.65
@@ -22,7 +22,6 @@ rajtxclock settling run: behavioural CCRO and divider around the transistor PFD,
 vdd vdd 0 {vdd}
 vddx vddx 0 {vdd}
 ibias vddx ibias 20u
-vrail rail 0 {vrail}
 
 * REFERENCE, STEPPED BY +STEP PS AT TSTEP
 vp1 p1 0 pulse(0 {vdd} {td1-50p} 100p 100p {tref/2-100p} {tref})
@@ -70,12 +69,17 @@ xwin winsrc win vddx 0 settling_bench_inv
 * BLOCKS ON TRANSISTORS
 xbias vdd 0 ibias vbn vbp vpre bias
 xpfd vdd 0 pref pa2 win pll_en inj_en up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp vctrl chargepump
-xlf vdd 0 vctrl inj_en preset vpre loopfilter
-xvmon vdd 0 vctrl vbn vlow vhigh vmon
+* The PFD's UP (REF first) drives the pump's source, as at the top level, since higher VCTRL is faster.
+xcp vdd 0 dn dnb up upb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp vctrl chargepump
+xlf vdd 0 vctrl inj_en preset vpre vc1 loopfilter
+xvmon vdd 0 vc1 vbn vlow vhigh vmon
 xbb vdd 0 pref pa2 win bb bbsampler
-* The CCRO's header gates load VCTRL as in the IP, their drains held at the rail of the fit's supply run.
-xhead vdd vctrl rail settling_vctrl_load
+* The regulator loads VCTRL as in the IP and drives the CCRO's header, whose rail carries the ring's mean current,
+* about 1 mA at the lock rail.
+xreg vdd 0 vctrl vloc vg regulator
+xhead vdd vg vloc settling_header
+xringload vloc 0 0 sky130_fd_pr__res_high_po w=1.41 l=6.2
+cwvg vg 0 5f
 cwpref pref 0 8f
 cwpa2 pa2 0 8f
 cwwin win 0 10f
@@ -86,7 +90,7 @@ xvhload vhigh vddx 0 settling_logicin
 
 * C1 and C2 start at the held lock voltage, as the bypass holds them in lock, and the ring at the fitted lock
 * point of the trim code.
-.ic v(vctrl)={vctrl0} v(xlf.nz)={vctrl0} v(q)={lockskew}
+.ic v(vctrl)={vctrl0} v(vc1)={vctrl0} v(q)={lockskew}
 
 * LOGIC
 * In TRACKING the background trim moves TRIM by a code every 16 reference cycles on the BB sign, and the lock

@@ -99,22 +99,22 @@ def rail_voltage(folder, params):
     return float(np.mean(data["v(vloc)"][inside]))
 
 
-def vctrl_load(netlist):
-    """A subcircuit of the CCRO's own devices on VCTRL, their rail nodes on one port, as the filter sees them."""
+def header_load(netlist):
+    """A subcircuit of the CCRO's own devices on VG, the regulator's gate drive, with their rail nodes on VLOC."""
     body = fit.subckt_body(netlist, "ccro")
-    nodes = {"VDD": "vdd", "VCTRL": "vctrl", "VSS": "0", "VLOC": "rail", "VRL": "rail"}
+    nodes = {"VDD": "vdd", "VG": "vg", "VSS": "0", "VLOC": "vloc", "VRL": "vloc"}
     lines = []
     for line in body[1:]:
         words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith("X") or "VCTRL" not in (w.upper() for w in words[1:5]):
+        if len(words) < 6 or not words[0].upper().startswith("X") or "VG" not in (w.upper() for w in words[1:5]):
             continue
         terminals = [word.upper() for word in words[1:5]]
         if any(node not in nodes for node in terminals):
-            raise ValueError(f"{words[0]} on VCTRL reaches {terminals}, which the load cannot hold")
+            raise ValueError(f"{words[0]} on VG reaches {terminals}, which the load cannot hold")
         lines.append(" ".join([f"x{words[0][1:].lower()}", *(nodes[node] for node in terminals), *words[5:]]))
     if not lines:
-        raise ValueError("the CCRO has no device on VCTRL")
-    return "\n".join([".subckt settling_vctrl_load vdd vctrl rail", *lines, ".ends"])
+        raise ValueError("the CCRO has no device on VG")
+    return "\n".join([".subckt settling_header vdd vg vloc", *lines, ".ends"])
 
 
 # LOGIC
@@ -182,7 +182,7 @@ def build_logic(folder, band, trim):
 
 def deck(folder, netlist):
     header, cells = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
-    text = ["* rajtxclock settling run", f'.include "{header}"', f'.include "{cells}"', vctrl_load(netlist)]
+    text = ["* rajtxclock settling run", f'.include "{header}"', f'.include "{cells}"', header_load(netlist)]
     body = (ROOT / "benches/settling.sp").read_text().split("\n", 1)[1]
     path = folder / "settling_run.sp"
     path.write_text("\n".join(text) + "\n" + body)

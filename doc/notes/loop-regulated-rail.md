@@ -1,0 +1,114 @@
+# Loop around the regulated ring rail
+
+The regulator drives the header's gate (VG) so that VLOC is a fixed multiple m of VCTRL, about 1.2, referenced to
+VSS. The loop filter returns to VSS with it, and a higher VCTRL now gives a faster ring. Every level near VCTRL is
+stated against VSS and holds at every supply.
+
+## Control sign and trim
+
+The pump must raise VCTRL when REF comes before A2. At the top level the PFD's UP (REF first) now drives the pump's
+DN and DNB inputs, which switch its source, and the PFD's DN drives the sink. The pump's port list is unchanged.
+
+That swap alone would turn the trim around, because the trim adds current to one side of the pump. Inside the pump
+the low codes (0 to 31) now feed the sink's mirror through PF and the high codes (33 to 63) the source's diode PG,
+so a higher TRIM still moves the lock point the same way as before (A2 earlier against REF). The logic's trim
+search needs no change. The detector-and-pump testbench at tt shows it (`signoff sim signoff/rajtxclock.toml pfdcp
+--corner tt --samples 0`, /work/runs/looprail/pfdcp_tt1, schematic):
+
+| Figure | Value |
+|---|---|
+| Lock skew at codes 0, 32, 42, 43, 44 (ps) | 56.3, 12.8, -0.6, -1.6, -2.9 |
+| Trim LSB (ps) | 1.35 |
+| Flip code | 44 |
+| Offset at the flip code (ps) | 2.04 |
+| Untrimmed offset (ps) | 15.3 |
+| Codes left to the end | 19 |
+
+The lock skew falls with the code as it did before the change. The untrimmed offset grew from 6.6 ps, because the
+pump's switch charges now sit against 10 uA instead of 40 uA.
+
+## Control window
+
+| Level | Value against VSS |
+|---|---|
+| Fast end | 1.30 V |
+| Slow end | 1.05 V |
+| VLOC span (m = 1.2) | 1.26 to 1.56 V |
+
+The fast end is set by the pump's source and the regulator's top. At ss, 1.71 V and 125 C the pump still sources
+38.4 of its 40 uA with its output at 1.30 V (DC sweep of the pump netlist before the current change,
+/work/runs/looprail/pumpdc_ss), and VLOC = 1.56 V is the supply less the pass device's least drop. The slow end
+follows from the band range. On the landed ring's VLOC table (architecture, section CCRO) the span 1.26 to 1.56 V
+covers 58 % at band 0 and 49 % at band 15 at tt and 48 % at band 0 at ss, inside the 45 to 60 % that a step, the
+search error, twice the drift and both guards need. A wider window at m = 1.2 would reach below the ring's knee
+(about 0.9 V on VLOC).
+
+VLOW, VHIGH and VPRE come from the Vgs of an NMOS near its zero-temperature-coefficient current, scaled up by a poly
+ladder (a Vgs multiplier on VSS), so they hold against supply and temperature and follow the NMOS threshold across
+process. The monitor's comparators both use NMOS pairs, since both thresholds sit between 1.0 and 1.3 V. The
+hysteresis sink now sits on each ladder's tap, which raises the reference while it is on. It is switched on while
+VLOW is high and while VHIGH is low.
+
+Levels from benches/dev/vmon_rails.sp (VCTRL ramped at 37 mV/us both ways, -40, 27 and 125 C at 1.71, 1.80 and
+1.89 V, schematic, MOS corners with typical resistors; /work/runs/looprail/vmon3_tt, vmon3_ss, vmon3_ff):
+
+| MOS corner | VLOW set (V) | VLOW clear (V) | VHIGH set (V) | VHIGH clear (V) | VPRE (V) |
+|---|---|---|---|---|---|
+| tt | 1.069 to 1.076 | 1.083 to 1.093 | 1.235 to 1.251 | 1.220 to 1.228 | 1.174 to 1.187 |
+| ss | 1.101 to 1.107 | 1.116 to 1.121 | 1.272 to 1.301 | 1.258 to 1.270 | 1.195 to 1.212 |
+| ff | 1.037 to 1.047 | 1.052 to 1.067 | 1.200 to 1.217 | 1.183 to 1.195 | 1.147 to 1.161 |
+
+Supply and temperature move each level by 35 mV or less, mostly at -40 C and 1.71 V. The MOS corners move them
+by about 30 mV either way. VPRE is driven by a 40 uA PMOS source into the multiplier, so it charges C1 from 0 V
+after power-up.
+
+The monitor reads VC1, C1's node behind R, which the pump's pulses don't reach. VC1 is a new seventh port of the
+loop filter.
+
+## Loop values
+
+Through the regulator the oscillator gain is m times the ring's gain on VLOC. On the landed ring near 600 MHz
+that is about f / (VLOC - 0.9 V), so 1.1 GHz/V at the fast end, 1.4 GHz/V mid-window and 2.0 GHz/V at the slow
+end, against about 0.1 GHz/V on the triode header. The phases testbench's search gives the measured gain once it
+runs on the regulator cell. A hand run of that testbench at tt with an ideal amplifier standing in for the
+regulator found band 1 and 602.6 MHz at VCTRL = 1.172 V (/work/runs/looprail/phdev2_tt), which agrees with the
+table.
+
+| Part | Value | Reason |
+|---|---|---|
+| ICP (INJ_EN high) | 10 uA (9.9 sink, 10.3 source at tt) | MDLL-mode G near 0.03 |
+| ICP_PLL | 1 uA (1.04 sink, 1.32 source at tt) | PLL-mode damping at least 0.5 |
+| R | 50 kohm (res_xhigh_po W 1, L 23.6) | PLL-mode kick R ICP_PLL = 50 mV |
+| C1 | twelve 20 x 20 um MIM, about 9.7 pF | MDLL-mode G |
+| C2 | one 22 x 22 um MIM, about 1 pF | third pole ten times the zero |
+
+Pump currents are DC operating points of the pump and bias netlists (/work/runs/looprail/pumpdc2_tt). The MDLL-mode
+integral gain is G = 8 |dT_CK/dVCTRL| ICP / (C1 + C2). With dT_CK/dVCTRL = -f'/f^2, about -4 ns/V mid-window, the
+first landing's 40 uA and 2.3 pF would give G near 0.5, far past the 0.045 at which the damping falls to 0.5 with
+beta = 0.2. The pump's MDLL-mode fingers went from 19 to 4 (ICP 10 uA) and C1 from 2 to 9.7 pF, which gives
+G = 0.019 to 0.041 over the window. The trim units stay 0.2 uA against the 38 uA of the pump's diodes, so the
+trim's LSB keeps its share of ICP (1.35 ps at tt, above). The source switches of the MDLL fingers were scaled to
+the diode switches' drop at 9 uA (W 1.8 and 0.9 um).
+
+In PLL mode the damping is (R/2) sqrt(ICP_PLL Kvco C1 / (2 pi N)) with N = 8. At 1 uA, 50 kohm and 9.7 pF it is
+0.91 at 1.1 GHz/V and higher at larger gain, so ICP_PLL keeps its 1 uA finger and R falls from 210 to 50
+kohm.
+
+benches/loop_behavioural.sp runs both modes on a behavioural ring, PFD, pump and filter with these values
+(/work/runs/looprail/lbeh2, model, a +100 ps step). 2500, 4000 and 5500 ps/V are 0.9, 1.44 and 2.0 GHz/V:
+
+| Mode | -dT_CK/dVCTRL (ps/V) | beta | G | Damping | Settling (cycles) |
+|---|---|---|---|---|---|
+| MDLL | 2500 | 0.2, 0.3 | 0.019 | 0.78, 1.21 | 38, 46 |
+| MDLL | 4000 | 0.12, 0.2, 0.3 | 0.030 | 0.36, 0.61, 0.95 | 44, 43, 33 |
+| MDLL | 5500 | 0.2, 0.3 | 0.041 | 0.52, 0.81 | 37, 26 |
+| PLL | 2500, 4000, 5500 | | | 0.80, 0.86, 0.69 | |
+
+The MDLL loop holds a damping of at least 0.5 wherever beta is 0.2 or more. At beta = 0.12 it does not, and a
+smaller G would be needed there. beta must be measured on the regulator cell.
+
+## Not yet run
+
+- The phases, loop, settling and model testbenches on the regulator cell, and every corner but tt.
+- Pump and filter noise at the new gain against the random-jitter row.
+- The detector-and-pump testbench under mismatch.
