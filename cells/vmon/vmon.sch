@@ -175,12 +175,12 @@ C {lab_pin.sym} 420 1130 0 0 {name=l130 lab=REFH}
 C {lab_pin.sym} 380 1100 0 0 {name=l131 lab=BP}
 C {lab_pin.sym} 420 1100 0 0 {name=l132 lab=VDD}
 T {4 uA} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 1100 0 0 {name=RHT W=1 L=166 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 1100 0 0 {name=RHT W=1 L=160 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1070 0 0 {name=l133 lab=REFH}
 C {lab_pin.sym} 600 1130 0 0 {name=l134 lab=TAPH}
 C {lab_pin.sym} 580 1100 0 0 {name=l135 lab=VSS}
 T {REFH = 1.39 Vgs} 640 1040 0 0 0.2 0.2 {}
-T {REFH = 1.37 Vgs} 640 1040 0 0 0.2 0.2 {}
+T {REFH = 1.36 Vgs} 640 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 1100 0 0 {name=RHB W=1 L=450 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1070 0 0 {name=l136 lab=TAPH}
 C {lab_pin.sym} 800 1130 0 0 {name=l137 lab=VSS}
