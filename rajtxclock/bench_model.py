@@ -10,7 +10,7 @@ import numpy as np
 
 from rajtxclock.model import fit, jitter, loop
 from rajtxclock.model.interface import T_REF
-from rajtxclock.model.plant import Plant
+from rajtxclock.model.plant import Plant, drift_ratio
 from rajtxclock.ngspice import SimulationError
 
 STEP = 100e-12
@@ -18,32 +18,43 @@ STEP_EDGES = 60
 T_CK = T_REF / 8
 RJ_BAND = (10e3, 37.5e6)
 DRIFT_STEPS = 60
-PLANNED_ICP_PLL = 1e-6     # PLL-mode pump current the pump is being moved to; the fitted one is printed too
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
 
 def window_margin(record, release, vdd):
     """Least distance of VCTRL from either end of the control window, from reset release on."""
-    low, high = fit.WINDOW_LOW, vdd - fit.WINDOW_HIGH_DROP
+    low, high = fit.WINDOW_LOW, fit.WINDOW_HIGH
     values = [v for t, v in zip(record["time"], record["vctrl"]) if t >= release]
     if not values:
         raise ValueError("the record holds no VCTRL after reset release")
     return min(min(v - low, high - v) for v in values)
 
 
+def drift_spread(drift, ends):
+    """Frequency at the high end of a supply or temperature range less that at the low end, in % of the fit's."""
+    low, high = ends
+    return 100 * (drift_ratio(drift, high) - drift_ratio(drift, low))
+
+
 def ring_gain(params, band, vctrl):
-    """|dT_CK/dVCTRL| of the fitted ring at the lock point, in s/V."""
+    """|dT_CK/dVCTRL| of the fitted ring at the lock point, in s/V.
+
+    A magnitude: through the regulator a higher VCTRL gives a faster ring, so dT_CK/dVCTRL itself is negative.
+    """
     plant = Plant(params)
     delta = 5e-3
     return abs(plant.period(band, vctrl + delta) - plant.period(band, vctrl - delta)) / (2 * delta)
 
 
 def lock_vctrl(params, band, period=T_CK):
-    """VCTRL at which the fitted ring runs at the period (eight reference periods), inside the control window."""
+    """VCTRL against VSS at which the fitted ring runs at the period (eight reference periods, 600 MHz by default).
+
+    The search stays inside the control window and returns its nearer end when the band can't reach the period.
+    """
     from scipy.optimize import brentq
 
     plant = Plant(params)
-    low, high = fit.WINDOW_LOW, plant.vdd - fit.WINDOW_HIGH_DROP
+    low, high = fit.WINDOW_LOW, fit.WINDOW_HIGH
     error = lambda v: plant.period(band, v) - period
     if error(low) * error(high) > 0:
         return low if abs(error(low)) < abs(error(high)) else high
@@ -132,7 +143,7 @@ def plot_cold_start(record, release, vdd, path, corner):
     t = (np.array(record["time"]) - release) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.plot(t, record["vctrl"], lw=0.8)
-    for level in (fit.WINDOW_LOW, vdd - fit.WINDOW_HIGH_DROP):
+    for level in (fit.WINDOW_LOW, fit.WINDOW_HIGH):
         top.axhline(level, color="gray", lw=0.6, ls="--")
     top.set_ylabel("VCTRL (V)")
     bottom.plot(t, np.array(record["phase_error"]) * 1e12, lw=0.8)
@@ -161,13 +172,15 @@ def figures(params, params_path, folder, corner, vdd):
 
     report = params["report"]
     print(f"fit_runs = {report['fit_runs']}")
-    print(f"fit_kept = {report.get('fit_kept', 0)}")
     print(f"fit_cpu_s = {report['fit_cpu_s']:.1f}")
     print(f"tuning_residual_pct = {report['tuning_residual_pct']:.2f}")
     print(f"slice_period_ratio = {report['slice_period_ratio']:.3f}")
     print(f"band_600 = {params['band_600']}")
-    print(f"supply_sensitivity_pct_per_100mv = {params['ring']['supply_sensitivity'] * 10:.2f}")
-    print(f"temperature_sensitivity_pct_per_10k = {params['ring']['temperature_sensitivity'] * 1000:.3f}")
+    ring = params["ring"]
+    print(f"supply_drift_pct = {drift_spread(ring['supply'], fit.SUPPLY_ENDS):.2f}")
+    print(f"temperature_drift_pct = {drift_spread(ring['temperature'], fit.TEMPERATURE_ENDS):.2f}")
+    print(f"vloc_mid_v = {report['vloc_mid']:.3f}")
+    print(f"pump_sign = {params['pump']['sign']}")
     pump = params["pump"]
     middle = pump["codes"].index(32)
     print(f"icp_ua = {(pump['up'][middle] + pump['dn'][middle]) / 2 * 1e6:.2f}")
@@ -180,8 +193,9 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"filter_r_kohm = {filter_params['r'] / 1e3:.2f}")
     print(f"filter_c1_pf = {filter_params['c1'] * 1e12:.3f}")
     print(f"filter_c2_pf = {filter_params['c2'] * 1e12:.3f}")
-    print(f"vlow_v = {params['vmon']['low_fraction'] * vdd:.3f}")
-    print(f"vhigh_v = {params['vmon']['high_fraction'] * vdd:.3f}")
+    print(f"vlow_v = {params['vmon']['low']:.3f}")
+    print(f"vhigh_v = {params['vmon']['high']:.3f}")
+    print(f"vpre_v = {filter_params['vpre']:.3f}")
 
     # COLD START WITH THE LOGIC
     result = cosim.cold_start(params_path, folder / "cold_start")
@@ -229,10 +243,9 @@ def figures(params, params_path, folder, corner, vdd):
     zeta, natural = loop.pll_damping(kt, icp_pll, filter_params["r"], filter_params["c1"], filter_params["c2"])
     print(f"pll_damping = {zeta:.3f}")
     print(f"pll_natural_mhz = {natural / 1e6:.3f}")
-    print(f"pll_r_icp_v = {filter_params['r'] * icp_pll:.3f}")
-    zeta, natural = loop.pll_damping(kt, PLANNED_ICP_PLL, filter_params["r"], filter_params["c1"], filter_params["c2"])
-    print(f"pll_damping_at_1ua = {zeta:.3f}")
-    print(f"pll_r_icp_at_1ua_v = {filter_params['r'] * PLANNED_ICP_PLL:.3f}")
+    kick = filter_params["r"] * icp_pll
+    print(f"pll_r_icp_v = {kick:.3f}")
+    print(f"pll_kick_pct = {100 * kick * kt / T_CK:.2f}")
 
     # DRIFT AT A FIXED BAND
     # The sensitivities are the corner's, taken as linear over the whole supply and temperature range.

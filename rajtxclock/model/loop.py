@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 
+from .fit import WINDOW_HIGH, WINDOW_LOW
 from .interface import F_REF, T_REF, Controls
 from .plant import Plant, load_params
 
@@ -96,12 +97,12 @@ def locked_plant(params, band, vctrl, trim, pull_in_limit=PULL_IN_CYCLES, **opti
     probe = Plant(params, **options)
     scale = probe.period(band, vctrl) / (T_REF / 8)
     plant = Plant(params, frequency_scale=scale * options.pop("frequency_scale", 1.0), **options)
-    plant._state.filter.hold(vctrl - plant.vdd)
+    plant._state.filter.hold(vctrl)
 
     base = dict(band=band, trim=trim, osc_en=1, preset=0, pll_en=1)
     for _ in range(4):
         plant.step(Controls(band=band, trim=trim, osc_en=0, preset=0))
-        plant._state.filter.hold(vctrl - plant.vdd)
+        plant._state.filter.hold(vctrl)
 
     # The pull-in uses a PLL-mode pump with R * I of 0.1 V, because only the lock it reaches matters here and the
     # design's own PLL mode may not reach it.
@@ -139,7 +140,7 @@ def step_response(params, step_s, edges, band, vctrl, trim):
     return np.array([plant.step(controls).phase_error - locked for _ in range(edges)])
 
 
-def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
+def drift(params, trim, start, end, steps=100, cycles=10, window=(WINDOW_LOW, WINDOW_HIGH)):
     """VCTRL through a slow move of supply and temperature from start to end, (vdd, temp) pairs, from lock.
 
     The band is the one whose 600 MHz point sits nearest the middle of the control window at the start, as the band
@@ -150,7 +151,7 @@ def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
     from scipy.optimize import brentq
 
     probe = Plant(params, vdd=start[0], temp=start[1])
-    low, high = window[0], start[0] - window[1]
+    low, high = window
     middle = (low + high) / 2
     points = {}
     for band in range(16):
@@ -169,5 +170,5 @@ def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
         for _ in range(cycles):
             plant.step(controls)
             vctrl = plant.vctrl()
-            margin = min(margin, vctrl - window[0], vdd - window[1] - vctrl)
+            margin = min(margin, vctrl - low, high - vctrl)
     return band, points[band], margin
