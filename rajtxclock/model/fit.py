@@ -22,16 +22,16 @@ BENCHES = ROOT / "benches" / "model"
 
 # CONTROL WINDOW
 # Both ends are stated against VSS, since the regulator and the filter refer to it. Higher VCTRL is faster.
-WINDOW_LOW = 0.30          # slow end (V)
-WINDOW_HIGH = 1.30         # fast end (V)
+WINDOW_LOW = 1.05          # slow end (V)
+WINDOW_HIGH = 1.30         # fast end (V), the pump's source headroom at 1.71 V
 
 # TUNING PLAN
 TUNING_BANDS = (0, 5, 10, 15)
-TUNING_STEPS = (0.4, 0.55, 0.7, 0.85, 1.0)  # shares of the window from its slow end; the ring stops below
+TUNING_LEVELS = (0.95, 1.05, 1.15, 1.25, 1.30)  # VCTRL (V), from below the slow end to the fast end
 SLOT_CYCLES = 6
-GUESS_F0 = 940e6           # band 0 at the fast end, tt; ss and ff scale it
+GUESS_F0 = 800e6           # band 0 at the fast end, tt; ss and ff scale it
 GUESS_STEP = 1.077
-GUESS_SLOPE = 2.5          # ln f per volt of VCTRL below the fast end, for the slot lengths only
+GUESS_SLOPE = 3.5          # ln f per volt of VCTRL below the fast end, for the slot lengths only
 PROCESS_SPEED = {"tt": 1.0, "ss": 0.75, "ff": 1.35}
 # ngspice runs of the fit at once, one thread each; the runs are independent
 FIT_WORKERS = int(os.environ.get("RAJTXCLOCK_FIT_WORKERS", "4"))
@@ -494,7 +494,7 @@ def fit_blocks(corner):
     # Every run that needs no other run's result starts at once, FIT_WORKERS at a time; each reads only its own
     # files, so the figures are the same as from one run after another.
     with ThreadPoolExecutor(FIT_WORKERS) as pool:
-        levels = [WINDOW_LOW + share * (WINDOW_HIGH - WINDOW_LOW) for share in TUNING_STEPS]
+        levels = TUNING_LEVELS
         tuning = [pool.submit(tuning_run, corner, f"tuning_{round(1000 * vctrl)}mv", vctrl, TUNING_BANDS)
                   for vctrl in levels]
         detectors = [pool.submit(detector_run, corner, f"pump_{code}", code, 1,

@@ -101,11 +101,22 @@ def tuning_terms(band, x):
     return [1.0, band, x, x * x, band * x, band * band, x ** 3, band * x * x, band * band * x]
 
 
+def tuning_slopes(band, x):
+    """Derivatives of the tuning terms in x."""
+    return [0.0, 0.0, 1.0, 2 * x, band, 0.0, 3 * x * x, 2 * band * x, band * band]
+
+
 def ring_frequency(ring, band, vctrl):
-    """Free-running 200 degree mode frequency through the regulator, at the supply and temperature of the fit."""
+    """Free-running 200 degree mode frequency through the regulator, at the supply and temperature of the fit.
+
+    Outside the fitted range ln f goes on along its slope at the range's end, so the loop keeps its gain there.
+    """
     low, high = ring["vctrl_range"]
-    x = min(max(vctrl, low), high) - ring["vctrl_center"]
-    return math.exp(float(np.dot(ring["log_f"], tuning_terms(band, x))))
+    end = min(max(vctrl, low), high)
+    x = end - ring["vctrl_center"]
+    log_f = float(np.dot(ring["log_f"], tuning_terms(band, x)))
+    log_f += float(np.dot(ring["log_f"], tuning_slopes(band, x))) * (vctrl - end)
+    return math.exp(log_f)
 
 
 def drift_ratio(drift, value):
@@ -635,6 +646,8 @@ class _State:
         self.order = code
 
     def update_vmon(self, vctrl):
+        # The monitor reads C1, behind R, so the pump's pulses don't reach it.
+        vctrl = self.filter.w1
         vmon = self.plant.params["vmon"]
         low, high = vmon["low"], vmon["high"]
         if self.vlow:

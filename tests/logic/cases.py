@@ -207,14 +207,28 @@ async def case_reference_jump(dut):
     await loss_of_lock(dut, "reference_jump", jump, 400)
 
 
-# The ring loses 40 % of its speed, more than the band's range above the lock point, so VCTRL runs to the
-# window's fast end. The regulator holds the ring against a supply step, which no longer serves.
+# The ring slows over 400 cycles until even the window's fast end leaves it 5 % short of 600 MHz, so VCTRL runs to
+# that end. The regulator holds the ring against a supply step, which no longer serves.
 @cocotb.test()
 async def case_vctrl_window_end(dut):
-    def slow_down(plant, notes):
-        notes["frequency_scale"] = 0.6
-        plant.frequency_scale *= 0.6
-    await loss_of_lock(dut, "vctrl_window_end", slow_down, 600)
+    checks, harness = await locked(dut, "vctrl_window_end")
+    plant = harness.plant
+    band = int(dut.BAND.value)
+    target = 0.95 * plant.period(band, WINDOW_HIGH) / plant.period(band, harness.record["vctrl"][-1])
+    checks.notes["frequency_scale"] = target
+    start = plant.frequency_scale
+    for k in range(1, 401):
+        plant.frequency_scale = start * (1 + k / 400 * (target - 1))
+        await harness.cycles(1)
+        if not harness.lock:
+            break
+    dropped = not harness.lock or await harness.until(lambda: not harness.lock, 400)
+    checks.notes["vctrl_end"] = harness.record["vctrl"][-1]
+    checks.notes["vhigh_seen"] = int(any(v > plant.params["vmon"]["high"] for v in harness.record["vctrl"][-800:]))
+    checks.expect(dropped, "LOCK held")
+    checks.expect(checks.notes["vhigh_seen"], "VCTRL did not reach VHIGH's level")
+    checks.expect("loss_of_lock" in await faults(harness), "loss-of-lock flag not set")
+    checks.finish()
 
 
 # The ring is read in the 80 degree mode from the lock on, so LOCK must fall and stay low.

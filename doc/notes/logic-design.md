@@ -52,8 +52,9 @@ The times are in REF cycles (13.33 ns) and are those of the RTL.
   boundary pair, so a fifth count measures the other, and the band whose count is nearer 64 is kept (the faster on
   a tie).
 - Every entry to PLL mode passes the PLL restart state, which also holds VCTRL at VPRE again after a band step.
-  Counts then follow each other with 4 cycles between them. At the end of each count VLOW high steps the band one
-  code faster and VHIGH high one code slower, whatever the count. A count other than 64 steps the band by its sign
+  Counts then follow each other with 4 cycles between them. The ring's rail is regulated, so a higher VCTRL gives
+  a faster ring, VHIGH marks the window's fast end and VLOW its slow end. At the end of each count VHIGH high steps
+  the band one code faster and VLOW high one code slower, whatever the count. A count other than 64 steps the band by its sign
   only when neither is high and 320 cycles (4.3 µs) have passed since PLL mode began. Three counts of 64 in a row
   with VLOW and VHIGH low move on to MDLL mode. A step past band 0 or 15 sets the band-range flag and FAULT. A third
   step sets the PLL-timeout flag and FAULT, so at most two steps are taken.
@@ -122,17 +123,18 @@ alone for the model bench.
 | Case | Expected outcome |
 |---|---|
 | cold_start | LOCK within 15 µs, held 300 cycles, no fault flag |
-| band_short_1pct, band_short_3pct | band 0 at the window's fast end (0.30 V) 1 % or 3 % short of 600 MHz: FAULT with band range, never LOCK |
+| band_short_1pct, band_short_3pct | band 0 at the window's fast end (1.30 V) 1 % or 3 % short of 600 MHz: FAULT with band range, never LOCK |
 | trim_out_of_reach | offset that puts every code's lock point 20 ps past the nearer end of the trim's reach, over the codes where both pump sides act: FAULT with trim end, never LOCK |
 | wrong_first_start | first start in the 80° mode: one retry, then LOCK |
 | three_wrong_starts | 80°, 320° and 80° starts: FAULT with three wrong starts |
-| pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code faster at that count |
+| pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code slower at that count |
 | reference_jump | REF moved by half a period after LOCK: LOCK low and the loss-of-lock flag |
-| vctrl_window_end | supply stepped to 85 % after LOCK, VCTRL runs to the window's end: LOCK low and the loss-of-lock flag |
+| vctrl_window_end | ring slowed to 0.6 of its speed after LOCK, VCTRL runs to the window's fast end: LOCK low and the loss-of-lock flag |
 | wrong_order_in_lock | ORDER held at an 80° code after LOCK: LOCK low within 10 cycles, not raised again in 300, loss-of-lock flag |
 | bb_held | trim frozen, BB driven low for 4 cycles and then held high after LOCK: LOCK low 250 to 262 cycles after the rise, loss-of-lock flag |
 | registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
-| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C and back over 3000 cycles |
+| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C over 1500 cycles and 200 cycles after |
+| drift_from_hot | LOCK at 1.71 V and 125 C, held through a ramp to 1.89 V and −40 C over 1500 cycles and 200 cycles after |
 
 ## Results
 
