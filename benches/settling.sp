@@ -3,14 +3,14 @@ rajtxclock settling run: behavioural CCRO and divider around the transistor PFD,
 * settling_header) ahead of this deck, sets the parameters from the fit and builds the logic (logic.vvp) in
 * the run folder. Time-like nodes of the behavioural blocks are in picoseconds (1 V = 1 ps).
 
-.param trim=28 vctrl0=0.65 vrail=1.65
+.param trim=28 vctrl0=1.18
 .param tref=13.3333333n tck={tref/8}
 .param td1=16n step=100 tstep=72.5n thand=14n
 
 * FITTED RING AND DIVIDER
 * The period is the fitted tuning scaled to exactly T_CK at vctrl0, where the transistor search found 600 MHz.
-* poly1 to poly3 are the fit's terms in x = Vsg - vsgmid at the band, and polylock their sum at vctrl0.
-.param poly1=0.2 poly2=-0.4 poly3=0.5 polylock=0.0 vsgmid=1.175 vsglow=0.75 vsghigh=1.6
+* poly1 to poly3 are the fit's terms in x = VCTRL - vmid at the band, and polylock their sum at vctrl0.
+.param poly1=2.5 poly2=0 poly3=0 polylock=0.0 vmid=1.175 vlow=0.95 vhigh=1.3
 .param beta=0.31 lockskew=-1.0 dref=250    $ lockskew and dref in ps
 .param winopen=648 winclose=463 windelay=50 divdelay=100
 .param tinj=350 tgate=200 edge=30    $ ps: the gate after the RS fall, its width, the edges of the behavioural nodes
@@ -36,8 +36,8 @@ vsref sref 0 pwl(0 0 {tstep} 0 {tstep+1p} {step})
 * The node's 1 fF takes 1 mA for a rate of 1 ps a ps, which keeps its currents near the transistors' own.
 cq q 0 1f
 rq q 0 1g
-bvsg vsg 0 v = min(max(v(vdd) - v(vctrl), vsglow), vsghigh) - vsgmid
-bring 0 q i = 1m*(1 - exp(poly1*v(vsg) + poly2*v(vsg)*v(vsg) + poly3*v(vsg)*v(vsg)*v(vsg) - polylock))
+bx x 0 v = min(max(v(vctrl), vlow), vhigh) - vmid
+bring 0 q i = 1m*(1 - exp(poly1*v(x) + poly2*v(x)*v(x) + poly3*v(x)*v(x)*v(x) - polylock))
 
 vg1 g1 0 pulse(0 1 {td1+(dref+tinj)*1p} 20p 20p {(tgate-20)*1p} {tref})
 vg2 g2 0 pulse(0 1 {td1+(dref+tinj+step)*1p} 20p 20p {(tgate-20)*1p} {tref})

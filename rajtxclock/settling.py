@@ -45,20 +45,20 @@ class NotSettled(ValueError):
 # RING AND DIVIDER FROM THE FIT
 
 def ring_terms(params, band, vctrl):
-    """The fitted ln f at the band as a cubic in x = Vsg - Vsg_mid, and its x terms' sum at vctrl."""
+    """The fitted ln f at the band as a cubic in x = VCTRL - VCTRL_mid, and its x terms' sum at vctrl."""
     ring = params["ring"]
-    low, high = ring["vsg_range"]
-    center = ring["vsg_center"]
+    low, high = ring["vctrl_range"]
+    center = ring["vctrl_center"]
     x = np.linspace(low, high, 9) - center
     log_f = [float(np.dot(ring["log_f"], tuning_terms(band, value))) for value in x]
     cubic, residual, *_ = np.polyfit(x, log_f, 3, full=True)
     if residual.size and residual[0] > 1e-12:
-        raise ValueError("the fitted tuning is not a cubic in Vsg at a fixed band")
-    held = min(max(params["vdd"] - vctrl, low), high) - center
+        raise ValueError("the fitted tuning is not a cubic in VCTRL at a fixed band")
+    held = min(max(vctrl, low), high) - center
     poly3, poly2, poly1, _ = (float(c) for c in cubic)
     lock = poly1 * held + poly2 * held ** 2 + poly3 * held ** 3
-    return {"poly1": poly1, "poly2": poly2, "poly3": poly3, "polylock": lock, "vsgmid": center, "vsglow": low,
-            "vsghigh": high}
+    return {"poly1": poly1, "poly2": poly2, "poly3": poly3, "polylock": lock, "vmid": center, "vlow": low,
+            "vhigh": high}
 
 
 def window_edges(period=T_CK):
@@ -81,22 +81,6 @@ def injection_share(params, band, vctrl, trim):
     if not 0.0 < beta < 1.0:
         raise ValueError(f"the fitted ring's injection share is {beta:.3f}")
     return beta
-
-
-def rail_voltage(folder, params):
-    """VLOC in the fit's supply run at its nominal slot: the rail the CCRO's header drives in lock."""
-    path = Path(folder) / "model" / "supply.txt"
-    data = spicedata.read_table(path)
-    vdd = params["vdd"]
-    middle = (fit.WINDOW_LOW + vdd - fit.WINDOW_HIGH_DROP) / 2
-    slow = (middle - fit.WINDOW_LOW) / max(vdd - fit.WINDOW_HIGH_DROP - fit.WINDOW_LOW, 0.1)
-    process = os.environ.get("SIGNOFF_PROCESS", params["corner"])
-    starts, lengths = fit.slot_plan([params["band_600"]] * 3, process, slow)
-    t = data["time"]
-    inside = (t > starts[0] + 0.45 * lengths[0]) & (t < starts[0] + lengths[0])
-    if inside.sum() < 10:
-        raise ValueError(f"{path} holds too little of its first slot")
-    return float(np.mean(data["v(vloc)"][inside]))
 
 
 def header_load(netlist):
@@ -272,13 +256,12 @@ def settling_run(folder, params, band, trim, vctrl, cap=CAP):
 
     beta = injection_share(params, band, vctrl, trim)
     lock_skew = Plant(params).lock_point(trim)
-    rail = rail_voltage(folder, params)
     opening, closing = window_edges()
     injection = params["injection"]
     tau = Plant(params).delay.tau(T_CK)
     values = {
         **ring_terms(params, band, vctrl), "trim": trim, "vctrl0": f"{vctrl:.6f}",
-        "vrail": f"{rail:.4f}", "beta": f"{beta:.5f}", "lockskew": f"{lock_skew * 1e12:.4f}",
+        "beta": f"{beta:.5f}", "lockskew": f"{lock_skew * 1e12:.4f}",
         "dref": f"{injection['rs_delay'] * tau * 1e12:.3f}", "winopen": f"{opening * 1e12:.3f}",
         "winclose": f"{closing * 1e12:.3f}", "windelay": f"{params['divider']['window_delay'] * 1e12:.3f}",
         "divdelay": f"{params['divider']['delay'] * 1e12:.3f}", "td1": f"{TD1:.6e}", "step": f"{STEP * 1e12:.3f}",

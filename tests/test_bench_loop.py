@@ -294,7 +294,8 @@ def test_fitted_start_on_a_known_plant():
     # the fitted ring aims 0.92 % fast, where the search runs' ring holds 600 MHz
     assert plant.period(params["band_600"], vctrl) == pytest.approx(loop.T_CK * (1 - 0.0092), rel=1e-6)
     assert plant.period(params["band_600"], vctrl) < loop.T_CK
-    assert slope > 0
+    # higher VCTRL is faster through the regulator
+    assert slope < 0
     assert plant.period(params["band_600"], vctrl + 1e-3) == pytest.approx(
         plant.period(params["band_600"], vctrl) + 1e-3 * slope, rel=1e-4)
 

@@ -2,14 +2,15 @@ import json
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rajtxclock import settling
-from rajtxclock.model import PARAMS_TT
 from rajtxclock.model.plant import Plant
 
+CASE = Path(__file__).parent / "cases" / "model_params_tt.json"
 PS = 1e-12
 TAIL, SHIFT = 8, 4
 
@@ -113,12 +114,12 @@ def test_edge_errors_without_feedback_edges_fail():
 
 
 # RING AND DIVIDER FROM THE FIT
-@pytest.mark.parametrize("vctrl", [0.45, 0.62, 0.8])
+@pytest.mark.parametrize("vctrl", [1.0, 1.15, 1.28])
 def test_ring_terms_follow_the_fitted_period(vctrl):
-    params = json.loads(PARAMS_TT.read_text())
-    band, held = 6, 0.65
+    params = json.loads(CASE.read_text())
+    band, held = 6, 1.18
     terms = settling.ring_terms(params, band, held)
-    x = params["vdd"] - vctrl - terms["vsgmid"]
+    x = vctrl - terms["vmid"]
     poly = terms["poly1"] * x + terms["poly2"] * x ** 2 + terms["poly3"] * x ** 3 - terms["polylock"]
     plant = Plant(params)
     expected = settling.T_CK * plant.period(band, vctrl) / plant.period(band, held)

@@ -12,17 +12,18 @@ DN and DNB inputs, which switch its source, and the PFD's DN drives the sink. Th
 That swap alone would turn the trim around, because the trim adds current to one side of the pump. Inside the pump
 the low codes (0 to 31) now feed the sink's mirror through PF and the high codes (33 to 63) the source's diode PG,
 so a higher TRIM still moves the lock point the same way as before (A2 earlier against REF). The logic's trim
-search needs no change. The detector-and-pump testbench at tt shows it (`signoff sim signoff/rajtxclock.toml pfdcp
---corner tt --samples 0`, /work/runs/looprail/pfdcp_tt1, schematic):
+search needs no change. The detector-and-pump testbench shows it (`signoff sim signoff/rajtxclock.toml pfdcp
+--corner C --samples 0`, /work/runs/looprail/pfdcp_tt1, pfdcp_ss1 and pfdcp_ff1, schematic, nominal devices):
 
-| Figure | Value |
-|---|---|
-| Lock skew at codes 0, 32, 42, 43, 44 (ps) | 56.3, 12.8, -0.6, -1.6, -2.9 |
-| Trim LSB (ps) | 1.35 |
-| Flip code | 44 |
-| Offset at the flip code (ps) | 2.04 |
-| Untrimmed offset (ps) | 15.3 |
-| Codes left to the end | 19 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock skew at code 0 (ps) | 56.3 | 65.7 | 48.1 |
+| Lock skew at code 32 (ps) | 12.8 | 11.3 | 11.6 |
+| Trim LSB (ps) | 1.35 | 1.69 | 1.14 |
+| Flip code | 44 | 41 | 45 |
+| Offset at the flip code (ps) | 2.04 | 1.19 | 1.17 |
+| Untrimmed offset (ps) | 15.3 | 13.8 | 12.9 |
+| Codes left to the end | 19 | 22 | 18 |
 
 The lock skew falls with the code as it did before the change. The untrimmed offset grew from 6.6 ps, because the
 pump's switch charges now sit against 10 uA instead of 40 uA.
@@ -111,4 +112,4 @@ smaller G would be needed there. beta must be measured on the regulator cell.
 
 - The phases, loop, settling and model testbenches on the regulator cell, and every corner but tt.
 - Pump and filter noise at the new gain against the random-jitter row.
-- The detector-and-pump testbench under mismatch.
+- The detector-and-pump testbench under mismatch (its rows need the worst of the samples).
