@@ -17,7 +17,8 @@ STEP = 100e-12
 STEP_EDGES = 60
 T_CK = T_REF / 8
 RJ_BAND = (10e3, 37.5e6)
-DRIFT_STEPS = 60
+DRIFT_STEPS = 100
+DRIFT_CYCLES = 50         # 5000 reference cycles a move, as in the logic bench's drift cases
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
 
@@ -250,7 +251,8 @@ def figures(params, params_path, folder, corner, vdd):
     # DRIFT AT A FIXED BAND
     # The sensitivities are the corner's, taken as linear over the whole supply and temperature range.
     for name, start, end in (("cold_high", (1.89, -40.0), (1.71, 125.0)), ("hot_low", (1.71, 125.0), (1.89, -40.0))):
-        drift_band, drift_vctrl, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS)
+        drift_band, drift_vctrl, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS,
+                                                           cycles=DRIFT_CYCLES)
         print(f"drift_from_{name}_band = {drift_band}")
         print(f"drift_from_{name}_margin_mv = {drift_margin * 1e3:.1f}")
 

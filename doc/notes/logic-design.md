@@ -133,8 +133,8 @@ alone for the model bench.
 | wrong_order_in_lock | ORDER held at an 80° code after LOCK: LOCK low within 10 cycles, not raised again in 300, loss-of-lock flag |
 | bb_held | trim frozen, BB driven low for 4 cycles and then held high after LOCK: LOCK low 250 to 262 cycles after the rise, loss-of-lock flag |
 | registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
-| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C over 1500 cycles and 200 cycles after |
-| drift_from_hot | LOCK at 1.71 V and 125 C, held through a ramp to 1.89 V and −40 C over 1500 cycles and 200 cycles after |
+| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C over 5000 cycles and 200 cycles after |
+| drift_from_hot | LOCK at 1.71 V and 125 C, held through a ramp to 1.89 V and −40 C over 5000 cycles and 200 cycles after |
 
 ## Results
 

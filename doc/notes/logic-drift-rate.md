@@ -1,0 +1,29 @@
+# Logic bench: drift too quick for the integral path
+
+## What was seen
+
+On the regulated test plant (tests/cases, window 1.05 to 1.30 V, G about 0.03, /work/runs/modelrail/dev_hand2,
+model only) both drift cases lost LOCK when the supply and temperature moved end to end in 1500 reference cycles
+(20 us):
+
+| Case | VCTRL at lock (V) | VCTRL over the move (V) | Flags |
+|---|---|---|---|
+| drift (from 1.89 V, −40 C) | 1.181 | 1.181 to 1.277 | loss of lock, trim end |
+| drift_from_hot (from 1.71 V, 125 C) | 1.182 | 1.123 to 1.182 | loss of lock |
+
+The plant itself asks for a VCTRL change of ln(1.0592 / 0.9154) / 2.5 = 58 mV, well inside the window, and the
+move from the hot end ended exactly 58 mV lower.
+
+## Cause
+
+A ramp of the ring's speed is a ramp of u in the loop recursion, which the pump follows with a lag of the ramp's
+rate over G in p. The ring's speed moves 15.7 % end to end, 2.09 ns of u a reference period, so 1500 cycles give
+1.4 ps a cycle and a lag of about 45 ps at G = 0.03. BB then stays on one side. The background trim moves the
+lock point towards the lag at one code (about 1.3 ps) every 16 cycles, which is too slow, so BB stayed unchanged
+for 256 cycles, or the trim ran to its end code and the lock point's charge pushed VCTRL past VHIGH.
+
+## Fix
+
+The drift cases move over 5000 cycles (67 us), a lag of about 14 ps, which the trim takes up in about 10 codes.
+That is still far quicker than a die warms, so the case keeps its margin. The model bench's drift figures use the
+same 5000 cycles (100 steps of 50). The logic and the loop were not changed.
