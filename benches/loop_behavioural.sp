@@ -10,9 +10,9 @@ loop_behavioural: MDLL and PLL loop with behavioural ring, PFD, pump and filter
 .param kt = 4000          $ -dT_CK/dVCTRL, ps/V: higher VCTRL is faster
 .param beta = 0.27
 .param injen = 1          $ 1 MDLL mode, 0 PLL mode
-.param icp = 10u
-.param c1 = 9.7p
-.param c2 = 1p
+.param icp = 20u
+.param c1 = 19.2p
+.param c2 = 2p
 .param rfilt = 1          $ R in PLL mode, closed bypass in MDLL mode
 .param vlock = {v0 - (tck - tnat)/kt}
 
@@ -102,11 +102,11 @@ setplot const
 compose casemode values 1 1 1 1 1 1 1 0 0 0
 compose casekt values 4000 2500 2500 4000 4000 5500 5500 2500 4000 5500
 compose casebeta values 0.2 0.2 0.3 0.3 0.12 0.2 0.3 0 0 0
-compose caseicp values 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 1e-6 1e-6 1e-6
+compose caseicp values 20e-6 20e-6 20e-6 20e-6 20e-6 20e-6 20e-6 1e-6 1e-6 1e-6
 compose caser values 1 1 1 1 1 1 1 50e3 50e3 50e3
 let ncases = length(casemode)
-let c1 = 9.7p
-let c2 = 1p
+let c1 = 19.2p
+let c2 = 2p
 let tref = 13333.333
 let t0 = 2000
 let kstep = 1

@@ -119,14 +119,14 @@ C {lab_pin.sym} 620 530 0 0 {name=l73 lab=SPA}
 C {lab_pin.sym} 620 470 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 620 500 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MDNB L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MDNB L=2 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 530 0 0 {name=l77 lab=XP}
 C {lab_pin.sym} 820 470 0 0 {name=l78 lab=SPB}
 C {lab_pin.sym} 780 500 0 0 {name=l79 lab=PG}
 C {lab_pin.sym} 820 500 0 0 {name=l80 lab=VDD}
-T {8 uA with INJ_EN, 1 uA more below} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSPB L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {the diode switch's drop at 9 uA} 1040 440 0 0 0.2 0.2 {}
+T {18 uA with INJ_EN, 1 uA more below} 840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSPB L=0.15 W=3.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {the diode switch's drop at 19 uA} 1040 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 530 0 0 {name=l81 lab=SPB}
 C {lab_pin.sym} 1020 470 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 980 500 0 0 {name=l83 lab=INJ_ENB}
@@ -245,14 +245,14 @@ C {lab_pin.sym} 420 1070 0 0 {name=l165 lab=SNA}
 C {lab_pin.sym} 420 1130 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 380 1100 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 420 1100 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MUPB L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MUPB L=2 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 0 {name=l169 lab=XN}
 C {lab_pin.sym} 620 1130 0 0 {name=l170 lab=SNB}
 C {lab_pin.sym} 580 1100 0 0 {name=l171 lab=NG}
 C {lab_pin.sym} 620 1100 0 0 {name=l172 lab=VSS}
-T {8 uA with INJ_EN, 1 uA more below} 640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSNB L=0.15 W=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {the diode switch's drop at 9 uA} 840 1040 0 0 0.2 0.2 {}
+T {18 uA with INJ_EN, 1 uA more below} 640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSNB L=0.15 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {the diode switch's drop at 19 uA} 840 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1070 0 0 {name=l173 lab=SNB}
 C {lab_pin.sym} 820 1130 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 780 1100 0 0 {name=l175 lab=INJ_EN}
@@ -447,4 +447,4 @@ C {lab_pin.sym} 1620 2130 0 0 {name=l934 lab=XP}
 C {lab_pin.sym} 1620 2070 0 0 {name=l935 lab=SPB}
 C {lab_pin.sym} 1580 2100 0 0 {name=l936 lab=PG}
 C {lab_pin.sym} 1620 2100 0 0 {name=l937 lab=VDD}
-T {MDLL-mode fingers of 1 um, so ICP is 10 uA with ICP_PLL at 1 uA} 1400 2000 0 0 0.2 0.2 {}
+T {MDLL-mode fingers of 1 um, so ICP is 20 uA with ICP_PLL at 1 uA} 1400 2000 0 0 0.2 0.2 {}
