@@ -34,6 +34,12 @@ C {lab_pin.sym} 750 60 0 0 {name=l25 lab=PC0}
 C {lab_pin.sym} 750 80 0 0 {name=l26 lab=PC1}
 C {lab_pin.sym} 750 100 0 0 {name=l27 lab=PC2}
 C {lab_pin.sym} 750 120 0 0 {name=l28 lab=PREF}
+C {regulator/regulator.sym} 1200 -600 0 0 {name=xreg}
+C {lab_pin.sym} 1350 -630 0 0 {name=l140 lab=VDD}
+C {lab_pin.sym} 1350 -610 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 1050 -630 0 1 {name=l142 lab=VCTRL}
+C {lab_pin.sym} 1350 -590 0 0 {name=l143 lab=VLOC}
+C {lab_pin.sym} 1350 -570 0 0 {name=l144 lab=VG}
 C {divider/divider.sym} 1200 0 0 0 {name=xdiv}
 C {lab_pin.sym} 1350 -60 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1350 -40 0 0 {name=l30 lab=VSS}
