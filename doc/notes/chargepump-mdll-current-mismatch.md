@@ -1,4 +1,4 @@
-# Charge pump: 10 uA in MDLL mode left the trim short under mismatch
+# Charge pump: the trim falls short under mismatch on the regulated rail
 
 ## Seen
 
@@ -17,8 +17,18 @@ raises their current mismatch about 2.2 times (about 5 % between source and sink
 the same while ICP falls, so the nominal offset grew from 6.6 to 15.3 ps as well. The trim reaches about 45 ps from
 code 32, so the worst samples ran off its end.
 
-## Fix
+## Fix tried
 
-ICP is 20 uA (nine fingers of 2 um, switches MSPB and MSNB at 3.8 and 1.9 um), and C1 doubles to twelve 28 x 28 um
-units (about 19 pF) with C2 at one 31 x 31 um unit (about 2 pF), so G stays where it was. The figures of the rerun
-are in the note on the loop around the regulated rail.
+ICP went to 20 uA (nine fingers of 2 um, switches MSPB and MSNB at 3.8 and 1.9 um), and C1 doubled to twelve 28 x 28
+um units (about 19 pF) with C2 at one 31 x 31 um unit (about 2 pF), so G stays where it was. The rerun did not close
+the rows (/work/runs/looprail/pfdcp_tt_mm2, same command): the worst untrimmed offset is 48.8 ps (sigma 12.6 ps),
+the flip code reaches 63 in 3 of 10 samples and static_phase_offset reaches 12.1 ps. On nominal devices the
+untrimmed offset grew to 19.4 ps (flip code 48). So the finger area is not the main cause, and the spread must come
+from what else changed with the regulated rail: the pump now works with its output near 1.2 V instead of 0.6 V (its
+dummy follower still tracks there at tt, checked by DC operating points, /work/runs/looprail/pumpdc3_tt), and the
+PFD's UP now drives the source switches through the pump's inverters while DN drives the sink directly.
+
+## Open
+
+The cause is not found. The next runs are the pump testbench's mismatch deck at VCTRL = 1.2 V with each polarity,
+to split the pump's share from the PFD's, and a pump with the inverters on the sink side to match the new polarity.

@@ -1,7 +1,7 @@
 # Loop around the regulated ring rail
 
-The regulator drives the header's gate (VG) so that VLOC is a fixed multiple m of VCTRL, about 1.2, referenced to
-VSS. The loop filter returns to VSS with it, and a higher VCTRL now gives a faster ring. Every level near VCTRL is
+The regulator drives the header's gate (VG) so that VLOC is a fixed multiple m of VCTRL, referenced to VSS. The
+window below was planned for m = 1.2; the regulator cell has m = 1.15. The loop filter returns to VSS with it, and a higher VCTRL now gives a faster ring. Every level near VCTRL is
 stated against VSS and holds at every supply.
 
 ## Control sign and trim
@@ -25,8 +25,9 @@ search needs no change. The detector-and-pump testbench shows it (`signoff sim s
 | Untrimmed offset (ps) | 15.3 | 13.8 | 12.9 |
 | Codes left to the end | 19 | 22 | 18 |
 
-The lock skew falls with the code as it did before the change. The untrimmed offset grew from 6.6 ps, because the
-pump's switch charges now sit against 10 uA instead of 40 uA.
+These runs had the pump at 10 uA. The lock skew falls with the code as it did before the change. Under mismatch
+the trim falls short (note on the trim under mismatch on the regulated rail), and the pump at 20 uA gives flip
+code 48, an offset of 1.79 ps and 19.4 ps untrimmed at tt on nominal devices (/work/runs/looprail/pfdcp_tt_mm2).
 
 ## Control window
 
@@ -34,7 +35,7 @@ pump's switch charges now sit against 10 uA instead of 40 uA.
 |---|---|
 | Fast end | 1.30 V |
 | Slow end | 1.05 V |
-| VLOC span (m = 1.2) | 1.26 to 1.56 V |
+| VLOC span | 1.26 to 1.56 V at m = 1.2, 1.21 to 1.50 V at m = 1.15 |
 
 The fast end is set by the pump's source and the regulator's top. At ss, 1.71 V and 125 C the pump still sources
 38.4 of its 40 uA with its output at 1.30 V (DC sweep of the pump netlist before the current change,
@@ -77,26 +78,28 @@ table.
 
 | Part | Value | Reason |
 |---|---|---|
-| ICP (INJ_EN high) | 10 uA (9.9 sink, 10.3 source at tt) | MDLL-mode G near 0.03 |
+| ICP (INJ_EN high) | 20 uA | MDLL-mode G near 0.03 |
 | ICP_PLL | 1 uA (1.04 sink, 1.32 source at tt) | PLL-mode damping at least 0.5 |
 | R | 50 kohm (res_xhigh_po W 1, L 23.6) | PLL-mode kick R ICP_PLL = 50 mV |
-| C1 | twelve 20 x 20 um MIM, about 9.7 pF | MDLL-mode G |
-| C2 | one 22 x 22 um MIM, about 1 pF | third pole ten times the zero |
+| C1 | twelve 28 x 28 um MIM, about 19 pF | MDLL-mode G |
+| C2 | one 31 x 31 um MIM, about 2 pF | third pole ten times the zero |
 
-Pump currents are DC operating points of the pump and bias netlists (/work/runs/looprail/pumpdc2_tt). The MDLL-mode
+The PLL-mode currents are DC operating points of the pump and bias netlists (/work/runs/looprail/pumpdc2_tt), taken
+with the pump at 10 uA, whose PLL finger is the same. The MDLL-mode
 integral gain is G = 8 |dT_CK/dVCTRL| ICP / (C1 + C2). With dT_CK/dVCTRL = -f'/f^2, about -4 ns/V mid-window, the
 first landing's 40 uA and 2.3 pF would give G near 0.5, far past the 0.045 at which the damping falls to 0.5 with
-beta = 0.2. The pump's MDLL-mode fingers went from 19 to 4 (ICP 10 uA) and C1 from 2 to 9.7 pF, which gives
-G = 0.019 to 0.041 over the window. The trim units stay 0.2 uA against the 38 uA of the pump's diodes, so the
-trim's LSB keeps its share of ICP (1.35 ps at tt, above). The source switches of the MDLL fingers were scaled to
-the diode switches' drop at 9 uA (W 1.8 and 0.9 um).
+beta = 0.2. The pump's MDLL-mode fingers went from 19 to 9 (ICP 20 uA) and C1 from 2 to 19 pF, which gives
+G = 0.019 to 0.041 over the window. A first cut at 10 uA and 9.7 pF gave the same G but left the trim short under
+mismatch. The trim units stay 0.2 uA against the 38 uA of the pump's diodes, so the trim's LSB keeps its share of
+ICP (1.38 ps at tt). The source switches of the MDLL fingers were scaled to the diode switches' drop at 19 uA (W 3.8
+and 1.9 um).
 
 In PLL mode the damping is (R/2) sqrt(ICP_PLL Kvco C1 / (2 pi N)) with N = 8. At 1 uA, 50 kohm and 9.7 pF it is
-0.91 at 1.1 GHz/V and higher at larger gain, so ICP_PLL keeps its 1 uA finger and R falls from 210 to 50
-kohm.
+1.29 at 1.1 GHz/V with C1 at 19 pF, and higher at larger gain, so ICP_PLL keeps its 1 uA finger and R falls
+from 210 to 50 kohm.
 
-benches/loop_behavioural.sp runs both modes on a behavioural ring, PFD, pump and filter with these values
-(/work/runs/looprail/lbeh2, model, a +100 ps step). 2500, 4000 and 5500 ps/V are 0.9, 1.44 and 2.0 GHz/V:
+benches/loop_behavioural.sp runs both modes on a behavioural ring, PFD, pump and filter at 10 uA with 9.7 and 1 pF,
+which has the same G (/work/runs/looprail/lbeh2, model, a +100 ps step). 2500, 4000 and 5500 ps/V are 0.9, 1.44 and 2.0 GHz/V:
 
 | Mode | -dT_CK/dVCTRL (ps/V) | beta | G | Damping | Settling (cycles) |
 |---|---|---|---|---|---|
