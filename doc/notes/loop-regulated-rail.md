@@ -111,8 +111,17 @@ which has the same G (/work/runs/looprail/lbeh2, model, a +100 ps step). 2500, 4
 The MDLL loop holds a damping of at least 0.5 wherever beta is 0.2 or more. At beta = 0.12 it does not, and a
 smaller G would be needed there. beta must be measured on the regulator cell.
 
+## Phases testbench on the regulator cell
+
+`signoff sim signoff/rajtxclock.toml phases --corner tt --samples 0` (/work/runs/looprail/phases_tt1, schematic,
+nominal devices) found band 0 and VCTRL = 1.201 V, where the ring ran at 592.5 MHz, 1.3 % short of 600 MHz but
+inside the post script's 2 %. CK duty is 51.8 % (48 to 52 %) and the edge spacing error 46.4 % (at most 50 %). The
+ring needs band 0 at tt because m = 1.15 puts VLOC 4 % lower than the window was planned for, so the fast end
+leaves little room at tt until the ring is made faster.
+
 ## Not yet run
 
-- The phases, loop, settling and model testbenches on the regulator cell, and every corner but tt.
+- The phases testbench at ss and ff and under mismatch, and the model, settling and loop testbenches at every
+  corner but tt.
 - Pump and filter noise at the new gain against the random-jitter row.
-- The detector-and-pump testbench under mismatch (its rows need the worst of the samples).
+- The detector-and-pump testbench under mismatch at ss and ff.
