@@ -53,6 +53,8 @@ xvhload vhigh vddx 0 loop_logicin
 
 * C1 starts where the ring's start will leave VCTRL, so the bypass closing at the loop's start moves VCTRL little.
 .ic v(xdut.vctrl)={vctrl0} v(xdut.vc1)={vnz0}
+* A start near the regulated rail keeps gmin stepping off the regulator's poly resistor, as in the phases bench.
+.nodeset v(xdut.vloc)=1.36 v(xdut.vg)=1.42
 
 * BENCH CELLS
 .subckt refdriver in out vdd vss

@@ -36,6 +36,9 @@ xenn OSC_EN en_src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad='int((nf+1)/
 
 * REGULATOR, CCRO, BUFFER AND SERIALIZER LOAD
 xreg VDD 0 VCTRL VLOC VG regulator
+* Without a start near the regulated rail, gmin stepping drives a node of the regulator's poly resistor out of the
+* kit model's range at ss.
+.nodeset v(VLOC)=1.36 v(VG)=1.42
 cwvg VG 0 5f
 xccro VDD 0 VG VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB0 PB1 PB2 PC0 PC1 PC2 PREF ccro
 xbuf VDDBUF 0 PB2 CK CKB ckbuffer

@@ -77,6 +77,8 @@ xbb vdd 0 pref pa2 win bb bbsampler
 * The regulator loads VCTRL as in the IP and drives the CCRO's header, whose rail carries the ring's mean current,
 * about 1 mA at the lock rail.
 xreg vdd 0 vctrl vloc vg regulator
+* A start near the regulated rail keeps gmin stepping off the regulator's poly resistor, as in the phases bench.
+.nodeset v(vloc)=1.36 v(vg)=1.42
 xhead vdd vg vloc settling_header
 xringload vloc 0 0 sky130_fd_pr__res_high_po w=1.41 l=6.2
 cwvg vg 0 5f
