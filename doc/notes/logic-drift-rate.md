@@ -2,17 +2,19 @@
 
 ## What was seen
 
-On the regulated test plant (tests/cases, window 1.05 to 1.30 V, G about 0.03, /work/runs/modelrail/dev_hand2,
-model only) both drift cases lost LOCK when the supply and temperature moved end to end in 1500 reference cycles
-(20 us):
+On the regulated test plant (tests/cases, window 1.05 to 1.30 V, G about 0.03, pump sides from a tt block run of
+the regulated loop's detectors, /work/runs/modelrail/dev_drift1500, model only) both drift cases lost LOCK when the
+supply and temperature moved end to end in 1500 reference cycles (20 us):
 
 | Case | VCTRL at lock (V) | VCTRL over the move (V) | Flags |
 |---|---|---|---|
-| drift (from 1.89 V, −40 C) | 1.181 | 1.181 to 1.277 | loss of lock, trim end |
+| drift (from 1.89 V, −40 C) | 1.181 | 1.181 to 1.239 | loss of lock, trim end |
 | drift_from_hot (from 1.71 V, 125 C) | 1.182 | 1.123 to 1.182 | loss of lock |
 
-The plant itself asks for a VCTRL change of ln(1.0592 / 0.9154) / 2.5 = 58 mV, well inside the window, and the
-move from the hot end ended exactly 58 mV lower.
+The plant itself asks for a VCTRL change of ln(1.0592 / 0.9154) / 2.5 = 58 mV, well inside the window, and both
+moves ended 58 mV from where they locked. An earlier run of the same cases (/work/runs/modelrail/dev_hand2) had
+a test pump whose UP side at code 63 was 0.06 uA, which put that code's lock point at 959 ps. There the trim ran
+away through the top codes and VCTRL went to the rail. The test plant now takes its pump from the block run.
 
 ## Cause
 
