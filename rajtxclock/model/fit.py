@@ -35,6 +35,7 @@ GUESS_SLOPE = 3.5          # ln f per volt of VCTRL below the fast end, for the 
 PROCESS_SPEED = {"tt": 1.0, "ss": 0.75, "ff": 1.35}
 # ngspice runs of the fit at once, one thread each; the runs are independent
 FIT_WORKERS = int(os.environ.get("RAJTXCLOCK_FIT_WORKERS", "4"))
+RAIL_RATIO = 1.16          # VLOC over VCTRL of the regulator, for the operating point's start only
 SUPPLY_ENDS = (1.71, 1.89)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
@@ -154,6 +155,9 @@ def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
     stimulus = "\n".join([f".param vdd={corner.vdd}", f"vdd vdd 0 {steps(supplies, starts)}",
                           f"vctrl vctrl 0 {vctrl:.4f}", *bits,
                           f"vpat patsrc 0 {corner.vdd * pattern}"])
+    # Starting the operating point near the regulated rail keeps ngspice's first Newton steps clear of an
+    # overflow in the kit resistor's body, which it prints as an error.
+    stimulus += f"\n.nodeset v(vloc)={RAIL_RATIO * vctrl:.3f}"
     if temp is not None:
         stimulus += f"\n.temp {temp}"
     step = guess_period(bands[0], corner.process) / 40
