@@ -113,11 +113,20 @@ smaller G would be needed there. beta must be measured on the regulator cell.
 
 ## Phases testbench on the regulator cell
 
-`signoff sim signoff/rajtxclock.toml phases --corner tt --samples 0` (/work/runs/looprail/phases_tt1, schematic,
-nominal devices) found band 0 and VCTRL = 1.201 V, where the ring ran at 592.5 MHz, 1.3 % short of 600 MHz but
-inside the post script's 2 %. CK duty is 51.8 % (48 to 52 %) and the edge spacing error 46.4 % (at most 50 %). The
-ring needs band 0 at tt because m = 1.15 puts VLOC 4 % lower than the window was planned for, so the fast end
-leaves little room at tt until the ring is made faster.
+`signoff sim signoff/rajtxclock.toml phases --corner C --samples 0` (schematic, nominal devices):
+
+| Corner | Band | VCTRL (V) | CK (MHz) | Duty (%) | Edge spacing error (%) | Run |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1.201 | 592.5 | 51.8 | 46.4 | /work/runs/looprail/phases_tt1 |
+| ss | 0 | 1.270 | 577.2 | | | /work/runs/looprail/phases_ss2 |
+| ff | 2 | 1.181 | 597.6 | 50.6 | 66.5 | /work/runs/looprail/phases_ff1 |
+
+At tt the search stopped 1.3 % short of 600 MHz, inside the post script's 2 %. At ss band 0 does not reach 600 MHz
+inside the window, so the post script failed the run and gave no duty or spacing. The ring needs band 0 at tt and
+ss because m = 1.15 puts VLOC 4 % lower than the window was planned for (1.50 V at the fast end), and the landed
+ring is about 1.4 times too slow at ss for the regulated rail (architecture, section CCRO). The edge spacing at ff
+misses its 50 % (note on the edge spacing at ff on the regulated rail). The first ss run failed in its operating
+point (note on operating points through the regulator).
 
 ## Not yet run
 
