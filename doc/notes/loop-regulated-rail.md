@@ -111,6 +111,31 @@ which has the same G (/work/runs/looprail/lbeh2, model, a +100 ps step). 2500, 4
 The MDLL loop holds a damping of at least 0.5 wherever beta is 0.2 or more. At beta = 0.12 it does not, and a
 smaller G would be needed there. beta must be measured on the regulator cell.
 
+## Measured gain and the loop's figures
+
+The lock testbench's model fit at tt on the regulator cell (/work/runs/looprail/loop_tt2, params.json; the fit
+runs transistor benches of each block at the corner) gives:
+
+| Figure | Value |
+|---|---|
+| ICP at code 32, source and sink (uA) | 21.3, 19.6 |
+| ICP_PLL, source and sink (uA) | 1.28, 0.93 |
+| R, C1, C2 | 50.0 kohm, 19.0 pF, 1.94 pF |
+| Pump sign | +1 (REF first raises VCTRL) |
+| Lock VCTRL at band 0 (V) | 1.206 |
+| Oscillator gain at lock, band 0 (GHz/V of VCTRL) | 1.31 (0.88 at 1.30 V, 3.45 at 1.05 V) |
+| G at lock, bands 0, 1, 2 | 0.028, 0.026, 0.024 |
+| beta of the fitted ring alone at lock | 0.31 |
+
+The kick R ICP_PLL is 47 to 64 mV, and the PLL-mode damping at 1.31 GHz/V is about 1.5. With beta = 0.31 and G =
+0.028 the MDLL loop sits near the behavioural case of 0.3 and 0.030, damping 0.95. The model's cold start with the
+logic locked on these figures. The gain rises to 3.45 GHz/V at the slow end, where G would reach 0.075, so a lock
+near the slow end is damped less (about 0.5 at beta = 0.3).
+
+The source runs 1.7 uA above the sink at code 32. The 1 um PMOS fingers of the PLL current carry about a third more
+than half a 2 um finger, as noted for the first pump, and at 20 uA that is 8 % of ICP, about 20 ps at the PFD's
+reset pulse, which is most of the untrimmed offset seen on nominal devices.
+
 ## Phases testbench on the regulator cell
 
 `signoff sim signoff/rajtxclock.toml phases --corner C --samples 0` (schematic, nominal devices):
