@@ -130,7 +130,7 @@ runs transistor benches of each block at the corner) gives:
 The kick R ICP_PLL is 47 to 64 mV, and the PLL-mode damping at 1.31 GHz/V is about 1.5. With beta = 0.31 and G =
 0.028 the MDLL loop sits near the behavioural case of 0.3 and 0.030, damping 0.95. The model's cold start with the
 logic locked on these figures. The gain rises to 3.45 GHz/V at the slow end, where G would reach 0.075, so a lock
-near the slow end is damped less (about 0.5 at beta = 0.3).
+near the slow end is damped less (about 0.6 at beta = 0.3).
 
 The source runs 1.7 uA above the sink at code 32. The 1 um PMOS fingers of the PLL current carry about a third more
 than half a 2 um finger, as noted for the first pump, and at 20 uA that is 8 % of ICP, about 20 ps at the PFD's
