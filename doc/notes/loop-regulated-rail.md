@@ -132,9 +132,11 @@ The kick R ICP_PLL is 47 to 64 mV, and the PLL-mode damping at 1.31 GHz/V is abo
 logic locked on these figures. The gain rises to 3.45 GHz/V at the slow end, where G would reach 0.075, so a lock
 near the slow end is damped less (about 0.6 at beta = 0.3).
 
-The source runs 1.7 uA above the sink at code 32. The 1 um PMOS fingers of the PLL current carry about a third more
-than half a 2 um finger, as noted for the first pump, and at 20 uA that is 8 % of ICP, about 20 ps at the PFD's
-reset pulse, which is most of the untrimmed offset seen on nominal devices.
+The source runs 1.7 uA above the sink at code 32 in DC, yet the loop balances only with more source charge (flip
+code 48 on nominal devices). Narrowing the PMOS fingers of the PLL current from 1 to 0.75 um raised the untrimmed
+offset from 19.4 to 24.3 ps and the flip code to 52 (/work/runs/looprail/pfdcp_tt_w075, a scratch copy, not in the
+design), so the offset is set by the charge of each pulse (the source switch now sits behind the pump's inverters)
+rather than by the DC currents.
 
 ## Phases testbench on the regulator cell
 
