@@ -157,7 +157,9 @@ point (note on operating points through the regulator).
 
 ## Not yet run
 
-- The phases testbench at ss and ff and under mismatch, and the model, settling and loop testbenches at every
-  corner but tt.
-- Pump and filter noise at the new gain against the random-jitter row.
+- The lock testbench at tt got through the fit, the model's cold start (locked) and its first free-running search
+  runs on transistors (/work/runs/looprail/loop_tt2), but was stopped before its lock, step and settling runs, so
+  no lock row, model agreement or power figure comes from it yet.
+- The lock testbench at ss and ff, and the phases testbench under mismatch.
 - The detector-and-pump testbench under mismatch at ss and ff.
+- Pump and filter noise at the new gain against the random-jitter row.
