@@ -127,7 +127,9 @@ runs transistor benches of each block at the corner) gives:
 | G at lock, bands 0, 1, 2 | 0.028, 0.026, 0.024 |
 | beta of the fitted ring alone at lock | 0.31 |
 
-The kick R ICP_PLL is 47 to 64 mV, and the PLL-mode damping at 1.31 GHz/V is about 1.5. With beta = 0.31 and G =
+The lock testbench's own free-running runs on transistors agree: at band 0 the ring ran at 611.1 MHz with VCTRL
+held at 1.2102 V and at 599.3 MHz at 1.2017 V (mean of the PA2 falls after 40 ns in free_b0_v1.21151_s100 and
+free_b0_v1.20296_s100, same folder), which is 1.37 GHz/V. The kick R ICP_PLL is 47 to 64 mV, and the PLL-mode damping at 1.31 GHz/V is about 1.5. With beta = 0.31 and G =
 0.028 the MDLL loop sits near the behavioural case of 0.3 and 0.030, damping 0.95. The model's cold start with the
 logic locked on these figures. The gain rises to 3.45 GHz/V at the slow end, where G would reach 0.075, so a lock
 near the slow end is damped less (about 0.6 at beta = 0.3).
