@@ -159,9 +159,11 @@ point (note on operating points through the regulator).
 
 ## Not yet run
 
-- The lock testbench at tt got through the fit, the model's cold start (locked) and its first free-running search
-  runs on transistors (/work/runs/looprail/loop_tt2), but was stopped before its lock, step and settling runs, so
-  no lock row, model agreement or power figure comes from it yet.
+- The lock testbench at tt got through the fit, the model's cold start (locked, band 0, trim 45) and its
+  free-running search on transistors (/work/runs/looprail/loop_tt2): start at VCTRL = 1.2020 V, -3.8 ppm, A2 0.17 ps
+  from REF at the first injected edge, and a kick of 1.33 mV at the ring's start (22 mV on the header's gate before,
+  since the regulator's input now isolates VCTRL from the header). Its lock, step and settling runs did not finish
+  within this work, so no lock row, model agreement or power figure comes from it yet.
 - The lock testbench at ss and ff, and the phases testbench under mismatch.
 - The detector-and-pump testbench under mismatch at ss and ff.
 - Pump and filter noise at the new gain against the random-jitter row.
