@@ -163,7 +163,10 @@ point (note on operating points through the regulator).
   free-running search on transistors (/work/runs/looprail/loop_tt2): start at VCTRL = 1.2020 V, -3.8 ppm, A2 0.17 ps
   from REF at the first injected edge, and a kick of 1.33 mV at the ring's start (22 mV on the header's gate before,
   since the regulator's input now isolates VCTRL from the header). Its lock, step and settling runs did not finish
-  within this work, so no lock row, model agreement or power figure comes from it yet.
+  within this work, so no lock row, model agreement or power figure comes from it yet. Its settling run (behavioural
+  ring and divider fitted at tt, every other block on transistors with the regulator, the logic by d_cosim) settled
+  a +100 ps step in 69 cycles with 10.3 ps of overshoot, ended at -1.77 ps with LOCK held and TRIM between 47 and 49.
+  The step run finished but the lock run was stopped, so the model's agreement was not computed.
 - The lock testbench at ss and ff, and the phases testbench under mismatch.
 - The detector-and-pump testbench under mismatch at ss and ff.
 - Pump and filter noise at the new gain against the random-jitter row.
