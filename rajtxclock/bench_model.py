@@ -68,11 +68,7 @@ def injection_share(params, band, vctrl, trim):
     for side in ("up", "dn"):
         plant.params["pump"][side] = [0.0] * len(plant.params["pump"][side])
     plant.params["pump"]["overlap_charge"] = [0.0] * len(plant.params["pump"]["codes"])
-    locked = plant.step(controls).phase_error
-    plant.shift_reference(STEP)
-    response = [plant.step(controls).phase_error - locked for _ in range(6)]
-    if not response[0]:
-        raise ValueError("the reference step did not reach the phase error")
+    response = loop.step_response(params, STEP, 6, band, vctrl, trim, (plant, controls))
     return 1 - response[1] / response[0], response
 
 

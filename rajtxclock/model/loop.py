@@ -132,12 +132,25 @@ def locked_plant(params, band, vctrl, trim, pull_in_limit=PULL_IN_CYCLES, **opti
     return plant, Controls(**base, inj_en=1)
 
 
-def step_response(params, step_s, edges, band, vctrl, trim):
+def from_step(changes, step_s):
+    """The changes of p from the first one that holds most of the step on.
+
+    Where the window closes after the next REF rise (the slow corner), the plant reports the stepped edge one period
+    later, so the response is aligned on the edge itself.
+    """
+    changes = np.asarray(changes, dtype=float)
+    moved = np.flatnonzero(np.abs(changes) > abs(step_s) / 2)
+    if moved.size == 0:
+        raise ValueError("the reference step never reached the phase error")
+    return changes[moved[0]:]
+
+
+def step_response(params, step_s, edges, band, vctrl, trim, plant_and_controls=None):
     """p[k] at each reference edge after a reference step of step_s from lock, less the locked p."""
-    plant, controls = locked_plant(params, band, vctrl, trim)
+    plant, controls = plant_and_controls or locked_plant(params, band, vctrl, trim)
     locked = plant.step(controls).phase_error
     plant.shift_reference(step_s)
-    return np.array([plant.step(controls).phase_error - locked for _ in range(edges)])
+    return from_step([plant.step(controls).phase_error - locked for _ in range(edges + 2)], step_s)[:edges]
 
 
 def drift(params, trim, start, end, steps=100, cycles=10, window=(WINDOW_LOW, WINDOW_HIGH)):
