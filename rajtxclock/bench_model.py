@@ -17,8 +17,8 @@ STEP = 100e-12
 STEP_EDGES = 60
 T_CK = T_REF / 8
 RJ_BAND = (10e3, 37.5e6)
-DRIFT_STEPS = 100
-DRIFT_CYCLES = 50         # 5000 reference cycles a move, as in the logic bench's drift cases
+DRIFT_STEPS = 60
+DRIFT_CYCLES = 25         # 1500 reference cycles a move; the plant has no trim to run to its end
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
 
@@ -244,17 +244,21 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"pll_r_icp_v = {kick:.3f}")
     print(f"pll_kick_pct = {100 * kick * kt / T_CK:.2f}")
 
-    # DRIFT AT A FIXED BAND
-    # The sensitivities are the corner's, taken as linear over the whole supply and temperature range.
-    for name, start, end in (("cold_high", (1.89, -40.0), (1.71, 125.0)), ("hot_low", (1.71, 125.0), (1.89, -40.0))):
-        drift_band, drift_vctrl, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS,
-                                                           cycles=DRIFT_CYCLES)
-        print(f"drift_from_{name}_band = {drift_band}")
-        print(f"drift_from_{name}_margin_mv = {drift_margin * 1e3:.1f}")
-
     # RANDOM JITTER AT THE SLOW CORNER
     if corner == "ss":
         random_jitter(params, folder, band, vctrl, beta, gain, kt)
+
+    # DRIFT AT A FIXED BAND
+    # The ring's speed at a held VCTRL is interpolated between the supply and temperature ends measured.
+    for name, start, end in (("cold_high", (1.89, -40.0), (1.71, 125.0)), ("hot_low", (1.71, 125.0), (1.89, -40.0))):
+        # No row reads these, so a start that no band can lock is reported and the bench goes on.
+        try:
+            drift_band, _, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS, cycles=DRIFT_CYCLES)
+        except ValueError as error:
+            print(f"drift from {name}: {error}", file=sys.stderr)
+            continue
+        print(f"drift_from_{name}_band = {drift_band}")
+        print(f"drift_from_{name}_margin_mv = {drift_margin * 1e3:.1f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -27,5 +27,8 @@ for 256 cycles, or the trim ran to its end code and the lock point's charge push
 ## Fix
 
 The drift cases move over 5000 cycles (67 us), a lag of about 14 ps, which the trim takes up in about 10 codes.
-That is still far quicker than a die warms, so the case keeps its margin. The model bench's drift figures use the
-same 5000 cycles (100 steps of 50). The logic and the loop were not changed.
+That is still far quicker than a die warms, so the case keeps its margin. On the test plant both cases then held LOCK
+with no fault flag, VCTRL moving from 1.181 to 1.239 V and from 1.182 to 1.123 V (/work/runs/modelrail/dev_drift5000). The model
+bench's own drift figures keep 1500 cycles, because its plant has no background trim to run to an end code and
+5000 cycles a move took its tt run past its 20 minutes (/work/runs/modelrail/model_tt2). The logic and the loop
+were not changed.
