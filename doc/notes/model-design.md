@@ -100,32 +100,38 @@ model.
 
 ## Results
 
-Figures from `signoff sim signoff/rajtxclock.toml model --corner C -j 1`, one corner at a time, model fitted at the
-corner from the schematic netlists of the main line. Every cold start locked, so the loop figures are taken at the
-band and code it settled on.
+Figures of the model fitted at the corner from the schematic netlists of this branch, with the regulator of its
+first landing and the loop's circuits on the regulated rail. The tt row is `signoff sim signoff/rajtxclock.toml
+model --corner tt -j 1` (/work/runs/modelrail/model_tt3). At ss the fit is that command's
+(/work/runs/modelrail/model_ss), which stopped on the step response; its figures were then run again by hand
+through `bench_model.figures` on the saved fit with the corner's header and netlist, after the step response was
+aligned on the stepped edge (/work/runs/modelrail/model_ss_figures). ff was not run to its end, because its fit
+at one worker took several minutes a tuning run.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock_time (us) | 10.46 | 10.71 | 10.90 |
-| pullin_margin, VCTRL margin (mV) | 297.9 | 196.0 | 236.2 |
-| random_jitter, estimate (ps) | not run | 3.06 (ring 2.85, pump and bias 1.10) | not run |
-| loop_bandwidth (MHz) | 7.65 | 6.90 | 8.30 |
-| beta, fitted (ring alone) | 0.305 (0.313) | 0.304 (0.314) | 0.298 (0.313) |
-| G, fitted (8 kt ICP / C) | 0.0735 (0.0753) | 0.0544 (0.0566) | 0.0949 (0.1000) |
-| Damping, MDLL mode | 0.611 | 0.709 | 0.524 |
-| Cold start: band, trim | 6, 28 | 2, 27 | 10, 28 |
-| Lock point at code 32 (ps) | -6.63 | -9.30 | -4.17 |
-| Drift margin, from cold and high supply / from hot and low (mV) | -850 / -850 | -850 / -850 | -850 / -850 |
-| Fit runs, fit CPU (s) | 14, 182 | 14, 109 | 14, 463 |
-| Whole bench CPU (s) | 267 | 210 | 541 |
+| Figure | tt | ss |
+|---|---|---|
+| lock_time (us) | 12.23 | 14.74 |
+| pullin_margin, VCTRL margin (mV) | 89.5 | −2.8 |
+| random_jitter, estimate (ps) | not run | 2.69 (ring 2.53, pump and bias 0.90) |
+| Cold start: band, trim, VCTRL at lock (V) | 0, 43, 1.206 | 0, 39, 1.292 |
+| Gain through the regulator (ps/V of T_CK) | 3631 | 2213 |
+| beta, fitted (ring alone) | 0.317 (0.313) | 0.319 (0.314) |
+| G, fitted (8 kt ICP / C) | 0.0240 (0.0236) | 0.0129 (0.0127) |
+| Damping, MDLL mode | 1.000 | 1.000 |
+| loop_bandwidth (MHz) | 5.81 | 5.30 |
+| PLL mode: damping, R ICP_PLL (V), frequency kick (%) | 0.855, 0.056, 12.3 | 0.946, 0.063, 8.4 |
+| Supply at a held VCTRL, 1.71 to 1.89 V (%) | +1.27 | +2.40 |
+| Temperature at a held VCTRL, −40 to 125 C (%) | +14.9 | +20.5 |
+| VLOW, VHIGH, VPRE (V) | 1.040, 1.263, 1.176 | 1.082, 1.306, 1.208 |
+| Pump sign, ICP (uA), ICP_PLL (uA) | +1, 9.87, 1.13 | +1, 9.16, 1.10 |
+| Drift margin from cold and high / from hot and low (mV) | 54.0 / 54.2 | no band reaches 600 MHz at 1.89 V and −40 C / not run |
+| Fit runs, fit CPU (s), whole bench CPU (s) | 17, 602, 875 | 16, 532, not read |
 
-- loop_bandwidth misses the specification's 1.5 to 3 MHz at every corner. The injection share alone (beta near 0.3)
-  puts the -3 dB point at 4.4 MHz (beta 0.305, pump held off, computed from the recursion), so the pump and
-  filter cannot bring it into the range. The note on the injection share
-  gives the model's beta against the CCRO bench's.
-- The drift cases lose lock at every corner, as the note on drift describes.
-- At ff the three tuning runs take most of the time, because every operating point of the CCRO there needs gmin
-  stepping. The bench stays above 6 minutes of CPU at ff.
-
-Not run: the start_modes, frequency_scale and extra_offset_s cases here (the logic bench runs them at tt), mismatch
-samples, and the random jitter at tt and ff. The circuit fault for row lock_time has its own note.
+- At ss the ring is too slow for the window. Band 0 reaches 600 MHz only at 1.292 V, 8 mV from the fast end, so
+  the cold start locked at band 0 with VCTRL past VHIGH's level and pullin_margin missed (−2.8 mV). The temperature
+  term has changed sign against the triode header: at a held VCTRL the ring is 9 to 10 % slower at −40 C and about
+  5 % faster at 125 C.
+- The supply term at a held VCTRL is 1.3 % at tt and 2.4 % at ss over 1.71 to 1.89 V, against 8.4 % a 100 mV with
+  the triode header.
+- The bandwidth still exceeds the specification's 1.5 to 3 MHz. The injection share alone (beta near 0.31)
+  sets it, as before.
