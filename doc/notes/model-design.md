@@ -124,8 +124,8 @@ at one worker took several minutes a tuning run.
 | Temperature at a held VCTRL, −40 to 125 C (%) | +14.9 | +20.5 |
 | VLOW, VHIGH, VPRE (V) | 1.040, 1.263, 1.176 | 1.082, 1.306, 1.208 |
 | Pump sign, ICP (uA), ICP_PLL (uA) | +1, 9.87, 1.13 | +1, 9.16, 1.10 |
-| Drift margin from cold and high / from hot and low (mV) | 54.0 / 54.2 | no band reaches 600 MHz at 1.89 V and −40 C / not run |
-| Fit runs, fit CPU (s), whole bench CPU (s) | 17, 602, 875 | 16, 532, not read |
+| Drift margin from cold and high / from hot and low (mV) | 54.0 / 54.2 | no band reaches 600 MHz at 1.89 V and −40 C / −148.7 (band 0) |
+| Fit runs, fit CPU (s), whole bench CPU (s) | 17, 602, 875 | 16, 532, 244 for the figures run |
 
 - At ss the ring is too slow for the window. Band 0 reaches 600 MHz only at 1.292 V, 8 mV from the fast end, so
   the cold start locked at band 0 with VCTRL past VHIGH's level and pullin_margin missed (−2.8 mV). The temperature
