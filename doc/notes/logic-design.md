@@ -142,7 +142,9 @@ alone for the model bench.
 transistors), with the tt parameter file generated again by the fit at tt on the regulated loop's schematics
 (/work/runs/modelrail/model_tt2). The run did not end within the bench's 20 minutes on a machine shared with
 three other designers' runs: the first twelve cases took about 17 minutes and it was stopped in the drift case,
-so logic_bench, logic_cases and logic_reset gave no figure. The outcomes of the cases that ran:
+so logic_bench, logic_cases and logic_reset gave no figure. A second run on a quieter machine
+(/work/runs/modelrail/logic2) gave the same outcomes for those twelve cases in about 6.5 minutes and was
+stopped in the drift case after 8 more minutes, so it gave no figure either. The outcomes of the cases that ran:
 
 | Case | Outcome |
 |---|---|
