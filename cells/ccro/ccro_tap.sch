@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {a third of a ring stage, P/N 3.5: about 45 ps from 20 to 80 % into the VDD stage at ss, and a third of the old tap's gate on the node. Same receiver on every node} 240 140 0 0 0.2 0.2 {}
+T {a third of a ring stage, P/N 3.5: about 60 ps from 20 to 80 % into the VDD stage at ss, and half the old tap's gate on the node. Same receiver on every node} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=0.18 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IN}
