@@ -64,7 +64,7 @@ let acc_slow = vector(16)*0
 let acc_pat = vector(8)
 let acc_band = vector(8)
 let acc_ta = vector(8)
-let acc_current = vector(8)
+let acc_current = vector(8)*0
 let acc_tb = vector(8)
 let acc_period = vector(8)
 let acc_beta = vector(4)
