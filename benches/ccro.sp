@@ -52,6 +52,9 @@ set num_threads=1
 * The window's ends against VSS. Every VCTRL of the bench is set from these two.
 set window_fast = 1.30
 set window_slow = 1.05
+* VLOC dips when the released ring starts to draw its current, and the regulator takes a few ns to refill it, so
+* no period is read before the rail has settled.
+set settle = 5e-9
 alter vctrl dc = $window_fast
 op
 let vtmp = v(vdd)
@@ -103,7 +106,7 @@ foreach side 0 1
     let gmin = 1.0e-9*(1 + 0.8*$side)*1.047^lowest*$scale
     let gmax = gmin*1.047^3
     let slot = 3.2*gmax*margin*$stretch
-    let t0 = 0.4e-9 + 3.5*gmax*margin*$stretch
+    let t0 = $settle + 0.4e-9 + 3.5*gmax*margin*$stretch
     let high = $vd*(1 - down)
     let low = $vd*down
     let td0 = t0 + slot
@@ -206,7 +209,7 @@ set selwidth = "$&selwidth"
 set tnext = "$&tnext"
 set tstop = "$&tstop"
 set tstep = "$&tstep"
-let tdrift = 13*$period
+let tdrift = 15*$period
 set tdrift = "$&tdrift"
 
 alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd $tref $vd $tref2 0 ]
@@ -252,8 +255,8 @@ foreach case 1 2 3 4
     option temp = $temperature
   end
   tran $tstep $tdrift
-  meas tran r1 when v(pa0)=$half rise=6
-  meas tran r2 when v(pa0)=$half rise=10
+  meas tran r1 when v(pa0)=$half rise=8
+  meas tran r2 when v(pa0)=$half rise=12
   let const.acc_drift[$case] = 4/(r2 - r1)
 end
 
