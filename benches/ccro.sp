@@ -44,6 +44,9 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
+* The regulator's poly divider admits a false operating point with its tap hundreds of volts below VSS, so every
+* operating point starts inside the window.
+.nodeset v(vloc)=1.3 v(xreg.VFB)=1.1
 .option method=trap klu
 .control
 set num_threads=1
