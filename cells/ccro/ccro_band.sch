@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Gate areas grow geometrically, 4.7 % a step and a span of about 2 at the fast end with 22 fF of node wire. Every step is a single finger of at most 1.46 um, so the node sees one drain and source a device when off. Steps 10 to 15 widen to 0.55 um to stay short, because 0.42 um fingers at L >= 1.68 um give nfet_01v8 a negative Dsub at ss. The PMOS unit matches the NMOS one, so rising and falling edges see the same load.} 200 1200 0 0 0.2 0.2 {}
+T {Gate areas grow geometrically, 4.7 % a step, for a span of about 1.85 at the fast end with 22 fF of node wire. Every step is a single finger of at most 1.46 um, so the node sees one drain and source a device when off. Steps 10 to 15 widen to 0.55 um to stay short, because 0.42 um fingers at L >= 1.68 um give nfet_01v8 a negative Dsub at ss. The PMOS unit matches the NMOS one, so rising and falling edges see the same load.} 200 1200 0 0 0.2 0.2 {}
 T {step 1: 0.42 x 1 um} 240 140 0 0 0.2 0.2 {}
 T {step 2: 0.42 x 1.05 um} 1040 140 0 0 0.2 0.2 {}
 T {step 3: 0.42 x 1.1 um} 1840 140 0 0 0.2 0.2 {}
