@@ -45,17 +45,29 @@ sheet gives exactly the first runs' figures on them. Margins in degrees, phase l
 
 The first three rows are from the start of full bench runs (candA_ff, candB_ff and candC_ff), stopped after the
 loop gain at the lightest load. The gate drive's changes only slide along the trade: those that lift the margin
-at ff lift the phase lost at ss more. A MOS capacitor for CZ narrows the spread, because its gate oxide and
-threshold follow the fet corner and it gives least capacitance at ss, where RZ is largest. With a standard-threshold
+at ff lift the phase lost at ss more. A MOS capacitor for CZ narrows the spread, because it does not carry the MIM's
+cap corner. At 0.7 V across it (hand-run decks capdeck_tt, _ss and _ff in the same folder) the pfet of 56/2 gives
+0.69, 0.72 and 0.68 pF at tt, ss and ff, against 0.52, 0.59 and 0.46 pF for the MIM of 16 x 16. With a standard-threshold
 pfet the gate sits too near threshold at 0.7 V and the capacitance collapses.
 
 ## Result
 
-CZ as a pfet_01v8_lvt of 56/2 with 14 fingers (gate on NZ, the rest on VDD) was run on the regulator bench at ss
-(run regulator_ss under /work/runs/reg2). The phase lost at the lightest load fell to 1.91 ps and the margin there
-was 47.8 degrees, but the phase lost at the heaviest load rose from 1.78 to 2.24 ps against 2 ps, and the supply
-figure from 2.64 to 3.15 %. On the hand-run decks the same sheet gave 44.9 and 50.4 degrees at ff and 45.7 degrees
-at tt at the lightest load.
+CZ as a pfet_01v8_lvt of 56/2 with 14 fingers (gate on NZ, the rest on VDD) was run on the regulator bench, runs
+regulator_tt, regulator_ss and regulator_ff under /work/runs/reg2 (schematic).
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| supply_pct (%) | 2.18 | 3.15 | 1.75 | at most 1 |
+| phase_lost_light_ps | 0.95 | 1.91 | 1.73 | at most 2 |
+| phase_lost_heavy_ps | 0.98 | 2.24 | 0.54 | at most 2 |
+| dip_mv | 1.20 | 1.22 | 1.19 | at most 2 |
+| pm_light_deg | 45.6 | 47.8 | 44.9 | at least 45 |
+| pm_heavy_deg | 60.1 | 86.5 | 50.4 | at least 45 |
+| startup_ns | 65.1 | 70.6 | 60.9 | at most 266.7 |
+| power_mw | 0.82 | 0.86 | 0.93 | at most 1 |
+
+The margins and the phase lost at the lightest load improve at every corner, but the phase lost at the heaviest
+load at ss rises from 1.78 to 2.24 ps and the supply figure worsens at every corner.
 
 The change loses a row met by the first regulator, so it is not in the design. The sheet stays as it was, and the
 rows regulator_phase_light, regulator_margin_light and regulator_margin_heavy remain open. The heaviest load at
