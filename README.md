@@ -19,7 +19,7 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 ## Results
 
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
-loads) or from the edge-by-edge model fitted on it at the corner; nothing is drawn or extracted yet. Each comes from
+loads) or from the edge-by-edge model fitted on it at the corner; the drawn CCRO has a section of its own below. Each comes from
 the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 518b98e on a
 clean clone, at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
 `signoff/pending` with their reasons.
@@ -91,6 +91,25 @@ the lock run in the same run, before the step run had its own);
 doc/plots/cold_start_tt.png, cold_start_ss.png and cold_start_ff.png (model bench, BAND, VCTRL and LOCK against
 time) and doc/plots/phase_noise_ss.png (model estimate by source at ss), from `signoff sim signoff/rajtxclock.toml
 model --corner C` runs of this design.
+
+## The regulated rail
+
+The cell regulator holds the ring's rail VLOC at 1.15 times VCTRL, referenced to VSS, with the CCRO's header as its
+pass device, an error amplifier with an integral zero near 30 MHz, a current-mode gate drive and about 30 pF on VLOC
+(note "Regulator of the CCRO's local rail"). It is built with its own bench, benches/regulator.sp, whose rows are the
+project's own in signoff/rajtxclock.toml. The loop does not run on it yet: the top level and every other bench still
+drive the header's gate with VCTRL (pending item regulated_rail). Figures from the CI run of commit d101706 on a clean
+clone (schematic, regulator and CCRO as transistors):
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| regulator_supply | ≤ 1 % | 1.44 | 2.64 | 1.03 | missed (header dropout at 1.71 V) |
+| regulator_phase_light | ≤ 2 ps | 1.21 | 2.23 | 1.82 | missed at ss |
+| regulator_phase_heavy | ≤ 2 ps | 0.56 | 1.78 | 0.39 | met |
+| regulator_dip | ≤ 2 mV | 1.20 | 1.22 | 1.19 | met |
+| regulator_margin_light | ≥ 45 deg | 44.6 | 47.5 | 41.8 | missed at tt, ff |
+| regulator_margin_heavy | ≥ 45 deg | 54.3 | 79.9 | 44.6 | missed at ff |
+| regulator_power | ≤ 1 mW | 0.82 | 0.87 | 0.93 | met |
 
 ## The drawn CCRO
 

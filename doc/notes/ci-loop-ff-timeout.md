@@ -1,0 +1,21 @@
+# CI: the loop bench at ff ran past its 60 minutes
+
+## Seen
+
+In the CI run of commit d101706 on a clean clone (4,655 s, exit 1) the loop bench at ff had not finished after its
+60 minutes, so lock_corners, lock_hold, window_margin and model_agreement gave no value at ff. The loop bench took
+3,167 s at tt and 2,968 s at ss (fit 421, search 900, step 551, lock 1,064 CPU-s at tt), against 2,153 and 1,969 s in
+the CI run of 518b98e. Every other row gave the figures of the design before, and the faults passed (3 of 3).
+
+## Cause
+
+The locked table now lists the closed-loop rows first, so the three loop benches start at once with every ccro,
+phases, pfdcp and regulator run and with the drawn CCRO's configuration beside them, and share the eight cores for
+the whole of their run. Each loop bench runs several ngspice processes of its own (the fit's block benches, the step
+run beside the lock run), so its wall time follows the load.
+
+## Fix
+
+.ci/run starts the drawn CCRO's configuration at the lowest priority, so it takes only the cores that the other runs
+leave. This was not run through CI before the landing. The loop bench split into its lock, settling and step runs,
+each within 20 minutes at a corner, is the lasting fix.
