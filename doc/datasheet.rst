@@ -130,6 +130,11 @@ Blocks
      - 3 x 3 cyclic-coupled rings on a PMOS-headed local rail, 16-code band, REF stage, taps
      - 2.22 mW at band 8, middle of the window
      - signoff sim ccro, tt
+   * - regulator
+     - error amplifier and current-mode gate drive on the CCRO's header, VLOC = 1.15 VCTRL, about 30 pF on VLOC;
+       built with its own bench, not yet in the loop (the header is still driven by VCTRL)
+     - 0.82 mW (amplifier, bias and gate drive)
+     - CI run of d101706, regulator bench, tt
    * - divider
      - TSPC divide-by-8; WIN from PC2 and PC0 for the PFD and BB sampler, SEL while PB2 is low for ring A's mux
      - 0.21 mW
