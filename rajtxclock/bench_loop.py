@@ -324,6 +324,7 @@ def figures(data, vdd, cycles=LOCK_CYCLES):
 
     return {
         "phase_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "phase_drift_ps": abs(float(errors[-1] - errors[0])) * 1e12,
         "vctrl_drift_mv": abs(mean_between(t, data["v(xdut.vctrl)"], middle, stop)
                               - mean_between(t, data["v(xdut.vctrl)"], start, middle)) * 1e3,
         "tie_pp_ps": measure.tie_pp(ck_rises, T_CK) * 1e12,

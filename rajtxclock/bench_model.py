@@ -161,7 +161,6 @@ def figures(params, params_path, folder, corner, vdd):
 
     report = params["report"]
     print(f"fit_runs = {report['fit_runs']}")
-    print(f"fit_kept = {report.get('fit_kept', 0)}")
     print(f"fit_cpu_s = {report['fit_cpu_s']:.1f}")
     print(f"tuning_residual_pct = {report['tuning_residual_pct']:.2f}")
     print(f"slice_period_ratio = {report['slice_period_ratio']:.3f}")

@@ -42,6 +42,7 @@ def synthetic(errors_ps, sel_offset=300e-12, drift_mv=2.0, current=-3e-3):
 def test_figures_known_answers():
     values, errors = loop.figures(synthetic([3, -5, 1, 0]), VDD)
     assert values["phase_error_ps"] == pytest.approx(5, abs=0.1)
+    assert values["phase_drift_ps"] == pytest.approx(8, abs=0.1)
     assert values["power_mw"] == pytest.approx(3e-3 * VDD * 1e3, rel=1e-3)
     assert values["vctrl_drift_mv"] == pytest.approx(2.0, rel=0.02)
     assert values["tie_pp_ps"] == pytest.approx(0, abs=0.1)
@@ -49,6 +50,14 @@ def test_figures_known_answers():
     assert values["spur_dbc"] < -60
     assert values["ck_count_min"] == values["ck_count_max"] == 8
     assert errors * 1e12 == pytest.approx(np.resize([3, -5, 1, 0], loop.LAST + 1)[1:], abs=0.1)
+
+
+def test_phase_drift_is_first_to_last_in_either_direction():
+    ramp = np.linspace(-6, 6, loop.LAST + 1)
+    rising = loop.figures(synthetic(ramp), VDD)[0]["phase_drift_ps"]
+    falling = loop.figures(synthetic(ramp[::-1]), VDD)[0]["phase_drift_ps"]
+    assert rising == pytest.approx(12 * (loop.LAST - 1) / loop.LAST, abs=0.1)
+    assert falling == pytest.approx(rising, abs=0.1)
 
 
 def test_lock_window_is_the_last_cycles():

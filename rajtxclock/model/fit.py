@@ -1,7 +1,5 @@
 """Fit of the plant's parameters from short block benches at one corner."""
 
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -21,7 +19,6 @@ from .plant import ring_frequency, tuning_terms
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "model"
-CACHE = ROOT / "build" / "fit_cache"
 
 # TUNING PLAN
 TUNING_BANDS = (0, 5, 10, 15)
@@ -454,41 +451,12 @@ def filter_values(ports, devices, values):
 
 
 # WHOLE FIT
-def fit_key(corner):
-    """What the fit depends on: the corner's header and netlist, the block benches and the project's code."""
-    digest = hashlib.sha256()
-    # signoff titles each bench's header and netlist with the bench's name
-    header, netlist = ("".join(line for line in path.read_text().splitlines(True) if not line.startswith("*"))
-                       for path in (corner.header, corner.netlist))
-    sources = sorted(BENCHES.glob("*")) + sorted((ROOT / "rajtxclock").rglob("*.py"))
-    for text in [header, netlist] + [path.read_text() for path in sources if path.is_file()]:
-        digest.update(hashlib.sha256(text.encode()).digest())
-    digest.update(f"{corner.process} {corner.vdd} {corner.temp}".encode())
-    return digest.hexdigest()[:24]
-
-
 def fit_at_corner(workdir=None):
-    """The plant's parameters at the sign-off corner.
-
-    The loop and model benches fit the same corner at the same time, so the first to start fits and the other waits
-    for its parameters, which are kept under build/fit_cache by what the fit depends on.
-    """
+    """The plant's parameters at the sign-off corner, fitted from the block benches in this run's own folder."""
     corner = Corner(workdir)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    key = fit_key(corner)
-    kept = CACHE / f"{key}.json"
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            params = json.loads(kept.read_text())
-            params["report"]["fit_kept"] = 1
-            return params
-        params = fit_blocks(corner)
-        params["report"]["fit_folder"] = str(corner.folder)
-        write_params(params, kept.with_suffix(".part"))
-        kept.with_suffix(".part").rename(kept)
-        params["report"]["fit_kept"] = 0
-        return params
+    params = fit_blocks(corner)
+    params["report"]["fit_folder"] = str(corner.folder)
+    return params
 
 
 def fit_blocks(corner):

@@ -76,7 +76,7 @@ its 30-minute aim. That run is not a clean measure: for its first 20 minutes the
 still running beside it, and two ccro bench runs shared the machine throughout. The spec stage hands out its runs in
 the order of the specification's rows, so the loop benches start only once every ccro, phases and pfdcp run has
 started, and in this run they took 2,153, 1,969 and 2,776 s at tt, ss and ff (search 930, 737 and 1,308 s, lock run
-899, 922 and 847 s, the step run beside them). The model bench now takes the loop bench's fit of the same corner,
+899, 922 and 847 s, the step run beside them). Every bench that needs the model fits it in its own run folder,
 and the step response has its own shorter run (note "Loop bench time in CI").
 
 The model rows come from the model bench (model fitted at the corner on the schematic, cold start from RST_N with the
