@@ -27,7 +27,8 @@ First review
      - high
      - Twisted closure: C_n drives A_(n+1), so the nine coupling inverters form a 9-stage ring and the nodes sit
        40 degrees apart.
-     - Row edge_spacing (phases bench). The fault straight_closure restores the straight closure and must fail it.
+     - Row edge_spacing (phases bench). The fault straight_closure restores the straight closure and must fail
+       edge_spacing_typical, the same limit at tt without mismatch.
    * - 2
      - The bang-bang sampler compared raw REF with the gated feedback while the mux compared REF with A2, so at the
        flip code the injected edge sat 27 to 125 ps off (DJ 56 ps, spur -28 dBc at tt).

@@ -79,6 +79,12 @@ started, and in this run they took 2,153, 1,969 and 2,776 s at tt, ss and ff (se
 899, 922 and 847 s, the step run beside them). The model bench now takes the loop bench's fit of the same corner,
 and the step response has its own shorter run (note "Loop bench time in CI").
 
+The circuit faults fail two rows of the project's own, edge_spacing_typical and lock_time_typical, which hold the
+limits of edge_spacing and lock_time at tt with nominal devices (17.9 % and 10.47 us on the schematic). Since a
+fault reruns its row at every corner and sample, straight_closure now reruns one phases run instead of 30 mismatch
+samples, and pll_finger_switched one model bench at tt instead of three. The three faults took 239 s one after
+another, most of it the model bench's fit and drift cases (note "Circuit faults on typical-corner rows").
+
 The model rows come from the model bench (model fitted at the corner on the schematic, cold start from RST_N with the
 logic through cocotb). Random jitter is an estimate from .noise of the ring stages, pump and bias and the stage
 sensitivity from charge kicks, shaped by the loop; it is not from a noisy transient. The logic rows come from the

@@ -1,11 +1,11 @@
 # Bench CPU time: phases and ccro
 
 The phases testbench searches for the band and VCTRL that give 600 MHz and then measures CK duty and edge spacing
-in one run at 10 ps steps. It runs 30 times in CI (10 mismatch samples at each corner) and 30 more times in the
-straight_closure fault. The ccro testbench measures the 32
-band frequencies, the 8 start modes, the injection share and the drift. We measured where each one spends its time
-and changed the decks only. No circuit, post script, figure definition or step density of a measuring run changed,
-except that ccro runs at ff now use finer steps (below).
+in one run at 10 ps steps. It runs 30 times in CI (10 mismatch samples at each corner). The straight_closure
+fault reran all 30 until it was aimed at the nominal row at tt (note "Circuit faults on typical-corner rows"). The
+ccro testbench measures the 32 band frequencies, the 8 start modes, the injection share and the drift. We measured
+where each one spends its time and changed the decks only. No circuit, post script, figure definition or step
+density of a measuring run changed, except that ccro runs at ff now use finer steps (below).
 
 The runs in the tables were made on the design with the REF stage on its own rail, which was taken out again
 (note "REF stage: its own rail, and RS off A0's load"). The phases deck's changes are in the committed design. The

@@ -3,7 +3,8 @@
 The planted fault tests/faults/pll_finger_switched.patch connects the source switches of the pump's 1 uA fingers
 (MSPA, MSNA) to INJ_EN like the switches of the 38 uA fingers beside them. The pump then gives nothing in PLL mode
 and full current in MDLL mode, so the bands and the MDLL loop are unchanged and only the pull-in is lost. It is
-entered against row lock_time.
+entered against row lock_time_typical, which holds lock_time's limit at tt alone (note "Circuit faults on
+typical-corner rows").
 
 ## Runs
 
