@@ -1,5 +1,6 @@
 """Band coverage, start modes and injection share from the files of the ccro testbench."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ STARTS = "ccro_starts.txt"
 BETA = "ccro_beta.txt"
 POWER = "ccro_power.txt"
 DRIFT = "ccro_drift.txt"
+TOP = "ccro_top.txt"
 WANTED_MODE = 200
 STARTS_RUN = 8
 OFFSET_LEAST = 20e-12  # an injected shift under this means the REF edge missed the mux
@@ -104,6 +106,19 @@ def power(path):
     return {"power_mw": power_mw, "vloc_v": vloc}
 
 
+def top_band(path):
+    table = read_table(path)
+    rise = _column(table, "rise", path, 2)
+    times = _column(table, "t_a0", path, 2)
+
+    # Rises that are not neighbours would give a fraction of the frequency, and a rise not reached reads 0.
+    if rise[1] - rise[0] != 1:
+        raise ValueError(f"{path} holds rises {rise[0]:g} and {rise[1]:g}, which are not neighbours")
+    if times[0] <= 0 or times[1] <= times[0]:
+        raise ValueError(f"{path} holds A0 rises at {times[0]:g} and {times[1]:g} s")
+    return {"f_high_mhz": 1e-6 / float(times[1] - times[0])}
+
+
 def figures(folder):
     folder = Path(folder)
     result = dict(band_figures(folder / BANDS))
@@ -115,10 +130,13 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(prog="post_ccro")
+    parser.add_argument("--top", action="store_true", help="read the top band run of a deck with ccro_top set")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    folder = Path(arguments.folder)
     try:
-        result = figures(folder)
+        result = top_band(folder / TOP) if arguments.top else figures(folder)
     except ValueError as error:
         print(f"post_ccro: {error}", file=sys.stderr)
         return 1

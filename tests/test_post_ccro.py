@@ -226,3 +226,50 @@ def test_power_missing_fails(tmp_path):
 
 def test_main_fails_on_empty_folder(tmp_path, capsys):
     assert post_ccro.main([str(tmp_path)]) == 1
+
+
+# TOP BAND
+def top(path, times, rises=(9, 10)):
+    write(path, ["rise", "t_a0"], [rises, times])
+
+
+def test_top_band_known_answer(tmp_path):
+    top(tmp_path / "t.txt", [20.0e-9, 22.5e-9])
+    assert post_ccro.top_band(tmp_path / "t.txt")["f_high_mhz"] == pytest.approx(400.0, rel=1e-9)
+
+
+def test_top_band_bad_rises_fail(tmp_path):
+    cases = {
+        "swapped": ([22.5e-9, 20.0e-9], (9, 10)),
+        "first_missing": ([0.0, 22.5e-9], (9, 10)),
+        "second_missing": ([20.0e-9, 0.0], (9, 10)),
+        # two periods apart, which would read half the frequency
+        "not_neighbours": ([20.0e-9, 25.0e-9], (9, 11)),
+    }
+    for name, (times, rises) in cases.items():
+        top(tmp_path / f"{name}.txt", times, rises)
+        with pytest.raises(ValueError):
+            post_ccro.top_band(tmp_path / f"{name}.txt")
+
+
+def test_top_band_missing_or_garbled_fails(tmp_path):
+    (tmp_path / "text.txt").write_text("rise t_a0\n9 2.0e-8\n10 x\n")
+    write(tmp_path / "short.txt", ["rise", "t_a0"], [[9], [2.0e-8]])
+    write(tmp_path / "renamed.txt", ["rise", "t_b0"], [[9, 10], [2.0e-8, 2.25e-8]])
+    for name in ("text.txt", "short.txt", "renamed.txt", "none.txt"):
+        with pytest.raises(ValueError):
+            post_ccro.top_band(tmp_path / name)
+
+
+def test_main_top_prints_the_top_band_only(tmp_path, capsys):
+    top(tmp_path / post_ccro.TOP, [20.0e-9, 22.5e-9])
+    assert post_ccro.main(["--top", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "f_high_mhz = 400\n"
+
+
+def test_main_mode_and_files_must_agree(tmp_path):
+    top(tmp_path / post_ccro.TOP, [20.0e-9, 22.5e-9])
+    assert post_ccro.main([str(tmp_path)]) == 1
+    (tmp_path / "full").mkdir()
+    bands(tmp_path / "full" / post_ccro.BANDS)
+    assert post_ccro.main(["--top", str(tmp_path / "full")]) == 1

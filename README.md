@@ -116,8 +116,8 @@ clone (schematic, regulator and CCRO as transistors):
 The CCRO is drawn by one Magic script, layout/ccro.tcl (`make layout`, into build/layout), with the nine node slices in
 coupling order folded around a channel of node buses (note "CCRO layout", picture doc/plots/ccro_layout.png). It
 passes the kit's DRC and LVS in `signoff run signoff/ccro.toml` and covers 81,493 um2. On its extracted netlist the
-ccro bench puts band 0 at the fast end at 413 MHz at tt and 309 MHz at ss (`signoff sim signoff/ccro.toml ccro`,
-extracted layout), 0.42 of the schematic, because every node carries about 80 fF of wire, so band_high_drawn is
+ccro bench puts band 0 at the fast end at 413 MHz at tt, 309 MHz at ss and 573 MHz at ff (`signoff sim
+signoff/ccro.toml ccro`, which runs that band alone on the extracted layout), 0.42 of the schematic, because every node carries about 80 fF of wire, so band_high_drawn is
 missed and the loop can't lock on the drawn ring yet. The benches of signoff/rajtxclock.toml still simulate the
 schematic CCRO (pending list).
 

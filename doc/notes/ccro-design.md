@@ -47,6 +47,8 @@ While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0,
 ## Testbench
 The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF (A0 read 22 cycles after the injected edge). Four short runs then give the supply and temperature drift at a held Vsg (note on drift).
 
+With `ccro_top` set in the start-up lines, the testbench runs only band 0 at the fast end and the post script (`--top`) prints only f_high_mhz. The drawn CCRO's configuration uses it (note on the drawn CCRO's top band).
+
 Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's header range as a share of its centre frequency (header_range_bandN_pct), the power, the mean VLOC, supply_sensitivity_pct and temp_drift_pct.
 
 ## Results (schematic)

@@ -10,3 +10,5 @@ The testbench sizes each group's code slots from a guessed period, which starts 
 The testbench reads the ngspice variable `ccro_scale` when it is set, and keeps 1 otherwise, so the schematic's runs are unchanged. It stretches the first group's start, slots and measure starts by that factor and keeps their time step, which stays at 62.5 steps of the schematic's band 0 period. The later groups are sized from the measured periods as before. signoff/ccro.toml sets it to 3.5 in its start-up lines, which holds the slowest code of the first group at tt and ss.
 
 A first try scaled the guessed period itself, and with it the time step. At tt that left 43 steps in a period of band 0, under the 50 that a frequency needs, and band 0 read 412.71 MHz against 413.28 MHz at 151 steps in the first run (runs /work/runs/layout_ccro_tt_coarse and layout_ccro_ss_coarse, kept for the record).
+
+The drawn configuration now runs band 0 at the fast end alone, with its run length sized from the measured periods (note on the drawn CCRO's top band), so no configuration sets `ccro_scale`. The testbench still reads it for a full run on the drawn ring.

@@ -55,7 +55,7 @@ By place, extractions of the rows alone put 18 fF of a ring-stage node's 77 fF (
 
 ## Extracted results
 
-The ccro testbench runs on the extracted netlist through signoff/ccro.toml. Its start-up lines set `ccro_scale` to 3.5, so the first group of bands gets slots for a ring about three times slower than the schematic (note on the first slots of the drawn ring).
+The figures below come from the full ccro testbench on the extracted netlist, run through signoff/ccro.toml with `ccro_scale` set to 3.5 in its start-up lines, so the first group of bands got slots for a ring about three times slower than the schematic (note on the first slots of the drawn ring). The configuration now runs band 0 at the fast end alone (note on the drawn CCRO's top band), which gives the same f_high_mhz at every corner.
 
 | Figure | tt drawn | tt schematic | ss drawn | ss schematic | ff drawn | ff schematic |
 |---|---|---|---|---|---|---|
