@@ -441,3 +441,40 @@ other. The fix is a regulated rail, and the four findings after the first follow
        read 789 MHz at ss on the schematic with the regulator (development run, not the product), against 726 MHz aimed for the drawing, but the bare
        node stays near 50 fF (35 fF aimed), because the band's 30 devices a node set a floor on its off state.
      - Row band_high_drawn once the layout follows; stretch row band_high_extracted (825 MHz at ss, missed at 789).
+
+Review of the third landing: CI time
+------------------------------------
+
+The same review read the CI logs and the model's fit. Two of its findings on CI time are partly repaired; the
+lock, settling and step runs are still one bench (pending item lock_settled and the README's CI section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The model fit was kept in build/fit_cache, keyed on the header's text only, and shared between benches: the
+       model bench printed fit_kept = 1 at every corner, and a changed kit or netlist below the header would have
+       reused a stale fit.
+     - medium
+     - The cache and its code are gone: every bench that needs the model fits it in its own run folder (note "Model
+       fit in each bench's own folder"). Not built yet: the stored tt fit that the logic bench reads does not carry
+       the hash of the netlists it came from.
+     - Read in rajtxclock/model/fit.py (no cache path remains); the stored fit's hash check and its test are still
+       to come with the logic and model repairs.
+   * - 43
+     - CI did not close its budget: the loop bench took 19 to 26 minutes a corner, a fault that moves a model row
+       reran the model bench at three corners, and the drawn CCRO's ccro bench hit its 45-minute limit at ff.
+     - high
+     - The drawn configuration's ccro bench runs the top band at the fast end only, with its run length sized from
+       measured periods, in about a minute of CPU a corner (note "ccro testbench: the drawn CCRO's top band alone"). The circuit faults
+       fail rows of their own at tt (edge_spacing_typical, lock_time_typical), so each reruns one bench at one
+       corner, 239 s for the three one after another (note "Circuit faults on typical-corner rows"). The lock run
+       prints phase_drift_ps. Not done yet: the lock, settling and step runs as benches of their own, and a search
+       that starts from the fit's answer.
+     - CI wall time printed by .ci/run.
