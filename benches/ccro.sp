@@ -1,8 +1,10 @@
-ccro bands, start modes and injection share
+ccro bands, start modes and injection share on the regulated rail
 
 * SUPPLY, CONTROL AND CODES
 vdd vdd 0 {vdd}
-vctrl vctrl 0 0.3
+vring vdd vddring 0
+vctrl ctrlsrc 0 1.3
+rctrl ctrlsrc vctrl 1k
 vb3 b3src 0 0
 vb2 b2src 0 0
 vb1 b1src 0 pulse(0 0 1 60p 60p 1n 2)
@@ -22,8 +24,10 @@ xen ensrc en vdd 0 ccro_bench_inv
 xsel selsrc sel vdd 0 ccro_bench_inv
 xref refsrc ref vdd 0 ccro_bench_inv
 
-* DUT AND ITS NEXT STAGES
-xdut vdd 0 vctrl vloc ref sel en pat bd3 bd2 bd1 bd0 pa0 pa1 pa2 pb0 pb1 pb2 pc0 pc1 pc2 pref ccro
+* DUT, ITS REGULATOR AND ITS NEXT STAGES
+* vring reads the ring's current, which the header passes from VDD, with the taps' VDD stages.
+xreg vdd 0 vctrl vloc vg regulator
+xdut vddring 0 vg vloc ref sel en pat bd3 bd2 bd1 bd0 pa0 pa1 pa2 pb0 pb1 pb2 pc0 pc1 pc2 pref ccro
 xla0 pa0 la0 vdd 0 ccro_bench_inv
 xla1 pa1 la1 vdd 0 ccro_bench_inv
 xla2 pa2 la2 vdd 0 ccro_bench_inv
@@ -40,9 +44,21 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
+* The regulator's poly divider admits a false operating point with its tap hundreds of volts below VSS, so every
+* operating point starts inside the window.
+.nodeset v(vloc)=1.3 v(xreg.VFB)=1.1
 .option method=trap klu
 .control
 set num_threads=1
+
+* CONTROL WINDOW
+* The window's ends against VSS. Every VCTRL of the bench is set from these two.
+set window_fast = 1.30
+set window_slow = 1.05
+* VLOC dips when the released ring starts to draw its current, and the regulator takes a few ns to refill it, so
+* no period is read before the rail has settled.
+set settle = 5e-9
+alter vctrl dc = $window_fast
 op
 let vtmp = v(vdd)
 set vd = "$&vtmp"
@@ -50,12 +66,13 @@ let vtmp = v(vdd)/2
 set half = "$&vtmp"
 
 * TOP BAND ONLY
-* Band 0 at VCTRL 0.30 V is the only candidate for the highest frequency. A higher code only switches more band
-* capacitors onto every node, and a higher VCTRL only closes the header, whatever the layout adds to the nodes.
+* Band 0 at the window's fast end is the only candidate for the highest frequency. A higher code only switches
+* more band capacitors onto every node, and a lower VCTRL only lowers the regulated rail, whatever the layout adds
+* to the nodes. The ring starts from the rail's settled operating point, so VLOC needs no settling time here.
 * The run is paused at stops sized from the periods seen so far, so it ends half a period after the tenth A0 rise
 * whatever the ring's speed, and no configured stretch is needed.
 if $?ccro_top
-  alter vctrl dc = 0.3
+  alter vctrl dc = $window_fast
   setplot const
   let top_rises = vector(2)
   let guess = 1.0e-9
@@ -119,15 +136,16 @@ else
   let acc_pat = vector(8)
   let acc_band = vector(8)
   let acc_ta = vector(8)
+  let acc_current = vector(8)*0
   let acc_tb = vector(8)
   let acc_period = vector(8)
   let acc_beta = vector(4)
   let acc_power = vector(2)
   let acc_drift = vector(5)
   set scale = 1
-  * A full run on a ring much slower than the schematic (the drawn one) needs ccro_scale in the start-up lines
-  * (3.5 for the drawn ring). It stretches the first group's slots, which come before any measured period, and
-  * keeps their time step.
+  * A ring much slower than the schematic (the drawn one) sets ccro_scale in its configuration's start-up
+  * lines. It stretches the first group's slots, which come before any measured period, and keeps their
+  * time step.
   set stretch = 1
   if $?ccro_scale
     set stretch = $ccro_scale
@@ -142,7 +160,7 @@ else
   * The guessed periods are rescaled by every run, so the slots fit the corner.
   foreach side 0 1
     foreach first 0 4 8 15
-      let vc = 0.3 + $side*($vd - 1.15)
+      let vc = $window_fast + $side*($window_slow - $window_fast)
       alter vctrl dc = $&vc
       let vp = $vd*$side
       alter vpat dc = $&vp
@@ -154,10 +172,10 @@ else
       let down = $first eq 15
       let lowest = 4*group
       let margin = 1 + 0.25*($first eq 0)
-      let gmin = 1.0e-9*(1 + 0.2*$side)*1.078^lowest*$scale
-      let gmax = gmin*1.078^3
+      let gmin = 1.0e-9*(1 + 0.8*$side)*1.047^lowest*$scale
+      let gmax = gmin*1.047^3
       let slot = 3.2*gmax*margin*$stretch
-      let t0 = 0.4e-9 + 3.5*gmax*margin*$stretch
+      let t0 = $settle + 0.4e-9 + 3.5*gmax*margin*$stretch
       let high = $vd*(1 - down)
       let low = $vd*down
       let td0 = t0 + slot
@@ -189,7 +207,7 @@ else
           let const.acc_slow[$code] = 1/(r2 - r1)
         end
         if $code eq lowest
-          let ratio = (r2 - r1)/(1.0e-9*(1 + 0.2*$side)*1.078^lowest)
+          let ratio = (r2 - r1)/(1.0e-9*(1 + 0.8*$side)*1.047^lowest)
           set scale = "$&ratio"
         end
       end
@@ -200,11 +218,15 @@ else
       let edge_which = 1
       .include rise_after.inc
       let tb = edge_time
+      let ifrom = t0 + 3*slot
+      set ifrom = "$&ifrom"
+      meas tran iring avg i(vring) from=$ifrom to=$&tstop
       let const.acc_pat[$row] = $side
       let const.acc_band[$row] = $first
       let const.acc_ta[$row] = ta
       let const.acc_tb[$row] = tb
       let const.acc_period[$row] = r2 - r1
+      let const.acc_current[$row] = iring
       let next = $row + 1
       set row = "$&next"
       set stretch = 1
@@ -218,94 +240,92 @@ else
   * The free run measures the period, the REF stage delay, the natural A2 fall 12 cycles in and the power. The
   * reference run adds a REF edge 100 ps ahead of that fall with SEL held low, and the injected run repeats it with
   * SEL high, so the two differ only in the injection. REF then stays high in both, because RS's edges and its level
-  * move the ring.
-  let vc = 0.3 + 0.5*($vd - 1.15)
+  * move the ring. The share is read at the first A0 rise after the next reference edge would come, one reference
+  * period after the injected one, since that is when the loop sees it.
+  let vc = ($window_fast + $window_slow)/2
   set vcmid = "$&vc"
   alter vctrl dc = $&vc
   alter vb3 dc = $vd
   alter vb2 dc = 0
   let guess = 0.5/const.acc_fast[8] + 0.5/const.acc_slow[8]
   alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd ]
-  let tstop = 42*guess
+  let tstop = 20*guess
   let tstep = guess/60
   tran $&tstep $&tstop
   meas tran span trig v(pa0) val=$half rise=6 targ v(pa0) val=$half rise=10
   let period = span/4
   set period = "$&period"
-  let tstop = 40*$period
-  let tstep = $period/60
-  set tstop = "$&tstop"
-  set tstep = "$&tstep"
-  let tdrift = 13*$period
-  set tdrift = "$&tdrift"
   meas tran vlocavg avg v(vloc) from=8n to=$&tstop
-  let lev = vlocavg/2
+  meas tran idd avg i(vdd) from=8n to=$&tstop
+  let const.acc_power[0] = -idd*$vd*1e3
+  let const.acc_power[1] = vlocavg
+  let lev = floor(vlocavg*0.5e6 + 0.5)/1e6
   set lev = "$&lev"
   meas tran trs when v(xdut.RS)=$lev fall=1
   let delay = trs - 3.03e-9
   meas tran tn when v(xdut.A2)=$lev fall=12
-  meas tran idd avg i(vdd) from=8n to=$&tstop
-  let const.acc_power[0] = -idd*$vd*1e3
-  let const.acc_power[1] = vlocavg
   let tref = tn - 100e-12 - delay - 0.03e-9
   let tref2 = tref + 60e-12
   let selon = tn - 0.3*$period
   let selwidth = 0.6*$period
+  let tnext = tn - 100e-12 + 1/75e6
+  let tstop = tnext + 2*$period
+  let tstep = $period/60
   set tref = "$&tref"
   set tref2 = "$&tref2"
   set selon = "$&selon"
   set selwidth = "$&selwidth"
+  set tnext = "$&tnext"
+  set tstop = "$&tstop"
+  set tstep = "$&tstep"
+  let tdrift = 15*$period
+  set tdrift = "$&tdrift"
 
   alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd $tref $vd $tref2 0 ]
   tran $tstep $tstop
   meas tran tn when v(xdut.A2)=$lev fall=12
   meas tran a0first when v(xdut.A0)=$lev rise=12
-  meas tran a0mid when v(xdut.A0)=$lev rise=23
-  meas tran a0late when v(xdut.A0)=$lev rise=34
+  let edge_wave = v(xdut.A0)
+  let edge_level = $lev
+  let edge_start = $tnext
+  let edge_which = 1
+  .include rise_after.inc
+  let a0next = edge_time
+  set next_rise = $edge_number
   set tn = "$&tn"
   set a0first = "$&a0first"
-  set a0mid = "$&a0mid"
-  set a0late = "$&a0late"
+  set a0next = "$&a0next"
 
   alter @vsel[pulse] = [ $vd 0 $selon 60p 60p $selwidth 1 ]
   tran $tstep $tstop
   meas tran trs2 when v(xdut.RS)=$lev fall=2
   meas tran b0first when v(xdut.A0)=$lev rise=12
-  meas tran b0mid when v(xdut.A0)=$lev rise=23
-  meas tran b0late when v(xdut.A0)=$lev rise=34
-  let kept_mid = (b0mid - $a0mid)/(b0late - $a0late)
-  print kept_mid
+  meas tran b0next when v(xdut.A0)=$lev rise=$next_rise
   let const.acc_beta[0] = trs2 - $tn
   let const.acc_beta[1] = b0first - $a0first
-  let const.acc_beta[2] = b0late - $a0late
+  let const.acc_beta[2] = b0next - $a0next
   let const.acc_beta[3] = $period
 
-  * DRIFT AT BAND 8 WITH VSG HELD
-  * Supply at both ends of its range with VCTRL following VDD, then temperature at both ends of its range. The
-  * filter holds the header's Vsg through a supply change, which these runs copy.
+  * DRIFT AT BAND 8 WITH VCTRL HELD
+  * Supply at both ends of its range, then temperature at both ends of its range, VCTRL held where the filter
+  * holds it.
   alter @vref[pwl] = [ 0 $vd 1 $vd ]
   alter @vsel[pulse] = [ $vd $vd 1 60p 60p 1n 2 ]
   let const.acc_drift[0] = 1/$period
-  let vsg = $vd - $vcmid
-  set vsg = "$&vsg"
   set supplies = ( 1.71 1.89 1.8 1.8 )
   set temps = ( none none -40 125 )
   foreach case 1 2 3 4
     set supply = $supplies[$case]
     set temperature = $temps[$case]
     if $case le 2
-      let vnew = $supply
-      let cnew = $supply - $vsg
-      alter vdd dc = $&vnew
-      alter vctrl dc = $&cnew
+      alter vdd dc = $supply
     else
       alter vdd dc = $vd
-      alter vctrl dc = $vcmid
       option temp = $temperature
     end
     tran $tstep $tdrift
-    meas tran r1 when v(pa0)=$half rise=6
-    meas tran r2 when v(pa0)=$half rise=10
+    meas tran r1 when v(pa0)=$half rise=8
+    meas tran r2 when v(pa0)=$half rise=12
     let const.acc_drift[$case] = 4/(r2 - r1)
   end
 
@@ -325,8 +345,9 @@ else
   let t_a0 = const.acc_ta + 0
   let t_b0 = const.acc_tb + 0
   let period = const.acc_period + 0
+  let ring_current = const.acc_current + 0
   setscale index_start
-  wrdata ccro_starts.txt pattern band_code t_a0 t_b0 period
+  wrdata ccro_starts.txt pattern band_code t_a0 t_b0 period ring_current
   setplot new
   let index_item = vector(4)
   let value = const.acc_beta + 0

@@ -3,7 +3,7 @@ rajtxclock lock run on transistors
 * and sets band, trim, vctrl0, vnz0, trel, ten, tinj and tstep for each run. The search runs raise INJ_EN alone,
 * which closes the filter's bypass as in lock while PLL_EN, low, keeps the PFD and the injection off.
 
-.param band=8 trim=32 vctrl0=0.62 vnz0=0.62 pat=0
+.param band=8 trim=32 vctrl0=1.18 vnz0=1.18 pat=0
 .param tref=13.3333333n tr=100p
 .param td1=16n step=100p tstep=120n
 .param trel=2n ten=10n tinj=10n tstop=820n tmax=16p
@@ -51,9 +51,10 @@ xo2load order2 vddx 0 loop_logicin
 xvlload vlow vddx 0 loop_logicin
 xvhload vhigh vddx 0 loop_logicin
 
-* C1 starts where the ring's start will leave VCTRL. With R at 210 kohm, C2 and C1 need about 40 ns to meet again
-* after the start's kick, and the bypass closing at the loop's start would otherwise move VCTRL by that difference.
-.ic v(xdut.vctrl)={vctrl0} v(xdut.xlf.nz)={vnz0}
+* C1 starts where the ring's start will leave VCTRL, so the bypass closing at the loop's start moves VCTRL little.
+.ic v(xdut.vctrl)={vctrl0} v(xdut.vc1)={vnz0}
+* A start near the regulated rail keeps gmin stepping off the regulator's poly resistor, as in the phases bench.
+.nodeset v(xdut.vloc)=1.36 v(xdut.vg)=1.42
 
 * BENCH CELLS
 .subckt refdriver in out vdd vss

@@ -6,15 +6,15 @@ loop_behavioural: MDLL and PLL loop with behavioural ring, PFD, pump and filter
 .param tref = 13333.333   $ REF period, ps
 .param tck = {tref/8}
 .param tnat = 1667        $ ring CK period at v0, ps
-.param v0 = 0.62
-.param kt = 300           $ dT_CK/dVCTRL, ps/V
+.param v0 = 1.18
+.param kt = 4000          $ -dT_CK/dVCTRL, ps/V: higher VCTRL is faster
 .param beta = 0.27
 .param injen = 1          $ 1 MDLL mode, 0 PLL mode
-.param icp = 40u
-.param c1 = 2p
-.param c2 = 0.2p
+.param icp = 20u
+.param c1 = 19.2p
+.param c2 = 2p
 .param rfilt = 1          $ R in PLL mode, closed bypass in MDLL mode
-.param vlock = {v0 + (tck - tnat)/kt}
+.param vlock = {v0 - (tck - tnat)/kt}
 
 * BENCH TIMING
 .param t0 = 2000          $ first REF edge, ps
@@ -38,7 +38,7 @@ Vsref sref 0 PWL(0 0 {(t0 + (kstep - 0.5)*tref)*1p} 0 {(t0 + (kstep - 0.5)*tref 
 
 Cq q 0 1p ic=0
 Rq q 0 1T
-Bring 0 q I = {1 - tck/(tnat + kt*(v(vctrl) - v0))}
+Bring 0 q I = {1 - tck/(tnat - kt*(v(vctrl) - v0))}
 
 * INJECTION
 * The gate shrinks the REF-to-A2 error by exactly (1 - beta) over its area, and only when REF
@@ -79,7 +79,7 @@ Cdelay rstrc 0 10f ic=0
 Brst rst 0 V = hard(v(rstrc))
 
 * PUMP AND FILTER
-Bpump 0 vctrl I = {icp}*(v(dn) - v(up))
+Bpump 0 vctrl I = {icp}*(v(up) - v(dn))
 C2 vctrl 0 {c2} ic={vlock}
 Rfilt vctrl filt {rfilt}
 C1 filt 0 {c1} ic={vlock}
@@ -97,17 +97,16 @@ set noaskquit
 
 * CASES
 * Mode 1 is MDLL with R bypassed and mode 0 is PLL with R in. The MDLL sweep takes the ends
-* of the beta range at each Kt, where settling is slowest. The first PLL case is the first
-* cut of the filter and pump.
+* of the beta range at each Kt across the regulated window, and a low beta at the middle one.
 setplot const
-compose casemode values 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0
-compose casekt values 300 200 200 300 300 400 400 500 500 600 600 300 200 300 600
-compose casebeta values 0.27 0.24 0.30 0.24 0.30 0.24 0.30 0.24 0.30 0.24 0.30 0 0 0 0
-compose caseicp values 40e-6 40e-6 40e-6 40e-6 40e-6 40e-6 40e-6 40e-6 40e-6 40e-6 40e-6 10e-6 0.6e-6 0.6e-6 0.6e-6
-compose caser values 1 1 1 1 1 1 1 1 1 1 1 25e3 375e3 375e3 375e3
+compose casemode values 1 1 1 1 1 1 1 0 0 0
+compose casekt values 4000 2500 2500 4000 4000 5500 5500 2500 4000 5500
+compose casebeta values 0.2 0.2 0.3 0.3 0.12 0.2 0.3 0 0 0
+compose caseicp values 20e-6 20e-6 20e-6 20e-6 20e-6 20e-6 20e-6 1e-6 1e-6 1e-6
+compose caser values 1 1 1 1 1 1 1 50e3 50e3 50e3
 let ncases = length(casemode)
-let c1 = 2p
-let c2 = 0.2p
+let c1 = 19.2p
+let c2 = 2p
 let tref = 13333.333
 let t0 = 2000
 let kstep = 1
@@ -298,7 +297,7 @@ while case < ncases
     echo "{$tag}_g_fit = $&gfit"
     echo "{$tag}_g_model = $&gmodel"
     echo "{$tag}_pfd_error_ps = $&pfderror"
-    if ktc = 300 & abs(betac - 0.27) < 0.001
+    if ktc = 4000 & abs(betac - 0.2) < 0.001
       let icpua = icpc*1e6
       let c1pf = c1*1e12
       let c2pf = c2*1e12
@@ -349,7 +348,7 @@ while case < ncases
     echo "{$tag}_real_pole = $&realroot"
     echo "{$tag}_vctrl_kick_mv = $&kick"
     echo "{$tag}_pfd_error_ps = $&pfderror"
-    if rc > 100e3 & damping < const.worstpll
+    if rc > 10e3 & damping < const.worstpll
       let const.worstpll = damping
     end
   end

@@ -120,17 +120,18 @@ vpllsrc pllsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.38n 0)
 xplldrv pllsrc pll_en vddx 0 pfdcp_inv
 
 * DETECTORS, PUMP AND FILTER
-* The filter is held at VPRE by its preset switch, and vam carries the pump's output current.
+* The filter is held at VPRE by its preset switch, and vam carries the pump's output current. The PFD's UP (REF
+* first) drives the pump's source and its DN the sink, as at the top level, because higher VCTRL is faster.
 xbias vdd 0 ibias vbn vbp vpre bias
 xpfd vdd 0 pref pa2 win pll_en inj_en up upb dn dnb pfd
 xbb vdd 0 pref pa2 win bb bbsampler
-xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
+xcp vdd 0 dn dnb up upb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
 vam cpout vctrl 0
-xlf vdd 0 vctrl inj_en preset vpre loopfilter
+xlf vdd 0 vctrl inj_en preset vpre vc1 loopfilter
 
 * Each transient's operating point starts from the last solution of the one before, and from the end of some
 * runs it has settled with VCTRL and VPRE far above the supply. These node sets keep it on the real solution.
-.nodeset v(vctrl)=0.6 v(vpre)=0.6
+.nodeset v(vctrl)=1.18 v(vpre)=1.18
 xbbload bb vddx 0 pfdcp_inv_load
 
 * BENCH CELLS

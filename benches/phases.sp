@@ -2,13 +2,15 @@ rajtxclock phases: CCRO and CK buffer at 600 MHz, CK duty and edge spacing
 .include serializer_load.sp
 
 * SEARCH STATE
-* band is the band code, and window the place of VCTRL in the control window (0 at 0.30 V, 1 at VDD-0.85 V).
-.param band=8 window=0.5 hold=0.3n
+* band is the band code, and window the place of VCTRL in the control window, from 0 at its fast end to 1 at its
+* slow end. Both ends are set against VSS.
+.param band=8 window=0.5 hold=0.3n vfast=1.30 vslow=1.05 settle=20n
+.csparam vfast={vfast} vslow={vslow} settle={settle}
 
 * SUPPLIES
 vdd VDD 0 {vdd}
 vbuf VDDBUF 0 {vdd}
-vctrl vctrl_src 0 {0.30+window*(vdd-1.15)}
+vctrl vctrl_src 0 {vfast+window*(vslow-vfast)}
 rctrl vctrl_src VCTRL 100
 
 * CONTROL INPUTS
@@ -32,8 +34,13 @@ ven en_src 0 pulse({vdd} 0 {hold} 80p 80p 1 2)
 xenp OSC_EN en_src VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1
 xenn OSC_EN en_src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1
 
-* CCRO, BUFFER AND SERIALIZER LOAD
-xccro VDD 0 VCTRL VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB0 PB1 PB2 PC0 PC1 PC2 PREF ccro
+* REGULATOR, CCRO, BUFFER AND SERIALIZER LOAD
+xreg VDD 0 VCTRL VLOC VG regulator
+* Without a start near the regulated rail, gmin stepping drives a node of the regulator's poly resistor out of the
+* kit model's range at ss.
+.nodeset v(VLOC)=1.36 v(VG)=1.42
+cwvg VG 0 5f
+xccro VDD 0 VG VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB0 PB1 PB2 PC0 PC1 PC2 PREF ccro
 xbuf VDDBUF 0 PB2 CK CKB ckbuffer
 xload CK CKB VDD 0 serializer_load
 
@@ -64,7 +71,8 @@ set wr_vecnames
 * One transient carries the whole search. It stops after each probe, the band or VCTRL source is altered and it
 * resumes, so the ring starts once. A probe measures PA0 only once the rises it needs are there, so no measure
 * can fail. The first probe reads the second whole period after the release of band 8 at mid window, which only
-* has to pick a band. Every later probe reads the first two whole periods after its change.
+* has to pick a band. Every later probe reads the first two whole periods once the regulator has moved VLOC and
+* its decoupling to the new setting, settle after the change.
 save v(PA0) v(VDD)
 stop when time > 2n
 tran 30p 1u
@@ -138,15 +146,15 @@ while $state lt 2
     set code = "$&code"
     if $code eq $band or $step eq 3
       * VCTRL SEARCH IN THE BAND
-      * Secant on ln(f) against the window position. The first step assumes that ln(f) falls by 0.135 over the
-      * whole window, as the earlier searches found at all three corners. A window end that still misses 600 MHz
+      * Secant on ln(f) against the window position. The first step assumes that ln(f) falls by 0.5 over the
+      * whole window, about a band's range on the regulated rail. A window end that still misses 600 MHz
       * stops the search there, and the post script then fails the run.
       set state = 1
       set step = 0
       set w_last = 0.5
       set f_last = $f_band
       let error = abs($f_band/600e6-1)
-      let next = 0.5+(ln($f_band)-ln(600e6))/0.135
+      let next = 0.5+(ln($f_band)-ln(600e6))/0.5
       let next = next*(next gt 0)
       let next = next-(next-1)*(next gt 1)
       if error le 0.003
@@ -193,7 +201,7 @@ while $state lt 2
   let v2 = $vd*(floor($band/4)-2*floor($band/8))
   let v1 = $vd*(floor($band/2)-2*floor($band/4))
   let v0 = $vd*($band - 2*floor($band/2))
-  let vc = 0.30 + $window*($vd - 1.15)
+  let vc = vfast + $window*(vslow - vfast)
   alter vb3 dc = $&v3
   alter vb2 dc = $&v2
   alter vb1 dc = $&v1
@@ -201,7 +209,7 @@ while $state lt 2
   alter vctrl dc = $&vc
   if $state lt 2
     let n = length(time)
-    let now = time[n-1]
+    let now = time[n-1] + settle
     set from = "$&now"
     set first_rise = 1
     set last_rise = 3

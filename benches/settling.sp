@@ -1,16 +1,16 @@
 rajtxclock settling run: behavioural CCRO and divider around the transistor PFD, pump, filter, bias, monitor and sampler
-* Run by rajtxclock.settling, which includes the models, the cells and the CCRO's devices on VCTRL (subcircuit
-* settling_vctrl_load) ahead of this deck, sets the parameters from the fit and builds the logic (logic.vvp) in
+* Run by rajtxclock.settling, which includes the models, the cells and the CCRO's header (subcircuit
+* settling_header) ahead of this deck, sets the parameters from the fit and builds the logic (logic.vvp) in
 * the run folder. Time-like nodes of the behavioural blocks are in picoseconds (1 V = 1 ps).
 
-.param trim=28 vctrl0=0.65 vrail=1.65
+.param trim=28 vctrl0=1.18
 .param tref=13.3333333n tck={tref/8}
 .param td1=16n step=100 tstep=72.5n thand=14n
 
 * FITTED RING AND DIVIDER
 * The period is the fitted tuning scaled to exactly T_CK at vctrl0, where the transistor search found 600 MHz.
-* poly1 to poly3 are the fit's terms in x = Vsg - vsgmid at the band, and polylock their sum at vctrl0.
-.param poly1=0.2 poly2=-0.4 poly3=0.5 polylock=0.0 vsgmid=1.175 vsglow=0.75 vsghigh=1.6
+* poly1 to poly3 are the fit's terms in x = VCTRL - vmid at the band, and polylock their sum at vctrl0.
+.param poly1=2.5 poly2=0 poly3=0 polylock=0.0 vmid=1.175 vlow=0.95 vhigh=1.3
 .param beta=0.31 lockskew=-1.0 dref=250    $ lockskew and dref in ps
 .param winopen=648 winclose=463 windelay=50 divdelay=100
 .param tinj=350 tgate=200 edge=30    $ ps: the gate after the RS fall, its width, the edges of the behavioural nodes
@@ -22,7 +22,6 @@ rajtxclock settling run: behavioural CCRO and divider around the transistor PFD,
 vdd vdd 0 {vdd}
 vddx vddx 0 {vdd}
 ibias vddx ibias 20u
-vrail rail 0 {vrail}
 
 * REFERENCE, STEPPED BY +STEP PS AT TSTEP
 vp1 p1 0 pulse(0 {vdd} {td1-50p} 100p 100p {tref/2-100p} {tref})
@@ -37,8 +36,8 @@ vsref sref 0 pwl(0 0 {tstep} 0 {tstep+1p} {step})
 * The node's 1 fF takes 1 mA for a rate of 1 ps a ps, which keeps its currents near the transistors' own.
 cq q 0 1f
 rq q 0 1g
-bvsg vsg 0 v = min(max(v(vdd) - v(vctrl), vsglow), vsghigh) - vsgmid
-bring 0 q i = 1m*(1 - exp(poly1*v(vsg) + poly2*v(vsg)*v(vsg) + poly3*v(vsg)*v(vsg)*v(vsg) - polylock))
+bx x 0 v = min(max(v(vctrl), vlow), vhigh) - vmid
+bring 0 q i = 1m*(1 - exp(poly1*v(x) + poly2*v(x)*v(x) + poly3*v(x)*v(x)*v(x) - polylock))
 
 vg1 g1 0 pulse(0 1 {td1+(dref+tinj)*1p} 20p 20p {(tgate-20)*1p} {tref})
 vg2 g2 0 pulse(0 1 {td1+(dref+tinj+step)*1p} 20p 20p {(tgate-20)*1p} {tref})
@@ -70,12 +69,19 @@ xwin winsrc win vddx 0 settling_bench_inv
 * BLOCKS ON TRANSISTORS
 xbias vdd 0 ibias vbn vbp vpre bias
 xpfd vdd 0 pref pa2 win pll_en inj_en up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp vctrl chargepump
-xlf vdd 0 vctrl inj_en preset vpre loopfilter
-xvmon vdd 0 vctrl vbn vlow vhigh vmon
+* The PFD's UP (REF first) drives the pump's source, as at the top level, since higher VCTRL is faster.
+xcp vdd 0 dn dnb up upb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp vctrl chargepump
+xlf vdd 0 vctrl inj_en preset vpre vc1 loopfilter
+xvmon vdd 0 vc1 vbn vlow vhigh vmon
 xbb vdd 0 pref pa2 win bb bbsampler
-* The CCRO's header gates load VCTRL as in the IP, their drains held at the rail of the fit's supply run.
-xhead vdd vctrl rail settling_vctrl_load
+* The regulator loads VCTRL as in the IP and drives the CCRO's header, whose rail carries the ring's mean current,
+* about 1 mA at the lock rail.
+xreg vdd 0 vctrl vloc vg regulator
+* A start near the regulated rail keeps gmin stepping off the regulator's poly resistor, as in the phases bench.
+.nodeset v(vloc)=1.36 v(vg)=1.42
+xhead vdd vg vloc settling_header
+xringload vloc 0 0 sky130_fd_pr__res_high_po w=1.41 l=6.2
+cwvg vg 0 5f
 cwpref pref 0 8f
 cwpa2 pa2 0 8f
 cwwin win 0 10f
@@ -86,7 +92,7 @@ xvhload vhigh vddx 0 settling_logicin
 
 * C1 and C2 start at the held lock voltage, as the bypass holds them in lock, and the ring at the fitted lock
 * point of the trim code.
-.ic v(vctrl)={vctrl0} v(xlf.nz)={vctrl0} v(q)={lockskew}
+.ic v(vctrl)={vctrl0} v(vc1)={vctrl0} v(q)={lockskew}
 
 * LOGIC
 * In TRACKING the background trim moves TRIM by a code every 16 reference cycles on the BB sign, and the lock

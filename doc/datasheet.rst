@@ -90,7 +90,7 @@ Ports
      - coupling-mode code sampled on A0: ORDER0 = 0 and ORDER1 = 1 in the 200 degree mode
    * - VLOW, VHIGH
      - out
-     - VCTRL within 50 mV of the low or high end of the control window (0.30 V to VDD - 0.85 V)
+     - VCTRL near the slow (low) or fast (high) end of the control window, 1.05 to 1.30 V against VSS
 
 These are the analog top level's ports. The SystemVerilog logic (rtl/, top module ``rajtxclock_logic``) drives
 BAND, TRIM, OSC_EN, PAT, PLL_EN, INJ_EN and PRESET and reads DIV, BB, ORDER, VLOW and VHIGH; its own ports are REF,
@@ -144,21 +144,22 @@ Blocks
      - 0.04 mW
      - dev/pfd_tb, tt
    * - chargepump
-     - current-steering pump, 39.4 uA (MDLL) and 1.0 uA sink, 1.3 uA source (PLL), 6-bit trim
-     - 0.33 mW (first landing's pump, not rerun)
-     - currents: DC operating points of the pump and bias netlists at tt (note on the PLL-mode current); power:
-       dev/chargepump_tb, tt, first landing
+     - current-steering pump, 9.9 uA sink, 10.3 uA source (MDLL) and 1.0 uA sink, 1.3 uA source (PLL), 6-bit trim
+     - 0.28 mW idle at tt (DC operating point with the bias)
+     - currents: DC operating points of the pump and bias netlists at tt (dev/chargepump_dc, note on the loop
+       around the regulated rail)
    * - loopfilter
-     - C1 2.07 pF with R 210 kohm, C2 0.29 pF, both on VDD, bypass and preset switches
+     - C1 about 9.7 pF with R 50 kohm, C2 about 1 pF, both on VSS, C1's node brought out as VC1, bypass and preset
+       switches (values from the device sizes, not yet measured)
      - none
      - dev/loopfilter_tb, tt
    * - bias
-     - IBIAS mirror, VBN, VBP, VPRE at VDD - 1.175 V
+     - IBIAS mirror, VBN, VBP, VPRE at 1.175 V against VSS (tt)
      - 0.08 mW with IBIAS
      - dev/bias_tb, tt
    * - vmon
-     - VLOW at 0.35 V (from VSS), VHIGH at VDD - 0.90 V (from VDD)
-     - 0.02 mW
+     - reads VC1; VLOW sets at 1.07 V, VHIGH at 1.24 V against VSS (tt)
+     - not measured since the change
      - dev/vmon_rails, tt
    * - bbsampler
      - arbiter and hold latch on the two taps, 3.4 ps worst offset over 10 samples
@@ -202,10 +203,11 @@ Trim ranges
      - about 40 ps (tt), 52 ps (ss) and 33 ps (ff) from code 32 to either end, against a worst untrimmed offset of
        13.9, 19.0 and 11.1 ps
      - signoff sim pfdcp, each corner, 10 samples
-   * - Header (VCTRL)
-     - 0.30 V to VDD - 0.85 V
+   * - Control window (VCTRL through the regulator)
+     - 1.05 to 1.30 V against VSS
      -
-     - 17.9 % (band 0) to 12.9 % (band 15) of a band's centre frequency at tt
+     - 17.9 % (band 0) to 12.9 % (band 15) of a band's centre frequency at tt on the triode header, not rerun on
+       the regulated rail
      - signoff sim ccro, tt
 
 The flip code of the bang-bang sampler lies between codes 18 and 40 over the 10 samples at every corner, at least

@@ -21,8 +21,8 @@ T_REF = 1 / F_REF
 T_CK = T_REF / 8
 TD1 = 16e-9            # first reference edge
 RELEASE = 2e-9         # OSC_EN rise of the first search run
-# The ring's start kicks VCTRL down by about 20 mV through the header, and the REF stage, which draws on the ring's
-# rail, slows the ring by some thousands of ppm once REF runs. Both settle by about 40 ns, and the loop closes half a
+# The ring's start kicks VCTRL through the regulator's input, and the REF stage slows the ring by some thousands of
+# ppm once REF runs. Both settle by about 40 ns, and the loop closes half a
 # cycle before reference edge CLOSE. A search run closes the filter's bypass at the same time and reads the periods
 # after it, at the VCTRL that the lock run will start from.
 CLOSE = 3
@@ -50,9 +50,9 @@ SLOPE_MIN_MOVE = 0.5e-3  # the secant takes a new slope only from runs at least 
 
 # CODES
 TRIM = 27              # the pfdcp bench's flip code at tt without mismatch, for a cold start that doesn't lock
-WINDOW_LOW, WINDOW_HIGH = 0.30, 0.85   # control window: 0.30 V to vdd - 0.85 V
+WINDOW = (1.05, 1.30)  # control window against VSS, slow end first
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
-SLOPE_GUESS = 300e-12  # dT_CK/dVCTRL in s/V, for the first secant step
+SLOPE_GUESS = -4e-9    # dT_CK/dVCTRL in s/V, for the first secant step: higher VCTRL is faster
 # The fit's tuning bench holds REF still and loads the taps with bench inverters. In the search runs REF's edges pull
 # the ring through the REF stage and the taps drive the buffer, and the ring held 0.90 to 0.95 % slower than the fit
 # at the same VCTRL at tt, ss and ff, so the first search run aims that much faster on the fitted curve.
@@ -60,7 +60,7 @@ SEARCH_PULL = 0.0092
 
 LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
               "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
-FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl) v(xdut.xlf.nz)"
+FREE_SAVED = "v(xdut.pa2) v(xdut.pref) v(xdut.vctrl) v(xdut.vc1)"
 SPENT = {}             # CPU and wall seconds of the transistor runs, by run
 KICK = {}              # VCTRL's drop at the ring's start, read once a corner
 KICK_READ = 6e-9       # after the release
@@ -152,13 +152,13 @@ def free_running(session, band, trim, point, periods, steps, settle=SETTLED, pha
     ref = ref[np.argmin(np.abs(ref - FIRST))]
     nearest = falls[np.argmin(np.abs(falls - ref))]
     offset = (nearest - ref + period / 2) % period - period / 2
-    gap = mean_between(t, data["v(xdut.vctrl)"] - data["v(xdut.xlf.nz)"], CLOSING - T_REF, CLOSING)
+    gap = mean_between(t, data["v(xdut.vctrl)"] - data["v(xdut.vc1)"], CLOSING - T_REF, CLOSING)
     return Reading(period, held, offset, gap)
 
 
 def find_band(session, vdd, trim):
     """The band nearest 600 MHz at the middle of the control window."""
-    middle = (WINDOW_LOW + vdd - WINDOW_HIGH) / 2
+    middle = sum(WINDOW) / 2
     point = Point(middle, middle - KICK.get("volts", 0.0), RELEASE)
     band, tried = 8, {}
     while band not in tried:
@@ -234,7 +234,7 @@ def coarse_start(session, vdd, band, trim, guess=None, slope=SLOPE_GUESS):
     middle of the window without one. C1 starts below C2 by the ring start's kick, so the bypass closing moves VCTRL
     little.
     """
-    limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
+    limits = WINDOW
     held = sum(limits) / 2 if guess is None else float(np.clip(guess, *limits))
     kick = read_kick(session, band, trim, held)
     # With a guess C1 starts on it, so the ring holds it once the kick has settled.
@@ -249,18 +249,18 @@ def fine_start(session, vdd, coarse):
     Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the search starts again at the
     lock run's step, from the coarse answer moved by that shift.
     """
-    limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
+    limits = WINDOW
     point = next_point(coarse.point, at_lock_step(coarse.point, coarse.reading), coarse.slope, limits)
     return secant(session, coarse.band, coarse.trim, LOCK_STEPS, point, coarse.slope, limits, SEARCH_PHASE)
 
 
 def fitted_start(params, band, vdd):
     """VCTRL at which the fitted ring, less the search runs' pull, runs at 600 MHz in the band, and dT_CK/dVCTRL
-    there; None off the window."""
+    there, negative since higher VCTRL is faster; None at or past the window's ends."""
     vctrl = lock_vctrl(params, band, T_CK * (1 - SEARCH_PULL))
-    if vctrl in (WINDOW_LOW, vdd - WINDOW_HIGH):
+    if not WINDOW[0] < vctrl < WINDOW[1]:
         return None, SLOPE_GUESS
-    return vctrl, ring_gain(params, band, vctrl)
+    return vctrl, -ring_gain(params, band, vctrl)
 
 
 def at_lock_step(point, reading):
@@ -274,7 +274,7 @@ def at_lock_step(point, reading):
 def step_run(folder, root, coarse, vdd):
     """The step run: from the coarse search's start moved onto REF's phase, STEP_LOCKED injected edges in lock, then
     REF +100 ps for STEP_AFTER more, at the coarse step. It has its own ngspice and runs beside the lock run."""
-    limits = (WINDOW_LOW, vdd - WINDOW_HIGH)
+    limits = WINDOW
     point = next_point(coarse.point, coarse.reading, coarse.slope, limits)
     tstep = FIRST + (STEP_LOCKED - 0.25) * T_REF
     tstop = FIRST + (STEP_LOCKED + STEP_AFTER - 0.5) * T_REF + 0.5e-9

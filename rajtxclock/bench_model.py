@@ -10,7 +10,7 @@ import numpy as np
 
 from rajtxclock.model import fit, jitter, loop
 from rajtxclock.model.interface import T_REF
-from rajtxclock.model.plant import Plant
+from rajtxclock.model.plant import Plant, drift_ratio
 from rajtxclock.ngspice import SimulationError
 
 STEP = 100e-12
@@ -18,32 +18,44 @@ STEP_EDGES = 60
 T_CK = T_REF / 8
 RJ_BAND = (10e3, 37.5e6)
 DRIFT_STEPS = 60
-PLANNED_ICP_PLL = 1e-6     # PLL-mode pump current the pump is being moved to; the fitted one is printed too
+DRIFT_CYCLES = 25         # 1500 reference cycles a move; the plant has no trim to run to its end
 FIT_EDGES = 40             # the recursion is fitted while the response is well above the settling noise
 
 
 def window_margin(record, release, vdd):
     """Least distance of VCTRL from either end of the control window, from reset release on."""
-    low, high = fit.WINDOW_LOW, vdd - fit.WINDOW_HIGH_DROP
+    low, high = fit.WINDOW_LOW, fit.WINDOW_HIGH
     values = [v for t, v in zip(record["time"], record["vctrl"]) if t >= release]
     if not values:
         raise ValueError("the record holds no VCTRL after reset release")
     return min(min(v - low, high - v) for v in values)
 
 
+def drift_spread(drift, ends):
+    """Frequency at the high end of a supply or temperature range less that at the low end, in % of the fit's."""
+    low, high = ends
+    return 100 * (drift_ratio(drift, high) - drift_ratio(drift, low))
+
+
 def ring_gain(params, band, vctrl):
-    """|dT_CK/dVCTRL| of the fitted ring at the lock point, in s/V."""
+    """|dT_CK/dVCTRL| of the fitted ring at the lock point, in s/V.
+
+    A magnitude: through the regulator a higher VCTRL gives a faster ring, so dT_CK/dVCTRL itself is negative.
+    """
     plant = Plant(params)
     delta = 5e-3
     return abs(plant.period(band, vctrl + delta) - plant.period(band, vctrl - delta)) / (2 * delta)
 
 
 def lock_vctrl(params, band, period=T_CK):
-    """VCTRL at which the fitted ring runs at the period (eight reference periods), inside the control window."""
+    """VCTRL against VSS at which the fitted ring runs at the period (eight reference periods, 600 MHz by default).
+
+    The search stays inside the control window and returns its nearer end when the band can't reach the period.
+    """
     from scipy.optimize import brentq
 
     plant = Plant(params)
-    low, high = fit.WINDOW_LOW, plant.vdd - fit.WINDOW_HIGH_DROP
+    low, high = fit.WINDOW_LOW, fit.WINDOW_HIGH
     error = lambda v: plant.period(band, v) - period
     if error(low) * error(high) > 0:
         return low if abs(error(low)) < abs(error(high)) else high
@@ -56,11 +68,7 @@ def injection_share(params, band, vctrl, trim):
     for side in ("up", "dn"):
         plant.params["pump"][side] = [0.0] * len(plant.params["pump"][side])
     plant.params["pump"]["overlap_charge"] = [0.0] * len(plant.params["pump"]["codes"])
-    locked = plant.step(controls).phase_error
-    plant.shift_reference(STEP)
-    response = [plant.step(controls).phase_error - locked for _ in range(6)]
-    if not response[0]:
-        raise ValueError("the reference step did not reach the phase error")
+    response = loop.step_response(params, STEP, 6, band, vctrl, trim, (plant, controls))
     return 1 - response[1] / response[0], response
 
 
@@ -132,7 +140,7 @@ def plot_cold_start(record, release, vdd, path, corner):
     t = (np.array(record["time"]) - release) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.plot(t, record["vctrl"], lw=0.8)
-    for level in (fit.WINDOW_LOW, vdd - fit.WINDOW_HIGH_DROP):
+    for level in (fit.WINDOW_LOW, fit.WINDOW_HIGH):
         top.axhline(level, color="gray", lw=0.6, ls="--")
     top.set_ylabel("VCTRL (V)")
     bottom.plot(t, np.array(record["phase_error"]) * 1e12, lw=0.8)
@@ -165,8 +173,11 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"tuning_residual_pct = {report['tuning_residual_pct']:.2f}")
     print(f"slice_period_ratio = {report['slice_period_ratio']:.3f}")
     print(f"band_600 = {params['band_600']}")
-    print(f"supply_sensitivity_pct_per_100mv = {params['ring']['supply_sensitivity'] * 10:.2f}")
-    print(f"temperature_sensitivity_pct_per_10k = {params['ring']['temperature_sensitivity'] * 1000:.3f}")
+    ring = params["ring"]
+    print(f"supply_drift_pct = {drift_spread(ring['supply'], fit.SUPPLY_ENDS):.2f}")
+    print(f"temperature_drift_pct = {drift_spread(ring['temperature'], fit.TEMPERATURE_ENDS):.2f}")
+    print(f"vloc_mid_v = {report['vloc_mid']:.3f}")
+    print(f"pump_sign = {params['pump']['sign']}")
     pump = params["pump"]
     middle = pump["codes"].index(32)
     print(f"icp_ua = {(pump['up'][middle] + pump['dn'][middle]) / 2 * 1e6:.2f}")
@@ -179,8 +190,9 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"filter_r_kohm = {filter_params['r'] / 1e3:.2f}")
     print(f"filter_c1_pf = {filter_params['c1'] * 1e12:.3f}")
     print(f"filter_c2_pf = {filter_params['c2'] * 1e12:.3f}")
-    print(f"vlow_v = {params['vmon']['low_fraction'] * vdd:.3f}")
-    print(f"vhigh_v = {params['vmon']['high_fraction'] * vdd:.3f}")
+    print(f"vlow_v = {params['vmon']['low']:.3f}")
+    print(f"vhigh_v = {params['vmon']['high']:.3f}")
+    print(f"vpre_v = {filter_params['vpre']:.3f}")
 
     # COLD START WITH THE LOGIC
     result = cosim.cold_start(params_path, folder / "cold_start")
@@ -228,21 +240,25 @@ def figures(params, params_path, folder, corner, vdd):
     zeta, natural = loop.pll_damping(kt, icp_pll, filter_params["r"], filter_params["c1"], filter_params["c2"])
     print(f"pll_damping = {zeta:.3f}")
     print(f"pll_natural_mhz = {natural / 1e6:.3f}")
-    print(f"pll_r_icp_v = {filter_params['r'] * icp_pll:.3f}")
-    zeta, natural = loop.pll_damping(kt, PLANNED_ICP_PLL, filter_params["r"], filter_params["c1"], filter_params["c2"])
-    print(f"pll_damping_at_1ua = {zeta:.3f}")
-    print(f"pll_r_icp_at_1ua_v = {filter_params['r'] * PLANNED_ICP_PLL:.3f}")
-
-    # DRIFT AT A FIXED BAND
-    # The sensitivities are the corner's, taken as linear over the whole supply and temperature range.
-    for name, start, end in (("cold_high", (1.89, -40.0), (1.71, 125.0)), ("hot_low", (1.71, 125.0), (1.89, -40.0))):
-        drift_band, drift_vctrl, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS)
-        print(f"drift_from_{name}_band = {drift_band}")
-        print(f"drift_from_{name}_margin_mv = {drift_margin * 1e3:.1f}")
+    kick = filter_params["r"] * icp_pll
+    print(f"pll_r_icp_v = {kick:.3f}")
+    print(f"pll_kick_pct = {100 * kick * kt / T_CK:.2f}")
 
     # RANDOM JITTER AT THE SLOW CORNER
     if corner == "ss":
         random_jitter(params, folder, band, vctrl, beta, gain, kt)
+
+    # DRIFT AT A FIXED BAND
+    # The ring's speed at a held VCTRL is interpolated between the supply and temperature ends measured.
+    for name, start, end in (("cold_high", (1.89, -40.0), (1.71, 125.0)), ("hot_low", (1.71, 125.0), (1.89, -40.0))):
+        # No row reads these, so a start that no band can lock is reported and the bench goes on.
+        try:
+            drift_band, _, drift_margin = loop.drift(params, trim, start, end, steps=DRIFT_STEPS, cycles=DRIFT_CYCLES)
+        except ValueError as error:
+            print(f"drift from {name}: {error}", file=sys.stderr)
+            continue
+        print(f"drift_from_{name}_band = {drift_band}")
+        print(f"drift_from_{name}_margin_mv = {drift_margin * 1e3:.1f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -44,9 +44,9 @@ def band_figures(path):
     result["step_max_pct"] = float(steps.max() - 1) * 100
     result["span"] = float(fast[0] / fast[-1])
 
-    # header range of each band as a share of its centre frequency
+    # range of each band over the window as a share of its centre frequency
     for band, (high, low) in enumerate(zip(fast, slow)):
-        result[f"header_range_band{band}_pct"] = float(2 * (high - low) / (high + low)) * 100
+        result[f"range_band{band}_pct"] = float(2 * (high - low) / (high + low)) * 100
     return result
 
 
@@ -66,6 +66,14 @@ def wrong_mode_starts(path):
     return sum(mode != WANTED_MODE for mode in modes), modes
 
 
+def ring_current(path):
+    table = read_table(path)
+    current = _column(table, "ring_current", path, STARTS_RUN)
+    if np.any(current <= 0):
+        raise ValueError(f"{path} holds a ring current that is not positive")
+    return {"ring_current_min_ma": float(current.min()) * 1e3, "ring_current_max_ma": float(current.max()) * 1e3}
+
+
 def beta(path):
     table = read_table(path)
     value = _column(table, "value", path, 4)
@@ -74,7 +82,7 @@ def beta(path):
         raise ValueError(f"{path} gives a period of {period}")
 
     # Each shift is against a reference run that has the same REF edge with SEL low, so only the injection
-    # differs. The late shift is read after B and C have resettled.
+    # differs. The late shift is read at the first A0 rise after the next reference edge.
     if abs(ref_offset) < OFFSET_LEAST or abs(shift_first) < OFFSET_LEAST:
         raise ValueError(f"REF led A2 by {ref_offset * 1e12:.1f} ps and moved A0 by {shift_first * 1e12:.1f} ps")
     if max(abs(ref_offset), abs(shift_first), abs(shift_late)) > period / 2:
@@ -123,6 +131,7 @@ def figures(folder):
     folder = Path(folder)
     result = dict(band_figures(folder / BANDS))
     result["wrong_mode_starts"], _ = wrong_mode_starts(folder / STARTS)
+    result.update(ring_current(folder / STARTS))
     result.update(beta(folder / BETA))
     result.update(power(folder / POWER))
     result.update(drift(folder / DRIFT))

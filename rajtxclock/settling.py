@@ -45,20 +45,20 @@ class NotSettled(ValueError):
 # RING AND DIVIDER FROM THE FIT
 
 def ring_terms(params, band, vctrl):
-    """The fitted ln f at the band as a cubic in x = Vsg - Vsg_mid, and its x terms' sum at vctrl."""
+    """The fitted ln f at the band as a cubic in x = VCTRL - VCTRL_mid, and its x terms' sum at vctrl."""
     ring = params["ring"]
-    low, high = ring["vsg_range"]
-    center = ring["vsg_center"]
+    low, high = ring["vctrl_range"]
+    center = ring["vctrl_center"]
     x = np.linspace(low, high, 9) - center
     log_f = [float(np.dot(ring["log_f"], tuning_terms(band, value))) for value in x]
     cubic, residual, *_ = np.polyfit(x, log_f, 3, full=True)
     if residual.size and residual[0] > 1e-12:
-        raise ValueError("the fitted tuning is not a cubic in Vsg at a fixed band")
-    held = min(max(params["vdd"] - vctrl, low), high) - center
+        raise ValueError("the fitted tuning is not a cubic in VCTRL at a fixed band")
+    held = min(max(vctrl, low), high) - center
     poly3, poly2, poly1, _ = (float(c) for c in cubic)
     lock = poly1 * held + poly2 * held ** 2 + poly3 * held ** 3
-    return {"poly1": poly1, "poly2": poly2, "poly3": poly3, "polylock": lock, "vsgmid": center, "vsglow": low,
-            "vsghigh": high}
+    return {"poly1": poly1, "poly2": poly2, "poly3": poly3, "polylock": lock, "vmid": center, "vlow": low,
+            "vhigh": high}
 
 
 def window_edges(period=T_CK):
@@ -83,38 +83,22 @@ def injection_share(params, band, vctrl, trim):
     return beta
 
 
-def rail_voltage(folder, params):
-    """VLOC in the fit's supply run at its nominal slot: the rail the CCRO's header drives in lock."""
-    path = Path(folder) / "model" / "supply.txt"
-    data = spicedata.read_table(path)
-    vdd = params["vdd"]
-    middle = (fit.WINDOW_LOW + vdd - fit.WINDOW_HIGH_DROP) / 2
-    slow = (middle - fit.WINDOW_LOW) / max(vdd - fit.WINDOW_HIGH_DROP - fit.WINDOW_LOW, 0.1)
-    process = os.environ.get("SIGNOFF_PROCESS", params["corner"])
-    starts, lengths = fit.slot_plan([params["band_600"]] * 3, process, slow)
-    t = data["time"]
-    inside = (t > starts[0] + 0.45 * lengths[0]) & (t < starts[0] + lengths[0])
-    if inside.sum() < 10:
-        raise ValueError(f"{path} holds too little of its first slot")
-    return float(np.mean(data["v(vloc)"][inside]))
-
-
-def vctrl_load(netlist):
-    """A subcircuit of the CCRO's own devices on VCTRL, their rail nodes on one port, as the filter sees them."""
+def header_load(netlist):
+    """A subcircuit of the CCRO's own devices on VG, the regulator's gate drive, with their rail nodes on VLOC."""
     body = fit.subckt_body(netlist, "ccro")
-    nodes = {"VDD": "vdd", "VCTRL": "vctrl", "VSS": "0", "VLOC": "rail", "VRL": "rail"}
+    nodes = {"VDD": "vdd", "VG": "vg", "VSS": "0", "VLOC": "vloc", "VRL": "vloc"}
     lines = []
     for line in body[1:]:
         words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith("X") or "VCTRL" not in (w.upper() for w in words[1:5]):
+        if len(words) < 6 or not words[0].upper().startswith("X") or "VG" not in (w.upper() for w in words[1:5]):
             continue
         terminals = [word.upper() for word in words[1:5]]
         if any(node not in nodes for node in terminals):
-            raise ValueError(f"{words[0]} on VCTRL reaches {terminals}, which the load cannot hold")
+            raise ValueError(f"{words[0]} on VG reaches {terminals}, which the load cannot hold")
         lines.append(" ".join([f"x{words[0][1:].lower()}", *(nodes[node] for node in terminals), *words[5:]]))
     if not lines:
-        raise ValueError("the CCRO has no device on VCTRL")
-    return "\n".join([".subckt settling_vctrl_load vdd vctrl rail", *lines, ".ends"])
+        raise ValueError("the CCRO has no device on VG")
+    return "\n".join([".subckt settling_header vdd vg vloc", *lines, ".ends"])
 
 
 # LOGIC
@@ -182,7 +166,7 @@ def build_logic(folder, band, trim):
 
 def deck(folder, netlist):
     header, cells = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
-    text = ["* rajtxclock settling run", f'.include "{header}"', f'.include "{cells}"', vctrl_load(netlist)]
+    text = ["* rajtxclock settling run", f'.include "{header}"', f'.include "{cells}"', header_load(netlist)]
     body = (ROOT / "benches/settling.sp").read_text().split("\n", 1)[1]
     path = folder / "settling_run.sp"
     path.write_text("\n".join(text) + "\n" + body)
@@ -272,13 +256,12 @@ def settling_run(folder, params, band, trim, vctrl, cap=CAP):
 
     beta = injection_share(params, band, vctrl, trim)
     lock_skew = Plant(params).lock_point(trim)
-    rail = rail_voltage(folder, params)
     opening, closing = window_edges()
     injection = params["injection"]
     tau = Plant(params).delay.tau(T_CK)
     values = {
         **ring_terms(params, band, vctrl), "trim": trim, "vctrl0": f"{vctrl:.6f}",
-        "vrail": f"{rail:.4f}", "beta": f"{beta:.5f}", "lockskew": f"{lock_skew * 1e12:.4f}",
+        "beta": f"{beta:.5f}", "lockskew": f"{lock_skew * 1e12:.4f}",
         "dref": f"{injection['rs_delay'] * tau * 1e12:.3f}", "winopen": f"{opening * 1e12:.3f}",
         "winclose": f"{closing * 1e12:.3f}", "windelay": f"{params['divider']['window_delay'] * 1e12:.3f}",
         "divdelay": f"{params['divider']['delay'] * 1e12:.3f}", "td1": f"{TD1:.6e}", "step": f"{STEP * 1e12:.3f}",

@@ -124,7 +124,8 @@ module rajtxclock_sequencer (
     upper_now = band_code != band_result ? count_value : count_upper;
     error_lower = lower_now > TARGET_COUNT ? lower_now - TARGET_COUNT : TARGET_COUNT - lower_now;
     error_upper = upper_now > TARGET_COUNT ? upper_now - TARGET_COUNT : TARGET_COUNT - upper_now;
-    step_faster = vlow || (!vhigh && !count_fast);
+    // VHIGH marks the window's fast end, where the loop asks more speed of the band than it gives.
+    step_faster = vhigh || (!vlow && !count_fast);
     trim_decided = direction == UP ? trim_code : trim_result;
 
     lock_lost = vlow || vhigh || bb_hold == BB_HOLD_CYCLES - 9'd1 || order_bad == ORDER_BAD_CYCLES;

@@ -176,12 +176,12 @@ def test_secant_that_cant_meet_the_phase_fails(monkeypatch):
 
 def test_start_found_again_at_the_lock_step(monkeypatch):
     runs = []
-    fake_ring(monkeypatch, 300e-12, 0.66, runs)
+    fake_ring(monkeypatch, -4e-9, 1.21, runs)
     coarse = loop.coarse_start(None, 1.8, 6, 3)
     assert all(steps == loop.STEP_STEPS for _, steps in runs)
     start = loop.fine_start(None, 1.8, coarse)
     assert runs[-1][1] == loop.LOCK_STEPS
-    assert start.reading.held == pytest.approx(0.66, abs=1e-4)
+    assert start.reading.held == pytest.approx(1.21, abs=1e-4)
     assert runs[0][0].vnz == pytest.approx(runs[0][0].vctrl - 0.015)
 
 
@@ -225,7 +225,7 @@ def test_free_running_reads_phase_and_gap(monkeypatch):
     def run(session, name, tstop, tmax, saved=None, **params):
         seen.update(params)
         return {"time": t, "v(xdut.pa2)": pa2, "v(xdut.pref)": pref,
-                "v(xdut.vctrl)": np.where(t < loop.CLOSING, 0.640, 0.6415), "v(xdut.xlf.nz)": np.full_like(t, 0.642)}
+                "v(xdut.vctrl)": np.where(t < loop.CLOSING, 0.640, 0.6415), "v(xdut.vc1)": np.full_like(t, 0.642)}
     monkeypatch.setattr(loop, "run", run)
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
     reading = loop.free_running(None, 6, 28, loop.Point(0.660, 0.645, loop.RELEASE), loop.SEARCH_PERIODS, 200)
@@ -288,11 +288,11 @@ def test_coarse_reading_moved_to_the_lock_step():
 
 def test_start_from_the_fitted_guess(monkeypatch):
     runs = []
-    fake_ring(monkeypatch, 300e-12, 0.66, runs)
-    start = loop.fine_start(None, 1.8, loop.coarse_start(None, 1.8, 6, 3, guess=0.6575, slope=300e-12))
-    assert runs[0][0].vnz == pytest.approx(0.6575)
-    assert runs[0][0].vctrl == pytest.approx(0.6575 + 0.015)
-    assert start.reading.held == pytest.approx(0.66, abs=1e-4)
+    fake_ring(monkeypatch, -4e-9, 1.21, runs)
+    start = loop.fine_start(None, 1.8, loop.coarse_start(None, 1.8, 6, 3, guess=1.2075, slope=-4e-9))
+    assert runs[0][0].vnz == pytest.approx(1.2075)
+    assert runs[0][0].vctrl == pytest.approx(1.2075 + 0.015)
+    assert start.reading.held == pytest.approx(1.21, abs=1e-4)
     assert len(runs) < 5
 
 
@@ -303,7 +303,8 @@ def test_fitted_start_on_a_known_plant():
     # the fitted ring aims 0.92 % fast, where the search runs' ring holds 600 MHz
     assert plant.period(params["band_600"], vctrl) == pytest.approx(loop.T_CK * (1 - 0.0092), rel=1e-6)
     assert plant.period(params["band_600"], vctrl) < loop.T_CK
-    assert slope > 0
+    # higher VCTRL is faster through the regulator
+    assert slope < 0
     assert plant.period(params["band_600"], vctrl + 1e-3) == pytest.approx(
         plant.period(params["band_600"], vctrl) + 1e-3 * slope, rel=1e-4)
 

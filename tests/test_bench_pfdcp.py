@@ -188,20 +188,20 @@ def test_flip_bracket_takes_the_middle_of_a_narrow_overlap():
 # LOCK POINTS
 
 def test_lock_fit_finds_zero_charge_and_the_slope():
-    # 40 uA of pump current: the charge falls by 0.4 fC over 10 ps, through zero 3 ps above the first cycle.
-    first, second = {"skew": -5 * PS, "charge": 0.12 * FC}, {"skew": 5 * PS, "charge": -0.28 * FC}
+    # 10 uA of pump current: the charge rises by 0.1 fC over 10 ps, through zero 3 ps above the first cycle.
+    first, second = {"skew": -5 * PS, "charge": -0.03 * FC}, {"skew": 5 * PS, "charge": 0.07 * FC}
     lock, slope = bench_pfdcp.lock_fit(first, second)
     assert lock == pytest.approx(-2 * PS)
-    assert slope == pytest.approx(-40e-6)
+    assert slope == pytest.approx(10e-6)
 
 
 def test_lock_fit_fails_on_a_wrong_slope_or_close_cycles():
     with pytest.raises(ValueError, match="fC/ps"):
-        bench_pfdcp.lock_fit({"skew": -5 * PS, "charge": -0.2 * FC}, {"skew": 5 * PS, "charge": 0.2 * FC})
+        bench_pfdcp.lock_fit({"skew": -5 * PS, "charge": 0.05 * FC}, {"skew": 5 * PS, "charge": -0.05 * FC})
     with pytest.raises(ValueError, match="fC/ps"):
-        bench_pfdcp.lock_fit({"skew": -5 * PS, "charge": 0.2 * FC}, {"skew": 5 * PS, "charge": -4 * FC})
+        bench_pfdcp.lock_fit({"skew": -5 * PS, "charge": -0.2 * FC}, {"skew": 5 * PS, "charge": 1 * FC})
     with pytest.raises(ValueError, match="apart"):
-        bench_pfdcp.lock_fit({"skew": -1 * PS, "charge": 0.04 * FC}, {"skew": 1 * PS, "charge": -0.04 * FC})
+        bench_pfdcp.lock_fit({"skew": -1 * PS, "charge": -0.01 * FC}, {"skew": 1 * PS, "charge": 0.01 * FC})
 
 
 def test_interpolate_reads_between_and_beyond_two_cycles():
@@ -324,11 +324,11 @@ def test_expected_lock_between_and_beyond_the_codes_found():
 # TRIM SEARCH ON A MODEL SLICE
 
 class ModelSlice:
-    """Cycles of a slice whose lock skew falls 1.3 ps a code from -12 ps at code 32, whose pump moves 42 uA per
+    """Cycles of a slice whose lock skew falls 1.3 ps a code from -12 ps at code 32, whose pump moves 10.5 uA per
     unit of skew, whose BB flips at flip_skew, and whose A0 moves 0.9 ps against a picosecond of skew with SEL
     high and sits at 306 ps with SEL low. REF reaches PREF 660 ps after its offset, and PA2 falls at 180 ps."""
 
-    def __init__(self, folder, flip_skew=-7.2 * PS, slope=-42e-6, rising=False):
+    def __init__(self, folder, flip_skew=-7.2 * PS, slope=10.5e-6, rising=False):
         self.session = types.SimpleNamespace(folder=folder)
         self.flip_skew, self.slope, self.rising = flip_skew, slope, rising
         self.code, self.runs, self.cycles_run = 32, 0, 0
@@ -393,7 +393,7 @@ def test_trim_search_reaches_a_far_flip_in_few_runs(tmp_path):
 
 def test_trim_search_fails_on_a_pump_of_the_wrong_sign(tmp_path):
     with pytest.raises(ValueError, match="fC/ps"):
-        bench_pfdcp.trim_search(model_search(ModelSlice(tmp_path, slope=42e-6)))
+        bench_pfdcp.trim_search(model_search(ModelSlice(tmp_path, slope=-10.5e-6)))
 
 
 def test_trim_search_fails_on_reversed_bb_decisions(tmp_path):

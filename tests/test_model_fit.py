@@ -10,10 +10,10 @@ def test_tuning_fit_recovers_coefficients():
     truth = [20.3, -0.074, 0.27, -0.36, 0.006, 1e-4, 0.05, -0.002, 3e-4]
     points = []
     for band in (0, 5, 10, 15):
-        for vsg in (0.95, 1.05, 1.175, 1.3, 1.5):
-            basis = fit.tuning_basis(band, vsg, 1.175)
-            points.append((band, vsg, math.exp(np.dot(basis, truth))))
-    coefficients, residual = fit.fit_tuning(points, 1.175)
+        for vctrl in (0.7, 0.85, 1.0, 1.15, 1.3):
+            basis = fit.tuning_basis(band, vctrl, 1.0)
+            points.append((band, vctrl, math.exp(np.dot(basis, truth))))
+    coefficients, residual = fit.fit_tuning(points, 1.0)
     assert coefficients == pytest.approx(truth, abs=1e-9)
     assert residual < 1e-9
 
@@ -60,20 +60,36 @@ def test_shape_fit_rejects_a_falling_delay():
         fit.fit_shape(list(zip(skews, delays)))
 
 
-def rows(up, dn, zero, skews=(-30e-12, 0.0, 30e-12)):
-    return [{"skew": s, "charge": zero - (up * s if s > 0 else dn * s)} for s in skews]
+def rows(up, dn, zero, sign=1, skews=(-30e-12, 0.0, 30e-12)):
+    """Charge into VCTRL of cycles at each skew, zero + sign * I * skew."""
+    return [{"skew": s, "charge": zero + sign * (up * s if s > 0 else dn * s)} for s in skews]
 
 
-def test_pump_sides_of_known_currents():
-    assert fit.pump_sides(rows(40e-6, 30e-6, -1.5e-15)) == pytest.approx((40e-6, 30e-6, -1.5e-15))
-    assert fit.pump_sides(rows(30e-6, 40e-6, 0.5e-15)) == pytest.approx((30e-6, 40e-6, 0.5e-15))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_sides_of_known_currents(sign):
+    assert fit.pump_sides(rows(40e-6, 30e-6, -1.5e-15, sign)) == pytest.approx((40e-6, 30e-6, -1.5e-15, sign))
+    assert fit.pump_sides(rows(30e-6, 40e-6, 0.5e-15, sign)) == pytest.approx((30e-6, 40e-6, 0.5e-15, sign))
 
 
-def test_pump_sides_fail_without_a_zero_skew_or_with_a_reversed_pump():
+def test_pump_sign_of_a_hand_worked_pump():
+    # REF 30 ps first leaves 1.2 - 0.3 = 0.9 fC more in VCTRL than at zero skew, so UP raises VCTRL.
+    cycles = [{"skew": -30e-12, "charge": -0.3e-15}, {"skew": 0.0, "charge": 0.3e-15},
+              {"skew": 30e-12, "charge": 1.2e-15}]
+    assert fit.pump_sides(cycles) == pytest.approx((30e-6, 20e-6, 0.3e-15, 1))
+
+
+def test_pump_sides_fail_without_a_zero_skew_or_a_moving_charge():
     with pytest.raises(ValueError):
         fit.pump_sides(rows(40e-6, 40e-6, 0.0, skews=(-30e-12, 30e-12)))
     with pytest.raises(ValueError):
-        fit.pump_sides(rows(-40e-6, -40e-6, 0.0))
+        fit.pump_sides(rows(40e-6, -40e-6, 0.0))
+
+
+def test_drift_table_of_hand_worked_periods():
+    # 1.005 ns at 1.71 V and 0.996 ns at 1.89 V against 1.000 ns at 1.8 V: slower at the low supply.
+    table = fit.drift_table([(1.8, 1.0e-9), (1.89, 0.996e-9), (1.71, 1.005e-9)], 1.0e-9)
+    assert table["at"] == [1.71, 1.8, 1.89]
+    assert table["ratio"] == pytest.approx([0.995025, 1.0, 1.004016], abs=1e-6)
 
 
 def test_bb_offset_is_the_middle_of_the_flip():

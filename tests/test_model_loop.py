@@ -61,3 +61,15 @@ def test_pll_damping_matches_second_order_with_small_c2():
     assert zeta == pytest.approx(r * c1 * omega / 2, rel=0.02)
     assert natural == pytest.approx(omega / (2 * math.pi), rel=0.02)
     assert loop.pll_damping(kt, icp, 1.5 * r, c1, 1e-16)[0] == pytest.approx(1.5 * zeta, rel=0.03)
+
+
+# RESPONSE ALIGNED ON THE STEP
+@pytest.mark.parametrize("lead", [0, 1, 2])
+def test_response_starts_at_the_stepped_edge(lead):
+    response = [0.0] * lead + [-100e-12, -70e-12, -49e-12]
+    assert list(loop.from_step(response, 100e-12)) == pytest.approx([-100e-12, -70e-12, -49e-12])
+
+
+def test_response_of_a_step_that_never_arrived_fails():
+    with pytest.raises(ValueError):
+        loop.from_step([0.0, -10e-12, -20e-12], 100e-12)

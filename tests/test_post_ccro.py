@@ -18,12 +18,13 @@ def bands(path, fast=None, slow=None):
     write(path, ["band", "f_fast", "f_slow"], [codes, fast, slow])
 
 
-def starts(path, phases_deg):
+def starts(path, phases_deg, current=None):
     period = 1.6e-9
     a0 = np.full(8, 40e-9)
     b0 = a0 + np.asarray(phases_deg) / 360.0 * period
-    write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period"],
-          [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, np.full(8, period)])
+    current = np.full(8, 1.2e-3) if current is None else current
+    write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period", "ring_current"],
+          [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, np.full(8, period), current])
 
 
 def beta(path, first, late, offset=-100e-12):
@@ -45,7 +46,7 @@ def test_band_figures_known_answer(tmp_path):
     assert result["overlap_pct"] == pytest.approx(expected, rel=1e-6)
 
 
-def test_band_steps_and_header_range(tmp_path):
+def test_band_steps_and_range(tmp_path):
     fast = 1.1e9 / 1.077 ** np.arange(16)
     slow = fast / 1.15
     slow[0] = fast[0] / 1.2
@@ -54,8 +55,8 @@ def test_band_steps_and_header_range(tmp_path):
     result = post_ccro.band_figures(tmp_path / "b.txt")
     assert result["step_max_pct"] == pytest.approx(7.9, rel=1e-6)
     assert result["span"] == pytest.approx(1.077 ** 15)
-    assert result["header_range_band0_pct"] == pytest.approx(0.2 / 1.1 * 100, rel=1e-6)
-    assert result["header_range_band3_pct"] == pytest.approx(0.15 / 1.075 * 100, rel=1e-6)
+    assert result["range_band0_pct"] == pytest.approx(0.2 / 1.1 * 100, rel=1e-6)
+    assert result["range_band3_pct"] == pytest.approx(0.15 / 1.075 * 100, rel=1e-6)
 
 
 def test_band_slower_code_faster_fails(tmp_path):
@@ -110,8 +111,8 @@ def test_all_right_modes(tmp_path):
 
 
 def starts_with(path, a0, b0, period):
-    write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period"],
-          [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, period])
+    write(path, ["start", "pattern", "code", "t_a0", "t_b0", "period", "ring_current"],
+          [np.arange(8), [0] * 4 + [1] * 4, [0, 4, 8, 15] * 2, a0, b0, period, np.full(8, 1e-3)])
 
 
 def test_start_rise_not_reached_fails(tmp_path):
@@ -137,6 +138,33 @@ def test_garbled_starts_fail(tmp_path):
     (tmp_path / "s.txt").write_text("start pattern code t_a0 t_b0 period\n0 0 0 x 1 2\n1 0 0 1 2 3\n")
     with pytest.raises(ValueError):
         post_ccro.wrong_mode_starts(tmp_path / "s.txt")
+
+
+# RING CURRENT
+def test_ring_current_known_answer(tmp_path):
+    current = np.array([1.6, 1.2, 0.9, 0.7, 0.8, 0.6, 0.5, 0.45]) * 1e-3
+    starts(tmp_path / "s.txt", [200] * 8, current=current)
+    result = post_ccro.ring_current(tmp_path / "s.txt")
+    assert result["ring_current_max_ma"] == pytest.approx(1.6)
+    assert result["ring_current_min_ma"] == pytest.approx(0.45)
+
+
+def test_ring_current_either_order(tmp_path):
+    current = np.array([1.6, 1.2, 0.9, 0.7, 0.8, 0.6, 0.5, 0.45]) * 1e-3
+    starts(tmp_path / "a.txt", [200] * 8, current=current)
+    starts(tmp_path / "b.txt", [200] * 8, current=current[::-1])
+    assert post_ccro.ring_current(tmp_path / "a.txt") == post_ccro.ring_current(tmp_path / "b.txt")
+
+
+def test_ring_current_wrong_sign_or_missing_fails(tmp_path):
+    current = np.full(8, 1e-3)
+    current[2] = -1e-3
+    starts(tmp_path / "s.txt", [200] * 8, current=current)
+    write(tmp_path / "old.txt", ["start", "pattern", "code", "t_a0", "t_b0", "period"],
+          [np.arange(8), [0] * 8, [0] * 8, np.full(8, 4e-8), np.full(8, 4.1e-8), np.full(8, 1.6e-9)])
+    for name in ("s.txt", "old.txt", "none.txt"):
+        with pytest.raises(ValueError):
+            post_ccro.ring_current(tmp_path / name)
 
 
 # INJECTION SHARE

@@ -2,14 +2,15 @@ import json
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rajtxclock import settling
-from rajtxclock.model import PARAMS_TT
 from rajtxclock.model.plant import Plant
 
+CASE = Path(__file__).parent / "cases" / "model_params_tt.json"
 PS = 1e-12
 TAIL, SHIFT = 8, 4
 
@@ -113,12 +114,12 @@ def test_edge_errors_without_feedback_edges_fail():
 
 
 # RING AND DIVIDER FROM THE FIT
-@pytest.mark.parametrize("vctrl", [0.45, 0.62, 0.8])
+@pytest.mark.parametrize("vctrl", [1.0, 1.15, 1.28])
 def test_ring_terms_follow_the_fitted_period(vctrl):
-    params = json.loads(PARAMS_TT.read_text())
-    band, held = 6, 0.65
+    params = json.loads(CASE.read_text())
+    band, held = 6, 1.18
     terms = settling.ring_terms(params, band, held)
-    x = params["vdd"] - vctrl - terms["vsgmid"]
+    x = vctrl - terms["vmid"]
     poly = terms["poly1"] * x + terms["poly2"] * x ** 2 + terms["poly3"] * x ** 3 - terms["polylock"]
     plant = Plant(params)
     expected = settling.T_CK * plant.period(band, vctrl) / plant.period(band, held)
@@ -131,30 +132,30 @@ def test_window_edges_of_the_200_degree_mode():
     assert closing == pytest.approx(1.8e-9 * 100 / 360)
 
 
-CCRO = """.subckt ccro VDD VSS VCTRL VLOC REF
-XMH VLOC VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=40
+CCRO = """.subckt ccro VDD VSS VG VLOC REF
+XMH VLOC VG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=40
 + mult=1 m=1
-XMHR VRL VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.6 nf=1
+XMHR VRL VG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.6 nf=1
 XMD VSS VLOC VSS VSS sky130_fd_pr__nfet_01v8 l=5 w=5
 .ends
 """
 
 
-def test_vctrl_load_takes_the_devices_on_vctrl():
-    load = settling.vctrl_load(CCRO)
+def test_header_load_takes_the_devices_on_vg():
+    load = settling.header_load(CCRO)
     lines = load.splitlines()
-    assert lines[0] == ".subckt settling_vctrl_load vdd vctrl rail"
-    assert lines[1].startswith("xmh rail vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=40")
+    assert lines[0] == ".subckt settling_header vdd vg vloc"
+    assert lines[1].startswith("xmh vloc vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=40")
     assert lines[1].endswith("mult=1 m=1")
-    assert lines[2].startswith("xmhr rail vctrl vdd vdd")
+    assert lines[2].startswith("xmhr vloc vg vdd vdd")
     assert len(lines) == 4
 
 
-def test_vctrl_load_refuses_a_device_it_cannot_hold():
+def test_header_load_refuses_a_device_it_cannot_hold():
     with pytest.raises(ValueError):
-        settling.vctrl_load(CCRO.replace("XMHR VRL VCTRL", "XMHR SEL VCTRL"))
+        settling.header_load(CCRO.replace("XMHR VRL VG", "XMHR SEL VG"))
     with pytest.raises(ValueError):
-        settling.vctrl_load(".subckt ccro VDD VCTRL\nR1 VDD VCTRL 1k\n.ends\n")
+        settling.header_load(".subckt ccro VDD VG\nR1 VDD VG 1k\n.ends\n")
 
 
 # LOGIC IN TRACKING

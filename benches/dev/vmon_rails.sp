@@ -1,4 +1,4 @@
-vmon and VPRE against their rails over supply and temperature
+vmon and VPRE against VSS over supply and temperature
 .include corner.inc
 .include bias.spice
 .include loopfilter.spice
@@ -11,8 +11,8 @@ Vddm vddm 0 {vdd}
 Ibias vdd ibias 20u
 XB vdd 0 ibias vbn vbp vpre bias
 
-* VCTRL RAMP, 0.2 TO 1.1 V AND BACK AT 60 mV PER US
-Vctrl vsrc 0 PWL(0 0.2 15u 1.1 30u 0.2)
+* VCTRL RAMP, 0.9 TO 1.45 V AND BACK AT 37 mV PER US
+Vctrl vsrc 0 PWL(0 0.9 15u 1.45 30u 0.9)
 Rsrc vsrc vctrl 1k
 XVM vddm 0 vctrl vbn vlow vhigh vmon
 Cl1 vlow 0 5f
@@ -20,11 +20,11 @@ Cl2 vhigh 0 5f
 
 * PRESET LOAD
 Vpreset preset 0 {vdd}
-XLF vdd 0 vpreset_filter 0 preset vpre loopfilter
+XLF vdd 0 vpreset_filter 0 preset vpre vc1 loopfilter
 
 .control
 set num_threads=1
-echo "RESULT columns vdd temp vpre_below_vdd vlow_set vlow_clear vhigh_set_below_vdd vhigh_clear_below_vdd"
+echo "RESULT columns vdd temp vpre vlow_set vlow_clear vhigh_set vhigh_clear"
 foreach t -40 27 125
   set temp = $t
   foreach v 1.71 1.80 1.89
@@ -42,10 +42,7 @@ foreach t -40 27 125
     meas tran vh_set find v(vctrl) at=high_rise
     meas tran vh_clear find v(vctrl) at=high_fall
     meas tran vpre_v find v(vpre) at=14u
-    let vpre_below = $v - vpre_v
-    let vh_set_below = $v - vh_set
-    let vh_clear_below = $v - vh_clear
-    echo "RESULT $v $t $&vpre_below $&vl_set $&vl_clear $&vh_set_below $&vh_clear_below"
+    echo "RESULT $v $t $&vpre_v $&vl_set $&vl_clear $&vh_set $&vh_clear"
     destroy all
   end
 end

@@ -2,7 +2,7 @@ rajtxclock model fit: CCRO frequency by band and control voltage
 
 * SUPPLY AND CONTROL
 * The supply, VCTRL, the band bits and the pattern come from the fit script, which also sets the slots. A
-* supply step moves VCTRL with it, so the header's Vsg is held as the filter holds it.
+* supply step leaves VCTRL where it is, as the filter on VSS holds it.
 rb3 b3src bd3 100
 rb2 b2src bd2 100
 rb1 b1src bd1 100
@@ -17,8 +17,9 @@ xen ensrc en vdd 0 model_bench_inv
 xsel selsrc sel vdd 0 model_bench_inv
 xref refsrc ref vdd 0 model_bench_inv
 
-* DUT AND ITS NEXT STAGES
-xdut vdd 0 vctrl vloc ref sel en pat bd3 bd2 bd1 bd0 pa0 pa1 pa2 pb0 pb1 pb2 pc0 pc1 pc2 pref ccro
+* REGULATOR, DUT AND ITS NEXT STAGES
+xreg vdd 0 vctrl vloc vg regulator
+xdut vdd 0 vg vloc ref sel en pat bd3 bd2 bd1 bd0 pa0 pa1 pa2 pb0 pb1 pb2 pc0 pc1 pc2 pref ccro
 xla0 pa0 la0 vdd 0 model_bench_inv
 xla1 pa1 la1 vdd 0 model_bench_inv
 xla2 pa2 la2 vdd 0 model_bench_inv

@@ -20,9 +20,10 @@ cwfbt fbt 0 8f
 cwwin win 0 10f
 
 * DETECTORS AND PUMP
+* As at the top level, the PFD's UP (REF first) drives the pump's source inputs, which come second.
 xpfd vdd 0 reft fbt win pll_en inj_en up upb dn dnb pfd
 xbb vdd 0 reft fbt win bb bbsampler
-xcp vdd 0 up upb dn dnb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
+xcp vdd 0 dn dnb up upb inj_en trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
 xbbload bb bbl vdd 0 model_bench_inv
 
 .subckt model_bench_inv a y vdd vss

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vddx vddx 0 {vdd}
 ibias vddx ibias 20u
 xbias vdd 0 ibias vbn vbp vpre bias
-vctrl vctrl 0 pwl(0 0.15 0.1u 0.15 1.1u {vdd-0.6} 1.2u {vdd-0.6} 2.2u 0.15)
+vctrl vctrl 0 pwl(0 0.15 0.1u 0.15 1.1u {vdd-0.15} 1.2u {vdd-0.15} 2.2u 0.15)
 
 * MONITOR WITH ITS LOGIC LOAD
 xvmon vdd 0 vctrl vbn vlow vhigh vmon

@@ -6,16 +6,10 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MH L=0.35 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 lab=VLOC}
-C {lab_pin.sym} 180 200 0 0 {name=l2 lab=VCTRL}
+C {lab_pin.sym} 180 200 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 220 170 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VDD}
 T {low-threshold header, L 0.35: strong inversion over the whole window at every corner} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MD L=5 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 580 200 0 0 {name=l6 lab=VLOC}
-C {lab_pin.sym} 620 230 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l8 lab=VSS}
-T {VLOC decoupling, about 0.8 pF} 640 140 0 0 0.2 0.2 {}
 C {ccro/ccro_ctrl.sym} 1800 200 0 0 {name=xctrl}
 C {lab_pin.sym} 1650 90 0 0 {name=l9 lab=SEL}
 C {lab_pin.sym} 1650 110 0 0 {name=l10 lab=OSC_EN}
@@ -264,7 +258,7 @@ C {lab_pin.sym} 3550 3450 0 0 {name=l2049 lab=VSS}
 C {capa.sym} 4200 3400 0 0 {name=Cwra0 value=4f m=1}
 C {lab_pin.sym} 4200 3370 0 0 {name=l2050 lab=ra0}
 C {lab_pin.sym} 4200 3430 0 0 {name=l2051 lab=VSS}
-C {capa.sym} 4600 3400 0 0 {name=Cwra1 value=4f m=1}
+C {capa.sym} 4600 3400 0 0 {name=Cwra1 value=22f m=1}
 C {lab_pin.sym} 4600 3370 0 0 {name=l2052 lab=ra1}
 C {lab_pin.sym} 4600 3430 0 0 {name=l2400 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -673,53 +667,53 @@ C {lab_pin.sym} 6750 2570 0 0 {name=l542 lab=PREF}
 C {lab_pin.sym} 6750 2590 0 0 {name=l543 lab=VLOC}
 C {lab_pin.sym} 6750 2610 0 0 {name=l544 lab=VDD}
 C {lab_pin.sym} 6750 2630 0 0 {name=l545 lab=VSS}
-C {capa.sym} 3800 1400 0 0 {name=Cwa0 value=4f m=1}
+C {capa.sym} 3800 1400 0 0 {name=Cwa0 value=22f m=1}
 C {lab_pin.sym} 3800 1370 0 0 {name=l546 lab=A0}
 C {lab_pin.sym} 3800 1430 0 0 {name=l547 lab=VSS}
-T {node wire} 3840 1340 0 0 0.2 0.2 {}
-C {capa.sym} 4200 1400 0 0 {name=Cwa1 value=4f m=1}
+T {node wire, two-row floorplan estimate} 3840 1340 0 0 0.2 0.2 {}
+C {capa.sym} 4200 1400 0 0 {name=Cwa1 value=22f m=1}
 C {lab_pin.sym} 4200 1370 0 0 {name=l548 lab=A1}
 C {lab_pin.sym} 4200 1430 0 0 {name=l549 lab=VSS}
-T {node wire} 4240 1340 0 0 0.2 0.2 {}
-C {capa.sym} 4600 1400 0 0 {name=Cwa2 value=4f m=1}
+T {node wire, two-row floorplan estimate} 4240 1340 0 0 0.2 0.2 {}
+C {capa.sym} 4600 1400 0 0 {name=Cwa2 value=22f m=1}
 C {lab_pin.sym} 4600 1370 0 0 {name=l550 lab=A2}
 C {lab_pin.sym} 4600 1430 0 0 {name=l551 lab=VSS}
-T {node wire} 4640 1340 0 0 0.2 0.2 {}
-C {capa.sym} 200 1800 0 0 {name=Cwb0 value=4f m=1}
+T {node wire, two-row floorplan estimate} 4640 1340 0 0 0.2 0.2 {}
+C {capa.sym} 200 1800 0 0 {name=Cwb0 value=22f m=1}
 C {lab_pin.sym} 200 1770 0 0 {name=l552 lab=B0}
 C {lab_pin.sym} 200 1830 0 0 {name=l553 lab=VSS}
-T {node wire} 240 1740 0 0 0.2 0.2 {}
-C {capa.sym} 600 1800 0 0 {name=Cwb1 value=4f m=1}
+T {node wire, two-row floorplan estimate} 240 1740 0 0 0.2 0.2 {}
+C {capa.sym} 600 1800 0 0 {name=Cwb1 value=22f m=1}
 C {lab_pin.sym} 600 1770 0 0 {name=l554 lab=B1}
 C {lab_pin.sym} 600 1830 0 0 {name=l555 lab=VSS}
-T {node wire} 640 1740 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1800 0 0 {name=Cwb2 value=4f m=1}
+T {node wire, two-row floorplan estimate} 640 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1800 0 0 {name=Cwb2 value=22f m=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=l556 lab=B2}
 C {lab_pin.sym} 1000 1830 0 0 {name=l557 lab=VSS}
-T {node wire} 1040 1740 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1800 0 0 {name=Cwc0 value=4f m=1}
+T {node wire, two-row floorplan estimate} 1040 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1800 0 0 {name=Cwc0 value=22f m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l558 lab=C0}
 C {lab_pin.sym} 1400 1830 0 0 {name=l559 lab=VSS}
-T {node wire} 1440 1740 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1800 0 0 {name=Cwc1 value=4f m=1}
+T {node wire, two-row floorplan estimate} 1440 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1800 0 0 {name=Cwc1 value=22f m=1}
 C {lab_pin.sym} 1800 1770 0 0 {name=l560 lab=C1}
 C {lab_pin.sym} 1800 1830 0 0 {name=l561 lab=VSS}
-T {node wire} 1840 1740 0 0 0.2 0.2 {}
-C {capa.sym} 2200 1800 0 0 {name=Cwc2 value=4f m=1}
+T {node wire, two-row floorplan estimate} 1840 1740 0 0 0.2 0.2 {}
+C {capa.sym} 2200 1800 0 0 {name=Cwc2 value=22f m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l562 lab=C2}
 C {lab_pin.sym} 2200 1830 0 0 {name=l563 lab=VSS}
-T {node wire} 2240 1740 0 0 0.2 0.2 {}
-C {capa.sym} 2600 1800 0 0 {name=Cwrs value=4f m=1}
+T {node wire, two-row floorplan estimate} 2240 1740 0 0 0.2 0.2 {}
+C {capa.sym} 2600 1800 0 0 {name=Cwrs value=22f m=1}
 C {lab_pin.sym} 2600 1770 0 0 {name=l564 lab=RS}
 C {lab_pin.sym} 2600 1830 0 0 {name=l565 lab=VSS}
-T {node wire} 2640 1740 0 0 0.2 0.2 {}
+T {node wire, two-row floorplan estimate} 2640 1740 0 0 0.2 0.2 {}
 C {capa.sym} 3000 1800 0 0 {name=Cwrsd value=4f m=1}
 C {lab_pin.sym} 3000 1770 0 0 {name=l566 lab=rsd}
 C {lab_pin.sym} 3000 1830 0 0 {name=l567 lab=VSS}
-T {node wire} 3040 1740 0 0 0.2 0.2 {}
+T {node wire, two-row floorplan estimate} 3040 1740 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -2000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1960 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -1920 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} -400 -1920 0 0 {name=p3 lab=VG}
 C {iopin.sym} -400 -1880 0 0 {name=p4 lab=VLOC}
 C {ipin.sym} -400 -1840 0 0 {name=p5 lab=REF}
 C {ipin.sym} -400 -1800 0 0 {name=p6 lab=SEL}

@@ -12,9 +12,9 @@ T {VDD} 125 -124 0 1 0.2 0.2 {}
 B 5 147.5 -102.5 152.5 -97.5 {name=VSS dir=inout}
 L 7 130 -100 150 -100 {}
 T {VSS} 125 -104 0 1 0.2 0.2 {}
-B 5 -152.5 -122.5 -147.5 -117.5 {name=VCTRL dir=in}
+B 5 -152.5 -122.5 -147.5 -117.5 {name=VG dir=in}
 L 4 -150 -120 -130 -120 {}
-T {VCTRL} -125 -124 0 0 0.2 0.2 {}
+T {VG} -125 -124 0 0 0.2 0.2 {}
 B 5 147.5 -82.5 152.5 -77.5 {name=VLOC dir=inout}
 L 7 130 -80 150 -80 {}
 T {VLOC} 125 -84 0 1 0.2 0.2 {}

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {P/N 3.5: equal rise and fall, 50 % node duty} 240 140 0 0 0.2 0.2 {}
+T {P/N 3.5: equal rise and fall, 50 % node duty. W 1.5x the first ring: band 0 at ss past 726 MHz with 22 fF of wire} 240 140 0 0 0.2 0.2 {}
 T {L 0.18: leaves room for the band} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=0.18 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=0.18 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 220 170 0 0 {name=l3 lab=VLOC}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VLOC}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2 L=0.18 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2 L=0.18 W=2.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l5 lab=OUT}
 C {lab_pin.sym} 580 200 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 620 230 0 0 {name=l7 lab=VSS}

@@ -119,13 +119,14 @@ C {lab_pin.sym} 620 530 0 0 {name=l73 lab=SPA}
 C {lab_pin.sym} 620 470 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 620 500 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MDNB L=2 W=38 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MDNB L=2 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 530 0 0 {name=l77 lab=XP}
 C {lab_pin.sym} 820 470 0 0 {name=l78 lab=SPB}
 C {lab_pin.sym} 780 500 0 0 {name=l79 lab=PG}
 C {lab_pin.sym} 820 500 0 0 {name=l80 lab=VDD}
-T {38 uA with INJ_EN, 1 uA more below} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSPB L=0.15 W=7.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {18 uA with INJ_EN, 1 uA more below} 840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSPB L=0.15 W=3.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {the diode switch's drop at 19 uA} 1040 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 530 0 0 {name=l81 lab=SPB}
 C {lab_pin.sym} 1020 470 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 980 500 0 0 {name=l83 lab=INJ_ENB}
@@ -198,11 +199,11 @@ C {lab_pin.sym} 380 900 0 0 {name=l135 lab=VBN}
 C {lab_pin.sym} 420 900 0 0 {name=l136 lab=VSS}
 T {extra unit: 32 - code in all} 440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MSTD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l137 lab=PG}
+C {lab_pin.sym} 620 870 0 0 {name=l137 lab=PF}
 C {lab_pin.sym} 620 930 0 0 {name=l138 lab=TD}
 C {lab_pin.sym} 580 900 0 0 {name=l139 lab=TRIM5B}
 C {lab_pin.sym} 620 900 0 0 {name=l140 lab=VSS}
-T {codes 0 to 31} 640 840 0 0 0.2 0.2 {}
+T {codes 0 to 31 on the sink feed} 640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MPFF L=4 W=95 nf=190 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l141 lab=PF}
 C {lab_pin.sym} 820 930 0 0 {name=l142 lab=VSS}
@@ -244,13 +245,14 @@ C {lab_pin.sym} 420 1070 0 0 {name=l165 lab=SNA}
 C {lab_pin.sym} 420 1130 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 380 1100 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 420 1100 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MUPB L=2 W=38 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MUPB L=2 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 0 {name=l169 lab=XN}
 C {lab_pin.sym} 620 1130 0 0 {name=l170 lab=SNB}
 C {lab_pin.sym} 580 1100 0 0 {name=l171 lab=NG}
 C {lab_pin.sym} 620 1100 0 0 {name=l172 lab=VSS}
-T {38 uA with INJ_EN, 1 uA more below} 640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSNB L=0.15 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {18 uA with INJ_EN, 1 uA more below} 640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MSNB L=0.15 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {the diode switch's drop at 19 uA} 840 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1070 0 0 {name=l173 lab=SNB}
 C {lab_pin.sym} 820 1130 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 780 1100 0 0 {name=l175 lab=INJ_EN}
@@ -318,11 +320,11 @@ C {lab_pin.sym} 1620 1330 0 0 {name=l222 lab=DU4}
 C {lab_pin.sym} 1580 1300 0 0 {name=l223 lab=TRIM4}
 C {lab_pin.sym} 1620 1300 0 0 {name=l224 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MSTU L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 0 {name=l225 lab=PF}
+C {lab_pin.sym} 220 1470 0 0 {name=l225 lab=PG}
 C {lab_pin.sym} 220 1530 0 0 {name=l226 lab=TU}
 C {lab_pin.sym} 180 1500 0 0 {name=l227 lab=TRIM5}
 C {lab_pin.sym} 220 1500 0 0 {name=l228 lab=VSS}
-T {codes 33 to 63} 240 1440 0 0 0.2 0.2 {}
+T {codes 33 to 63 on the source diode} 240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MTAIL L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 0 {name=l229 lab=TAIL}
 C {lab_pin.sym} 420 1470 0 0 {name=l230 lab=VDD}
@@ -399,15 +401,15 @@ T {dummy rail} 1640 1640 0 0 0.2 0.2 {}
 C {capa.sym} 200 1900 0 0 {name=Cw7 value=2f m=1}
 C {lab_pin.sym} 200 1870 0 0 {name=l275 lab=PF}
 C {lab_pin.sym} 200 1930 0 0 {name=l276 lab=VSS}
-T {PF to NG feed and sink trim} 240 1840 0 0 0.2 0.2 {}
+T {PF to NG feed and low-code trim} 240 1840 0 0 0.2 0.2 {}
 C {capa.sym} 400 1900 0 0 {name=Cw8 value=1f m=1}
 C {lab_pin.sym} 400 1870 0 0 {name=l277 lab=TD}
 C {lab_pin.sym} 400 1930 0 0 {name=l278 lab=VSS}
-T {source trim rail} 440 1840 0 0 0.2 0.2 {}
+T {low-code trim rail} 440 1840 0 0 0.2 0.2 {}
 C {capa.sym} 600 1900 0 0 {name=Cw9 value=1f m=1}
 C {lab_pin.sym} 600 1870 0 0 {name=l279 lab=TU}
 C {lab_pin.sym} 600 1930 0 0 {name=l280 lab=VSS}
-T {sink trim rail} 640 1840 0 0 0.2 0.2 {}
+T {high-code trim rail} 640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=MIDN L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2070 0 0 {name=l900 lab=DNI}
 C {lab_pin.sym} 220 2130 0 0 {name=l901 lab=VSS}
@@ -445,4 +447,4 @@ C {lab_pin.sym} 1620 2130 0 0 {name=l934 lab=XP}
 C {lab_pin.sym} 1620 2070 0 0 {name=l935 lab=SPB}
 C {lab_pin.sym} 1580 2100 0 0 {name=l936 lab=PG}
 C {lab_pin.sym} 1620 2100 0 0 {name=l937 lab=VDD}
-T {MDLL-mode fingers of 1 um, so ICP stays 40 uA with ICP_PLL at 1 uA} 1400 2000 0 0 0.2 0.2 {}
+T {MDLL-mode fingers of 1 um, so ICP is 20 uA with ICP_PLL at 1 uA} 1400 2000 0 0 0.2 0.2 {}

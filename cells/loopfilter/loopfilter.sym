@@ -4,23 +4,26 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
-T {@name} 135 -42 0 0 0.2 0.2 {}
-P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=VDD dir=inout}
-L 7 130 -20 150 -20 {}
-T {VDD} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VSS dir=inout}
-L 7 130 0 150 0 {}
-T {VSS} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=VCTRL dir=inout}
-L 7 130 20 150 20 {}
-T {VCTRL} 125 16 0 1 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=INJ_EN dir=in}
-L 4 -150 -20 -130 -20 {}
-T {INJ_EN} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=PRESET dir=in}
-L 4 -150 0 -130 0 {}
-T {PRESET} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=VPRE dir=in}
-L 4 -150 20 -130 20 {}
-T {VPRE} -125 16 0 0 0.2 0.2 {}
+T {@name} 135 -52 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=VDD dir=inout}
+L 7 130 -30 150 -30 {}
+T {VDD} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=VSS dir=inout}
+L 7 130 -10 150 -10 {}
+T {VSS} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VCTRL dir=inout}
+L 7 130 10 150 10 {}
+T {VCTRL} 125 6 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=INJ_EN dir=in}
+L 4 -150 -30 -130 -30 {}
+T {INJ_EN} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=PRESET dir=in}
+L 4 -150 -10 -130 -10 {}
+T {PRESET} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=VPRE dir=in}
+L 4 -150 10 -130 10 {}
+T {VPRE} -125 6 0 0 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VC1 dir=inout}
+L 7 130 30 150 30 {}
+T {VC1} 125 26 0 1 0.2 0.2 {}

@@ -14,7 +14,7 @@ C {lab_pin.sym} 150 40 0 0 {name=l6 lab=VPRE}
 C {ccro/ccro.sym} 600 0 0 0 {name=xccro}
 C {lab_pin.sym} 750 -120 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 750 -100 0 0 {name=l8 lab=VSS}
-C {lab_pin.sym} 450 -120 0 1 {name=l9 lab=VCTRL}
+C {lab_pin.sym} 450 -120 0 1 {name=l9 lab=VG}
 C {lab_pin.sym} 750 -80 0 0 {name=l10 lab=VLOC}
 C {lab_pin.sym} 450 -100 0 1 {name=l11 lab=REF}
 C {lab_pin.sym} 450 -80 0 1 {name=l12 lab=SEL}
@@ -34,6 +34,12 @@ C {lab_pin.sym} 750 60 0 0 {name=l25 lab=PC0}
 C {lab_pin.sym} 750 80 0 0 {name=l26 lab=PC1}
 C {lab_pin.sym} 750 100 0 0 {name=l27 lab=PC2}
 C {lab_pin.sym} 750 120 0 0 {name=l28 lab=PREF}
+C {regulator/regulator.sym} 1200 -600 0 0 {name=xreg}
+C {lab_pin.sym} 1350 -630 0 0 {name=l140 lab=VDD}
+C {lab_pin.sym} 1350 -610 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 1050 -630 0 1 {name=l142 lab=VCTRL}
+C {lab_pin.sym} 1350 -590 0 0 {name=l143 lab=VLOC}
+C {lab_pin.sym} 1350 -570 0 0 {name=l144 lab=VG}
 C {divider/divider.sym} 1200 0 0 0 {name=xdiv}
 C {lab_pin.sym} 1350 -60 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1350 -40 0 0 {name=l30 lab=VSS}
@@ -63,10 +69,10 @@ C {lab_pin.sym} 1950 50 0 0 {name=l50 lab=DNB}
 C {chargepump/chargepump.sym} 2400 0 0 0 {name=xcp}
 C {lab_pin.sym} 2550 -120 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 2550 -100 0 0 {name=l52 lab=VSS}
-C {lab_pin.sym} 2250 -120 0 1 {name=l53 lab=UP}
-C {lab_pin.sym} 2250 -100 0 1 {name=l54 lab=UPB}
-C {lab_pin.sym} 2250 -80 0 1 {name=l55 lab=DN}
-C {lab_pin.sym} 2250 -60 0 1 {name=l56 lab=DNB}
+C {lab_pin.sym} 2250 -120 0 1 {name=l53 lab=DN}
+C {lab_pin.sym} 2250 -100 0 1 {name=l54 lab=DNB}
+C {lab_pin.sym} 2250 -80 0 1 {name=l55 lab=UP}
+C {lab_pin.sym} 2250 -60 0 1 {name=l56 lab=UPB}
 C {lab_pin.sym} 2250 -40 0 1 {name=l57 lab=INJ_EN}
 C {lab_pin.sym} 2250 -20 0 1 {name=l58 lab=TRIM5}
 C {lab_pin.sym} 2250 0 0 1 {name=l59 lab=TRIM4}
@@ -78,16 +84,17 @@ C {lab_pin.sym} 2250 100 0 1 {name=l64 lab=VBN}
 C {lab_pin.sym} 2250 120 0 1 {name=l65 lab=VBP}
 C {lab_pin.sym} 2550 -80 0 0 {name=l66 lab=VCTRL}
 C {loopfilter/loopfilter.sym} 0 600 0 0 {name=xlf}
-C {lab_pin.sym} 150 580 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 150 600 0 0 {name=l68 lab=VSS}
-C {lab_pin.sym} 150 620 0 0 {name=l69 lab=VCTRL}
-C {lab_pin.sym} -150 580 0 1 {name=l70 lab=INJ_EN}
-C {lab_pin.sym} -150 600 0 1 {name=l71 lab=PRESET}
-C {lab_pin.sym} -150 620 0 1 {name=l72 lab=VPRE}
+C {lab_pin.sym} 150 570 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 150 590 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 150 610 0 0 {name=l69 lab=VCTRL}
+C {lab_pin.sym} 150 630 0 0 {name=l127 lab=VC1}
+C {lab_pin.sym} -150 570 0 1 {name=l70 lab=INJ_EN}
+C {lab_pin.sym} -150 590 0 1 {name=l71 lab=PRESET}
+C {lab_pin.sym} -150 610 0 1 {name=l72 lab=VPRE}
 C {vmon/vmon.sym} 600 600 0 0 {name=xvmon}
 C {lab_pin.sym} 750 570 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 750 590 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 450 570 0 1 {name=l75 lab=VCTRL}
+C {lab_pin.sym} 450 570 0 1 {name=l75 lab=VC1}
 C {lab_pin.sym} 450 590 0 1 {name=l76 lab=VBN}
 C {lab_pin.sym} 750 610 0 0 {name=l77 lab=VLOW}
 C {lab_pin.sym} 750 630 0 0 {name=l78 lab=VHIGH}
@@ -163,9 +170,17 @@ T {buffer input and select phase route} 2220 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 1170 0 0 {name=l121 lab=PB2}
 C {lab_pin.sym} 2200 1230 0 0 {name=l122 lab=VSS}
 C {capa.sym} 2400 1200 0 0 {name=Cw_vctrl value=20f m=1}
-T {control route to header, pump, filter and monitor} 2420 1240 0 0 0.2 0.2 {}
+T {control route to regulator, pump and filter} 2420 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 1170 0 0 {name=l123 lab=VCTRL}
 C {lab_pin.sym} 2400 1230 0 0 {name=l124 lab=VSS}
+C {capa.sym} 2600 1200 0 0 {name=Cw_vc1 value=10f m=1}
+T {C1 tap to the monitor} 2620 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 1170 0 0 {name=l128 lab=VC1}
+C {lab_pin.sym} 2600 1230 0 0 {name=l129 lab=VSS}
+C {capa.sym} 2800 1200 0 0 {name=Cw_vg value=5f m=1}
+T {gate drive from the regulator beside the header} 2820 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 1170 0 0 {name=l130 lab=VG}
+C {lab_pin.sym} 2800 1230 0 0 {name=l131 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=REF}

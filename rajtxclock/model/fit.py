@@ -20,18 +20,24 @@ from .plant import ring_frequency, tuning_terms
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "model"
 
+# CONTROL WINDOW
+# Both ends are stated against VSS, since the regulator and the filter refer to it. Higher VCTRL is faster.
+WINDOW_LOW = 1.05          # slow end (V)
+WINDOW_HIGH = 1.30         # fast end (V), the pump's source headroom at 1.71 V
+
 # TUNING PLAN
 TUNING_BANDS = (0, 5, 10, 15)
-TUNING_STEPS = (0.0, 0.25, 0.5, 0.75, 1.0)  # VCTRL from the window's low end to its high end
-WINDOW_LOW = 0.30          # fast end of the control window (V)
-WINDOW_HIGH_DROP = 0.85    # slow end below VDD (V)
+TUNING_LEVELS = (0.95, 1.05, 1.15, 1.25, 1.30)  # VCTRL (V), from below the slow end to the fast end
 SLOT_CYCLES = 6
-GUESS_F0 = 940e6           # band 0 at mid-window, tt; ss and ff scale it
+GUESS_F0 = 800e6           # band 0 at the fast end, tt; ss and ff scale it
 GUESS_STEP = 1.077
+GUESS_SLOPE = 3.5          # ln f per volt of VCTRL below the fast end, for the slot lengths only
 PROCESS_SPEED = {"tt": 1.0, "ss": 0.75, "ff": 1.35}
-FIT_WORKERS = 4            # ngspice runs of the fit at once, one thread each; the runs are independent
-DRIFT_VDD = 0.05           # supply step of the held-Vsg runs (V)
-DRIFT_TEMP = 20.0          # temperature step (K)
+# ngspice runs of the fit at once, one thread each; the runs are independent
+FIT_WORKERS = int(os.environ.get("RAJTXCLOCK_FIT_WORKERS", "4"))
+RAIL_RATIO = 1.16          # VLOC over VCTRL of the regulator, for the operating point's start only
+SUPPLY_ENDS = (1.71, 1.89)
+TEMPERATURE_ENDS = (-40.0, 125.0)
 
 # DEVICE NAMES
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
@@ -102,8 +108,14 @@ def write_control(vectors, stop, step, name):
 
 
 # CCRO TUNING
-def guess_period(band, process, vctrl_drop=0.0):
-    return GUESS_STEP ** band / (GUESS_F0 * PROCESS_SPEED.get(process, 1.0)) * (1.0 + 0.3 * vctrl_drop)
+def window_share(vctrl):
+    """Share of the control window below the fast end: 0 at the fast end, 1 at the slow end."""
+    return (WINDOW_HIGH - vctrl) / (WINDOW_HIGH - WINDOW_LOW)
+
+
+def guess_period(band, process, slow=0.0):
+    speed = GUESS_F0 * PROCESS_SPEED.get(process, 1.0)
+    return GUESS_STEP ** band / speed * math.exp(GUESS_SLOPE * slow * (WINDOW_HIGH - WINDOW_LOW))
 
 
 def slot_plan(bands, process, slow=0.0):
@@ -132,18 +144,20 @@ def slot_periods(t, v, level, starts, lengths):
 
 
 def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
-    """Period of each slot's band; supplies, one a slot, step VDD and VCTRL together."""
+    """Period of each slot's band and the mean VLOC; supplies, one a slot, step VDD with VCTRL held."""
     supplies = supplies or [corner.vdd] * len(bands)
-    slow = (vctrl - WINDOW_LOW) / max(corner.vdd - WINDOW_HIGH_DROP - WINDOW_LOW, 0.1)
-    starts, lengths = slot_plan(bands, corner.process, slow)
+    starts, lengths = slot_plan(bands, corner.process, window_share(vctrl))
     stop = starts[-1] + lengths[-1]
     bits = []
     for bit in range(4):
         levels = [corner.vdd * ((band >> bit) & 1) for band in bands]
         bits.append(f"vb{bit} b{bit}src 0 {steps(levels, starts)}")
     stimulus = "\n".join([f".param vdd={corner.vdd}", f"vdd vdd 0 {steps(supplies, starts)}",
-                          f"vctrl vctrl 0 {steps([vctrl + v - corner.vdd for v in supplies], starts)}", *bits,
+                          f"vctrl vctrl 0 {vctrl:.4f}", *bits,
                           f"vpat patsrc 0 {corner.vdd * pattern}"])
+    # Starting the operating point near the regulated rail keeps ngspice's first Newton steps clear of an
+    # overflow in the kit resistor's body, which it prints as an error.
+    stimulus += f"\n.nodeset v(vloc)={RAIL_RATIO * vctrl:.3f}"
     if temp is not None:
         stimulus += f"\n.temp {temp}"
     step = guess_period(bands[0], corner.process) / 40
@@ -157,15 +171,15 @@ def tuning_run(corner, name, vctrl, bands, supplies=None, temp=None, pattern=0):
     return periods, vloc
 
 
-def tuning_basis(band, vsg, center):
-    return tuning_terms(band, vsg - center)
+def tuning_basis(band, vctrl, center):
+    return tuning_terms(band, vctrl - center)
 
 
 def fit_tuning(points, center):
-    """Least-squares fit of ln f over band and Vsg; points are (band, vsg, frequency)."""
+    """Least-squares fit of ln f over band and VCTRL; points are (band, vctrl, frequency)."""
     if len(points) < 2 * len(tuning_terms(0, 0.0)):
         raise ValueError(f"{len(points)} tuning points are too few for the fit")
-    rows = np.array([tuning_basis(band, vsg, center) for band, vsg, _ in points])
+    rows = np.array([tuning_basis(band, vctrl, center) for band, vctrl, _ in points])
     values = np.log([f for _, _, f in points])
     coefficients, *_ = np.linalg.lstsq(rows, values, rcond=None)
     residual = float(np.max(np.abs(rows @ coefficients - values)))
@@ -314,9 +328,10 @@ def integrate(t, i, start, stop):
 
 
 def pump_sides(rows):
-    """UP and DN currents and the charge at zero skew, from cycles at a negative, zero and positive skew.
+    """UP and DN currents, the charge at zero skew and the pump's sign, from cycles at a negative, zero and positive skew.
 
-    A positive skew (REF first) stretches UP, which lowers VCTRL, so the charge falls with skew on both sides.
+    A positive skew (REF first) stretches UP. The sign is +1 when that raises VCTRL, so that the charge is
+    Q0 + sign * I * skew on either side, with I the UP current for a positive skew and the DN current otherwise.
     """
     by_skew = {round(row["skew"] * 1e15): row for row in rows}
     zero = by_skew.get(0)
@@ -325,11 +340,15 @@ def pump_sides(rows):
     if zero is None or not negative or not positive:
         raise ValueError("the pump fit needs cycles at a negative, zero and positive skew")
     early, late = min(negative, key=lambda row: row["skew"]), max(positive, key=lambda row: row["skew"])
-    dn = (early["charge"] - zero["charge"]) / -early["skew"]
-    up = (zero["charge"] - late["charge"]) / late["skew"]
+    rising_dn = (zero["charge"] - early["charge"]) / -early["skew"]
+    rising_up = (late["charge"] - zero["charge"]) / late["skew"]
+    if rising_up + rising_dn == 0:
+        raise ValueError("the pump's charge does not move with the skew")
+    sign = 1 if rising_up + rising_dn > 0 else -1
+    up, dn = sign * rising_up, sign * rising_dn
     if up <= 0 and dn <= 0:
         raise ValueError(f"neither pump side acts against its skew (UP {up:.3e} A, DN {dn:.3e} A)")
-    return up, dn, zero["charge"]
+    return up, dn, zero["charge"], sign
 
 
 def bb_offset(rows):
@@ -351,8 +370,9 @@ def reset_width(t, up, vdd, centre):
 
 # VCTRL MONITOR
 def vmon_run(corner, name):
+    """VLOW and VHIGH thresholds against VSS with their hysteresis, and VPRE from the bias."""
     stimulus = f".param vdd={corner.vdd}"
-    control = write_control(["v(vctrl)", "v(vlow)", "v(vhigh)"], 2.2e-6, 2e-9, f"{name}.txt")
+    control = write_control(["v(vctrl)", "v(vlow)", "v(vhigh)", "v(vpre)"], 2.2e-6, 2e-9, f"{name}.txt")
     corner.simulate(name, "vmon.sp", stimulus, control)
     data = corner.table(f"{name}.txt")
     t, v, half = data["time"], data["v(vctrl)"], corner.vdd / 2
@@ -367,8 +387,12 @@ def vmon_run(corner, name):
         level[(output, edge)] = float(np.interp(times[0], t, v))
     low = level[("v(vlow)", "rise")]
     high = level[("v(vhigh)", "rise")]
-    return {"low_fraction": low / corner.vdd, "high_fraction": high / corner.vdd,
-            "low_hysteresis": level[("v(vlow)", "fall")] - low, "high_hysteresis": high - level[("v(vhigh)", "fall")]}
+    if not low < high:
+        raise ValueError(f"VLOW's threshold {low:.3f} V is not below VHIGH's {high:.3f} V")
+    vmon = {"low": low, "high": high, "low_hysteresis": level[("v(vlow)", "fall")] - low,
+            "high_hysteresis": high - level[("v(vhigh)", "fall")]}
+    vpre = float(np.mean(data["v(vpre)"][t < 0.1e-6]))
+    return vmon, vpre
 
 
 # LOOP FILTER
@@ -459,18 +483,24 @@ def fit_at_corner(workdir=None):
     return params
 
 
+def drift_table(points, base):
+    """Frequency ratios against the base period, at rising supplies or temperatures; points are (at, period)."""
+    table = sorted((at, base / period) for at, period in points)
+    return {"at": [at for at, _ in table], "ratio": [ratio for _, ratio in table]}
+
+
 def fit_blocks(corner):
     """Every block bench at the sign-off corner, and the plant's parameters from them."""
     vdd = corner.vdd
-    high = vdd - WINDOW_HIGH_DROP
-    middle = (WINDOW_LOW + high) / 2
+    middle = (WINDOW_LOW + WINDOW_HIGH) / 2
     report = {}
 
     # Every run that needs no other run's result starts at once, FIT_WORKERS at a time; each reads only its own
     # files, so the figures are the same as from one run after another.
     with ThreadPoolExecutor(FIT_WORKERS) as pool:
-        tuning = [pool.submit(tuning_run, corner, f"tuning_{round(100 * share)}",
-                              WINDOW_LOW + share * (high - WINDOW_LOW), TUNING_BANDS) for share in TUNING_STEPS]
+        levels = TUNING_LEVELS
+        tuning = [pool.submit(tuning_run, corner, f"tuning_{round(1000 * vctrl)}mv", vctrl, TUNING_BANDS)
+                  for vctrl in levels]
         detectors = [pool.submit(detector_run, corner, f"pump_{code}", code, 1,
                                  BB_SKEWS if code == 32 else DETECTOR_SKEWS, middle) for code in TRIM_CODES]
         pll_detector = pool.submit(detector_run, corner, "pump_pll", 32, 0, PLL_SKEWS, middle)
@@ -479,26 +509,26 @@ def fit_blocks(corner):
 
         # TUNING
         points = []
-        for share, job in zip(TUNING_STEPS, tuning):
+        for vctrl, job in zip(levels, tuning):
             periods, _ = job.result()
-            points += [(band, vdd - (WINDOW_LOW + share * (high - WINDOW_LOW)), 1 / period)
-                       for band, period in zip(TUNING_BANDS, periods)]
-        vsg_center = vdd - middle
-        log_f, residual = fit_tuning(points, vsg_center)
+            points += [(band, vctrl, 1 / period) for band, period in zip(TUNING_BANDS, periods)]
+        log_f, residual = fit_tuning(points, middle)
         report["tuning_residual_pct"] = 100 * (math.exp(residual) - 1)
-        ring = {"vsg_center": vsg_center, "vsg_range": [vdd - high - 0.1, vdd - WINDOW_LOW + 0.1], "log_f": log_f}
-        band = int(np.argmin([abs(ring_frequency(ring, b, vsg_center) - 600e6) for b in range(16)]))
+        ring = {"vctrl_center": middle, "vctrl_range": [levels[0], levels[-1]], "log_f": log_f}
+        band = int(np.argmin([abs(ring_frequency(ring, b, middle) - 600e6) for b in range(16)]))
 
-        # DRIFT AT A HELD VSG
-        supply = pool.submit(tuning_run, corner, "supply", middle, [band] * 3,
-                             supplies=[vdd, vdd - DRIFT_VDD, vdd + DRIFT_VDD])
-        step = DRIFT_TEMP if corner.temp < 27 else -DRIFT_TEMP
-        temperature = pool.submit(tuning_run, corner, "temperature", middle, [band], temp=corner.temp + step)
+        # DRIFT AT A HELD VCTRL
+        # The supply and temperature ends other than the corner's own, at the 600 MHz band and mid-window.
+        supplies = [vdd] + [end for end in SUPPLY_ENDS if abs(end - vdd) > 1e-3]
+        supply = pool.submit(tuning_run, corner, "supply", middle, [band] * len(supplies), supplies=supplies)
+        temperatures = [end for end in TEMPERATURE_ENDS if abs(end - corner.temp) > 0.5]
+        warm = [pool.submit(tuning_run, corner, f"temperature_{round(temp)}", middle, [band], temp=temp)
+                for temp in temperatures]
         periods, vloc = supply.result()
-        base = 1 / periods[0]
-        ring["supply_sensitivity"] = (1 / periods[2] - 1 / periods[1]) / (2 * DRIFT_VDD * base)
-        warm, _ = temperature.result()
-        ring["temperature_sensitivity"] = (1 / warm[0] - base) / (step * base)
+        ring["supply"] = drift_table(zip(supplies, periods), periods[0])
+        ring["temperature"] = drift_table([(corner.temp, periods[0])] +
+                                          [(temp, job.result()[0][0]) for temp, job in zip(temperatures, warm)],
+                                          periods[0])
 
         # NODE DELAY
         points = skew_run(corner, "skew", band, vloc[0], periods[0] / 6)
@@ -506,28 +536,33 @@ def fit_blocks(corner):
         ring["shape"] = shape
         report["slice_period_ratio"] = slice_period / periods[0]
         report["skew_residual_ps"] = residual * 1e12
+        report["vloc_mid"] = vloc[0]
 
         # DETECTORS AND PUMP
         pump = {"codes": list(TRIM_CODES), "up": [], "dn": [], "overlap_charge": []}
-        reset = bb = None
+        reset = bb = sign = None
         for code, job in zip(TRIM_CODES, detectors):
             rows, data = job.result()
-            up, dn, charge = pump_sides(rows)
+            up, dn, charge, code_sign = pump_sides(rows)
             pump["up"].append(up)
             pump["dn"].append(dn)
             pump["overlap_charge"].append(charge)
             if code == 32:
+                sign = code_sign
                 bb = bb_offset(rows)
                 zero = next(row for row in rows if row["skew"] == 0)
                 reset = reset_width(data["time"], data["v(up)"], vdd, zero["centre"])
         rows, _ = pll_detector.result()
-        up, dn, charge = pump_sides(rows)
+        up, dn, charge, pll_sign = pump_sides(rows)
+        if pll_sign != sign:
+            raise ValueError("UP moves VCTRL one way in PLL mode and the other in MDLL mode")
+        pump["sign"] = sign
         pump["pll"] = {"up": up, "dn": dn, "overlap_charge": charge}
 
-        # FILTER AND MONITOR
+        # FILTER, MONITOR AND PRESET
         filter_params = filter_job.result()
-        filter_params["vpre"] = middle
-        vmon = vmon_job.result()
+        vmon, vpre = vmon_job.result()
+        filter_params["vpre"] = vpre
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["fit_cpu_s"] = cpu.ru_utime + cpu.ru_stime

@@ -68,7 +68,7 @@ def edge_weight(params, band, vctrl, delta=1e-12, settle=10, after=30):
 
     plant = Plant(params)
     controls = Controls(band=band, osc_en=1, preset=0)
-    plant._state.filter.hold(vctrl - plant.vdd)
+    plant._state.filter.hold(vctrl)
     for _ in range(settle):
         plant.step(controls)
     twin = copy.deepcopy(plant)

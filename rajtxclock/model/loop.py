@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 
+from .fit import WINDOW_HIGH, WINDOW_LOW
 from .interface import F_REF, T_REF, Controls
 from .plant import Plant, load_params
 
@@ -96,12 +97,12 @@ def locked_plant(params, band, vctrl, trim, pull_in_limit=PULL_IN_CYCLES, **opti
     probe = Plant(params, **options)
     scale = probe.period(band, vctrl) / (T_REF / 8)
     plant = Plant(params, frequency_scale=scale * options.pop("frequency_scale", 1.0), **options)
-    plant._state.filter.hold(vctrl - plant.vdd)
+    plant._state.filter.hold(vctrl)
 
     base = dict(band=band, trim=trim, osc_en=1, preset=0, pll_en=1)
     for _ in range(4):
         plant.step(Controls(band=band, trim=trim, osc_en=0, preset=0))
-        plant._state.filter.hold(vctrl - plant.vdd)
+        plant._state.filter.hold(vctrl)
 
     # The pull-in uses a PLL-mode pump with R * I of 0.1 V, because only the lock it reaches matters here and the
     # design's own PLL mode may not reach it.
@@ -131,15 +132,28 @@ def locked_plant(params, band, vctrl, trim, pull_in_limit=PULL_IN_CYCLES, **opti
     return plant, Controls(**base, inj_en=1)
 
 
-def step_response(params, step_s, edges, band, vctrl, trim):
+def from_step(changes, step_s):
+    """The changes of p from the first one that holds most of the step on.
+
+    Where the window closes after the next REF rise (the slow corner), the plant reports the stepped edge one period
+    later, so the response is aligned on the edge itself.
+    """
+    changes = np.asarray(changes, dtype=float)
+    moved = np.flatnonzero(np.abs(changes) > abs(step_s) / 2)
+    if moved.size == 0:
+        raise ValueError("the reference step never reached the phase error")
+    return changes[moved[0]:]
+
+
+def step_response(params, step_s, edges, band, vctrl, trim, plant_and_controls=None):
     """p[k] at each reference edge after a reference step of step_s from lock, less the locked p."""
-    plant, controls = locked_plant(params, band, vctrl, trim)
+    plant, controls = plant_and_controls or locked_plant(params, band, vctrl, trim)
     locked = plant.step(controls).phase_error
     plant.shift_reference(step_s)
-    return np.array([plant.step(controls).phase_error - locked for _ in range(edges)])
+    return from_step([plant.step(controls).phase_error - locked for _ in range(edges + 2)], step_s)[:edges]
 
 
-def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
+def drift(params, trim, start, end, steps=100, cycles=10, window=(WINDOW_LOW, WINDOW_HIGH)):
     """VCTRL through a slow move of supply and temperature from start to end, (vdd, temp) pairs, from lock.
 
     The band is the one whose 600 MHz point sits nearest the middle of the control window at the start, as the band
@@ -150,7 +164,7 @@ def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
     from scipy.optimize import brentq
 
     probe = Plant(params, vdd=start[0], temp=start[1])
-    low, high = window[0], start[0] - window[1]
+    low, high = window
     middle = (low + high) / 2
     points = {}
     for band in range(16):
@@ -169,5 +183,5 @@ def drift(params, trim, start, end, steps=100, cycles=10, window=(0.30, 0.85)):
         for _ in range(cycles):
             plant.step(controls)
             vctrl = plant.vctrl()
-            margin = min(margin, vctrl - window[0], vdd - window[1] - vctrl)
+            margin = min(margin, vctrl - low, high - vctrl)
     return band, points[band], margin

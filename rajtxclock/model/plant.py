@@ -97,37 +97,53 @@ class NodeDelay:
 
 # TUNING
 def tuning_terms(band, x):
-    """Terms of ln f in the band code and the header's Vsg less the window's middle."""
+    """Terms of ln f in the band code and VCTRL less the window's middle."""
     return [1.0, band, x, x * x, band * x, band * band, x ** 3, band * x * x, band * band * x]
 
 
-def ring_frequency(ring, band, vsg):
-    """Free-running 200 degree mode frequency at the supply and temperature of the fit."""
-    low, high = ring["vsg_range"]
-    x = min(max(vsg, low), high) - ring["vsg_center"]
-    return math.exp(float(np.dot(ring["log_f"], tuning_terms(band, x))))
+def tuning_slopes(band, x):
+    """Derivatives of the tuning terms in x."""
+    return [0.0, 0.0, 1.0, 2 * x, band, 0.0, 3 * x * x, 2 * band * x, band * band]
+
+
+def ring_frequency(ring, band, vctrl):
+    """Free-running 200 degree mode frequency through the regulator, at the supply and temperature of the fit.
+
+    Outside the fitted range ln f goes on along its slope at the range's end, so the loop keeps its gain there.
+    """
+    low, high = ring["vctrl_range"]
+    end = min(max(vctrl, low), high)
+    x = end - ring["vctrl_center"]
+    log_f = float(np.dot(ring["log_f"], tuning_terms(band, x)))
+    log_f += float(np.dot(ring["log_f"], tuning_slopes(band, x))) * (vctrl - end)
+    return math.exp(log_f)
+
+
+def drift_ratio(drift, value):
+    """Frequency at a held VCTRL over the fit's, interpolated between the supplies or temperatures measured."""
+    return float(np.interp(value, drift["at"], drift["ratio"]))
 
 
 # FILTER
 class Filter:
-    """C1 behind R and C2 on VCTRL, both referenced to VDD; w is VCTRL - VDD."""
+    """C1 behind R and C2 on VCTRL; w is VCTRL and w1 the C1 node, both against VSS."""
 
     def __init__(self, params, vdd):
         self.c1 = params["c1"]
         self.c2 = params["c2"]
         self.r = params["r"]
-        self.w = params["vpre"] - vdd
+        self.w = params["vpre"]
         self.w1 = self.w
         self.current = 0.0
         self.time = 0.0
         self.bypass = False
-        self.floor = -10.0
+        self.ceiling = vdd
 
     def clamp(self, vdd):
         """The pump output can't leave the supply, so VCTRL stops at either rail."""
-        self.floor = -vdd
-        self.w = min(max(self.w, -vdd), 0.0)
-        self.w1 = min(max(self.w1, -vdd), 0.0)
+        self.ceiling = vdd
+        self.w = min(max(self.w, 0.0), vdd)
+        self.w1 = min(max(self.w1, 0.0), vdd)
 
     def advance(self, time):
         dt = time - self.time
@@ -138,7 +154,7 @@ class Filter:
         if self.bypass:
             self.w += i * dt / (c1 + c2)
             self.w1 = self.w
-            self.w = self.w1 = min(max(self.w, self.floor), 0.0)
+            self.w = self.w1 = min(max(self.w, 0.0), self.ceiling)
             return
 
         # Charge on both capacitors, and the difference across R relaxing with R*C1*C2/(C1+C2).
@@ -148,7 +164,7 @@ class Filter:
         difference = final + (self.w - self.w1 - final) * math.exp(-dt / series)
         self.w = (charge + c1 * difference) / (c1 + c2)
         self.w1 = self.w - difference
-        self.w = min(max(self.w, self.floor), 0.0)
+        self.w = min(max(self.w, 0.0), self.ceiling)
 
     def set_bypass(self, bypass):
         if bypass and not self.bypass:
@@ -210,10 +226,11 @@ class Plant:
     def set_environment(self, vdd, temp):
         state = self._state
         state.filter.advance(state.now)
-        if self.params["filter"].get("reference", "vdd") == "vss":
-            # Capacitors on VSS hold VCTRL itself, so the header's Vsg follows the supply.
-            state.filter.w += self.vdd - vdd
-            state.filter.w1 += self.vdd - vdd
+        if self.params["filter"]["reference"] == "vdd":
+            # Capacitors on VDD carry VCTRL with the supply.
+            state.filter.w += vdd - self.vdd
+            state.filter.w1 += vdd - self.vdd
+        state.filter.clamp(vdd)
         self.vdd = vdd
         self.temp = temp
         self._drop_snapshot()
@@ -224,13 +241,12 @@ class Plant:
 
     # RING AND LOOP FIGURES
     def vctrl(self):
-        return self.vdd + self._state.filter.w
+        return self._state.filter.w
 
     def period(self, band, vctrl):
         ring = self.ring
-        f = ring_frequency(ring, band, self.vdd - vctrl)
-        f *= 1.0 + ring["supply_sensitivity"] * (self.vdd - self.params["vdd"])
-        f *= 1.0 + ring["temperature_sensitivity"] * (self.temp - self.params["temp"])
+        f = ring_frequency(ring, band, vctrl)
+        f *= drift_ratio(ring["supply"], self.vdd) * drift_ratio(ring["temperature"], self.temp)
         return 1.0 / (f * self.frequency_scale)
 
     def pump_side(self, trim, inj_en):
@@ -244,18 +260,20 @@ class Plant:
         dn = float(np.interp(trim, codes, pump["dn"]))
         overlap = float(np.interp(trim, codes, pump["overlap_charge"]))
         if self.extra_offset:
-            lock = balance(up, dn, overlap) + self.extra_offset
-            overlap = lock * (up if lock >= 0 else dn)
+            lock = balance(up, dn, overlap, pump["sign"]) + self.extra_offset
+            overlap = -pump["sign"] * lock * (up if lock >= 0 else dn)
         return up, dn, overlap
 
     def lock_point(self, trim, inj_en=1):
         """Tap skew (feedback less reference) of zero net pump charge."""
-        return balance(*self.pump_side(trim, inj_en))
+        return balance(*self.pump_side(trim, inj_en), self.params["pump"]["sign"])
 
 
-def balance(up, dn, overlap):
-    """A positive overlap charge is cancelled by UP alone (REF first), a negative one by DN alone."""
-    return overlap / up if overlap >= 0 else overlap / dn
+def balance(up, dn, overlap, sign):
+    """Skew s of zero charge, overlap + sign * I * s = 0, with I the UP side for s > 0 (REF first)."""
+    if sign * overlap <= 0:
+        return -sign * overlap / up
+    return -sign * overlap / dn
 
 
 # STATE
@@ -342,7 +360,7 @@ class _State:
     def end_step(self):
         plant = self.plant
         start = self.ref_rise
-        vctrl = plant.vdd + self.filter.w
+        vctrl = self.filter.w
         self.update_vmon(vctrl)
         period = plant.period(self.controls.band, vctrl)
         outputs = Outputs(
@@ -363,7 +381,7 @@ class _State:
         self.controls = copy.copy(controls)
         self.filter.advance(self.now)
         if controls.preset:
-            self.filter.hold(self.plant.params["filter"]["vpre"] - self.plant.vdd)
+            self.filter.hold(self.plant.params["filter"]["vpre"])
         self.filter.set_bypass(bool(controls.inj_en))
         if not controls.pll_en:
             self.up = self.dn = 0
@@ -421,9 +439,8 @@ class _State:
     # RING
     def tau(self):
         plant = self.plant
-        self.filter.floor = -plant.vdd
         self.filter.advance(self.now)
-        return plant.delay.tau(plant.period(self.controls.band, plant.vdd + self.filter.w))
+        return plant.delay.tau(plant.period(self.controls.band, self.filter.w))
 
     def main_input(self, node):
         if node == A0:
@@ -615,8 +632,9 @@ class _State:
         up, dn, overlap = plant.pump_side(controls.trim, controls.inj_en)
         scale = pump.get("code_scale", [1.0, 1.0, 1.0, 1.0])[controls.pump_code]
 
-        # UP lowers VCTRL (faster ring). The charge of the overlap carries the pump's offset and the trim.
-        current = dn * self.dn - up * self.up
+        # The fitted sign says which way UP moves VCTRL. The charge of the overlap carries the pump's offset and
+        # the trim.
+        current = pump["sign"] * (up * self.up - dn * self.dn)
         if self.up and self.dn:
             current = overlap / plant.params["pfd"]["reset"]
         self.filter.current = current * scale
@@ -628,10 +646,10 @@ class _State:
         self.order = code
 
     def update_vmon(self, vctrl):
+        # The monitor reads C1, behind R, so the pump's pulses don't reach it.
+        vctrl = self.filter.w1
         vmon = self.plant.params["vmon"]
-        vdd = self.plant.vdd
-        low = vmon["low_fraction"] * vdd
-        high = vmon["high_fraction"] * vdd
+        low, high = vmon["low"], vmon["high"]
         if self.vlow:
             self.vlow = int(vctrl < low + vmon["low_hysteresis"])
         else:

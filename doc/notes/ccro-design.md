@@ -1,14 +1,14 @@
 # CCRO design
 
-The CCRO is three rings of three inverting stages on a local rail VLOC. Stage 0 of each ring is a single-stage inverting 2:1 mux, stages 1 and 2 are inverters. Nine coupling inverters of drive ratio k = 1/4 drive A_n to B_n to C_n, and C_n to A_(n+1), so the coupling inverters form one 9-stage ring and the nodes sit 40 degrees apart. A PMOS header from VDD sets VLOC from VCTRL, and a 4-bit band of switched MOS capacitors sits on every node and on RS.
+The CCRO is three rings of three inverting stages on a local rail VLOC. Stage 0 of each ring is a single-stage inverting 2:1 mux, stages 1 and 2 are inverters. Nine coupling inverters of drive ratio k = 1/4 drive A_n to B_n to C_n, and C_n to A_(n+1), so the coupling inverters form one 9-stage ring and the nodes sit 40 degrees apart. A PMOS header from VDD passes VLOC, and its gate is driven by the regulator, which holds VLOC at 1.15 times the loop's VCTRL. A 4-bit band of switched MOS capacitors sits on every node and on RS.
 
 ## Ports
 
 | Port | Dir | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VCTRL | in | header gate, 0.30 V to VDD - 0.85 V, lower is faster |
-| VLOC | inout | local rail of the rings, taps and REF stage |
+| VCTRL | in | header gate, driven by the regulator; lower is faster |
+| VLOC | inout | local rail of the rings, taps and REF stage, sensed by the regulator |
 | REF | in | reference edge into the REF stage |
 | SEL | in | high selects RS in ring A's mux |
 | OSC_EN | in | low holds the start pattern on the three muxes |
@@ -19,20 +19,20 @@ The CCRO is three rings of three inverting stages on a local rail VLOC. Stage 0 
 
 ## Sizes
 
-The sheets in cells/ccro are the source and are edited in xschem. Each device carries a short text giving the reason for its size, and the table below collects them.
+The sheets in cells/ccro are the source and are edited in xschem. Each device carries a short text giving the reason for its size, and the table below collects them. The note on the ring and band on the regulated rail gives the reasons for the present widths.
 
 | Part | Size (W/L in um) | Reason |
 |---|---|---|
-| Ring stage | N 1.7/0.18, P 6.0/0.18 | P/N 3.5 gives equal rise and fall on VLOC (see the note on node duty), and 0.30 um left no room for the band (see the note on ring length) |
-| Coupling inverter | N 0.42/0.18, P 1.5/0.18 | a quarter of a ring stage |
+| Ring stage | N 2.55/0.18, P 9.0/0.18 | P/N 3.5 gives equal rise and fall on VLOC (note on node duty), and the width carries band 0 at ss past 726 MHz with 22 fF of node wire |
+| Coupling inverter | N 0.63/0.18, P 2.25/0.18 | a quarter of a ring stage |
 | Mux | data devices 1.5x, select devices 2x a ring stage, P stack 1.3x more | the two-high stack drives like a ring stage, and the output carries the off branch |
-| Hold devices | P 1.5/0.15, N 1.0/0.15 | hold a mux output against the one coupling inverter that fights it |
-| Tap | ring stage on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | every node sees the same receiver |
-| Header | pfet_01v8_lvt 80/0.35, 40 fingers | strong inversion over the whole window (see the note on the header) |
+| Hold devices | P 2.25/0.15, N 1.5/0.15 | hold a mux output against the one coupling inverter that fights it |
+| Tap | N 0.85/0.18, P 3.0/0.18 on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | a first stage no larger than its edge needs (about 60 ps from 20 to 80 % at ss), the same receiver on every node |
+| Header | pfet_01v8_lvt 80/0.35, 40 fingers | pass device of the regulator |
 | VLOC decoupling | nfet 4 x 5/5 | about 0.8 pF |
-| Band step | nfet and pfet, 0.42 um fingers, total L from 1.47 to 4.22, folded into fingers of at most 1.5 um | one complementary pair a step, the lengths grow geometrically (see the note on band geometry) |
+| Band step | nfet and pfet, one finger each, 0.42 x 1.0 to 1.45 (steps 1 to 9) and 0.55 x 1.16 to 1.46 (steps 10 to 15) | one complementary pair a step, gate areas growing 4.7 % a step for a span of about 1.85 |
 | Band line drivers | N 1.0/0.15, P 2.0/0.15 on VLOC | G and GB swing exactly as the ring does |
-| Wire estimates | 4 fF on every ring node, RS and the REF stage's coupling dummy | |
+| Wire estimates | 22 fF on every ring node, RS and ra1, 4 fF on ra0 and the REF stage's coupling dummy | two-row floorplan (architecture, Layout of the CCRO) |
 
 We chose k = 1/4 because the injection share is about 1/(3(1+k)), so k between 0.11 and 0.39 keeps it at 0.24 to 0.30 for the loop. A larger k also locks the modes more firmly and spreads the edges more evenly, but it costs contention current.
 
@@ -45,55 +45,36 @@ While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0,
 
 
 ## Testbench
-The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. The coupling mode is read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF (A0 read 22 cycles after the injected edge). Four short runs then give the supply and temperature drift at a held Vsg (note on drift).
+The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) runs the CCRO on the regulator, with VCTRL fed through 1 kOhm. The control window's ends are set once at the top of its control block (1.05 V slow and 1.30 V fast, against VSS). It starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. Each group run lets VLOC settle for 5 ns after the release before its first slot (note on the first period of a group). The coupling mode and the ring current are read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF, read at the first A0 rise after the next reference edge (13.3 ns after the injected one). Four short runs then give the supply and temperature drift with VCTRL held mid-window.
 
 With `ccro_top` set in the start-up lines, the testbench runs only band 0 at the fast end and the post script (`--top`) prints only f_high_mhz. The drawn CCRO's configuration uses it (note on the drawn CCRO's top band).
 
-Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's header range as a share of its centre frequency (header_range_bandN_pct), the power, the mean VLOC, supply_sensitivity_pct and temp_drift_pct.
+Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's range over the window as a share of its centre frequency (range_bandN_pct), the least and largest ring current (ring_current_min_ma, ring_current_max_ma, from the ccro's VDD pin, taps' VDD stages included), the power, the mean VLOC, supply_sensitivity_pct, temp_drift_pct and f_band8_mhz.
 
 ## Results (schematic)
-All runs are `signoff sim` runs of the ccro testbench, one per corner.
+The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ringrail/ccro_C` on the schematic, with the regulator of the merged branch (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 0, VCTRL 0.30 V (MHz) | 979.5 | 734.1 | 1358.2 |
-| Band 15, VCTRL VDD - 0.85 V (MHz) | 281.0 | 219.1 | 374.0 |
-| Largest step (%) | 7.87 | 8.00 | 8.41 |
-| Span at the fast end | 3.06 | 3.04 | 3.12 |
-| Least overlap (%) | 44.1 | 21.5 | 53.7 |
+| band_high, band 0 at VCTRL 1.30 V (MHz) | 930.0 | 789.2 | 1143.3 |
+| band_low, band 15 at VCTRL 1.05 V (MHz) | 289.4 | 281.3 | 318.5 |
+| band_overlap (%) | 94.8 | 91.2 | 96.1 |
+| Largest step (%) | 5.46 | 6.80 | 4.63 |
+| Span at the fast end | 1.83 | 1.85 | 1.83 |
+| Range of band 0 / band 15 over the window (%) | 61.1 / 54.6 | 45.4 / 40.8 | 73.3 / 65.2 |
 | Wrong-mode starts (of 8) | 0 | 0 | 0 |
-| Injection share from REF | 0.345 | 0.344 | 0.272 |
-| Supply sensitivity at a held Vsg, 1.71 to 1.89 V (%) | 14.73 | 14.19 | 14.44 |
-| Temperature drift at a held Vsg, -40 to 125 C (%) | 13.49 | 7.70 | 16.92 |
-| Power, band 8 mid-window (mW) | 2.22 | 1.61 | 3.21 |
+| Injection share β at the next reference edge | 0.348 | 0.346 | 0.217 |
+| Ring current over bands and window ends (mA) | 0.56 to 1.33 | 0.60 to 1.21 | 0.60 to 1.54 |
+| Band 8 at VCTRL 1.175 V, f_band8_mhz | 532.8 | 482.1 | 629.8 |
+| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.78 | 0.91 | 0.64 |
+| Temperature drift at a held VCTRL, -40 to 125 C (%) | 12.95 | 18.49 | 5.56 |
+| Power at band 8 mid-window, regulator included (mW) | 2.36 | 2.24 | 2.76 |
+| Wall time of the run, shared machine (min) | 6.8 | 7.5 | 26.3 |
 
-The header range of a band runs from 17.9 % (band 0) to 12.9 % (band 15) of its centre frequency at tt, from 13.2 % to 9.6 % at ss and from 21.8 % to 15.1 % at ff. The largest step at ff (8.41 %) is over the 8 % that the plan sets at tt.
+Every row of the ccro testbench is met at every corner. The stretch row band_high_extracted (825 MHz) is met at tt and missed at ss, where the regulator's top (VLOC 1.50 V against the 1.56 V assumed) costs about 10 %. The first code of every group still reads about 2 % slow at ss (steps of 6.7 and 6.8 % into bands 4 and 8 against about 4.5 % elsewhere), so band 0 at ss is nearer 810 MHz than the 789 MHz printed, and step_max_pct reads high (note on the first period of a group). At mid-window 600 MHz falls near band 3 at ss, band 5 at tt and band 9 at ff, and the ss-to-ff spread at a held VCTRL is 1.31. β at ff (0.217) keeps little margin over the 0.2 the loop needs.
 
-The band, start and power figures are those of the first runs, since the circuit is unchanged. The injection share, supply sensitivity and temperature drift are from the reworked testbench (`signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, schematic). The earlier reading of the injection share (0.184, 0.081 and 0.194) was a testbench artefact (note on the injection share).
+The ring current stays within the regulator's 0.3 to 3 mA. The run at ff took 26.3 minutes on a shared machine against 17 to 22 minutes before the regulator, so the testbench is not yet shorter at ff (note on the time step at ff). The temperature drift at a held VCTRL is larger on the regulator than on an ideal rail (7.1 % at tt and 12.3 % at ss on hand-run copies of the testbench with VLOC held by a source, /work/runs/ringrail/benchdev_tt and benchdev_ss), so part of it is the regulator's.
 
-The phases testbench (one run per mismatch sample, two samples a corner) gave:
+The phases testbench (`signoff sim signoff/rajtxclock.toml phases --corner tt -j 1 --samples 0`, /work/runs/ringrail/phases_tt, schematic) drives the header's gate directly, since it has no regulator. It found band 15 at VCTRL 0.604 V and 600.8 MHz, with CK duty 50.38 % and an edge spacing error of 16.5 %.
 
-| Corner | Band | CK duty (%) | Node duty at VLOC/2 (%) | Spacing error (%) |
-|---|---|---|---|---|
-| tt | 6 | 50.4, 51.4 | 48.9 to 50.2 | 24.2, 25.9 |
-| ss | 2 | 51.0 (the second sample's search ended at 613 MHz) | 49.4 to 51.1 | 25.7 |
-| ff | 10 | 50.0, 50.8 | 48.2 to 49.2 | 32.3, 38.5 |
-
-At ff the nodes sit about 1 % lower than at tt and at ss about 0.6 % higher, so a fixed P/N ratio cannot hold every node within 1 % of 50 % at all three corners.
-
-## Drift at a fixed band
-The header range that each band needs is worked out in the note on drift, and the present header does not reach it. The first development runs are kept below.
-
-At tt, band 6 at mid-window (VCTRL 0.625 V) runs at 605 MHz, next to the 600 MHz that the band search picks at 1.80 V and 27 C. A development deck read it at other supplies and temperatures:
-
-| VDD (V) | Temperature (C) | VCTRL (V) | f (MHz) |
-|---|---|---|---|
-| 1.80 | 27 | 0.30 / 0.625 / 0.95 | 628 / 605 / 540 |
-| 1.71 | 27 | 0.30 / 0.625 | 574 / 548 |
-| 1.80 | 125 | 0.30 / 0.625 | 581 / 564 |
-| 1.71 | 125 | 0.30 | 539 |
-| 1.80 | -40 | 0.625 / 0.95 | 640 / 533 |
-
-The window above the mid-point gains only 3.7 %, while the supply step alone costs 9.4 % at mid-window and heat another 7 %. A band found at 1.80 V therefore cannot hold lock at 1.71 V or at 125 C, and the ring then needs a new band search. Cold is covered, because the slow end of the window still reaches 12 % below mid-window.
-
-The ccro testbench took about 5.5 minutes of wall time at tt and at ss and about 22 minutes at ff, where every transient starts with an operating point that needs source stepping. The band devices doubled with the complementary units, so each time step costs about twice what it did, and the 2 to 3 minutes aimed at have not been reached.
+The figures of the triode header that these replace, and its drift, are in the notes on drift and on the injection share.

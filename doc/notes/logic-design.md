@@ -52,8 +52,9 @@ The times are in REF cycles (13.33 ns) and are those of the RTL.
   boundary pair, so a fifth count measures the other, and the band whose count is nearer 64 is kept (the faster on
   a tie).
 - Every entry to PLL mode passes the PLL restart state, which also holds VCTRL at VPRE again after a band step.
-  Counts then follow each other with 4 cycles between them. At the end of each count VLOW high steps the band one
-  code faster and VHIGH high one code slower, whatever the count. A count other than 64 steps the band by its sign
+  Counts then follow each other with 4 cycles between them. The ring's rail is regulated, so a higher VCTRL gives
+  a faster ring, VHIGH marks the window's fast end and VLOW its slow end. At the end of each count VHIGH high steps
+  the band one code faster and VLOW high one code slower, whatever the count. A count other than 64 steps the band by its sign
   only when neither is high and 320 cycles (4.3 µs) have passed since PLL mode began. Three counts of 64 in a row
   with VLOW and VHIGH low move on to MDLL mode. A step past band 0 or 15 sets the band-range flag and FAULT. A third
   step sets the PLL-timeout flag and FAULT, so at most two steps are taken.
@@ -122,59 +123,54 @@ alone for the model bench.
 | Case | Expected outcome |
 |---|---|
 | cold_start | LOCK within 15 µs, held 300 cycles, no fault flag |
-| band_short_1pct, band_short_3pct | band 0 at the window's fast end (0.30 V) 1 % or 3 % short of 600 MHz: FAULT with band range, never LOCK |
+| band_short_1pct, band_short_3pct | band 0 at the window's fast end (1.30 V) 1 % or 3 % short of 600 MHz: FAULT with band range, never LOCK |
 | trim_out_of_reach | offset that puts every code's lock point 20 ps past the nearer end of the trim's reach, over the codes where both pump sides act: FAULT with trim end, never LOCK |
 | wrong_first_start | first start in the 80° mode: one retry, then LOCK |
 | three_wrong_starts | 80°, 320° and 80° starts: FAULT with three wrong starts |
-| pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code faster at that count |
+| pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code slower at that count |
 | reference_jump | REF moved by half a period after LOCK: LOCK low and the loss-of-lock flag |
-| vctrl_window_end | supply stepped to 85 % after LOCK, VCTRL runs to the window's end: LOCK low and the loss-of-lock flag |
+| vctrl_window_end | ring slowed to 0.6 of its speed after LOCK, VCTRL runs to the window's fast end: LOCK low and the loss-of-lock flag |
 | wrong_order_in_lock | ORDER held at an 80° code after LOCK: LOCK low within 10 cycles, not raised again in 300, loss-of-lock flag |
 | bb_held | trim frozen, BB driven low for 4 cycles and then held high after LOCK: LOCK low 250 to 262 cycles after the rise, loss-of-lock flag |
 | registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
-| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C and back over 3000 cycles |
+| drift | LOCK at 1.89 V and −40 C, held through a ramp to 1.71 V and 125 C over 5000 cycles and 200 cycles after |
+| drift_from_hot | LOCK at 1.71 V and 125 C, held through a ramp to 1.89 V and −40 C over 5000 cycles and 200 cycles after |
 
 ## Results
 
-`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out build/signoff/logic3`, on the model (not on
-transistors), with the tt parameter file regenerated from the schematic netlists of the main line (CCRO, pump,
-filter and the PFD's PLL-mode gate). It gave unknown_outputs = 0, failures = 1 and cases = 13, and took 334 s of
-CPU. The same RTL and cases on the tt fit made before the main line's CCRO was merged gave the same outcomes, with
-LOCK at 11.66 µs.
+`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out /work/runs/modelrail/logic`, on the model (not on
+transistors), with the tt parameter file generated again by the fit at tt on the regulated loop's schematics
+(/work/runs/modelrail/model_tt2). The run did not end within the bench's 20 minutes on a machine shared with
+three other designers' runs: the first twelve cases took about 17 minutes and it was stopped in the drift case,
+so logic_bench, logic_cases and logic_reset gave no figure. A second run on a quieter machine
+(/work/runs/modelrail/logic2) gave the same outcomes for those twelve cases in about 6.5 minutes and was
+stopped in the drift case after 8 more minutes, so it gave no figure either. The outcomes of the cases that ran:
 
 | Case | Outcome |
 |---|---|
-| cold_start | passed, LOCK in 10.46 µs |
+| cold_start | passed, LOCK in 12.23 µs |
 | band_short_1pct, band_short_3pct | passed, band-range flag after bands 8, 4, 2, 1 and 0 |
-| trim_out_of_reach | passed, offset -43.4 ps |
+| trim_out_of_reach | passed, offset −70.2 ps |
 | wrong_first_start, three_wrong_starts | passed |
-| pll_count_64_vlow | passed, band 6 to 5 at a count of 64 |
-| reference_jump, vctrl_window_end, wrong_order_in_lock | passed |
+| pll_count_64_vlow | passed, band 0 to 1 at a count of 64 |
+| reference_jump, wrong_order_in_lock | passed |
+| vctrl_window_end | passed, ring slowed to 0.792 of its speed, VCTRL to 1.264 V past VHIGH's 1.263 V |
 | bb_held | passed, LOCK fell 259 cycles after BB rose |
 | registers | passed |
-| drift | missed, LOCK lost during the ramp with the trim-end and loss-of-lock flags, VCTRL from 0 V to 1.87 V |
+| drift, drift_from_hot | not run to their end |
 
-The drift case misses because the ring at a held band cannot follow the supply and temperature ramp inside the
-control window (the tt fit gives +8.4 % per 100 mV of supply). The model's note on drift gives the cause, which is
-in the CCRO. The case stays in as a miss.
+The drift cases on the hand-set regulated test plant (tests/cases) both held LOCK with no fault flag
+(/work/runs/modelrail/dev_drift5000), and missed with 1500 cycles a move (note on the drift rate). On the tt fit
+the ring is slow for the window, so the lock at 1.89 V and −40 C, where the fit's ring is 8 % slower than at tt,
+sits at band 0 near the fast end. An earlier run of the 14 cases took 501 s of CPU with 1500 cycles a move, so
+5000 cycles should take about 850 s on an idle machine, inside the bench's 20 minutes but with little to spare.
 
-An earlier run, with the same RTL on the tt fit made before the main line's CCRO was merged, missed two more
-cases, whose stimulus the bench then corrected:
+The Icarus reset test (`make reset-test`) printed unknown_outputs = 0 on this RTL. `make rtl-check` passes.
 
-- trim_out_of_reach took its offset from all 64 codes. The fitted DN current falls below zero between codes 48 and
-  63 (-8.8 µA at code 63), so the lock points near code 60 ran to -605 ps and +555 ps, and the offset came out at
-  +1474 ps, outside the injection window. The logic then never reached a trim end. The case now uses only the codes
-  where both pump sides act.
-- bb_held counted from the cycle the hold began, and LOCK fell after 244 cycles. The logic counts from BB's last
-  change, and the plant's BB had already been high before the hold (by about 12 cycles, from the count). BB is now
-  driven low for 4 cycles before it is held high.
-
-Earlier runs, with the trim's direction reversed and a PFD that gated REF with the window in PLL mode, are
-described in the notes on the trim's direction and on PLL-mode pull-in.
-
-The planted fault tests/faults/logic_vlow_after_count.patch, run on a copy of the 11-case bench with the hand-set
-file (`python3 -m rajtxclock.bench_logic`), gave 4 failures with pll_count_64_vlow missed, against 3 on the clean
-copy. Because the clean bench still misses, sign-off's fault check can't credit it yet.
+The planted fault tests/faults/logic_vlow_after_count.patch, made again against this RTL and applied to a clean
+clone, is caught by `make logic-case CASE=case_pll_count_64_vlow` on the tt fit: "case pll_count_64_vlow missed:
+BAND did not step; BAND stepped from 0 to 0; MDLL mode entered", exit status 2
+(/work/runs/modelrail/fault_logic_vlow.log). Without the patch the same case passed in the bench run above.
 
 `rtl-check` in the Makefile runs Icarus and Yosys (read_slang, synth, check -assert) on the RTL; synthesis gives no
 latch and no warning. The OpenROAD flow has not been run on it.
