@@ -206,17 +206,47 @@ proc row {name rail frame width cols tracks span risers {outer 0}} {
     return [list $width $height $ytrack $risers]
 }
 
+# DEVICE SIZES
+# Widths {N P} in um at L 0.18, as in the schematic. A width over the driver row's finger limit is
+# split into equal fingers by the script.
+set stage_width {2.55 9.0}
+set couple_width {0.63 2.25}
+set tap_width {0.85 3.0}
+set mux_select_width {5.1 23.4}
+set mux_data_width {3.83 17.55}
+set hold_width {1.5 2.25}
+set finger_max {1.7 6.0}
+# band step j: {W L}, one finger on each side
+set band_units {1 {0.42 1.0} 2 {0.42 1.05} 3 {0.42 1.1} 4 {0.42 1.15} 5 {0.42 1.21} 6 {0.42 1.26}
+    7 {0.42 1.32} 8 {0.42 1.39} 9 {0.42 1.45} 10 {0.55 1.16} 11 {0.55 1.22} 12 {0.55 1.27}
+    13 {0.55 1.33} 14 {0.55 1.4} 15 {0.55 1.46}}
+set band_rows {band_a {1 2 3 4 5 6 7} band_b {8 9 10 11 12} band_c {13 14 15}}
+
 # LEAF ROWS
 set slice 28.0
 set node_x 27.4
-set tap_x 15.285
-set drive_frame {4 10 4 1.7 6}
-set band_units {1 {1 1.47} 2 {2 0.79} 3 {2 0.87} 4 {2 0.93} 5 {2 1.0} 6 {2 1.09} 7 {2 1.17} 8 {2 1.25}
-    9 {2 1.35} 10 {2 1.45} 11 {3 1.04} 12 {3 1.13} 13 {3 1.22} 14 {3 1.32} 15 {3 1.41}}
-set band_rows {band_a {1 2 3 4 5 6 7} band_b {8 9 10 11 12} band_c {13 14 15}}
+set drive_frame [list 4 10 4 {*}$finger_max]
 
-proc inv {n p gate out {nrail VSS} {prail VLOC}} {
-    list [list nfet_01v8 {*}$n $gate $nrail $out] [list pfet_01v8 {*}$p $gate $prail $out]
+# Fingers of one device, on the 5 nm grid, with the rounding left on the last one.
+proc fingers {type w l gate s d} {
+    global finger_max
+    set limit [lindex $finger_max [string match p* $type]]
+    set count [expr {int(ceil($w / $limit - 1e-6))}]
+    set each [expr {floor($w / $count * 200 + 1e-6) / 200.0}]
+    set devices [lrepeat [expr {$count - 1}] [list $type $each $l $gate $s $d]]
+    lappend devices [list $type [expr {round(($w - $each * ($count - 1)) * 200) / 200.0}] $l $gate $s $d]
+}
+
+# Columns pairing the N and P fingers in order, the shorter list padded with empty places.
+proc pair {nlist plist} {
+    set cols {}
+    foreach n $nlist p $plist {lappend cols [list $n $p]}
+    return $cols
+}
+
+proc inv {width gate out {nrail VSS} {prail VLOC} {l 0.18}} {
+    lassign $width wn wp
+    pair [fingers nfet_01v8 $wn $l $gate $nrail $out] [fingers pfet_01v8 $wp $l $gate $prail $out]
 }
 
 # The band's gates leave through the outer channels, so one track in the middle collects the node.
@@ -225,77 +255,86 @@ proc band_row {name units} {
     set cols {}
     set tracks {mid NODE 0}
     set span {}
+    set height 0
     foreach j $units index [lsearch -all $units *] {
-        lassign [dict get $band_units $j] nf l
-        for {set f 0} {$f < $nf} {incr f} {
-            lappend cols [list [list nfet_01v8 0.42 $l G$j NODE NODE] [list pfet_01v8 0.42 $l GB$j NODE NODE]]
-        }
+        lassign [dict get $band_units $j] w l
+        lappend cols [list [list nfet_01v8 $w $l G$j NODE NODE] [list pfet_01v8 $w $l GB$j NODE NODE]]
         lappend tracks bot G$j $index top GB$j $index
         lappend span "bot G$j" "top GB$j"
+        set height [expr {max($height, $w)}]
     }
     set count [llength $units]
-    row $name VLOC [list $count 1 $count 0.42 0.42] $slice $cols $tracks $span [list [list NODE $node_x {}]] 1
+    row $name VLOC [list $count 1 $count $height $height] $slice $cols $tracks $span [list [list NODE $node_x {}]] 1
 }
 
-# Columns of a mux with the wide devices split into fingers of at most 6 um (P) and 1.7 um (N).
+# Columns of a mux: select fingers, data fingers, the hold pair, then the other branch mirrored.
+# Each column's N gate track lies below its P gate track in the middle channel (E0 HD D0 E0B D1
+# E1 E1B HUB), so the two gate straps of a column never overlap.
 proc mux_columns {} {
-    set n0s {nfet_01v8 1.7 0.18 E0 VSS n0}
-    set n0d {nfet_01v8 1.275 0.18 D0 n0 OUT}
-    set n1s {nfet_01v8 1.7 0.18 E1 VSS n1}
-    set n1d {nfet_01v8 1.275 0.18 D1 n1 OUT}
-    set p0s {pfet_01v8 5.2 0.18 E0B VLOC p0}
-    set p0d {pfet_01v8 5.85 0.18 D0 p0 OUT}
-    set p1s {pfet_01v8 5.2 0.18 E1B VLOC p1}
-    set p1d {pfet_01v8 5.85 0.18 D1 p1 OUT}
-    list [list $n0s $p0s] [list $n0s $p0s] [list $n0d $p0s] [list $n0d $p0d] \
-        [list {nfet_01v8 1.0 0.15 HD VSS OUT} $p0d] [list {} {pfet_01v8 1.5 0.15 HUB VLOC OUT}] \
-        [list $n1d $p1d] [list $n1d $p1d] [list $n1s $p1s] [list $n1s $p1s] [list {} $p1s]
+    global mux_select_width mux_data_width hold_width
+    lassign $mux_select_width sn sp
+    lassign $mux_data_width dn dp
+    lassign $hold_width hn hp
+    set cols [concat [pair [fingers nfet_01v8 $sn 0.18 E0 VSS n0] [fingers pfet_01v8 $sp 0.18 E0B VLOC p0]] \
+        [pair [fingers nfet_01v8 $dn 0.18 D0 n0 OUT] [fingers pfet_01v8 $dp 0.18 D0 p0 OUT]] \
+        [list [list [list nfet_01v8 $hn 0.15 HD VSS OUT] [list pfet_01v8 $hp 0.15 HUB VLOC OUT]]] \
+        [pair [fingers nfet_01v8 $dn 0.18 D1 n1 OUT] [fingers pfet_01v8 $dp 0.18 D1 p1 OUT]] \
+        [pair [fingers nfet_01v8 $sn 0.18 E1 VSS n1] [fingers pfet_01v8 $sp 0.18 E1B VLOC p1]]]
 }
+
+# Every kind of driver row ends with the tap's first stage in the column after the mux row's
+# coupling inverter, so the tap's riser is at the same place, over the tap's drain.
+set ahead [concat [mux_columns] [inv $couple_width CIN OUT]]
+set drive_columns [expr {[llength $ahead] + [llength [inv $tap_width OUT TM]]}]
+set tap_x 0.3
+foreach col $ahead {
+    set l 0
+    foreach dev [lrange $col 0 1] {if {$dev ne ""} {set l [expr {max($l, [lindex $dev 2])}]}}
+    set tap_x [expr {$tap_x + $l + 1.0}]
+}
+set tap_x [expr {$tap_x + 0.59 + 0.235}]
 
 # Driver row of a slice: the node's driver, the coupling inverter into it and the tap's first stage.
-# Every kind ends with the tap in the thirteenth column, so the tap's riser is at the same place.
 proc drive_row {name kind {tied 0}} {
-    global drive_frame slice node_x tap_x
-    set stage {{1.7 0.18} {6 0.18}}
-    set couple {{0.42 0.18} {1.5 0.18}}
-    set x 16.0
+    global drive_frame slice node_x tap_x drive_columns
+    global stage_width couple_width tap_width
+    set x [expr {$tap_x + 0.7}]
     set risers {}
     switch $kind {
         mux {
-            set cols [mux_columns]
-            lappend cols [inv {*}$couple CIN OUT] [inv {*}$stage OUT TM]
+            set cols [concat [mux_columns] [inv $couple_width CIN OUT] [inv $tap_width OUT TM]]
             set tracks {mid E0 0 mid HD 1 mid D0 2 mid E0B 3 mid D1 4 mid E1 5 mid E1B 6 mid HUB 7
                 mid CIN 8 mid OUT 9 bot n0 0 bot n1 1 bot OUT 2 bot TM 3 top p0 0 top p1 1 top OUT 2 top TM 3}
             set inputs {D0 D1 E0 E0B E1 E1B HUB HD CIN}
         }
         stage {
-            set cols [list [inv {*}$stage IN OUT] [inv {*}$couple CIN OUT] [inv {*}$stage OUT TM]]
+            set cols [concat [inv $stage_width IN OUT] [inv $couple_width CIN OUT] [inv $tap_width OUT TM]]
             set tracks {mid IN 0 mid CIN 1 mid OUT 2 bot OUT 2 bot TM 3 top OUT 2 top TM 3}
             set inputs {IN CIN}
         }
         rs {
-            set cols [list [inv {*}$stage ra1 OUT] [inv {*}$couple REF OUT] [inv {*}$couple OUT rsd] \
-                [inv {*}$stage OUT TM]]
+            set cols [concat [inv $stage_width ra1 OUT] [inv $couple_width REF OUT] [inv $couple_width OUT rsd] \
+                [inv $tap_width OUT TM]]
             set tracks {mid ra1 0 mid REF 1 mid OUT 2 bot rsd 1 bot OUT 2 bot TM 3 top rsd 1 top OUT 2 top TM 3}
             set inputs {ra1 REF}
             lappend risers [list rsd 6.2 {}]
         }
         ra {
-            set cols [list [inv {*}$stage REF ra0] [inv {*}$stage ra0 OUT] [inv {*}$couple OUT rk1] \
-                [inv {*}$stage OUT TM]]
+            set cols [concat [inv $stage_width REF ra0] [inv $stage_width ra0 OUT] [inv $couple_width OUT rk1] \
+                [inv $tap_width OUT TM]]
             set tracks {mid REF 0 mid ra0 1 mid OUT 2 bot ra0 0 bot rk1 1 bot OUT 2 bot TM 3
                 top ra0 0 top rk1 1 top OUT 2 top TM 3}
             set inputs {REF}
             lappend risers [list ra0 5.0 {}] [list rk1 6.2 {}]
         }
     }
-    set cols [concat [lrepeat [expr {13 - [llength $cols]}] {{} {} 0.18}] $cols]
+    set cols [concat [lrepeat [expr {$drive_columns - [llength $cols]}] {{} {} 0.18}] $cols]
     foreach net $inputs {
         set ends top
         if {$tied && $net eq "D1"} {set ends rail}
         if {$tied && $net eq "E1"} {set ends vss}
         lappend risers [list $net $x $ends]
-        set x [expr {$x + 0.75}]
+        set x [expr {$x + 0.7}]
     }
     lappend risers [list TM $tap_x bottom] [list OUT $node_x {bottom top}]
     row $name VLOC $drive_frame $slice $cols $tracks {} $risers
@@ -304,7 +343,7 @@ proc drive_row {name kind {tied 0}} {
 # Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2.
 proc tap_row {name load} {
     global slice tap_x
-    set cols [list [inv {1 0.15} {2 0.15} TM OUT VSS VDD]]
+    set cols [inv {1 2} TM OUT VSS VDD 0.15]
     set tracks {mid TM 0 bot OUT 0 top OUT 0}
     if {$load} {
         lappend cols [list {nfet_01v8 1 0.3 OUT VSS VSS} {}]
@@ -413,16 +452,11 @@ proc control {} {
 }
 
 proc header {} {
-    set cols [lrepeat 40 {{} {pfet_01v8_lvt 2 0.35 VCTRL VDD VLOC}}]
+    set cols [lrepeat 40 {{} {pfet_01v8_lvt 2 0.35 VG VDD VLOC}}]
     set x [expr {0.3 + 40 * 1.35}]
-    row header VDD {0 1 1 0 2} 0 $cols {mid VCTRL 0 top VLOC 0} {} \
+    row header VDD {0 1 1 0 2} 0 $cols {mid VG 0 top VLOC 0} {} \
         [list [list VLOC [expr {$x + 0.5}] bottom] [list VLOC [expr {$x + 1.5}] bottom] \
-            [list VCTRL [expr {$x + 2.5}] bottom]]
-}
-
-proc decap {} {
-    row decap VLOC {0 1 0 5 0} 0 [lrepeat 4 {{nfet_01v8 5 5 VLOC VSS VSS} {}}] {mid VLOC 0} {} \
-        [list [list VLOC 6.3 rail]]
+            [list VG [expr {$x + 2.5}] bottom]]
 }
 
 # TOP CELL
@@ -457,7 +491,6 @@ set size(decoder_logic) [decoder_logic]
 set size(decoder_drive) [decoder_drive]
 set size(control) [control]
 set size(header) [header]
-set size(decap) [decap]
 load ccro
 
 # Rows stack outwards from the bus channel: drivers next to it, then the band, then the taps.
@@ -532,9 +565,10 @@ proc place_row {row cell} {
     place $cell $x $y $orient
 }
 
-# The upper slices are shifted, so none of their risers meets one from below in the channel.
+# The upper slices are shifted, so none of their risers meets one from below in the channel. The
+# mirrored REF slices put their inputs 6.6 and 7.3 um into the slice, so 16 um clears them as well.
 set shift(low) 0
-set shift(high) 8.0
+set shift(high) 16.0
 foreach side {low high} slices [list $lower $upper] {
     set xs $shift($side)
     set toward [expr {$side eq "low" ? $ybus_high : $ybus_low}]
@@ -709,18 +743,6 @@ foreach riser [lindex $size(decoder_logic) 3] {
     }
 }
 
-# decoupling under the upper rails, left of the slices
-set xdecap -60.0
-set ydecap [expr {$yrail(high,VSS) - 1.5}]
-place decap $xdecap $ydecap
-set ytop [expr {$ydecap + [lindex $size(decap) 1] - 0.24}]
-foreach {net y} [list VSS [expr {$ydecap + 0.24}] VLOC $ytop] x {1.0 2.0} {
-    set x [expr {$xdecap + $x}]
-    via12 $x $y
-    vline m3 $x [expr {min($y, $yrail(high,$net)) - 0.21}] [expr {max($y, $yrail(high,$net)) + 0.21}]
-    via3 $x $yrail(high,$net)
-}
-
 # header over the upper rails
 place header 0 $ybase(header)
 set htop [expr {$ybase(header) + [lindex $size(header) 1]}]
@@ -741,7 +763,7 @@ foreach riser [lindex $size(header) 3] {
 }
 
 # ports in the order of the schematic
-set order {VDD VSS VCTRL VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB0 PB1 PB2 PC0 PC1 PC2 PREF}
+set order {VDD VSS VG VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB0 PB1 PB2 PC0 PC1 PC2 PREF}
 foreach name $order index [lsearch -all $order *] {port $name index [expr {$index + 1}]}
 
 select top cell

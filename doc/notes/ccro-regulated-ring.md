@@ -69,5 +69,5 @@ schematic with the 22 fF wire estimates, on the regulator). Against the aims of 
 - CK duty (50.38 %) and the edge spacing error (16.5 %) on the phases testbench at tt stay inside their rows.
 
 Not run: the phases testbench at ss and ff and with mismatch, the pfdcp testbench (the taps changed, so the delay
-that Xrcpa2 adds to PA2 against PREF has to be checked there), and the drawn ring, whose layout still has the
-landed sizes.
+that Xrcpa2 adds to PA2 against PREF has to be checked there). The drawn ring with these sizes is in the note on the CCRO
+layout.
