@@ -336,6 +336,7 @@ proc drive_row {name kind {tied 0}} {
         lappend risers [list $net $x $ends]
         set x [expr {$x + 0.7}]
     }
+    if {$x > $node_x} {error "$name: the inputs' risers reach the node riser, so the slice must widen"}
     lappend risers [list TM $tap_x bottom] [list OUT $node_x {bottom top}]
     row $name VLOC $drive_frame $slice $cols $tracks {} $risers
 }
@@ -570,6 +571,7 @@ proc place_row {row cell} {
 set shift(low) 0
 set shift(high) 16.0
 foreach side {low high} slices [list $lower $upper] {
+    set crossing($side) {}
     set xs $shift($side)
     set toward [expr {$side eq "low" ? $ybus_high : $ybus_low}]
     foreach {node drive inputs tap out mirror} $slices {
@@ -583,6 +585,7 @@ foreach side {low high} slices [list $lower $upper] {
         set yfar [gy band_c band_c [expr {[dict get [lindex $size(band_c) 2] mid NODE] + ($side eq "low" ? -0.19 : 0.19)}]]
         vline m3 $xn [expr {min($yfar, $toward)}] [expr {max($yfar, $toward)}]
         via3 $xn $ybus($node)
+        lappend crossing($side) $xn
 
         foreach riser [lindex $size($drive) 3] {
             lassign $riser net rx ends
@@ -600,6 +603,7 @@ foreach side {low high} slices [list $lower $upper] {
                     set y [expr {$bus in $nodes ? $toward : $ybus($bus) + ($side eq "low" ? 0.21 : -0.21)}]
                     vline m3 $x [expr {min($dedge, $y)}] [expr {max($dedge, $y)}]
                     via3 $x $ybus($bus)
+                    lappend crossing($side) $x
                 }
             }
         }
@@ -623,6 +627,13 @@ foreach side {low high} slices [list $lower $upper] {
     }
 }
 set mirror 0
+
+# A riser from below that meets one from above in the channel joins two nets, which DRC can't see.
+foreach low $crossing(low) {
+    foreach high $crossing(high) {
+        if {abs($low - $high) < 0.7} {error "channel risers at $low and $high um meet, so shift the upper row"}
+    }
+}
 
 # node buses run the full width, so the nine node wires are equally long
 foreach bus [concat $nodes {ra1 REF}] {hline m4 $ybus($bus) 0 $right}

@@ -18,6 +18,8 @@ Wide devices are split into equal parallel fingers of at most 6 um (P) and 1.7 u
 
 The driver rows grew to 17 columns for the wider mux, so the tap's first stage and every input riser moved right (inputs from 20.7 um, 0.7 um apart). The mirrored REF slices then put their inputs 6.6 and 7.3 um into their slices, where an 8 um shift of the upper row would have met them with the upper node risers. The upper row is shifted 16 um, which keeps every riser into the channel at least 1.3 um from one of the other row.
 
+Two riser faults join nets without a DRC error, so the script stops on them: a riser into the channel within 0.7 um of one from the other row, and a driver row whose input risers reach the node riser. A small change of widths that keeps every finger count (ring stage 2.65/9.3, coupling inverter 0.66/2.35, tap 0.9/3.15, mux data 3.98/17.9, hold 1.6/2.4 um) gave zero DRC errors. Wider mux devices that need a fourth N finger (select 5.4 and data 4.0 um) stop the script, since the mux row then overruns the 28 um slice (/work/runs/layout/widthcheck, DRC only).
+
 The rest of the cell lies outside the slices:
 
 - the thermometer decoder's logic (VDD) and its 30 line drivers (VLOC) below the left end, with the 30 band lines carried up to the band rows of both halves,
@@ -55,7 +57,7 @@ The row band_high_drawn is read by the ccro testbench in its top band mode (note
 | ss | 419.176 | 789.2 | 0.53 | 35.1 / 51.2 |
 | ff | 584.973 | 1143.3 | 0.51 | 29.4 / 31.0 |
 
-The extracted figures come from `signoff sim signoff/ccro.toml ccro --corner C -j 1 --out /work/runs/layout/ccro_C`, run two at a time on a shared machine, and `signoff run signoff/ccro.toml -j 2` gave the same three values (/work/runs/layout/signoff_run4.log). The schematic's figures are band_high from the note on the CCRO design (runs /work/runs/ringrail/ccro_C). CPU is the user time of the whole command, extraction included.
+The extracted figures come from `signoff sim signoff/ccro.toml ccro --corner C -j 1 --out /work/runs/layout/ccro_C`, run two at a time on a shared machine, and `signoff run signoff/ccro.toml -j 2` gave the same three values (/work/runs/layout/signoff_run5.log). The schematic's figures are band_high from the note on the CCRO design (runs /work/runs/ringrail/ccro_C). CPU is the user time of the whole command, extraction included.
 
 ## What the extraction costs
 
