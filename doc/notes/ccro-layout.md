@@ -18,7 +18,7 @@ Wide devices are split into equal parallel fingers of at most 6 um (P) and 1.7 u
 
 The driver rows grew to 17 columns for the wider mux, so the tap's first stage and every input riser moved right (inputs from 20.7 um, 0.7 um apart). The mirrored REF slices then put their inputs 6.6 and 7.3 um into their slices, where an 8 um shift of the upper row would have met them with the upper node risers. The upper row is shifted 16 um, which keeps every riser into the channel at least 1.3 um from one of the other row.
 
-Two riser faults join nets without a DRC error, so the script stops on them: a riser into the channel within 0.7 um of one from the other row, and a driver row whose input risers reach the node riser. A small change of widths that keeps every finger count (ring stage 2.65/9.3, coupling inverter 0.66/2.35, tap 0.9/3.15, mux data 3.98/17.9, hold 1.6/2.4 um) gave zero DRC errors. Wider mux devices that need a fourth N finger (select 5.4 and data 4.0 um) stop the script, since the mux row then overruns the 28 um slice (/work/runs/layout/widthcheck, DRC only).
+Two riser faults join nets without a DRC error, so the script stops on them: a riser into the channel within 0.7 um of one from the other row, and a driver row whose input risers reach the node riser. A small change of widths that keeps every finger count (ring stage 2.65/9.3, coupling inverter 0.66/2.35, tap 0.9/3.15, mux data 3.98/17.9, hold 1.6/2.4 um) gave zero DRC errors. Wider mux devices that need more fingers (select 5.4/24.6 and data 4.0/18.4 um) stop the script, since the mux row then overruns the 28 um slice (/work/runs/layout/widthcheck, DRC only).
 
 The rest of the cell lies outside the slices:
 
