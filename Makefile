@@ -74,6 +74,16 @@ lock: setup netlists
 
 .PHONY: setup test lock
 
+# STORED TT FIT
+# The model bench at tt fits the plant from the current netlists; its fit becomes the logic bench's plant.
+fit-tt: setup netlists
+	rm -rf build/signoff/fit_tt
+	# A missed row of the bench still leaves a finished fit, and a failed fit leaves no params.json to copy.
+	-signoff sim signoff/rajtxclock.toml model --corner tt -j 1 --out build/signoff/fit_tt
+	cp build/signoff/fit_tt/spec/model/tt/params.json rajtxclock/model/fit_tt.json
+
+.PHONY: fit-tt
+
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))
 

@@ -82,6 +82,7 @@ def random_jitter(params, folder, band, vctrl, beta, gain, kt):
     integral, square = jitter.sensitivity_terms(kick_times, sensitivities)
     f_stage, stage = fit.stage_noise_run(corner, "stage_noise", vloc)
     f_pump, pump_noise = fit.pump_noise_run(corner, "pump_noise", vctrl)
+    f_rail, rail_noise, ring_current = fit.rail_noise_run(corner, "rail_noise", band, vctrl, period)
     weight = jitter.edge_weight(params, band, vctrl)
     white, flicker = jitter.white_and_flicker(f_stage, stage)
     pump_white, pump_flicker = jitter.white_and_flicker(f_pump, pump_noise)
@@ -91,13 +92,16 @@ def random_jitter(params, folder, band, vctrl, beta, gain, kt):
     sources = {
         "ring": jitter.ring_psd(f, period, weight, integral, square, white, flicker),
         "pump and bias": jitter.pump_psd(f, pump_white, pump_flicker, duty, capacitance, kt, period),
+        "rail from the filter and regulator": jitter.rail_psd(f, f_rail, rail_noise, kt, period),
     }
-    total, shaped = jitter.rms_jitter(f, sources["ring"] + sources["pump and bias"], beta, gain)
+    total, shaped = jitter.rms_jitter(f, sum(sources.values()), beta, gain)
     for name, psd in sources.items():
         part, _ = jitter.rms_jitter(f, psd, beta, gain)
         print(f"rj_{name.split()[0]}_ps = {part * 1e12:.3f}")
     print(f"rj_edge_weight = {weight:.3f}")
     print(f"rj_stage_white_pa = {math.sqrt(white) * 1e12:.2f}")
+    print(f"rj_rail_noise_1mhz_nv = {math.sqrt(float(np.interp(6.0, np.log10(f_rail), rail_noise))) * 1e9:.2f}")
+    print(f"rj_ring_current_ma = {ring_current * 1e3:.3f}")
     print("rj_ps is an estimate from .noise and the stage sensitivity, not from a noisy transient")
     print(f"rj_ps = {total * 1e12:.3f}")
     plot_phase_noise(f, sources, shaped, beta, gain, folder / "phase_noise_ss.png")

@@ -56,3 +56,27 @@ def test_rms_jitter_of_a_flat_spectrum_far_above_the_loop():
     f = np.linspace(30e6, 37.5e6, 2001)
     total, _ = jitter.rms_jitter(f, np.full_like(f, 1e-30), 1e-4, 0.0)
     assert total == pytest.approx(math.sqrt(1e-30 * 7.5e6), rel=0.01)
+
+
+def test_rail_psd_of_a_known_voltage_noise():
+    f_noise = np.geomspace(1e3, 1e9, 61)
+    noise = np.full_like(f_noise, 1e-16)
+    psd = jitter.rail_psd(np.array([1e6, 2e6]), f_noise, noise, 2e-9, 1.6e-9)
+    assert psd[0] == pytest.approx(1.25 ** 2 * 1e-16 / (2 * math.pi * 1e6) ** 2, rel=1e-6)
+    assert psd[0] / psd[1] == pytest.approx(4.0)
+    doubled = jitter.rail_psd(np.array([1e6]), f_noise, noise, 4e-9, 1.6e-9)
+    assert doubled[0] / psd[0] == pytest.approx(4.0)
+
+
+def test_rail_psd_follows_a_sloped_spectrum():
+    f_noise = np.geomspace(1e3, 1e9, 61)
+    psd = jitter.rail_psd(np.array([1e4, 1e5]), f_noise, 1e-12 / f_noise, 1.6e-9, 1.6e-9)
+    assert psd[0] / psd[1] == pytest.approx(1000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("f_noise, noise", [([1e3, 1e9], [1e-16, 1e-16]), ([1e3, 1e6, 1e9], [1e-16, 0.0, 1e-16]),
+                                            ([1e3, 1e6, 1e9], [1e-16, float("nan"), 1e-16]),
+                                            ([1e5, 1e6, 1e9], [1e-16, 1e-16, 1e-16])])
+def test_rail_psd_rejects_a_garbled_or_short_spectrum(f_noise, noise):
+    with pytest.raises(ValueError):
+        jitter.rail_psd(np.array([1e4, 1e6]), f_noise, noise, 2e-9, 1.6e-9)

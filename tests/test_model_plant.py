@@ -31,6 +31,20 @@ def test_free_ring_runs_at_the_fitted_frequency():
     assert outputs[-1].order == ORDER_BY_MODE[200]
 
 
+class UncopiedList(list):
+    def __deepcopy__(self, memo):
+        raise AssertionError("the plant's record was copied")
+
+
+def test_step_copy_leaves_the_plant_and_its_record_out():
+    plant = Plant(PARAMS)
+    plant.records = UncopiedList()
+    run(plant, 30, band=6, osc_en=1, preset=1)
+    assert len(plant.records) == 30
+    assert plant._snapshot.plant is None
+    assert plant._state.plant is plant
+
+
 def test_frequency_scale_slows_the_ring():
     slow = Plant(PARAMS, frequency_scale=0.9)
     assert slow.period(6, 0.6) == pytest.approx(Plant(PARAMS).period(6, 0.6) / 0.9)

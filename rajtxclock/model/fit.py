@@ -650,3 +650,30 @@ def stage_noise_run(corner, name, vloc):
 
 def pump_noise_run(corner, name, vctrl):
     return noise_spectrum(corner, name, "pump_noise.sp", f".param vdd={corner.vdd} vctrl={vctrl:.4f}")
+
+
+RAIL_RUN = 30e-9           # the running ring's current is read over the second half
+
+
+def rail_noise_run(corner, name, band, vctrl, period):
+    """Equivalent VCTRL noise of the filter, regulator and header in MDLL mode, and the ring's current it was read at.
+
+    A transient of the running ring gives its current first; the halted ring then carries that current as a
+    resistor while .noise runs."""
+    bits = [f"vb{bit} bd{bit} 0 {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+    stimulus = "\n".join([f".param vdd={corner.vdd} vctrl={vctrl:.4f} hold=0.3n rload=1g",
+                          "ven ensrc 0 pulse({vdd} 0 {hold} 60p 60p 1 2)", *bits,
+                          f".nodeset v(vloc)={RAIL_RATIO * vctrl:.3f}"])
+    control = (f"tran {period / 100:.4e} {RAIL_RUN:.4e}\n"
+               f"meas tran iring avg i(vdd) from={RAIL_RUN / 2:.4e} to={RAIL_RUN:.4e}\n"
+               f"meas tran vring avg v(vloc) from={RAIL_RUN / 2:.4e} to={RAIL_RUN:.4e}\n"
+               "let rl = -vring/iring\nprint rl\nalterparam rload = $&rl\nalterparam hold = 1\nreset\n"
+               f"noise v(vloc) vin dec 10 {NOISE_SPAN[0]} {NOISE_SPAN[1]}\nsetplot noise1\nset wr_singlescale\n"
+               f"set wr_vecnames\nset numdgt=8\nwrdata {name}.txt inoise_spectrum\nquit")
+    output = corner.simulate(name, "rail_noise.sp", stimulus, control)
+    load = re.findall(r"^\s*rl\s*=\s*(\S+)", output, re.M)
+    current = re.findall(r"^\s*iring\s*=\s*(\S+)", output, re.M)
+    if len(load) != 1 or len(current) != 1 or not float(load[0]) > 0:
+        raise ValueError(f"{name}: the ring's current was not read ({load}, {current})")
+    data = corner.table(f"{name}.txt")
+    return data["frequency"], data["inoise_spectrum"] ** 2, -float(current[0])

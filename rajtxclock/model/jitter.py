@@ -52,6 +52,19 @@ def pump_psd(f, pump_white, pump_flicker, duty, capacitance, ring_gain, period):
     return (ring_gain / period) ** 2 * voltage / (2 * math.pi * f) ** 2
 
 
+def rail_psd(f, f_noise, noise, ring_gain, period):
+    """Timing PSD from a noise voltage on VCTRL (V^2/Hz over f_noise), which moves the ring's frequency."""
+    f = np.asarray(f, dtype=float)
+    f_noise = np.asarray(f_noise, dtype=float)
+    noise = np.asarray(noise, dtype=float)
+    if f_noise.size < 3 or f_noise.size != noise.size or np.any(noise <= 0) or not np.all(np.isfinite(noise)):
+        raise ValueError("the rail's noise spectrum is missing or garbled")
+    if f[0] < f_noise[0] or f[-1] > f_noise[-1]:
+        raise ValueError("the rail's noise spectrum does not cover the jitter band")
+    voltage = np.exp(np.interp(np.log(f), np.log(f_noise), np.log(noise)))
+    return (ring_gain / period) ** 2 * voltage / (2 * math.pi * f) ** 2
+
+
 def rms_jitter(f, free_running, beta, gain):
     """Timing rms of CK over f, the free-running PSD shaped by the loop's rejection 1 - H."""
     f = np.asarray(f, dtype=float)

@@ -206,8 +206,10 @@ class Plant:
         state.begin_step()
         state.apply(controls)
         state.run_until(state.ref_rise + T_REF / 2)
+        # The state is copied without its plant, whose records grow every step, or each copy would take longer.
+        state.plant = None
         self._snapshot = copy.deepcopy(state)
-        self._snapshot.plant = None
+        state.plant = self
         self._assumed = copy.copy(controls)
         state.run_until(state.ref_rise + T_REF)
         outputs = state.end_step()

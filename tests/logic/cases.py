@@ -209,6 +209,7 @@ async def case_reference_jump(dut):
 
 # The ring slows over 400 cycles until even the window's fast end leaves it 5 % short of 600 MHz, so VCTRL runs to
 # that end. The regulator holds the ring against a supply step, which no longer serves.
+# LOCK may fall on the held BB before VCTRL gets there, so the run goes on after the drop until VHIGH is seen.
 @cocotb.test()
 async def case_vctrl_window_end(dut):
     checks, harness = await locked(dut, "vctrl_window_end")
@@ -223,8 +224,10 @@ async def case_vctrl_window_end(dut):
         if not harness.lock:
             break
     dropped = not harness.lock or await harness.until(lambda: not harness.lock, 400)
+    checks.notes["vctrl_drop"] = harness.record["vctrl"][-1]
+    seen = await harness.until(lambda: plant.records[-1].vhigh, 800)
     checks.notes["vctrl_end"] = harness.record["vctrl"][-1]
-    checks.notes["vhigh_seen"] = int(any(v > plant.params["vmon"]["high"] for v in harness.record["vctrl"][-800:]))
+    checks.notes["vhigh_seen"] = int(seen)
     checks.expect(dropped, "LOCK held")
     checks.expect(checks.notes["vhigh_seen"], "VCTRL did not reach VHIGH's level")
     checks.expect("loss_of_lock" in await faults(harness), "loss-of-lock flag not set")
