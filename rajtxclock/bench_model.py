@@ -176,6 +176,7 @@ def figures(params, params_path, folder, corner, vdd):
     print(f"fit_cpu_s = {report['fit_cpu_s']:.1f}")
     print(f"tuning_residual_pct = {report['tuning_residual_pct']:.2f}")
     print(f"slice_period_ratio = {report['slice_period_ratio']:.3f}")
+    print(f"edge_asymmetry_ps = {report['edge_asymmetry_ps']:.1f}")
     print(f"band_600 = {params['band_600']}")
     ring = params["ring"]
     print(f"supply_drift_pct = {drift_spread(ring['supply'], fit.SUPPLY_ENDS):.2f}")

@@ -60,6 +60,31 @@ def test_shape_fit_rejects_a_falling_delay():
         fit.fit_shape(list(zip(skews, delays)))
 
 
+def test_edge_means_pair_rising_and_falling_edges():
+    points = [(-100e-12, 200e-12), (-110e-12, 100e-12), (50e-12, 300e-12), (40e-12, 260e-12)]
+    means, asymmetry = fit.edge_means(points)
+    assert [value for point in means for value in point] == pytest.approx([-105e-12, 150e-12, 45e-12, 280e-12])
+    assert asymmetry == pytest.approx(100e-12)
+    _, swapped = fit.edge_means([points[1], points[0], points[3], points[2]])
+    assert swapped == pytest.approx(100e-12)
+
+
+def test_edge_means_refuse_an_unpaired_edge():
+    with pytest.raises(ValueError):
+        fit.edge_means([(0.0, 1e-10), (1e-11, 2e-10), (2e-11, 3e-10)])
+
+
+def test_shape_fit_follows_the_edge_mean_of_a_skewed_stage():
+    skews = np.linspace(-400e-12, 700e-12, 17)
+    mean = fit.node_delay(skews * 1e12, 270.0, 0.18, 350.0, 15.0) * 1e-12
+    points = [point for skew, delay in zip(skews, mean) for point in ((skew, delay + 100e-12), (skew, delay - 100e-12))]
+    with pytest.raises(ValueError):
+        fit.fit_shape(points)
+    shape, _, residual = fit.fit_shape(fit.edge_means(points)[0])
+    assert residual < 0.5e-12
+    assert shape["slope"] == pytest.approx(0.18, rel=0.02)
+
+
 def rows(up, dn, zero, sign=1, skews=(-30e-12, 0.0, 30e-12)):
     """Charge into VCTRL of cycles at each skew, zero + sign * I * skew."""
     return [{"skew": s, "charge": zero + sign * (up * s if s > 0 else dn * s)} for s in skews]

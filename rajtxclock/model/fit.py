@@ -242,6 +242,19 @@ def skew_run(corner, name, band, vloc, stage_guess, stage="stage"):
     return points
 
 
+def edge_means(points):
+    """Each skew's rising and falling output edges as one point, and the largest difference of their delays.
+
+    The plant gives a node one delay for both edges, and only their sum sets the period. At ff the rising output
+    is up to 130 ps slower than the falling one, which no single curve through both follows."""
+    if len(points) < 2 or len(points) % 2:
+        raise ValueError(f"{len(points)} skew points do not pair into rising and falling edges")
+    pairs = list(zip(points[0::2], points[1::2]))
+    means = [((rise[0] + fall[0]) / 2, (rise[1] + fall[1]) / 2) for rise, fall in pairs]
+    asymmetry = max(abs(rise[1] - fall[1]) for rise, fall in pairs)
+    return means, asymmetry
+
+
 def one_edge(t, v, level, edge, start, stop):
     times = measure.crossings(t, v, level, edge)
     inside = times[(times >= start) & (times <= stop)]
@@ -531,8 +544,9 @@ def fit_blocks(corner):
                                           periods[0])
 
         # NODE DELAY
-        points = skew_run(corner, "skew", band, vloc[0], periods[0] / 6)
+        points, asymmetry = edge_means(skew_run(corner, "skew", band, vloc[0], periods[0] / 6))
         shape, slice_period, residual = fit_shape(points)
+        report["edge_asymmetry_ps"] = asymmetry * 1e12
         ring["shape"] = shape
         report["slice_period_ratio"] = slice_period / periods[0]
         report["skew_residual_ps"] = residual * 1e12
