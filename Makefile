@@ -75,10 +75,10 @@ lock: setup netlists
 .PHONY: setup test lock
 
 # STORED TT FIT
-# The model bench at tt fits the plant from the current netlists; its fit becomes the logic bench's plant.
+# The model bench at tt fits the plant from the current netlists, and its fit becomes the logic bench's plant. A
+# missed row of that bench still leaves a finished fit, while a failed fit leaves no params.json to copy.
 fit-tt: setup netlists
 	rm -rf build/signoff/fit_tt
-	# A missed row of the bench still leaves a finished fit, and a failed fit leaves no params.json to copy.
 	-signoff sim signoff/rajtxclock.toml model --corner tt -j 1 --out build/signoff/fit_tt
 	cp build/signoff/fit_tt/spec/model/tt/params.json rajtxclock/model/fit_tt.json
 

@@ -23,6 +23,7 @@ takes 1 to 2 ms for the whole run.
 |---|---|---|---|
 | /work/runs/model/logic1 | stored fit before its regeneration | 152 s | drift |
 | /work/runs/model/logic2 | tt fit of this branch (/work/runs/model/model_tt1) | 145 s | vctrl_window_end |
+| /work/runs/model/logic3 | stored tt fit from `make fit-tt`, window-end case mended | 112 s | none |
 
 Both are `signoff sim signoff/rajtxclock.toml logic --corner tt -j 1` on the model, on a machine shared with
 other runs. The misses are covered in the notes on the drift cases and on the window-end case.

@@ -129,7 +129,7 @@ alone for the model bench.
 | three_wrong_starts | 80°, 320° and 80° starts: FAULT with three wrong starts |
 | pll_count_64_vlow | VLOW held high after a count of 64 in PLL mode: BAND steps one code slower at that count |
 | reference_jump | REF moved by half a period after LOCK: LOCK low and the loss-of-lock flag |
-| vctrl_window_end | ring slowed to 0.6 of its speed after LOCK, VCTRL runs to the window's fast end: LOCK low and the loss-of-lock flag |
+| vctrl_window_end | ring slowed over 400 cycles after LOCK until the window's fast end is 5 % short, VCTRL runs to that end: LOCK low, the loss-of-lock flag, and VHIGH within 800 cycles of the drop |
 | wrong_order_in_lock | ORDER held at an 80° code after LOCK: LOCK low within 10 cycles, not raised again in 300, loss-of-lock flag |
 | bb_held | trim frozen, BB driven low for 4 cycles and then held high after LOCK: LOCK low 250 to 262 cycles after the rise, loss-of-lock flag |
 | registers | ID, CTRL, FAULTS clear, trim freeze, manual band and trim, enable and restart |
@@ -138,39 +138,35 @@ alone for the model bench.
 
 ## Results
 
-`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out /work/runs/modelrail/logic`, on the model (not on
-transistors), with the tt parameter file generated again by the fit at tt on the regulated loop's schematics
-(/work/runs/modelrail/model_tt2). The run did not end within the bench's 20 minutes on a machine shared with
-three other designers' runs: the first twelve cases took about 17 minutes and it was stopped in the drift case,
-so logic_bench, logic_cases and logic_reset gave no figure. A second run on a quieter machine
-(/work/runs/modelrail/logic2) gave the same outcomes for those twelve cases in about 6.5 minutes and was
-stopped in the drift case after 8 more minutes, so it gave no figure either. The outcomes of the cases that ran:
+`signoff sim signoff/rajtxclock.toml logic --corner tt -j 1 --out /work/runs/model/logic3`, on the model (not on
+transistors), with the tt fit stored by `make fit-tt` from the schematics of the regulated rail
+(/work/runs/model/fit_tt_make). Every case passed, the reset test gave no unknown output, and the bench took 112 s
+of wall time on a shared machine.
 
 | Case | Outcome |
 |---|---|
-| cold_start | passed, LOCK in 12.23 µs |
+| cold_start | passed, LOCK in 12.75 µs |
 | band_short_1pct, band_short_3pct | passed, band-range flag after bands 8, 4, 2, 1 and 0 |
-| trim_out_of_reach | passed, offset −70.2 ps |
+| trim_out_of_reach | passed, offset 70.4 ps |
 | wrong_first_start, three_wrong_starts | passed |
-| pll_count_64_vlow | passed, band 0 to 1 at a count of 64 |
+| pll_count_64_vlow | passed, band 5 to 6 at a count of 64 |
 | reference_jump, wrong_order_in_lock | passed |
-| vctrl_window_end | passed, ring slowed to 0.792 of its speed, VCTRL to 1.264 V past VHIGH's 1.263 V |
+| vctrl_window_end | passed, ring slowed to 0.742 of its speed, LOCK fell at 1.257 V and VHIGH came at 1.263 V |
 | bb_held | passed, LOCK fell 259 cycles after BB rose |
 | registers | passed |
-| drift, drift_from_hot | not run to their end |
+| drift | passed, locked at band 3 and 1.179 V, VCTRL 1.179 to 1.125 V over the ramp |
+| drift_from_hot | passed, locked at band 7 and 1.183 V, VCTRL 1.183 to 1.251 V over the ramp |
 
-The drift cases on the hand-set regulated test plant (tests/cases) both held LOCK with no fault flag
-(/work/runs/modelrail/dev_drift5000), and missed with 1500 cycles a move (note on the drift rate). On the tt fit
-the ring is slow for the window, so the lock at 1.89 V and −40 C, where the fit's ring is 8 % slower than at tt,
-sits at band 0 near the fast end. An earlier run of the 14 cases took 501 s of CPU with 1500 cycles a move, so
-5000 cycles should take about 850 s on an idle machine, inside the bench's 20 minutes but with little to spare.
+The drift cases pass with thin margins, set out in the note on the drift cases on the regenerated fit. Earlier runs
+of this bench on the regulated rail passed its 20 minutes because the plant's copy grew with its record (note on
+the plant's copy).
 
 The Icarus reset test (`make reset-test`) printed unknown_outputs = 0 on this RTL. `make rtl-check` passes.
 
-The planted fault tests/faults/logic_vlow_after_count.patch, made again against this RTL and applied to a clean
-clone, is caught by `make logic-case CASE=case_pll_count_64_vlow` on the tt fit: "case pll_count_64_vlow missed:
-BAND did not step; BAND stepped from 0 to 0; MDLL mode entered", exit status 2
-(/work/runs/modelrail/fault_logic_vlow.log). Without the patch the same case passed in the bench run above.
+The planted fault tests/faults/logic_vlow_after_count.patch, applied to a copy of this tree with the stored tt
+fit, is caught by `make logic-case CASE=case_pll_count_64_vlow`: "case pll_count_64_vlow missed: BAND did not step;
+BAND stepped from 5 to 5; MDLL mode entered", and make fails (/work/runs/model/fault_logic2). Without the patch the
+same case passed in the bench run above.
 
 `rtl-check` in the Makefile runs Icarus and Yosys (read_slang, synth, check -assert) on the RTL; synthesis gives no
 latch and no warning. The OpenROAD flow has not been run on it.

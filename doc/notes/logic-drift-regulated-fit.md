@@ -18,8 +18,10 @@ and temperature term, so the stale fit gave no answer for the circuits of this b
 
 ## Fix
 
-The tt fit was generated again from this branch's netlists (`make fit-tt`, see the model note on the stored fit).
-On it both cases pass (/work/runs/model/logic2, and the debug runs in /work/runs/model/dbg/new_drift):
+The tt fit was generated again from this branch's netlists by `make fit-tt`, which runs the model bench at tt and
+stores its fit (/work/runs/model/fit_tt_make). On it both cases pass in the logic bench
+(/work/runs/model/logic3). The trim and BB figures below come from debug runs of the two cases on the same fit that
+dump the plant's outputs every cycle (/work/runs/model/dbg/final_drift):
 
 | Case | Lock (V, code, band) | VCTRL over the ramp (V) | Trim over the ramp | Longest BB run (cycles) |
 |---|---|---|---|---|

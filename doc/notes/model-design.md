@@ -77,11 +77,12 @@ with L = beta + G z / (z - 1).
 | ccro_tuning.sp | 5, VCTRL at 0.70, 0.85, 1.00, 1.15 and 1.30 V through the regulator, bands 0, 5, 10 and 15 stepped in each run | c_i, the band of 600 MHz at mid-window (0.80 V) |
 | ccro_tuning.sp | 1 at that band and mid-window with VDD stepped to the other supply ends, VCTRL held | r_V |
 | ccro_tuning.sp | 1 or 2 at that band and mid-window at the other temperature ends | r_T |
-| node_skew.sp | 1 at that band and the VLOC the supply run read, 34 edges with the coupling lag swept over -1.5 to 2.5 stage delays | h (offset, slope, late, knee, floor) |
+| node_skew.sp | 1 at that band and the VLOC the supply run read, 34 edges with the coupling lag swept over -1.5 to 2.5 stage delays, a rising and a falling output edge at each lag | h (offset, slope, late, knee, floor) of the two edges' mean, and their largest difference |
 | detectors.sp | 5 with INJ_EN high at codes 0, 16, 32, 48, 63, tap skews of -30, 0 and +30 ps (and near zero at code 32) | I_UP, I_DN, Q0 by code, sigma, BB offset, PFD reset time |
 | detectors.sp | 1 with INJ_EN low at code 32, skews of -1200, 0 and +1200 ps | ICP_PLL sides and their sign |
 | filter.sp | 1, every kit resistor and MIM capacitor of the loopfilter netlist on its own source | R, C1, C2 and the rail they return to |
 | vmon.sp | 1 slow ramp of VCTRL up and down, with the bias cell | VLOW and VHIGH levels and hysteresis, VPRE |
+| rail_noise.sp | 1 at ss only, at the lock band and VCTRL: a short transient for the ring's current, then .noise with the ring halted | the rail's noise referred to VCTRL, for the random-jitter estimate |
 
 The control window runs from 0.30 V (slow end) to 1.30 V (fast end), both against VSS. The tuning runs start at
 0.70 V because the ring barely runs on the rail the regulator gives below it. The fit refuses a pump whose sign
@@ -90,15 +91,20 @@ its bench's own folder and keeps nothing for another bench.
 
 At ss the bench adds the random-jitter estimate: 20 charge kicks of 1 fC on a ring node in one transient (each
 kicked edge against the unkicked edge before it) for the stage sensitivity, .noise of a node at its switching
-point and of the pump with both sides on, and the lasting shift of the whole ring per shift of one node's edge,
-taken from the model. The ring's free-running timing noise and the pump's, on for the reset time each period
-through C1 + C2 and converted to timing by the fitted gain |dT_CK/dVCTRL|, are shaped by 1 - H and integrated
-from 10 kHz to 37.5 MHz. This is an estimate, because ngspice's transient devices are silent.
+point, of the pump with both sides on and of the rail (filter, regulator and header in MDLL mode, referred to
+VCTRL), and the lasting shift of the whole ring per shift of one node's edge, taken from the model. The ring's
+free-running timing noise, the pump's, on for the reset time each period through C1 + C2, and the rail's, all
+converted to timing by the fitted gain |dT_CK/dVCTRL| where they act through VCTRL, are shaped by 1 - H and
+integrated from 10 kHz to 37.5 MHz. This is an estimate, because ngspice's transient devices are silent.
 
 The REF stage delay is one node delay at zero skew, and the injected edge has no static offset of its own in the
 model.
 
 ## Results
+
+The figures below predate the widened ring. The current ones at tt, ss and ff, with every model row met, are in the
+note on the pull-in margin at ss on the widened ring, and the rail's noise in the note on pump, filter and regulator
+noise.
 
 Figures of the model fitted at the corner from the schematic netlists of this branch, with the regulator of its
 first landing and the loop's circuits on the regulated rail. The tt row is `signoff sim signoff/rajtxclock.toml
