@@ -20,3 +20,6 @@ of each lag's two edges. The largest difference is printed as edge_asymmetry_ps.
 curve has a residual of 11.0 ps at ff, 13.0 ps at tt and 13.3 ps at ss, and the slope, offset and late delay at tt
 and ss move by less than 1 %. The floor, the shortest delay measured, rises from 0.83 to 0.99 stage units at tt
 because it is now a mean of two edges. The ring's duty is the phases bench's to judge, not the model's.
+
+With the change the bench at ff ran to its end (/work/runs/model/model_ff2): lock_time 11.53 us and pullin_margin
+99.4 mV, both met, with edge_asymmetry_ps = 130.2.

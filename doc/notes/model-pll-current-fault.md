@@ -29,3 +29,10 @@ We first tried the opposite slip, with the switches of the 38 uA fingers tied on
 current. The fit read ICP_PLL as 38.6 uA, and the cold start still locked at 11.14 us with 67.8 mV of VCTRL margin
 (same bench and tree, fit at 200 ps skews). C2 takes each pulse's charge before R, so the kick is I t / C2 (about
 57 mV) rather than R I, and the model shows no failure. That fault was not kept because it moves no row.
+
+## On the regulated rail
+
+The patch still applies to this branch's pump and is caught. On a copy of the tree with the patch and the netlists
+made again, the model bench at tt (/work/runs/model/fault_pll2_run) read ICP_PLL as 0.01 uA, the cold start never
+raised LOCK (band 5, code 43, VCTRL at 0.502 V at the end), so lock_time_typical and lock_time gave no figure and
+pullin_margin read −1050 mV. The same bench on the clean tree locked in 12.75 us (/work/runs/model/fit_tt_make).
