@@ -168,3 +168,35 @@ def test_filter_devices_read_from_a_netlist():
     assert found[1][3].endswith("MF=1 m=1")
     with pytest.raises(ValueError):
         fit.filter_devices(text.replace("loopfilter", "other"))
+
+
+class RailCorner:
+    """Stands in for a corner: returns a fixed ngspice output and noise table."""
+
+    def __init__(self, folder, output):
+        self.vdd = 1.8
+        self.folder = folder
+        self.output = output
+        (folder / "rail_noise.txt").write_text("frequency inoise_spectrum\n1e3 3e-7\n1e6 2e-8\n1e9 1.7e-8\n")
+
+    def simulate(self, name, template, stimulus, control):
+        assert template == "rail_noise.sp" and "alterparam rload" in control and "vb2 bd2 0 1.8" in stimulus
+        return self.output
+
+    def table(self, name):
+        from rajtxclock import spicedata
+        return spicedata.read_table(self.folder / name)
+
+
+def test_rail_noise_run_reads_the_ring_current_and_spectrum(tmp_path):
+    corner = RailCorner(tmp_path, "iring               =  -9.742e-04 from= 1.5e-08 to= 3e-08\nrl = 1.38e+03\n")
+    f, noise, current = fit.rail_noise_run(corner, "rail_noise", 4, 1.2, 1.667e-9)
+    assert current == pytest.approx(0.9742e-3)
+    assert noise[1] == pytest.approx(4e-16)
+    assert f[-1] == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("output", ["rl = 1.38e+03\n", "iring = -9.7e-04\n", "iring = 9.7e-04\nrl = -1.38e+03\n"])
+def test_rail_noise_run_fails_without_the_ring_current(tmp_path, output):
+    with pytest.raises(ValueError):
+        fit.rail_noise_run(RailCorner(tmp_path, output), "rail_noise", 4, 1.2, 1.667e-9)

@@ -45,6 +45,9 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 @STIMULUS@
 
+* KLU breaks .noise, so it is not selected here.
+.option method=trap
+
 .control
 set num_threads=1
 @CONTROL@
