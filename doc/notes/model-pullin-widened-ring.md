@@ -19,7 +19,7 @@ model fitted at the corner from the schematic:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Run | /work/runs/model/fit_tt_make | /work/runs/model/model_ss3 | /work/runs/model/model_ff2 |
+| Run | /work/runs/model/fit_tt_make | /work/runs/model/model_ss4 | /work/runs/model/model_ff2 |
 | lock_time (us) | 12.75 | 12.82 | 11.53 |
 | pullin_margin (mV) | 91.1 | 91.3 | 99.4 |
 | random_jitter, estimate (ps) | | 3.65 | |
@@ -31,11 +31,11 @@ model fitted at the corner from the schematic:
 | loop_bandwidth (MHz), stretch row | 5.84 | 5.42 | 6.92 |
 | PLL mode: damping, R ICP_PLL (V) | 0.544, 0.055 | 0.518, 0.067 | 0.601, 0.050 |
 | Supply, temperature at a held VCTRL (%) | 1.04, 14.52 | 1.84, 20.59 | 0.65, 4.95 |
-| Fit CPU, whole bench CPU (s) | 269, 310 | 260, 381 | 674, 710 |
+| Fit CPU, whole bench CPU (s) | 269, 310 | 214, 306 | 674, 710 |
 
 The tt run is the one `make fit-tt` made for the stored fit, copied from build/signoff/fit_tt. An earlier tt run
 without the mean of rising and falling node edges (/work/runs/model/model_tt1) gave the same rows. Every fit here
-ran one ngspice at a time (RAJTXCLOCK_FIT_WORKERS=1) on a shared machine.
+ran one ngspice at a time (RAJTXCLOCK_FIT_WORKERS=1) on a shared machine, but for ss, which ran two.
 
 The bench's own drift figures, which no row reads and whose plant has no background trim, miss at ss from 1.71 V and
 125 C (−38.9 mV at band 3) and hold at tt and ff (69 to 104 mV). The logic bench's drift cases, which have the

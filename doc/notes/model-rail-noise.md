@@ -18,7 +18,7 @@ by the loop's 1 − H like the other sources.
 
 ## Results at ss
 
-`signoff sim signoff/rajtxclock.toml model --corner ss -j 1` (/work/runs/model/model_ss3, model fitted at ss from
+`signoff sim signoff/rajtxclock.toml model --corner ss -j 1` (/work/runs/model/model_ss4, model fitted at ss from
 the schematic):
 
 | Figure | Value |
@@ -33,10 +33,10 @@ the schematic):
 | random_jitter, all three (ps) | 3.65 |
 
 The row still holds with 4.3 ps to spare, but the rail is now the largest source, above the ring itself. ngspice's
-device summary of the same deck at 1 MHz puts most of it in the regulator's devices, with the filter's bypass switch
+device summary of the same deck at 1 MHz puts most of it in the regulator's devices, with the loop filter
 a distant second and the header and the halted ring far below (/work/runs/model/rail_split_ss, a copy of the fit's
-deck run by hand). Below about 300 kHz the regulator's flicker noise rises, and the loop's rejection takes it out
-only in proportion to the frequency.
+deck from an earlier run of the same bench, model_ss3, run by hand). Below about 300 kHz the regulator's flicker
+noise rises, and the loop's rejection takes it out only in proportion to the frequency.
 
 The pump's share is small because it is on only for the PFD's reset pulse, 350 ps of each 13.3 ns at ss. The run
 adds about 50 s of CPU to the model bench at ss. tt and ff have no random-jitter row and do not run it.
