@@ -74,6 +74,16 @@ lock: setup netlists
 
 .PHONY: setup test lock
 
+# STORED TT FIT
+# The model bench at tt fits the plant from the current netlists, and its fit becomes the logic bench's plant. A
+# missed row of that bench still leaves a finished fit, while a failed fit leaves no params.json to copy.
+fit-tt: setup netlists
+	rm -rf build/signoff/fit_tt
+	-signoff sim signoff/rajtxclock.toml model --corner tt -j 1 --out build/signoff/fit_tt
+	cp build/signoff/fit_tt/spec/model/tt/params.json rajtxclock/model/fit_tt.json
+
+.PHONY: fit-tt
+
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))
 

@@ -60,6 +60,31 @@ def test_shape_fit_rejects_a_falling_delay():
         fit.fit_shape(list(zip(skews, delays)))
 
 
+def test_edge_means_pair_rising_and_falling_edges():
+    points = [(-100e-12, 200e-12), (-110e-12, 100e-12), (50e-12, 300e-12), (40e-12, 260e-12)]
+    means, asymmetry = fit.edge_means(points)
+    assert [value for point in means for value in point] == pytest.approx([-105e-12, 150e-12, 45e-12, 280e-12])
+    assert asymmetry == pytest.approx(100e-12)
+    _, swapped = fit.edge_means([points[1], points[0], points[3], points[2]])
+    assert swapped == pytest.approx(100e-12)
+
+
+def test_edge_means_refuse_an_unpaired_edge():
+    with pytest.raises(ValueError):
+        fit.edge_means([(0.0, 1e-10), (1e-11, 2e-10), (2e-11, 3e-10)])
+
+
+def test_shape_fit_follows_the_edge_mean_of_a_skewed_stage():
+    skews = np.linspace(-400e-12, 700e-12, 17)
+    mean = fit.node_delay(skews * 1e12, 270.0, 0.18, 350.0, 15.0) * 1e-12
+    points = [point for skew, delay in zip(skews, mean) for point in ((skew, delay + 100e-12), (skew, delay - 100e-12))]
+    with pytest.raises(ValueError):
+        fit.fit_shape(points)
+    shape, _, residual = fit.fit_shape(fit.edge_means(points)[0])
+    assert residual < 0.5e-12
+    assert shape["slope"] == pytest.approx(0.18, rel=0.02)
+
+
 def rows(up, dn, zero, sign=1, skews=(-30e-12, 0.0, 30e-12)):
     """Charge into VCTRL of cycles at each skew, zero + sign * I * skew."""
     return [{"skew": s, "charge": zero + sign * (up * s if s > 0 else dn * s)} for s in skews]
@@ -143,3 +168,35 @@ def test_filter_devices_read_from_a_netlist():
     assert found[1][3].endswith("MF=1 m=1")
     with pytest.raises(ValueError):
         fit.filter_devices(text.replace("loopfilter", "other"))
+
+
+class RailCorner:
+    """Stands in for a corner: returns a fixed ngspice output and noise table."""
+
+    def __init__(self, folder, output):
+        self.vdd = 1.8
+        self.folder = folder
+        self.output = output
+        (folder / "rail_noise.txt").write_text("frequency inoise_spectrum\n1e3 3e-7\n1e6 2e-8\n1e9 1.7e-8\n")
+
+    def simulate(self, name, template, stimulus, control):
+        assert template == "rail_noise.sp" and "alterparam rload" in control and "vb2 bd2 0 1.8" in stimulus
+        return self.output
+
+    def table(self, name):
+        from rajtxclock import spicedata
+        return spicedata.read_table(self.folder / name)
+
+
+def test_rail_noise_run_reads_the_ring_current_and_spectrum(tmp_path):
+    corner = RailCorner(tmp_path, "iring               =  -9.742e-04 from= 1.5e-08 to= 3e-08\nrl = 1.38e+03\n")
+    f, noise, current = fit.rail_noise_run(corner, "rail_noise", 4, 1.2, 1.667e-9)
+    assert current == pytest.approx(0.9742e-3)
+    assert noise[1] == pytest.approx(4e-16)
+    assert f[-1] == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("output", ["rl = 1.38e+03\n", "iring = -9.7e-04\n", "iring = 9.7e-04\nrl = -1.38e+03\n"])
+def test_rail_noise_run_fails_without_the_ring_current(tmp_path, output):
+    with pytest.raises(ValueError):
+        fit.rail_noise_run(RailCorner(tmp_path, output), "rail_noise", 4, 1.2, 1.667e-9)
