@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -36,7 +37,7 @@ STEP = 100e-12
 LOCK_CYCLES = 18       # injected edges of the lock part of the run; its last LAST give the lock rows
 LAST = 16
 LOCK_STEPS = 200       # time steps a CK cycle where TIE and spur are read
-STEP_LOCKED = 6        # injected edges of the step run ahead of the step; its start is the coarse search's
+STEP_LOCKED = 6        # injected edges of the step run ahead of the step; its start is the lock run's
 STEP_BEFORE = 2        # of those, the edges read ahead of the step
 STEP_AFTER = 10        # edges read after the +100 ps step
 STEP_STEPS = 100       # time steps a CK cycle of the coarse search and the step run
@@ -45,8 +46,12 @@ SEARCH_PERIODS = 16
 SEARCH_PPM = 50
 SEARCH_PHASE = 3e-12   # A2's fall against REF's at the first injected edge, at the lock run's step
 SEARCH_TRIES = 6
-TRAP_SHIFT = -235e-6   # the ring's period at 200 steps a CK cycle against 100, in the searches at tt, ss and ff
+HANDOFF_PPM = 500      # the coarse search hands over to the fine one within this, once it has measured its slope
+TRAP_SHIFT = -226e-6   # the ring's period at 200 steps a CK cycle against 100, in the searches at tt and ss
 SLOPE_MIN_MOVE = 0.5e-3  # the secant takes a new slope only from runs at least this far apart in VCTRL
+PROBE_EDGES = 5        # injected edges of each probe run
+PROBE_MOVE = -0.4e-3   # VCTRL of the second probe run against the first
+PROBE_LIMIT = 2e-3     # largest VCTRL move that the probe runs may ask of the lock run's start
 
 # CODES
 TRIM = 27              # the pfdcp bench's flip code at tt without mismatch, for a cold start that doesn't lock
@@ -54,9 +59,9 @@ WINDOW = (1.05, 1.30)  # control window against VSS, slow end first
 BAND_RATIO = 1.078     # period ratio of adjacent bands, for the first guesses
 SLOPE_GUESS = -4e-9    # dT_CK/dVCTRL in s/V, for the first secant step: higher VCTRL is faster
 # The fit's tuning bench holds REF still and loads the taps with bench inverters. In the search runs REF's edges pull
-# the ring through the REF stage and the taps drive the buffer, and the ring held 0.90 to 0.95 % slower than the fit
-# at the same VCTRL at tt, ss and ff, so the first search run aims that much faster on the fitted curve.
-SEARCH_PULL = 0.0092
+# the ring through the REF stage and the taps drive the buffer. On the regulated rail the ring held 0.24 % slower
+# than the fit at tt and 0.08 % faster at ss at the same VCTRL, so the first search run aims between the two.
+SEARCH_PULL = 0.0008
 
 LOCK_SAVED = ("v(ref) v(ck) v(xdut.vctrl) v(xdut.vloc) v(xdut.pa2) v(xdut.pref) v(xdut.sel) "
               "v(xdut.xccro.a2) v(xdut.xccro.rs) i(vdd)")
@@ -65,6 +70,7 @@ SPENT = {}             # CPU and wall seconds of the transistor runs, by run
 KICK = {}              # VCTRL's drop at the ring's start, read once a corner
 KICK_READ = 6e-9       # after the release
 RUNS = []              # names of the runs made, so no two share a file
+RECORD = threading.Lock()
 
 
 @dataclass
@@ -90,32 +96,34 @@ class Start:
     point: Point
     reading: Reading
     slope: float       # dT_CK/dVCTRL
+    runs: int          # search runs that found it
 
 
-def deck(folder, root):
+def deck(folder, root, name="loop_run"):
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = ["* rajtxclock lock run", f'.include "{header}"', f'.include "{cells}"',
             f'.include "{root}/build/netlists/rajtxclock.spice"', f'.include "{root}/benches/serializer_load.sp"',
             ".options klu"]
     body = (root / "benches/loop.sp").read_text().split("\n", 1)[1]
-    path = folder / "loop_run.sp"
+    path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n" + body)
     return path
 
 
-def run(session, name, tstop, tmax, saved=LOCK_SAVED, **params):
-    RUNS.append(name)
-    count = RUNS.count(name)
+def run(session, name, tstop, tmax, saved=LOCK_SAVED, kind=None, **params):
+    with RECORD:
+        RUNS.append(name)
+        count = RUNS.count(name)
     name = f"{name}_{count}" if count > 1 else name
     clock, cpu = time.monotonic(), cpu_seconds(session.process.pid)
     session.alter(tstop=f"{tstop:.6e}", tmax=f"{tmax:.3e}", **params)
     session.command(f"save {saved}\ntran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}\n"
                     f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
     cpu, wall = cpu_seconds(session.process.pid) - cpu, time.monotonic() - clock
-    with open(session.folder / "run_times.txt", "a") as log:
+    kind = kind or name
+    with RECORD, open(session.folder / "run_times.txt", "a") as log:
         log.write(f"{name} {tstop * 1e9:.1f} {T_CK / tmax:.0f} {cpu:.1f} {wall:.1f}\n")
-    kind = "search" if name.startswith(("free", "kick")) else name
-    SPENT[kind] = [sum(pair) for pair in zip(SPENT.get(kind, (0.0, 0.0)), (cpu, wall))]
+        SPENT[kind] = [sum(pair) for pair in zip(SPENT.get(kind, (0.0, 0.0)), (cpu, wall))]
     return spicedata.read_table(session.folder / f"{name}.txt")
 
 
@@ -134,8 +142,9 @@ def free_running(session, band, trim, point, periods, steps, settle=SETTLED, pha
         tstop = max(settle + (periods + 1.5) * T_CK, FIRST + T_CK)
     else:
         tstop = settle + 2 * periods * T_CK
-    data = run(session, f"free_b{band}_v{point.vctrl:.5f}_s{steps}", tstop, T_CK / steps, FREE_SAVED, band=band,
-               trim=trim, vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}", trel=f"{point.release:.6e}",
+    kind = "fine_search" if steps == LOCK_STEPS else "coarse_search" if phase else "band_search"
+    data = run(session, f"free_b{band}_v{point.vctrl:.5f}_s{steps}", tstop, T_CK / steps, FREE_SAVED, kind=kind,
+               band=band, trim=trim, vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}", trel=f"{point.release:.6e}",
                td1=f"{TD1:.6e}", ten="1", tinj=f"{CLOSING:.6e}" if phase else "1", tstep="1")
     t, vdd = data["time"], float(os.environ["SIGNOFF_VDD"])
     falls = measure.crossings(t, data["v(xdut.pa2)"], vdd / 2, "fall")
@@ -171,10 +180,16 @@ def find_band(session, vdd, trim):
 
 def cold_start_codes(folder):
     """The model fitted at this corner, and the band and trim that its cold start with the logic settles on."""
+    clock = time.monotonic()
     params = model.fit_at_corner(folder / "model")
     path = folder / "params.json"
     fit.write_params(params, path)
+    print(f"fit_cpu_s = {params['report']['fit_cpu_s']:.1f}")
+    print(f"fit_wall_s = {time.monotonic() - clock:.1f}")
+
+    clock = time.monotonic()
     result = cosim.cold_start(path, folder / "cold_start")
+    print(f"cold_start_wall_s = {time.monotonic() - clock:.1f}")
     return params, int(result["band"][-1]), int(result["trim"][-1]), result["lock_time"] is not None
 
 
@@ -192,43 +207,48 @@ def next_point(point, reading, slope, limits):
     return Point(point.vctrl + step, point.vnz + step, release)
 
 
-def secant(session, band, trim, steps, point, slope, limits, phase_tol=None):
+def secant(session, band, trim, steps, point, slope, limits, phase_tol=None, handoff=None):
     """Runs from a start until the ring is within SEARCH_PPM of 600 MHz, and within the phase given.
 
-    The slope is taken against the VCTRL that each run held while its periods were read.
+    The slope is taken against the VCTRL that each run held while its periods were read. With a handoff (in ppm) the
+    search also ends once it is that close and has measured its slope between its last two runs, so that the next
+    search can take the secant step.
     """
     runs = []
     while True:
         reading = free_running(session, band, trim, point, SEARCH_PERIODS, steps)
         runs.append((point, reading))
         error = reading.period / T_CK - 1
+        measured = False
+        if len(runs) > 1:
+            (before, then), (now, last) = runs[-2], runs[-1]
+            if abs(last.held - then.held) >= SLOPE_MIN_MOVE:
+                slope, measured = (last.period - then.period) / (last.held - then.held), True
         if abs(error) < SEARCH_PPM * 1e-6 and (phase_tol is None or abs(reading.offset) < phase_tol):
-            return Start(band, trim, point, reading, slope)
+            return Start(band, trim, point, reading, slope, len(runs))
+        if measured and handoff is not None and abs(error) < handoff * 1e-6:
+            return Start(band, trim, point, reading, slope, len(runs))
         if len(runs) >= SEARCH_TRIES:
             raise ValueError(f"band {band}: no start within {SEARCH_PPM} ppm and {phase_tol} s after {len(runs)} runs "
                              f"at {steps} steps; last {point.vctrl:.4f} V at {error * 1e6:+.0f} ppm, "
                              f"phase {reading.offset * 1e12:+.1f} ps")
-        if len(runs) > 1:
-            (before, then), (now, last) = runs[-2], runs[-1]
-            if abs(last.held - then.held) >= SLOPE_MIN_MOVE:
-                slope = (last.period - then.period) / (last.held - then.held)
-            elif now.vctrl == before.vctrl and now.vctrl in limits and abs(error) >= SEARCH_PPM * 1e-6:
-                raise ValueError(f"band {band}: 600 MHz lies beyond the control window's end at {now.vctrl:.3f} V, "
-                                 f"{error * 1e6:+.0f} ppm there")
+        if len(runs) > 1 and not measured and now.vctrl == before.vctrl and now.vctrl in limits:
+            raise ValueError(f"band {band}: 600 MHz lies beyond the control window's end at {now.vctrl:.3f} V, "
+                             f"{error * 1e6:+.0f} ppm there")
         point = next_point(point, reading, slope, limits)
 
 
 def read_kick(session, band, trim, vctrl):
     """VCTRL's drop at the ring's start, with C1 and C2 starting together: the first guess of C1's start."""
-    data = run(session, f"kick_b{band}_v{vctrl:.5f}", RELEASE + KICK_READ, T_CK / STEP_STEPS, FREE_SAVED, band=band,
-               trim=trim, vctrl0=f"{vctrl:.6f}", vnz0=f"{vctrl:.6f}", trel=f"{RELEASE:.6e}", td1=f"{TD1:.6e}",
-               ten="1", tinj="1", tstep="1")
+    data = run(session, f"kick_b{band}_v{vctrl:.5f}", RELEASE + KICK_READ, T_CK / STEP_STEPS, FREE_SAVED,
+               kind="coarse_search", band=band, trim=trim, vctrl0=f"{vctrl:.6f}", vnz0=f"{vctrl:.6f}",
+               trel=f"{RELEASE:.6e}", td1=f"{TD1:.6e}", ten="1", tinj="1", tstep="1")
     KICK["volts"] = vctrl - float(np.interp(RELEASE + KICK_READ, data["time"], data["v(xdut.vctrl)"]))
     return KICK["volts"]
 
 
 def coarse_start(session, vdd, band, trim, guess=None, slope=SLOPE_GUESS):
-    """A start within 50 ppm of 600 MHz at the coarse step.
+    """A start within HANDOFF_PPM of 600 MHz at the coarse step, with the ring's slope measured there.
 
     The search starts where the fitted ring runs at 600 MHz (guess, the VCTRL to be held, with its slope), or at the
     middle of the window without one. C1 starts below C2 by the ring start's kick, so the bypass closing moves VCTRL
@@ -240,17 +260,17 @@ def coarse_start(session, vdd, band, trim, guess=None, slope=SLOPE_GUESS):
     # With a guess C1 starts on it, so the ring holds it once the kick has settled.
     c2 = held if guess is None else min(held + kick, limits[1])
     first = Point(c2, c2 - kick, RELEASE)
-    return secant(session, band, trim, STEP_STEPS, first, slope, limits)
+    return secant(session, band, trim, STEP_STEPS, first, slope, limits, handoff=HANDOFF_PPM)
 
 
 def fine_start(session, vdd, coarse):
     """The lock run's start: 50 ppm and the phase at the lock run's step.
 
-    Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the search starts again at the
+    Trap's period moves by some hundreds of ppm from 100 to 200 steps a CK cycle, so the search goes on at the
     lock run's step, from the coarse answer moved by that shift.
     """
     limits = WINDOW
-    point = next_point(coarse.point, at_lock_step(coarse.point, coarse.reading), coarse.slope, limits)
+    point = next_point(coarse.point, at_step(coarse.point, coarse.reading, 1 + TRAP_SHIFT), coarse.slope, limits)
     return secant(session, coarse.band, coarse.trim, LOCK_STEPS, point, coarse.slope, limits, SEARCH_PHASE)
 
 
@@ -263,25 +283,74 @@ def fitted_start(params, band, vdd):
     return vctrl, -ring_gain(params, band, vctrl)
 
 
-def at_lock_step(point, reading):
-    """What a coarse reading should read at the lock run's step: the period shorter by TRAP_SHIFT, and A2 earlier at
-    the first injected edge by that over the periods from release."""
-    period = reading.period * (1 + TRAP_SHIFT)
+def at_step(point, reading, ratio):
+    """What a reading should read at another step: the period times ratio (1 + TRAP_SHIFT from 100 to 200 steps a
+    CK cycle), and A2 moved at the first injected edge by that over the periods from release."""
+    period = reading.period * ratio
     periods = (FIRST - point.release) / reading.period
     return Reading(period, reading.held, reading.offset + periods * (period - reading.period), reading.gap)
 
 
-def step_run(folder, root, coarse, vdd):
-    """The step run: from the coarse search's start moved onto REF's phase, STEP_LOCKED injected edges in lock, then
-    REF +100 ps for STEP_AFTER more, at the coarse step. It has its own ngspice and runs beside the lock run."""
-    limits = WINDOW
-    point = next_point(coarse.point, coarse.reading, coarse.slope, limits)
+def moved(start, move):
+    """The start moved onto REF's phase and then by move in VCTRL, with OSC_EN moved for the period that move gives
+    between release and the first injected edge."""
+    reading = start.reading
+    aimed = Reading(reading.period - start.slope * move, reading.held, reading.offset, reading.gap)
+    return next_point(start.point, aimed, start.slope, WINDOW)
+
+
+def probe_run(folder, root, coarse, move, name):
+    """The phase error at the first PROBE_EDGES injected edges of a closed-loop run from the coarse answer moved onto
+    REF's phase and by move in VCTRL, at the coarse step."""
+    point = moved(coarse, move)
+    tstop = FIRST + (PROBE_EDGES - 0.4) * T_REF
+    with Session(deck(folder, root, name), folder, f"ngspice_{name}.log") as session:
+        data = run(session, name, tstop, T_CK / STEP_STEPS, kind="probe", band=coarse.band, trim=coarse.trim,
+                   vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}", trel=f"{point.release:.6e}",
+                   td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}", tinj=f"{CLOSING:.6e}", tstep="1")
+    errors = edge_errors(data, float(os.environ["SIGNOFF_VDD"]))[1]
+    if errors.size < PROBE_EDGES:
+        raise ValueError(f"{errors.size} injected edges in probe run {name}, {PROBE_EDGES} expected")
+    return errors[:PROBE_EDGES]
+
+
+def settled_move(first, second, move):
+    """The VCTRL move from the first probe run's start that holds the phase error at zero once the loop closes.
+
+    Both runs start with A2 on REF, so each edge's error is taken as linear in the start's VCTRL through the two
+    runs, and the move is the least-squares zero of the edges after the first.
+    """
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if first.size != second.size or first.size < 3 or not np.all(np.isfinite(first + second)):
+        raise ValueError(f"probe runs of {first.size} and {second.size} edges can't be compared")
+    gain = (second[1:] - first[1:]) / move
+    spread = float(np.sum(gain ** 2))
+    if spread == 0:
+        raise ValueError("the probe runs' phase errors don't move with VCTRL")
+    settled = -float(np.sum(first[1:] * gain)) / spread
+    if abs(settled) > PROBE_LIMIT:
+        raise ValueError(f"the probe runs ask for a {settled * 1e3:+.2f} mV move of the lock run's start")
+    return settled
+
+
+def step_run(folder, root, coarse, move, vdd):
+    """The step run: from the coarse answer moved onto REF's phase and by the probes' VCTRL move, STEP_LOCKED
+    injected edges in lock, then REF +100 ps for STEP_AFTER more, at the coarse step. It has its own ngspice and
+    runs beside the lock run."""
+    point = moved(coarse, move)
     tstep = FIRST + (STEP_LOCKED - 0.25) * T_REF
     tstop = FIRST + (STEP_LOCKED + STEP_AFTER - 0.5) * T_REF + 0.5e-9
-    with Session(deck(folder, root), folder, "ngspice_step.log") as session:
+    with Session(deck(folder, root, "step"), folder, "ngspice_step.log") as session:
         return run(session, "step", tstop, T_CK / STEP_STEPS, band=coarse.band, trim=coarse.trim,
                    vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}", trel=f"{point.release:.6e}",
                    td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}", tinj=f"{CLOSING:.6e}", tstep=f"{tstep:.6e}")
+
+
+def print_spent(kind):
+    if kind in SPENT:
+        cpu, wall = SPENT[kind]
+        print(f"{kind}_cpu_s = {cpu:.1f}")
+        print(f"{kind}_wall_s = {wall:.1f}")
 
 
 # LOCK-RUN FIGURES
@@ -376,8 +445,18 @@ def main():
             print(f"cold start did not lock: band from the free-running search, trim code {TRIM}")
         guess, slope = fitted_start(params, band, vdd)
         coarse = coarse_start(session, vdd, band, trim, guess, slope)
-        stepped = pool.submit(step_run, folder, root, coarse, vdd)
+
+        # Once the loop closes, the ring runs off the free-running search's period, and the phase error goes on
+        # moving for tens of edges. Two short closed-loop runs beside the fine search give the VCTRL at which it
+        # holds, and the lock and step runs start there.
+        probes = [pool.submit(probe_run, folder, root, coarse, move, f"probe_{index}")
+                  for index, move in enumerate((0.0, PROBE_MOVE))]
         start = fine_start(session, vdd, coarse)
+        at_start, below = (job.result() for job in probes)
+        move = settled_move(at_start, below, PROBE_MOVE)
+        np.savetxt(folder / "probe_error.txt", np.column_stack([at_start, below]),
+                   header=f"phase_error_s at the first probe's VCTRL and {PROBE_MOVE * 1e3:+.1f} mV from it")
+        point = moved(start, move)
         print("search runs: free-running transistors, loop open")
         print(f"start_band = {start.band}")
         print(f"start_trim = {start.trim}")
@@ -386,17 +465,23 @@ def main():
         print(f"start_error_ppm = {(start.reading.period / T_CK - 1) * 1e6:.1f}")
         print(f"start_phase_ps = {start.reading.offset * 1e12:.2f}")
         print(f"start_gap_mv = {start.reading.gap * 1e3:.3f}")
+        print(f"coarse_runs = {coarse.runs}")
+        print(f"fine_runs = {start.runs}")
+        print(f"settled_move_mv = {move * 1e3:.3f}")
+        for kind in ("band_search", "coarse_search", "fine_search", "probe"):
+            print_spent(kind)
 
         # The settling run and the step run have their own ngspice and run beside the lock run; the settling run
         # prints its figures while the lock run, which prints nothing, goes on.
+        stepped = pool.submit(step_run, folder, root, coarse, move, vdd)
         settling = pool.submit(settling_run, folder, params, start.band, start.trim, start.reading.held)
 
-        # One run from the last search run's start: the loop closes, and LOCK_CYCLES injected edges give the lock
-        # rows.
+        # One run from the fine search's start moved by the probes: the loop closes, and LOCK_CYCLES injected edges
+        # give the lock rows.
         tstop = FIRST + (LOCK_CYCLES - 0.5) * T_REF + 0.5e-9
         lock = run(session, "lock", tstop, T_CK / LOCK_STEPS, band=start.band, trim=start.trim,
-                   vctrl0=f"{start.point.vctrl:.6f}", vnz0=f"{start.point.vnz:.6f}",
-                   trel=f"{start.point.release:.6e}", td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}",
+                   vctrl0=f"{point.vctrl:.6f}", vnz0=f"{point.vnz:.6f}",
+                   trel=f"{point.release:.6e}", td1=f"{TD1:.6e}", ten=f"{CLOSING:.6e}",
                    tinj=f"{CLOSING:.6e}", tstep="1")
         step = stepped.result()
         try:
@@ -407,8 +492,8 @@ def main():
     values, lock_errors = figures(lock, vdd)
     times, errors = edge_errors(lock, vdd)
     np.savetxt(folder / "lock_error.txt", np.column_stack([times, errors]), header="ref_edge_s phase_error_s")
-    print(f"lock run: transistors, {LOCK_CYCLES} reference cycles from the searched start, {LOCK_STEPS} steps a CK "
-          f"cycle, the last {LAST} read")
+    print(f"lock run: transistors, {LOCK_CYCLES} reference cycles from the searched start moved by the probes, "
+          f"{LOCK_STEPS} steps a CK cycle, the last {LAST} read")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
@@ -417,7 +502,7 @@ def main():
     np.savetxt(folder / "step_error.txt", np.column_stack([times, errors])[first:first + STEP_BEFORE + STEP_AFTER],
                header="ref_edge_s phase_error_s")
     response, values = step_figures(errors[first:])
-    print(f"step run: transistors, {STEP_LOCKED} reference cycles in lock from the coarse search's start, then REF "
+    print(f"step run: transistors, {STEP_LOCKED} reference cycles in lock from the probes' start, then REF "
           f"+100 ps, {STEP_AFTER} edges read, {STEP_STEPS} steps a CK cycle")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
@@ -429,10 +514,8 @@ def main():
     print("model agreement: model fitted at this corner against the step run")
     print(f"step_error_pct = {measure.step_error_pct(response, predicted, STEP):.3f}")
 
-    print(f"fit_cpu_s = {params['report']['fit_cpu_s']:.1f}")
-    for kind, (cpu, wall) in SPENT.items():
-        print(f"{kind}_cpu_s = {cpu:.1f}")
-        print(f"{kind}_wall_s = {wall:.1f}")
+    for kind in ("step", "lock"):
+        print_spent(kind)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

@@ -118,13 +118,15 @@ def test_window_not_running_fails():
 
 # SEARCH
 
-def fake_ring(monkeypatch, slope, vctrl_600, runs, phase_gain=1.0):
+def fake_ring(monkeypatch, slope, vctrl_600, runs, phase_gain=1.0, trap=False):
     """A ring whose period follows the VCTRL it holds, 5 mV under C1's start, and whose phase at the first injected
-    edge follows OSC_EN."""
+    edge follows OSC_EN. With trap, its period at the lock run's step is shorter by TRAP_SHIFT."""
     def free_running(session, band, trim, point, periods, steps, settle=None, phase=True):
         runs.append((point, steps))
         held = point.vnz - 0.005
         period = loop.T_CK + slope * (held - vctrl_600)
+        if trap and steps == loop.LOCK_STEPS:
+            period *= 1 + loop.TRAP_SHIFT
         offset = phase_gain * (point.release - 2.3e-9) + (loop.FIRST - point.release) / period * (period - loop.T_CK)
         offset = (offset + period / 2) % period - period / 2
         return loop.Reading(period, held, offset, 1e-3)
@@ -278,10 +280,10 @@ def test_kick_without_vctrl_fails(monkeypatch):
 
 def test_coarse_reading_moved_to_the_lock_step():
     point = loop.Point(0.65, 0.63, loop.RELEASE)
-    moved = loop.at_lock_step(point, loop.Reading(loop.T_CK, 0.64, 2e-12, 0.0))
+    moved = loop.at_step(point, loop.Reading(loop.T_CK, 0.64, 2e-12, 0.0), 1 + loop.TRAP_SHIFT)
     periods = (loop.FIRST - loop.RELEASE) / loop.T_CK
     assert moved.period == pytest.approx(loop.T_CK * (1 + loop.TRAP_SHIFT))
-    # about 32 periods at -235 ppm: A2 12.5 ps earlier
+    # about 32 periods at -226 ppm: A2 12 ps earlier
     assert moved.offset == pytest.approx(2e-12 + periods * loop.T_CK * loop.TRAP_SHIFT)
     assert moved.offset < 2e-12 - 10e-12
 
@@ -296,12 +298,90 @@ def test_start_from_the_fitted_guess(monkeypatch):
     assert len(runs) < 5
 
 
+def test_coarse_search_hands_over_once_its_slope_is_measured(monkeypatch):
+    runs = []
+    # held 1.5 mV under 600 MHz and a slope 10 % off: the second run misses by about 10 % of the first one's error
+    fake_ring(monkeypatch, -4e-9, 1.21, runs, trap=True)
+    coarse = loop.coarse_start(None, 1.8, 6, 3, guess=1.2135, slope=-4.4e-9)
+    assert len(runs) == coarse.runs == 2
+    assert loop.SEARCH_PPM * 1e-6 < abs(coarse.reading.period / loop.T_CK - 1) < loop.HANDOFF_PPM * 1e-6
+    assert coarse.slope == pytest.approx(-4e-9)
+    start = loop.fine_start(None, 1.8, coarse)
+    assert start.runs == 1 and runs[-1][1] == loop.LOCK_STEPS
+    assert abs(start.reading.period / loop.T_CK - 1) < loop.SEARCH_PPM * 1e-6
+
+
+def test_coarse_search_without_a_measured_slope_goes_on(monkeypatch):
+    runs = []
+    fake_ring(monkeypatch, -4e-9, 1.21, runs)
+    # a first run 100 ppm off hands over only after a second run, which lands within SEARCH_PPM
+    coarse = loop.coarse_start(None, 1.8, 6, 3, guess=1.215 - 100e-6 * loop.T_CK / 4e-9, slope=-4.4e-9)
+    assert coarse.runs == 2
+    assert abs(coarse.reading.period / loop.T_CK - 1) < loop.SEARCH_PPM * 1e-6
+
+
+def test_step_moves_there_and_back():
+    point = loop.Point(0.65, 0.63, loop.RELEASE)
+    reading = loop.Reading(loop.T_CK * (1 + 30e-6), 0.64, 2e-12, 0.0)
+    fine = loop.at_step(point, reading, 1 + loop.TRAP_SHIFT)
+    back = loop.at_step(point, fine, 1 / (1 + loop.TRAP_SHIFT))
+    assert back.period == pytest.approx(reading.period, rel=1e-9)
+    assert back.offset == pytest.approx(reading.offset, abs=0.01e-12)
+    # the coarse step's ring is slower, so A2 comes later at the first injected edge
+    assert back.offset > fine.offset + 8e-12
+
+
+# PROBES
+
+def probe_errors(vctrl, settled=1.2000, gain=(0.0, 30e-9, 45e-9, 52e-9, 55e-9)):
+    """Edges that hold zero at the settled VCTRL and move by gain (s/V) away from it, the first edge on REF."""
+    return np.asarray(gain) * (vctrl - settled)
+
+
+def test_settled_move_known_answer():
+    first, second = probe_errors(1.2003), probe_errors(1.2003 - 0.4e-3)
+    assert loop.settled_move(first, second, -0.4e-3) == pytest.approx(-0.3e-3, rel=1e-6)
+    below = probe_errors(1.1998)
+    assert loop.settled_move(below, probe_errors(1.1998 - 0.4e-3), -0.4e-3) == pytest.approx(0.2e-3, rel=1e-6)
+
+
+def test_settled_move_either_run_first():
+    first, second = probe_errors(1.2003), probe_errors(1.1999)
+    there = 1.2003 + loop.settled_move(first, second, -0.4e-3)
+    back = 1.1999 + loop.settled_move(second, first, 0.4e-3)
+    assert there == pytest.approx(1.2000, abs=1e-9) and back == pytest.approx(1.2000, abs=1e-9)
+
+
+def test_settled_move_bad_probes_fail():
+    first = probe_errors(1.2003)
+    with pytest.raises(ValueError):
+        loop.settled_move(first, first, -0.4e-3)
+    with pytest.raises(ValueError):
+        loop.settled_move(first, first[:-1], -0.4e-3)
+    with pytest.raises(ValueError):
+        loop.settled_move(first, np.full_like(first, np.nan), -0.4e-3)
+    far = probe_errors(1.2050)
+    with pytest.raises(ValueError, match="move"):
+        loop.settled_move(far, probe_errors(1.2046), -0.4e-3)
+
+
+def test_moved_start_keeps_a2_on_ref():
+    start = loop.Start(5, 45, loop.Point(1.1767, 1.1754, loop.RELEASE), loop.Reading(loop.T_CK, 1.1755, 0.0, 0.0),
+                       -3.85e-9, 1)
+    point = loop.moved(start, -0.3e-3)
+    assert point.vctrl == pytest.approx(1.1764) and point.vnz == pytest.approx(1.1751)
+    # lower VCTRL is slower: OSC_EN rises earlier by the phase the longer periods lose
+    periods = (loop.FIRST - loop.RELEASE) / loop.T_CK
+    assert point.release == pytest.approx(loop.RELEASE - periods * 3.85e-9 * 0.3e-3, rel=1e-3)
+    assert loop.moved(start, 0.0) == start.point
+
+
 def test_fitted_start_on_a_known_plant():
     params = json.loads(CASE.read_text())
     vctrl, slope = loop.fitted_start(params, params["band_600"], params["vdd"])
     plant = Plant(params)
-    # the fitted ring aims 0.92 % fast, where the search runs' ring holds 600 MHz
-    assert plant.period(params["band_600"], vctrl) == pytest.approx(loop.T_CK * (1 - 0.0092), rel=1e-6)
+    # the fitted ring aims 0.08 % fast, where the search runs' ring holds 600 MHz
+    assert plant.period(params["band_600"], vctrl) == pytest.approx(loop.T_CK * (1 - 0.0008), rel=1e-6)
     assert plant.period(params["band_600"], vctrl) < loop.T_CK
     # higher VCTRL is faster through the regulator
     assert slope < 0

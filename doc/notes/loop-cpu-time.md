@@ -53,8 +53,8 @@ The same bench took 1,919 s of CPU at ss and 2,818 s (49 minutes of wall time) a
 At the idle machine's speed (the slice above ran 1.6 times faster there) the bench would take about 20 minutes a
 corner. Whether it holds 25 minutes in CI alongside the other benches has not been run. The loop bench is now first
 in the configuration so that it starts first, and its time-out is 60 minutes to allow for a loaded machine. The
-bench prints the CPU and wall time of each part (`search_cpu_s`, `lock_cpu_s`, `step_cpu_s`, `fit_cpu_s`) and of
-the whole (`cpu_s`, `wall_s`).
+bench prints the CPU and wall time of each part (now `fit_*`, `coarse_search_*`, `fine_search_*`, `probe_*`,
+`step_*`, `lock_*` and `settle_*`) and of the whole (`cpu_s`, `wall_s`).
 
 If CI needs more room, the first cut is one reference cycle of periods in each search run in place of two, which
 saves about 120 s at the cost of a noisier period (about 15 ppm a reading).

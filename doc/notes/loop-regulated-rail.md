@@ -157,16 +157,63 @@ ring is about 1.4 times too slow at ss for the regulated rail (architecture, sec
 misses its 50 % (note on the edge spacing at ff on the regulated rail). The first ss run failed in its operating
 point (note on operating points through the regulator).
 
+## Loop bench on the regulated rail
+
+`signoff sim signoff/rajtxclock.toml loop --corner C` on this branch (schematic, one corner at a time, other
+engineers' runs sharing the machine). tt1 and ss1 ran the bench as it came onto the branch. ss2 and tt2 ran it with
+the shorter search below and with the lock and step runs started where the closed loop holds (note on the lock run's
+start on the regulated rail). Runs are under /work/runs/loop.
+
+| Figure | tt1 | ss1 | tt2 | ss2 | Limit |
+|---|---|---|---|---|---|
+| Band, trim (cold start, locked) | 5, 45 | 4, 41 | 5, 45 | 4, 41 | |
+| VCTRL of 600 MHz, free-running (V) | 1.17548 | 1.20425 | 1.17548 | 1.20425 | |
+| Start moved by the probes (mV) | | | -0.254 | -0.584 | |
+| phase_error_ps (lock_corners) | 15.42 | 28.94 | 1.41 | 3.95 | ≤ 20 |
+| vctrl_drift_mv (lock_hold) | 0.074 | 0.174 | 0.0005 | 0.007 | ≤ 3 |
+| phase_drift_ps (lock_settled) | 7.75 | 5.77 | 1.68 | 7.75 | ≤ 2 |
+| tie_pp_ps (det_jitter) | 33.0 | 52.2 | 25.1 | 43.3 | ≤ 25 |
+| spur_dbc (ref_spur) | -33.7 | -28.9 | -33.8 | -29.0 | ≤ -35 |
+| window_margin_ps | 265.5 | 234.2 | 265.5 | 234.3 | ≥ 100 |
+| power_mw | 4.11 | 4.05 | 4.11 | 4.05 | ≤ 10 |
+| step_share | 0.482 | 0.445 | 0.465 | 0.413 | |
+| step_error_pct (model_agreement) | 18.5 | 14.8 | 15.6 | 10.2 | ≤ 20 |
+| Settling run: cycles, overshoot (ps) | 69, 10.1 | 94, 9.1 | 68, 10.1 | 94, 9.1 | |
+
+Every row that the triode header meets at tt and ss is met by tt2 and ss2. ss1 missed lock_corners because its lock
+run started away from the closed loop's equilibrium. det_jitter and ref_spur stay missed, as on the triode header
+(det_jitter by 0.14 ps at tt). lock_settled is met at tt by tt2 and missed at ss. At ff the bench stops in the
+model's fit before any loop run (note on the model fit at ff on the regulated rail), so no loop row has a value at
+ff on this branch.
+
+### Search and CPU time
+
+The fitted ring's curve is within 2 % of the transistor ring's slope at tt and within about 10 % at ss, so the
+secant converges fast once its first run is near. The first run aimed 0.92 % fast on the fitted curve, a figure from
+the triode header. On the rail the search runs' ring holds 0.22 to 0.24 % slower than the fit at tt and between
+level with it and 0.08 % faster at ss, so the first run now aims 0.08 % fast. The coarse search (100 steps a CK
+cycle) hands over to the fine one (200 steps) once it is within 500 ppm and has measured its slope between two runs,
+since the fine run's secant step from there lands within 50 ppm. The step run then starts from the coarse answer
+moved by the probes, beside the lock run.
+
+| Run | Coarse runs | Fine runs | First coarse run (ppm) | Search CPU (s) | Probes CPU (s) | Bench CPU (s) | Bench wall (s) |
+|---|---|---|---|---|---|---|---|
+| tt1 | 3 | 1 | -6,852 | 411 | | 1,794 | 1,231 |
+| ss1 | 3 | 1 | -9,942 | 365 | | 1,686 | 1,088 |
+| tt2 | 2 | 1 | +1,523 | 248 | 190 | 1,698 | 934 |
+| ss2 | 2 | 1 | -1,011 | 201 | 171 | 1,385 | 683 |
+
+The machine's load differed between runs (the same lock run at ss took 532 CPU-s in ss1 and 347 in ss2), so the
+counts of runs compare better than the seconds. The two probe runs (117 ns each at 100 steps a CK cycle) run beside
+the fine search. They cost 171 to 190 CPU-s, about what the shorter search saves (163 CPU-s at tt, 164 at ss), so
+the bench's CPU stays where it was, and the wall time falls by the coarse run saved, since the probes run beside the
+fine search. The bench prints the CPU and wall time of each part as it ends: fit_cpu_s, fit_wall_s,
+cold_start_wall_s, coarse_search_*, fine_search_*, probe_*, settle_cpu_s and settle_wall_s, step_* and lock_*, and
+the whole in cpu_s and wall_s. It runs at most three ngspice processes at once (the lock, step and settling runs;
+before that the fine search and the two probes).
+
 ## Not yet run
 
-- The lock testbench at tt got through the fit, the model's cold start (locked, band 0, trim 45) and its
-  free-running search on transistors (/work/runs/looprail/loop_tt2): start at VCTRL = 1.2020 V, -3.8 ppm, A2 0.17 ps
-  from REF at the first injected edge, and a kick of 1.33 mV at the ring's start (22 mV on the header's gate before,
-  since the regulator's input now isolates VCTRL from the header). Its lock, step and settling runs did not finish
-  within this work, so no lock row, model agreement or power figure comes from it yet. Its settling run (behavioural
-  ring and divider fitted at tt, every other block on transistors with the regulator, the logic by d_cosim) settled
-  a +100 ps step in 69 cycles with 10.3 ps of overshoot, ended at -1.77 ps with LOCK held and TRIM between 47 and 49.
-  The step run finished but the lock run was stopped, so the model's agreement was not computed.
-- The lock testbench at ss and ff, and the phases testbench under mismatch.
-- The detector-and-pump testbench under mismatch at ss and ff.
+- The loop bench at ff, which stops in the model's fit.
+- The phases testbench under mismatch, and the detector-and-pump testbench under mismatch at ss and ff.
 - Pump and filter noise at the new gain against the random-jitter row.

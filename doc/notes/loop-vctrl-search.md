@@ -48,3 +48,7 @@ why. Each row is one reference cycle of eight periods.
 The search now also moves OSC_EN until A2 meets REF at the first injected edge within 3 ps, closes the filter's
 bypass with INJ_EN at the loop's closing time and reads the periods after it, and the lock run starts from the last
 search run's own point (note "Lock runs on transistors").
+
+On the regulated rail the coarse search hands over to the fine one within 500 ppm once it has measured its slope,
+and two short closed-loop runs move the lock run's start to where the closed loop holds (notes on the loop around the
+regulated ring rail and on the lock run's start on the regulated rail).
