@@ -24,20 +24,23 @@ xen ensrc en vdd 0 ccro_bench_inv
 xsel selsrc sel vdd 0 ccro_bench_inv
 xref refsrc ref vdd 0 ccro_bench_inv
 
-* DUT, ITS REGULATOR AND ITS NEXT STAGES
+* DUT, ITS REGULATOR AND THE TAPS' LOADS
 * vring reads the ring's current, which the header passes from VDD, with the taps' VDD stages.
+* Each tap drives a capacitor equal to a receiver inverter's input (P 2/0.15, N 1/0.15, matched on delay at tt)
+* rather than the inverter itself. Unloaded inverter outputs switch in a few ps at ff and -40 C, where they
+* tripled the Newton iterations and the run time.
 xreg vdd 0 vctrl vloc vg regulator
 xdut vddring 0 vg vloc ref sel en pat bd3 bd2 bd1 bd0 pa0 pa1 pa2 pb0 pb1 pb2 pc0 pc1 pc2 pref ccro
-xla0 pa0 la0 vdd 0 ccro_bench_inv
-xla1 pa1 la1 vdd 0 ccro_bench_inv
-xla2 pa2 la2 vdd 0 ccro_bench_inv
-xlb0 pb0 lb0 vdd 0 ccro_bench_inv
-xlb1 pb1 lb1 vdd 0 ccro_bench_inv
-xlb2 pb2 lb2 vdd 0 ccro_bench_inv
-xlc0 pc0 lc0 vdd 0 ccro_bench_inv
-xlc1 pc1 lc1 vdd 0 ccro_bench_inv
-xlc2 pc2 lc2 vdd 0 ccro_bench_inv
-xlref pref lref vdd 0 ccro_bench_inv
+cla0 pa0 0 3.3f
+cla1 pa1 0 3.3f
+cla2 pa2 0 3.3f
+clb0 pb0 0 3.3f
+clb1 pb1 0 3.3f
+clb2 pb2 0 3.3f
+clc0 pc0 0 3.3f
+clc1 pc1 0 3.3f
+clc2 pc2 0 3.3f
+clref pref 0 3.3f
 
 .subckt ccro_bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

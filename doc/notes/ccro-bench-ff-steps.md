@@ -28,8 +28,43 @@ KLU (the same run without it took the same 28134 iterations), not the Newton lim
 the trapezoidal damping (xmu = 0.49) and not the band code edges (300 ps edges or no code steps at all gave 222 and
 234 rejections).
 
+## Cause found
+The rejections come from the testbench, not the ring. Each tap drove a receiver inverter (P 2/0.15, N 1/0.15) whose
+output carried nothing but its own drains. At ff and -40 C such an output swings the full supply in a few ps, and
+Newton needs many iterations to follow it within a step sized for the ring. We cut the group from code 15 at the slow
+end of the window out of the testbench at ff (development decks in /work/runs/ring/speed, schematic, with the
+regulator) and counted iterations with `rusage`:
+
+| Run at ff, group from code 15, slow end | Step (ps) | Accepted | Rejected | Newton iterations |
+|---|---|---|---|---|
+| testbench as it was | 54.7 | 1589 | 246 | 29181 |
+| 70 steps a cycle | 39.0 | 1865 | 169 | 26549 |
+| abstol 1e-10 | 54.7 | 1559 | 232 | 28115 |
+| 2 fF on every receiver output | 54.7 | 1519 | 291 | 24406 |
+| 5 fF on every receiver output | 54.7 | 1368 | 454 | 9447 |
+| 20 fF on every receiver output | 54.7 | 1414 | 423 | 8591 |
+| receivers removed | 54.7 | 1106 | 5 | 5372 |
+| receivers replaced by 4 fF | 54.7 | 1107 | 5 | 5133 |
+| the same group at tt, testbench as it was | 62.5 | 1062 | 6 | 5931 |
+
+The group from code 4 at the fast end behaved alike (26297 iterations and 175 rejections at 21 ps, 9783 and none at
+15 ps), which is why a finer step only helped the fast groups.
+
 ## Fix
-None yet. 80 steps a cycle cut the ff group by a factor of about 2.5 but add about 40 % of iterations at tt, where
-50 are enough, and the bench must not grow at tt or ss. Since the edge rates differ by only 15 %, a step cap read
-from the first group's edges would not single out ff either. The runs are in /work/runs/ringrail/speed_*
-(development copies of the testbench with a source in place of the regulator).
+Every tap now drives a 3.3 fF capacitor in place of the receiver. A tap's VDD stage drove the receiver and the
+capacitor with equal delays at 3.3 fF (3.2 fF on the fall and 3.4 fF on the rise at tt, deck capmatch.sp in the
+same folder). The tap's first stage isolates the ring node, so the band table moved by at most 0.36 % (ff), and the
+power figure fell by about 0.04 mW because the receivers' own switching current no longer flows from VDD.
+
+Runs `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1` on the schematic, two at a time on a machine
+shared with other simulations. Before is /work/runs/ring/ccro_base_C, after is /work/runs/ring/ccro_load_C.
+
+| Corner | CPU before (s) | Wall before (min) | CPU after (s) | Wall after (min) |
+|---|---|---|---|---|
+| tt | 207 | 3.7 | 187 | 3.3 |
+| ss | 204 | 4.0 | 174 | 3.1 |
+| ff | 680 | 12.8 | 188 | 3.3 |
+
+Every row figure and the injection share stayed within the reading's own scatter (band_high 929.96 to 930.08 MHz
+at tt and 1143.22 to 1143.11 MHz at ff, β at ff 0.217 to 0.215). The regulator testbench has receivers of its own
+on a separate supply and was not changed.

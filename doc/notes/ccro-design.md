@@ -45,35 +45,38 @@ While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0,
 
 
 ## Testbench
-The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) runs the CCRO on the regulator, with VCTRL fed through 1 kOhm. The control window's ends are set once at the top of its control block (1.05 V slow and 1.30 V fast, against VSS). It starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. Each group run lets VLOC settle for 5 ns after the release before its first slot (note on the first period of a group). The coupling mode and the ring current are read in the last slot of each run. At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF, read at the first A0 rise after the next reference edge (13.3 ns after the injected one). Four short runs then give the supply and temperature drift with VCTRL held mid-window.
+The ccro testbench (benches/ccro.sp, post script rajtxclock.post_ccro) runs the CCRO on the regulator, with VCTRL fed through 1 kOhm. The control window's ends are set once at the top of its control block (1.05 V slow and 1.30 V fast, against VSS). It starts the ring once for every group of four band codes and steps BAND1 and BAND0 while it runs, since a code change settles within a cycle. Each code gets one settling cycle and one measured period at 50 steps a cycle or more. The fast end of the window starts from pattern 0 and the slow end from pattern 1, and the groups start at codes 0, 4, 8 and 15, so the eight group runs are also the start checks. Each group run lets VLOC settle for 5 ns after the release before its first slot (note on the first period of a group). The coupling mode and the ring current are read in the last slot of each run. Every tap drives a 3.3 fF capacitor, the input of a receiver inverter, rather than the inverter itself (note on the time step at ff). At band 8, mid-window, a free run gives the period, the REF stage delay and the power. A reference run with a REF edge 100 ps ahead of the natural A2 fall and SEL held low, and an injected run with SEL high, give the injection share from REF, read at the first A0 rise after the next reference edge (13.3 ns after the injected one). Four short runs then give the supply and temperature drift with VCTRL held mid-window.
 
 With `ccro_top` set in the start-up lines, the testbench runs only band 0 at the fast end and the post script (`--top`) prints only f_high_mhz. The drawn CCRO's configuration uses it (note on the drawn CCRO's top band).
 
 Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's range over the window as a share of its centre frequency (range_bandN_pct), the least and largest ring current (ring_current_min_ma, ring_current_max_ma, from the ccro's VDD pin, taps' VDD stages included), the power, the mean VLOC, supply_sensitivity_pct, temp_drift_pct and f_band8_mhz.
 
 ## Results (schematic)
-The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ringrail/ccro_C` on the schematic, with the regulator of the merged branch (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window).
+The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ring/ccro_load_C` on the schematic of this ring (the 1.5x wider stages) with the regulator (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window of 1.05 to 1.30 V).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band_high, band 0 at VCTRL 1.30 V (MHz) | 930.0 | 789.2 | 1143.3 |
-| band_low, band 15 at VCTRL 1.05 V (MHz) | 289.4 | 281.3 | 318.5 |
-| band_overlap (%) | 94.8 | 91.2 | 96.1 |
-| Largest step (%) | 5.46 | 6.80 | 4.63 |
-| Span at the fast end | 1.83 | 1.85 | 1.83 |
-| Range of band 0 / band 15 over the window (%) | 61.1 / 54.6 | 45.4 / 40.8 | 73.3 / 65.2 |
+| band_high, band 0 at VCTRL 1.30 V (MHz) | 930.1 | 789.9 | 1143.1 |
+| band_low, band 15 at VCTRL 1.05 V (MHz) | 289.3 | 281.2 | 318.9 |
+| band_overlap (%) | 94.6 | 91.2 | 96.1 |
+| Largest step (%) | 5.39 | 6.76 | 4.83 |
+| Span at the fast end | 1.83 | 1.86 | 1.82 |
+| Range of a band over the window, band 0 to band 15 (%) | 61.1 to 54.7 | 45.6 to 40.9 | 73.3 to 65.1 |
 | Wrong-mode starts (of 8) | 0 | 0 | 0 |
-| Injection share β at the next reference edge | 0.348 | 0.346 | 0.217 |
-| Ring current over bands and window ends (mA) | 0.56 to 1.33 | 0.60 to 1.21 | 0.60 to 1.54 |
-| Band 8 at VCTRL 1.175 V, f_band8_mhz | 532.8 | 482.1 | 629.8 |
-| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.78 | 0.91 | 0.64 |
-| Temperature drift at a held VCTRL, -40 to 125 C (%) | 12.95 | 18.49 | 5.56 |
-| Power at band 8 mid-window, regulator included (mW) | 2.36 | 2.24 | 2.76 |
-| Wall time of the run, shared machine (min) | 6.8 | 7.5 | 26.3 |
+| Injection share β at the next reference edge | 0.349 | 0.345 | 0.215 |
+| Ring current over bands and window ends (mA) | 0.56 to 1.32 | 0.60 to 1.21 | 0.60 to 1.53 |
+| Band 8 at VCTRL 1.175 V, f_band8_mhz | 532.6 | 482.0 | 630.0 |
+| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.75 | 0.91 | 0.66 |
+| Temperature drift at a held VCTRL, -40 to 125 C (%) | 12.96 | 18.49 | 5.55 |
+| Power at band 8 mid-window, regulator included (mW) | 2.32 | 2.20 | 2.71 |
+| CPU of the whole command (s) | 187 | 174 | 188 |
+| Wall time, two runs at a time on a shared machine (min) | 3.3 | 3.1 | 3.3 |
 
-Every row of the ccro testbench is met at every corner. The stretch row band_high_extracted (825 MHz) is met at tt and missed at ss, where the regulator's top (VLOC 1.50 V against the 1.56 V assumed) costs about 10 %. The first code of every group still reads about 2 % slow at ss (steps of 6.7 and 6.8 % into bands 4 and 8 against about 4.5 % elsewhere), so band 0 at ss is nearer 810 MHz than the 789 MHz printed, and step_max_pct reads high (note on the first period of a group). At mid-window 600 MHz falls near band 3 at ss, band 5 at tt and band 9 at ff, and the ss-to-ff spread at a held VCTRL is 1.31. β at ff (0.217) keeps little margin over the 0.2 the loop needs.
+Every row of the ccro testbench is met at every corner, and β is at least 0.2 at every corner, with little margin at ff. The stretch row band_high_extracted (825 MHz) is met at tt and ff and missed at ss, where the regulator's top (VLOC 1.50 V) limits band 0. The first code of every group still reads slow at ss (steps of 6.8 % into bands 4 and 8 and 6.0 % into band 15 at the fast end, against 1.9 to 4.7 % elsewhere), so step_max_pct reads high there (note on the first period of a group).
 
-The ring current stays within the regulator's 0.3 to 3 mA. The run at ff took 26.3 minutes on a shared machine against 17 to 22 minutes before the regulator, so the testbench is not yet shorter at ff (note on the time step at ff). The temperature drift at a held VCTRL is larger on the regulator than on an ideal rail (7.1 % at tt and 12.3 % at ss on hand-run copies of the testbench with VLOC held by a source, /work/runs/ringrail/benchdev_tt and benchdev_ss), so part of it is the regulator's.
+The band ranges do not sit inside the 45 to 60 % that the drift at a fixed band asks for. At tt bands 0 to 3 run 60.3 to 61.2 %, at ss bands 4 to 15 fall to 40.9 to 44.9 %, and at ff every band runs 65.1 to 73.3 %, so the regulated spread between ss and ff (1.31 at band 8 and a held VCTRL) is wider than a fixed window can serve. The window and the ring's sizes set these ranges, and neither was changed here.
+
+The testbench at ff took 680 s of CPU and 12.8 minutes before its receivers became capacitors (/work/runs/ring/ccro_base_ff) and 188 s after, with every band within 0.36 %. The temperature drift at a held VCTRL is larger on the regulator than on an ideal rail (7.1 % at tt and 12.3 % at ss on hand-run copies of the testbench with VLOC held by a source, /work/runs/ringrail/benchdev_tt and benchdev_ss, on the ring before it was widened), so part of it is the regulator's.
 
 The phases testbench (`signoff sim signoff/rajtxclock.toml phases --corner tt -j 1 --samples 0`, /work/runs/ringrail/phases_tt, schematic) drives the header's gate directly, since it has no regulator. It found band 15 at VCTRL 0.604 V and 600.8 MHz, with CK duty 50.38 % and an edge spacing error of 16.5 %.
 
