@@ -48,8 +48,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends
 
 * The regulator's poly divider admits a false operating point with its tap hundreds of volts below VSS, so every
-* operating point starts inside the window.
-.nodeset v(vloc)=1.3 v(xreg.VFB)=1.1
+* operating point starts inside the window, with the header's gate set as in the regulator testbench.
+.nodeset v(vloc)=1.3 v(xreg.VFB)=1.1 v(vg)=1.0
 .option method=trap klu
 .control
 set num_threads=1
@@ -281,7 +281,7 @@ else
   set tnext = "$&tnext"
   set tstop = "$&tstop"
   set tstep = "$&tstep"
-  let tdrift = 15*$period
+  let tdrift = 18*$period
   set tdrift = "$&tdrift"
 
   alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd $tref $vd $tref2 0 ]
@@ -312,6 +312,8 @@ else
   * DRIFT AT BAND 8 WITH VCTRL HELD
   * Supply at both ends of its range, then temperature at both ends of its range, VCTRL held where the filter
   * holds it.
+  * Each run is 18 periods long because the ss devices at -40 C run about 18 % slow, and their 12th rise came
+  * within 0.15 ns of a 15-period run's end.
   alter @vref[pwl] = [ 0 $vd 1 $vd ]
   alter @vsel[pulse] = [ $vd $vd 1 60p 60p 1n 2 ]
   let const.acc_drift[0] = 1/$period

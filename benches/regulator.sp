@@ -64,7 +64,9 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 nf=1 ad='int((nf+1)/2)*w/nf*
 .ends regulator_receiver
 
 * A DC solution with VLOC above VDD and the divider far below ground also satisfies the poly resistors' models.
-.nodeset v(VLOC)=1.3 v(xreg.VFB)=1.1
+* With the 160 wide header the halted ring's operating points also fell to a state with VLOC near -1.3 V, at
+* the heaviest load with VG left free and at the lightest with VG set to 0.9 V, so VG starts at 1.0 V.
+.nodeset v(VLOC)=1.3 v(xreg.VFB)=1.1 v(VG)=1.0
 
 .options method=trap klu
 

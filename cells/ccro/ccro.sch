@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MH L=0.35 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MH L=0.35 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l1 lab=VLOC}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 220 170 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VDD}
-T {low-threshold header, L 0.35: strong inversion over the whole window at every corner} 240 140 0 0 0.2 0.2 {}
+T {low-threshold header, L 0.35: strong inversion over the whole window at every corner, 160 wide to regulate at ss and 1.71 V} 240 140 0 0 0.2 0.2 {}
 C {ccro/ccro_ctrl.sym} 1800 200 0 0 {name=xctrl}
 C {lab_pin.sym} 1650 90 0 0 {name=l9 lab=SEL}
 C {lab_pin.sym} 1650 110 0 0 {name=l10 lab=OSC_EN}

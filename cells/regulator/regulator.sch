@@ -32,12 +32,12 @@ C {lab_pin.sym} 1420 230 0 0 {name=l13 lab=NCP}
 C {lab_pin.sym} 1380 200 0 0 {name=l14 lab=NCP}
 C {lab_pin.sym} 1420 200 0 0 {name=l15 lab=VDD}
 T {small diode: NCP about 0.6 V under VDD} 1440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M0 L=1 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M0 L=1 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l16 lab=NT}
 C {lab_pin.sym} 1820 230 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 1820 200 0 0 {name=l19 lab=VSS}
-T {tail, 16 x MB: about 140 uA} 1840 140 0 0 0.2 0.2 {}
+T {tail, 12 x MB: about 110 uA} 1840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M1 L=1 W=21 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l20 lab=NM}
 C {lab_pin.sym} 220 630 0 0 {name=l21 lab=NT}
@@ -74,22 +74,22 @@ C {lab_pin.sym} 2220 630 0 0 {name=l41 lab=N1}
 C {lab_pin.sym} 2180 600 0 0 {name=l42 lab=NCP}
 C {lab_pin.sym} 2220 600 0 0 {name=l43 lab=VDD}
 T {cascode: stage gain over 200 at DC} 2240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2600 600 0 0 {name=RZ W=1 L=4.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2600 600 0 0 {name=RZ W=1 L=2.8 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 570 0 0 {name=l44 lab=N1}
 C {lab_pin.sym} 2600 630 0 0 {name=l45 lab=NZ}
 C {lab_pin.sym} 2580 600 0 0 {name=l46 lab=VSS}
-T {about 9.5 kOhm: mid-band stage gain about 5, N1's pole above 300 MHz} 2640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=CZ model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {about 5.9 kOhm: mid-band gain held with the drive's gain of 8, N1's pole above 300 MHz} 2640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=CZ model=cap_mim_m3_1 W=20.3 L=20.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 570 0 0 {name=l47 lab=NZ}
 C {lab_pin.sym} 3000 630 0 0 {name=l48 lab=VDD}
-T {about 0.5 pF: zero near 30 MHz, referred to VDD like M5} 3040 540 0 0 0.2 0.2 {}
+T {about 0.8 pF: zero near 30 MHz, referred to VDD like M5} 3040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M5 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 220 1030 0 0 {name=l50 lab=N6}
 C {lab_pin.sym} 180 1000 0 0 {name=l51 lab=N1}
 C {lab_pin.sym} 220 1000 0 0 {name=l52 lab=VDD}
 T {drive input, density near M4 so N1 sits in the cascode's range} 240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M6 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M6 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l53 lab=N6}
 C {lab_pin.sym} 620 1030 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 580 1000 0 0 {name=l55 lab=N6}
@@ -100,8 +100,8 @@ C {lab_pin.sym} 1020 970 0 0 {name=l57 lab=VG}
 C {lab_pin.sym} 1020 1030 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 980 1000 0 0 {name=l59 lab=N6}
 C {lab_pin.sym} 1020 1000 0 0 {name=l60 lab=VSS}
-T {4 x M6} 1040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=M8 L=0.35 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {8 x M6} 1040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=M8 L=0.35 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1420 1030 0 0 {name=l62 lab=VG}
 C {lab_pin.sym} 1380 1000 0 0 {name=l63 lab=VG}

@@ -28,7 +28,7 @@ The sheets in cells/ccro are the source and are edited in xschem. Each device ca
 | Mux | data devices 1.5x, select devices 2x a ring stage, P stack 1.3x more | the two-high stack drives like a ring stage, and the output carries the off branch |
 | Hold devices | P 2.25/0.15, N 1.5/0.15 | hold a mux output against the one coupling inverter that fights it |
 | Tap | N 0.85/0.18, P 3.0/0.18 on VLOC, then N 1.0/0.15, P 2.0/0.15 on VDD | a first stage no larger than its edge needs (about 60 ps from 20 to 80 % at ss), the same receiver on every node |
-| Header | pfet_01v8_lvt 80/0.35, 40 fingers | pass device of the regulator |
+| Header | pfet_01v8_lvt 160/0.35, 80 fingers | pass device of the regulator, wide enough to regulate the heaviest load at ss and 1.71 V |
 | VLOC decoupling | nfet 4 x 5/5 | about 0.8 pF |
 | Band step | nfet and pfet, one finger each, 0.42 x 1.0 to 1.45 (steps 1 to 9) and 0.55 x 1.16 to 1.46 (steps 10 to 15) | one complementary pair a step, gate areas growing 4.7 % a step for a span of about 1.85 |
 | Band line drivers | N 1.0/0.15, P 2.0/0.15 on VLOC | G and GB swing exactly as the ring does |
@@ -52,31 +52,31 @@ With `ccro_top` set in the start-up lines, the testbench runs only band 0 at the
 Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's range over the window as a share of its centre frequency (range_bandN_pct), the least and largest ring current (ring_current_min_ma, ring_current_max_ma, from the ccro's VDD pin, taps' VDD stages included), the power, the mean VLOC, supply_sensitivity_pct, temp_drift_pct and f_band8_mhz.
 
 ## Results (schematic)
-The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ring/ccro_load_C` on the schematic of this ring (the 1.5x wider stages) with the regulator (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window of 1.05 to 1.30 V).
+The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ring/ccro_h_C` on the schematic of this ring (the 1.5x wider stages, the 160/0.35 header) with the regulator of the note 'Regulator: third attempt, the header's drop with the wider ring' (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window of 1.05 to 1.30 V).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band_high, band 0 at VCTRL 1.30 V (MHz) | 930.1 | 789.9 | 1143.1 |
-| band_low, band 15 at VCTRL 1.05 V (MHz) | 289.3 | 281.2 | 318.9 |
-| band_overlap (%) | 94.6 | 91.2 | 96.1 |
-| Largest step (%) | 5.39 | 6.76 | 4.83 |
-| Span at the fast end | 1.83 | 1.86 | 1.82 |
-| Range of a band over the window, band 0 to band 15 (%) | 61.1 to 54.7 | 45.6 to 40.9 | 73.3 to 65.1 |
+| band_high, band 0 at VCTRL 1.30 V (MHz) | 931.6 | 795.5 | 1147.4 |
+| band_low, band 15 at VCTRL 1.05 V (MHz) | 290.5 | 282.8 | 318.7 |
+| band_overlap (%) | 94.9 | 91.1 | 96.0 |
+| Largest step (%) | 5.83 | 7.53 | 4.86 |
+| Span at the fast end | 1.83 | 1.85 | 1.82 |
+| Range of a band over the window, band 0 and band 15 (%) | 61.0, 54.6 | 46.2, 41.4 | 73.4, 65.5 |
 | Wrong-mode starts (of 8) | 0 | 0 | 0 |
-| Injection share β at the next reference edge | 0.349 | 0.345 | 0.215 |
-| Ring current over bands and window ends (mA) | 0.56 to 1.32 | 0.60 to 1.21 | 0.60 to 1.53 |
-| Band 8 at VCTRL 1.175 V, f_band8_mhz | 532.6 | 482.0 | 630.0 |
-| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.75 | 0.91 | 0.66 |
-| Temperature drift at a held VCTRL, -40 to 125 C (%) | 12.96 | 18.49 | 5.55 |
-| Power at band 8 mid-window, regulator included (mW) | 2.32 | 2.20 | 2.71 |
-| CPU of the whole command (s) | 187 | 174 | 188 |
-| Wall time, two runs at a time on a shared machine (min) | 3.3 | 3.1 | 3.3 |
+| Injection share β at the next reference edge | 0.347 | 0.339 | 0.223 |
+| Ring current over bands and window ends (mA) | 0.56 to 1.33 | 0.60 to 1.25 | 0.60 to 1.54 |
+| Band 8 at VCTRL 1.175 V, f_band8_mhz | 534.0 | 482.8 | 631.3 |
+| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.59 | 0.72 | 0.53 |
+| Temperature drift at a held VCTRL, -40 to 125 C (%) | 13.17 | 18.60 | 6.10 |
+| Power at band 8 mid-window, regulator included (mW) | 2.21 | 2.10 | 2.57 |
+| CPU of the whole command (s) | 166 | 158 | 166 |
+| Wall time, two runs at a time on a shared machine (min) | 2.8 | 2.6 | 2.8 |
 
-Every row of the ccro testbench is met at every corner, and β is at least 0.2 at every corner, with little margin at ff. The stretch row band_high_extracted (825 MHz) is met at tt and ff and missed at ss, where the regulator's top (VLOC 1.50 V) limits band 0. The first code of every group still reads slow at ss (steps of 6.8 % into bands 4 and 8 and 6.0 % into band 15 at the fast end, against 1.9 to 4.7 % elsewhere), so step_max_pct reads high there (note on the first period of a group).
+Every row of the ccro testbench is met at every corner, and β is at least 0.2 at every corner, with little margin at ff. The stretch row band_high_extracted (825 MHz) is met at tt and ff and missed at ss, where the regulator's top (VLOC 1.50 V) limits band 0. The first code of every group reads slow at ss, because VLOC is still settling 5 ns after the release: the steps into bands 4, 8 and 15 at the fast end are 7.5, 7.5 and 6.2 % against 2.1 to 4.9 % elsewhere, and band 0 reads only 1.1 % above band 1. band_high at ss and step_max_pct are therefore read low and high by about 2 to 3 %. The 80/0.35 header with the first regulator gave 6.8 % there (runs ccro_load_C in the same folder), since its loop settled faster at ss.
 
-The band ranges do not sit inside the 45 to 60 % that the drift at a fixed band asks for. At tt bands 0 to 3 run 60.3 to 61.2 %, at ss bands 4 to 15 fall to 40.9 to 44.9 %, and at ff every band runs 65.1 to 73.3 %, so the regulated spread between ss and ff (1.31 at band 8 and a held VCTRL) is wider than a fixed window can serve. The window and the ring's sizes set these ranges, and neither was changed here.
+The band ranges do not sit inside the 45 to 60 % that the drift at a fixed band asks for. At tt bands 0 to 3 run 60.7 to 61.5 %, at ss bands 8 to 15 fall to 41.4 to 44.4 %, and at ff every band runs 65.5 to 73.4 %, so the regulated spread between ss and ff (1.31 at band 8 and a held VCTRL) is wider than a fixed window can serve. The window and the ring's sizes set these ranges, and neither was changed here.
 
-The testbench at ff took 680 s of CPU and 12.8 minutes before its receivers became capacitors (/work/runs/ring/ccro_base_ff) and 188 s after, with every band within 0.36 %. The temperature drift at a held VCTRL is larger on the regulator than on an ideal rail (7.1 % at tt and 12.3 % at ss on hand-run copies of the testbench with VLOC held by a source, /work/runs/ringrail/benchdev_tt and benchdev_ss, on the ring before it was widened), so part of it is the regulator's.
+The testbench at ff took 680 s of CPU and 12.8 minutes before its receivers became capacitors (/work/runs/ring/ccro_base_ff, 80/0.35 header) and 188 s after (ccro_load_ff), with every band within 0.36 %. The drift runs are now 18 periods long, since the 12th rise at ss and -40 C came within 0.15 ns of the 15-period run's end with the first regulator and past it with the present one. The temperature drift at a held VCTRL is larger on the regulator than on an ideal rail (7.1 % at tt and 12.3 % at ss on hand-run copies of the testbench with VLOC held by a source, /work/runs/ringrail/benchdev_tt and benchdev_ss, on the ring before it was widened), so part of it is the regulator's.
 
 The phases testbench (`signoff sim signoff/rajtxclock.toml phases --corner tt -j 1 --samples 0`, /work/runs/ringrail/phases_tt, schematic) drives the header's gate directly, since it has no regulator. It found band 15 at VCTRL 0.604 V and 600.8 MHz, with CK duty 50.38 % and an edge spacing error of 16.5 %.
 

@@ -1,7 +1,7 @@
 # Regulator of the CCRO's local rail
 
 The regulator makes the CCRO's local rail VLOC a fixed multiple of VCTRL, referred to VSS, with the CCRO's own
-header MH (pfet_01v8_lvt 80/0.35, 40 fingers) as its pass device. The cell drives the header's gate VG, which is the
+header MH (pfet_01v8_lvt 160/0.35, 80 fingers) as its pass device. The cell drives the header's gate VG, which is the
 CCRO's VCTRL port until the loop is rewired. VLOC = 1.15 VCTRL, so the control window of 1.0 to 1.3 V gives VLOC
 from 1.15 to 1.495 V.
 
@@ -16,8 +16,8 @@ from 1.15 to 1.495 V.
 
 - An NMOS pair (M1 on the divider's tap VFB, M2 on VCTRL) with a cascoded PMOS mirror (M3, M3C, M4, M4C) is the
   error amplifier. Its output N1 carries a series RZ and CZ to VDD. Above CZ's zero (near 30 MHz) the stage gain
-  is gm1·RZ, about 5. Below it the stage integrates on CZ, up to its own DC gain, which the PMOS cascodes raise.
-- The gate drive works in current. M5 turns N1 into a current, the NMOS mirror M6 and M7 multiplies it by 4, and
+  is gm1·RZ. Below it the stage integrates on CZ, up to its own DC gain, which the PMOS cascodes raise.
+- The gate drive works in current. M5 turns N1 into a current, the NMOS mirror M6 and M7 multiplies it by 8, and
   M7 pulls it from M8, a copy of the header at a fifth of its fingers. The header therefore runs at five times M8's
   current, its gate sits at VDD less M8's gate voltage and follows the supply, and the gate node's impedance is
   1/gm of M8, which keeps its pole near 700 MHz at the lightest load (estimate from the operating point), well above
@@ -43,14 +43,14 @@ results below.
 | RB | xhigh_po 1 x 56 | about 9 uA into MB |
 | MB, M10 | nfet 2/1 | bias diode and its copy |
 | M9 | pfet_01v8_lvt 1/0.5 | NCP about 0.6 V under VDD |
-| M0 | nfet 32/1, 16 fingers | tail, about 140 uA |
+| M0 | nfet 24/1, 12 fingers | tail, about 110 uA |
 | M1, M2 | nfet 21/1, 2 fingers | L 1 for output resistance; VFB and VCTRL inputs |
 | M3, M4 | pfet_01v8_lvt 16/0.5 | saturation voltage near 0.12 V, room for the cascode |
 | M3C, M4C | pfet_01v8_lvt 16/0.35 | pass several times the tail current at NCP |
-| RZ, CZ | xhigh_po 1 x 4.5 (about 9.5 kOhm), MIM 16 x 16 (about 0.5 pF) | mid-band gain about 5, zero near 30 MHz |
+| RZ, CZ | xhigh_po 1 x 2.8 (about 5.9 kOhm), MIM 20.3 x 20.3 (about 0.8 pF) | zero near 30 MHz, mid-band gain scaled with the drive's gain |
 | M5 | pfet_01v8_lvt 6/0.5 | N1 stays inside the cascode's range |
-| M6, M7 | nfet 2/0.3, 8/0.3 (4 fingers) | current gain 4 |
-| M8 | pfet_01v8_lvt 16/0.35, 8 fingers | a fifth of the header's fingers |
+| M6, M7 | nfet 1/0.3, 8/0.3 (4 fingers) | current gain 8, so M5 drives M8 with N1 inside the cascode's range at 1.71 V |
+| M8 | pfet_01v8_lvt 32/0.35, 16 fingers | a fifth of the header's fingers |
 | R1, R2 | xhigh_po 1 x 7.125, 1 x 47.5 | ratio 0.15, so m = 1.15 |
 | C1, C2 | MIM 20 x 20, 6.3 x 6.3 | flat divider with M1's gate |
 | MC0 to MC5 | nfet 300/2, 60 fingers each | about 30 pF in all, L 2 for a low series resistance |
@@ -67,6 +67,10 @@ phase lost with m = 1.2 (1 mA load), against 28 dB and 1.8 ps with m = 1.15 (0.8
 landed ring's table, which the band's span must cover.
 
 ## Results
+
+The table below is the first regulator (header 80/0.35, drive gain 4, tail 16 fingers, RZ 4.5 squares, CZ
+16 x 16) on the ring before its stages were widened. The present sizes and their runs on the wider ring are in
+the note 'Regulator: third attempt, the header's drop with the wider ring'.
 
 Regulator bench on the schematic: the regulator and the CCRO as transistors, the ring at band 15 with VCTRL at
 1.0 V (lightest load) and at band 0 with VCTRL at 1.3 V (heaviest load). The columns are runs regulator_tt,
@@ -102,10 +106,10 @@ regulator_ss and regulator_ff under /work/runs/reg, made by `signoff sim signoff
 
 ## Header and decoupling of the CCRO
 
-- The header is the limit at the top of the window. At 1.71 V it keeps only 0.21 V (1.71 less 1.495 V), near its
-  saturation voltage at 0.9 mA, so the loop gain at the heaviest load falls to about 23 dB at ss (development run with an RC stand-in
-  for the ring) and VLOC moves
-  with the supply. A header of twice the width (160/0.35, 80 fingers) would halve its saturation voltage at the
-  same current; M8 would then be 32/0.35 with 16 fingers to keep the ratio of 5.
+- The header is the limit at the top of the window. At 1.71 V it keeps only 0.21 V (1.71 less 1.495 V). With the
+  ring 1.5 times wider the 80/0.35 header and its gate drive ran out of range at ss and the heaviest load, so the
+  header is now 160/0.35 with 80 fingers and M8 32/0.35 with 16 fingers, keeping the ratio of 5. The supply row
+  is still missed at tt and ss, where the error amplifier's range at 1.71 V is the limit (note 'Regulator: third
+  attempt, the header's drop with the wider ring').
 - The CCRO's decoupling MD gives about 0.2 pF, because the kit's devices ignore `mult` (note 'Regulator: the kit's
   devices ignore mult'). The regulator's 30 pF makes it unnecessary, and its label of 0.8 pF should go.

@@ -17,3 +17,8 @@ solver accepts as a solution once gmin stepping wanders there. Nothing in the ci
 
 The regulator bench sets `.nodeset` on VLOC (1.3 V) and on the divider's tap (1.1 V), both inside the window, so
 every operating point starts near the real one. The start-up run ramps VDD from 0 and does not depend on it.
+
+With the header widened to 160/0.35 (note 'Regulator: third attempt, the header's drop with the wider ring') the
+halted ring's operating points fell into another false state, VLOC near -1.3 V, at the heaviest load at tt with
+VG left free and at the lightest load with VG set to 0.9 V. Both testbenches that hold the regulator (regulator
+and ccro) now also set VG to 1.0 V, which gave the right state at both loads and every corner run.
