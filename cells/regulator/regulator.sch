@@ -32,12 +32,12 @@ C {lab_pin.sym} 1420 230 0 0 {name=l13 lab=NCP}
 C {lab_pin.sym} 1380 200 0 0 {name=l14 lab=NCP}
 C {lab_pin.sym} 1420 200 0 0 {name=l15 lab=VDD}
 T {small diode: NCP about 0.6 V under VDD} 1440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M0 L=1 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M0 L=1 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l16 lab=NT}
 C {lab_pin.sym} 1820 230 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 1820 200 0 0 {name=l19 lab=VSS}
-T {tail, 12 x MB: about 110 uA} 1840 140 0 0 0.2 0.2 {}
+T {tail, 11 x MB: about 100 uA} 1840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M1 L=1 W=21 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l20 lab=NM}
 C {lab_pin.sym} 220 630 0 0 {name=l21 lab=NT}

@@ -52,29 +52,29 @@ With `ccro_top` set in the start-up lines, the testbench runs only band 0 at the
 Besides the row figures, the post script prints the largest step over both window ends (step_max_pct), the span at the fast end, each band's range over the window as a share of its centre frequency (range_bandN_pct), the least and largest ring current (ring_current_min_ma, ring_current_max_ma, from the ccro's VDD pin, taps' VDD stages included), the power, the mean VLOC, supply_sensitivity_pct, temp_drift_pct and f_band8_mhz.
 
 ## Results (schematic)
-The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ring/ccro_h_C` on the schematic of this ring (the 1.5x wider stages, the 160/0.35 header) with the regulator of the note 'Regulator: third attempt, the header's drop with the wider ring' (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window of 1.05 to 1.30 V).
+The runs are `signoff sim signoff/rajtxclock.toml ccro --corner C -j 1 --out /work/runs/ring/ccro_t11_C` on the schematic of this ring (the 1.5x wider stages, the 160/0.35 header) with the regulator of the note 'Regulator: third attempt, the header's drop with the wider ring' (VLOC = 1.15 VCTRL, so 1.21 to 1.50 V over the window of 1.05 to 1.30 V).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band_high, band 0 at VCTRL 1.30 V (MHz) | 931.6 | 795.5 | 1147.4 |
-| band_low, band 15 at VCTRL 1.05 V (MHz) | 290.5 | 282.8 | 318.7 |
-| band_overlap (%) | 94.9 | 91.1 | 96.0 |
-| Largest step (%) | 5.83 | 7.53 | 4.86 |
+| band_high, band 0 at VCTRL 1.30 V (MHz) | 930.5 | 792.1 | 1146.1 |
+| band_low, band 15 at VCTRL 1.05 V (MHz) | 290.3 | 281.9 | 318.9 |
+| band_overlap (%) | 95.0 | 90.9 | 96.2 |
+| Largest step (%) | 6.00 | 7.81 | 4.81 |
 | Span at the fast end | 1.83 | 1.85 | 1.82 |
-| Range of a band over the window, band 0 and band 15 (%) | 61.0, 54.6 | 46.2, 41.4 | 73.4, 65.5 |
+| Range of a band over the window, band 0 and band 15 (%) | 61.0, 54.6 | 46.0, 41.4 | 73.3, 65.5 |
 | Wrong-mode starts (of 8) | 0 | 0 | 0 |
-| Injection share β at the next reference edge | 0.347 | 0.339 | 0.223 |
+| Injection share β at the next reference edge | 0.347 | 0.338 | 0.225 |
 | Ring current over bands and window ends (mA) | 0.56 to 1.33 | 0.60 to 1.25 | 0.60 to 1.54 |
-| Band 8 at VCTRL 1.175 V, f_band8_mhz | 534.0 | 482.8 | 631.3 |
-| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.59 | 0.72 | 0.53 |
-| Temperature drift at a held VCTRL, -40 to 125 C (%) | 13.17 | 18.60 | 6.10 |
-| Power at band 8 mid-window, regulator included (mW) | 2.21 | 2.10 | 2.57 |
-| CPU of the whole command (s) | 166 | 158 | 166 |
-| Wall time, two runs at a time on a shared machine (min) | 2.8 | 2.6 | 2.8 |
+| Band 8 at VCTRL 1.175 V, f_band8_mhz | 533.9 | 482.4 | 631.4 |
+| Supply sensitivity at a held VCTRL, 1.71 to 1.89 V (%) | 0.63 | 0.80 | 0.48 |
+| Temperature drift at a held VCTRL, -40 to 125 C (%) | 13.17 | 18.56 | 6.00 |
+| Power at band 8 mid-window, regulator included (mW) | 2.20 | 2.09 | 2.55 |
+| CPU of the whole command (s) | 159 | 157 | 157 |
+| Wall time, two runs at a time on a shared machine (min) | 2.7 | 2.6 | 2.6 |
 
-Every row of the ccro testbench is met at every corner, and β is at least 0.2 at every corner, with little margin at ff. The stretch row band_high_extracted (825 MHz) is met at tt and ff and missed at ss, where the regulator's top (VLOC 1.50 V) limits band 0. The first code of every group reads slow at ss, because VLOC is still settling 5 ns after the release: the steps into bands 4, 8 and 15 at the fast end are 7.5, 7.5 and 6.2 % against 2.1 to 4.9 % elsewhere, and band 0 reads only 1.1 % above band 1. band_high at ss and step_max_pct are therefore read low and high by about 2 to 3 %. The 80/0.35 header with the first regulator gave 6.8 % there (runs ccro_load_C in the same folder), since its loop settled faster at ss.
+Every row of the ccro testbench is met at every corner, and β is at least 0.2 at every corner, with little margin at ff. The stretch row band_high_extracted (825 MHz) is met at tt and ff and missed at ss, where the regulator's top (VLOC 1.50 V) limits band 0. The first code of every group reads slow at ss, because VLOC is still settling 5 ns after the release: the steps into bands 4, 8 and 15 at the fast end are 7.8, 7.7 and 6.5 % against 1.9 to 4.8 % elsewhere, and band 0 reads only 0.8 % above band 1. band_high at ss and step_max_pct are therefore read low and high by about 2 to 3 %. The 80/0.35 header with the first regulator gave 6.8 % there (runs ccro_load_C in the same folder), since its loop settled faster at ss.
 
-The band ranges do not sit inside the 45 to 60 % that the drift at a fixed band asks for. At tt bands 0 to 3 run 60.7 to 61.5 %, at ss bands 8 to 15 fall to 41.4 to 44.4 %, and at ff every band runs 65.5 to 73.4 %, so the regulated spread between ss and ff (1.31 at band 8 and a held VCTRL) is wider than a fixed window can serve. The window and the ring's sizes set these ranges, and neither was changed here.
+The band ranges do not sit inside the 45 to 60 % that the drift at a fixed band asks for. At tt bands 0 to 3 run 60.9 to 61.5 %, at ss bands 8 to 15 fall to 41.4 to 44.4 %, and at ff every band runs 65.5 to 73.3 %, so the regulated spread between ss and ff (1.31 at band 8 and a held VCTRL) is wider than a fixed window can serve. The window and the ring's sizes set these ranges, and neither was changed here.
 
 The testbench at ff took 680 s of CPU and 12.8 minutes before its receivers became capacitors (/work/runs/ring/ccro_base_ff, 80/0.35 header) and 188 s after (ccro_load_ff), with every band within 0.36 %. The drift runs are now 18 periods long, since the 12th rise at ss and -40 C came within 0.15 ns of the 15-period run's end with the first regulator and past it with the present one. The temperature drift at a held VCTRL is larger on the regulator than on an ideal rail (7.1 % at tt and 12.3 % at ss on hand-run copies of the testbench with VLOC held by a source, /work/runs/ringrail/benchdev_tt and benchdev_ss, on the ring before it was widened), so part of it is the regulator's.
 

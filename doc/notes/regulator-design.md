@@ -43,7 +43,7 @@ results below.
 | RB | xhigh_po 1 x 56 | about 9 uA into MB |
 | MB, M10 | nfet 2/1 | bias diode and its copy |
 | M9 | pfet_01v8_lvt 1/0.5 | NCP about 0.6 V under VDD |
-| M0 | nfet 24/1, 12 fingers | tail, about 110 uA |
+| M0 | nfet 22/1, 11 fingers | tail, about 100 uA, for power at the heaviest load at ff |
 | M1, M2 | nfet 21/1, 2 fingers | L 1 for output resistance; VFB and VCTRL inputs |
 | M3, M4 | pfet_01v8_lvt 16/0.5 | saturation voltage near 0.12 V, room for the cascode |
 | M3C, M4C | pfet_01v8_lvt 16/0.35 | pass several times the tail current at NCP |

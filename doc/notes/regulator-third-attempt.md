@@ -68,40 +68,42 @@ found the right state at both loads (deck tt_Hm.sp).
 
 ## Result
 
-H is taken into the design: the header 160/0.35 with 80 fingers in the ccro, and M8 32/0.35 with 16 fingers, M6
-1/0.3, M0 24/1 with 12 fingers, RZ 2.8 squares and CZ 20.3 x 20.3 in the regulator. The device count is
-unchanged. Regulator bench, runs reg_h_tt, reg_h_ss and reg_h_ff under /work/runs/ring, schematic.
+H with a tail of 11 fingers is taken into the design: the header 160/0.35 with 80 fingers in the ccro, and M8
+32/0.35 with 16 fingers, M6 1/0.3, M0 22/1 with 11 fingers, RZ 2.8 squares and CZ 20.3 x 20.3 in the regulator.
+The device count is unchanged. Regulator bench, runs reg_t11_tt, reg_t11_ss and reg_t11_ff under
+/work/runs/ring, schematic.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| supply_pct (%) | 1.71 | 3.08 | 0.93 | at most 1 |
-| phase_lost_light_ps | 0.49 | 1.90 | 0.20 | at most 2 |
-| phase_lost_heavy_ps | 0.40 | 1.21 | 0.12 | at most 2 |
+| supply_pct (%) | 1.73 | 3.19 | 0.91 | at most 1 |
+| phase_lost_light_ps | 0.43 | 1.91 | 0.04 | at most 2 |
+| phase_lost_heavy_ps | 0.37 | 1.25 | 0.20 | at most 2 |
 | dip_mv | 1.23 | 1.25 | 1.22 | at most 2 |
-| pm_light_deg | 43.5 | 47.2 | 40.5 | at least 45 |
-| pm_heavy_deg | 56.3 | 82.4 | 46.2 | at least 45 |
-| startup_ns | 69.4 | 74.7 | 64.2 | at most 266.7 |
-| power_mw | 0.88 | 0.93 | 1.003 | at most 1 |
-| start-up overshoot (mV) | 208 | 201 | 232 | |
+| pm_light_deg | 43.6 | 47.3 | 40.6 | at least 45 |
+| pm_heavy_deg | 57.0 | 83.1 | 47.0 | at least 45 |
+| startup_ns | 69.8 | 75.2 | 64.5 | at most 266.7 |
+| power_mw | 0.87 | 0.92 | 0.98 | at most 1 |
+| start-up overshoot (mV) | 209 | 203 | 231 | |
 | ring current, light and heavy (mA) | 0.44, 1.33 | 0.53, 1.25 | 0.47, 1.54 | |
-| VLOC/VCTRL, light and heavy | 1.154, 1.149 | 1.150, 1.141 | 1.153, 1.150 | |
-| crossover, light and heavy (MHz) | 65, 95 | 52, 42 | 86, 146 | |
-| VLOC change with supply, light and heavy (mV) | 0.3, 7.3 | 2.1, 18.0 | 0.7, 2.7 | |
-| CPU of the whole command (s) | 256 | 254 | 225 | |
+| VLOC/VCTRL, light and heavy | 1.153, 1.148 | 1.150, 1.140 | 1.153, 1.150 | |
+| crossover, light and heavy (MHz) | 63, 91 | 51, 40 | 83, 140 | |
+| VLOC change with supply, heavy (mV) | 7.4 | 18.8 | 2.6 | |
+| CPU of the whole command (s) | 274 | 237 | 273 | |
 
-The power row misses at ff by 3 uW. A tail of 11 fingers would take about 17 uW off, but it lowers the gain
-again, and the phase lost at the lightest load at ss (1.90 ps) has little room for that, so it was not run.
-The start-up overshoot rose to about 200 to 230 mV, VLOC still stays under VDD, and the start-up row is met.
+With 12 fingers in the tail (runs reg_h_C) the bench gave the same rows within 0.16 ps, 0.8 degrees and 0.11 %
+of supply, except the power at ff, 1.003 mW. The eleventh finger less took that under 1 mW and moved the phase lost at the lightest
+load at ss from 1.90 to 1.91 ps. The start-up overshoot rose from about 160 to about 200 to 230 mV, VLOC stays
+under VDD, and the start-up row is met.
 
 Against the unchanged regulator on the wider ring, every corner now regulates, the phase lost at the lightest
-load at ss is met for the first time (1.90 ps), and the power row is met again at tt and ss. The supply row is
-still missed at tt and ss, since the amplifier's range at 1.71 V limits the heaviest load, and the margin at the
-lightest load is still missed at tt and ff. The light load is read at VCTRL 1.0 V, below the window's slow end
-of 1.05 V, as in the first two attempts, so that the attempts compare. The slow end itself draws a little more
-current and has not been run.
+load at ss is met for the first time, and the power row is met at every corner. The supply row is still missed
+at tt and ss, since the amplifier's range at 1.71 V limits the heaviest load, and the margin at the lightest load
+is still missed at tt and ff. The light load is read at VCTRL 1.0 V, below the window's slow end of 1.05 V, as in
+the first two attempts, so that the attempts compare. The slow end itself draws a little more current and has
+not been run.
 
-The ccro testbench meets every row with H at tt, ss and ff (runs ccro_h_C in the same folder, note 'CCRO design',
-Results). The phases testbench (`--samples 0`) misses on this branch with either header, so the header does not
+The ccro testbench meets every row with this design at tt, ss and ff (runs ccro_t11_C in the same folder, note
+'CCRO design', Results). The phases testbench (`--samples 0`) misses on this branch with either header, so the header does not
 decide it: edge_spacing_typical read 54.4 % at tt with the 80/0.35 header and 56.6 % with H, and at ss the search
 ended at 581.9 and 567.7 MHz without a 600 MHz setting (runs phases_base_C and phases_h_C). The pfdcp, model and
-loop benches were not run with H.
+loop benches were not run with the new sizes.
