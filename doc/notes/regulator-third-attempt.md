@@ -18,8 +18,8 @@ fingers) gave the figures below. Runs reg_base_tt, reg_base_ss and reg_base_ff u
 | ring current, light and heavy (mA) | 0.44, 1.32 | 0.51, 1.21 | 0.47, 1.53 | |
 | VLOC change with supply, heavy (mV) | 11.3 | 26.2 | 5.7 | |
 
-At ss the heaviest load sat at VLOC 1.470 V against 1.495 V, the loop gain stayed under 0 dB, and the bench's
-crossover measure failed, so no row was read at ss. The power row, met before the ring grew, now missed at tt and
+At ss the heaviest load sat at VLOC 1.470 V against 1.495 V, the loop gain never crossed 0 dB between 100 kHz and 10 GHz, and the bench's
+crossover measure failed, so no row was read at ss. The power row, met before the ring grew, now misses at tt and
 ff.
 
 ## Cause
