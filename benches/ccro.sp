@@ -24,20 +24,23 @@ xen ensrc en vdd 0 ccro_bench_inv
 xsel selsrc sel vdd 0 ccro_bench_inv
 xref refsrc ref vdd 0 ccro_bench_inv
 
-* DUT, ITS REGULATOR AND ITS NEXT STAGES
+* DUT, ITS REGULATOR AND THE TAPS' LOADS
 * vring reads the ring's current, which the header passes from VDD, with the taps' VDD stages.
+* Each tap drives a capacitor equal to a receiver inverter's input (P 2/0.15, N 1/0.15, matched on delay at tt)
+* rather than the inverter itself. Unloaded inverter outputs switch in a few ps at ff and -40 C, where they
+* tripled the Newton iterations and the run time.
 xreg vdd 0 vctrl vloc vg regulator
 xdut vddring 0 vg vloc ref sel en pat bd3 bd2 bd1 bd0 pa0 pa1 pa2 pb0 pb1 pb2 pc0 pc1 pc2 pref ccro
-xla0 pa0 la0 vdd 0 ccro_bench_inv
-xla1 pa1 la1 vdd 0 ccro_bench_inv
-xla2 pa2 la2 vdd 0 ccro_bench_inv
-xlb0 pb0 lb0 vdd 0 ccro_bench_inv
-xlb1 pb1 lb1 vdd 0 ccro_bench_inv
-xlb2 pb2 lb2 vdd 0 ccro_bench_inv
-xlc0 pc0 lc0 vdd 0 ccro_bench_inv
-xlc1 pc1 lc1 vdd 0 ccro_bench_inv
-xlc2 pc2 lc2 vdd 0 ccro_bench_inv
-xlref pref lref vdd 0 ccro_bench_inv
+cla0 pa0 0 3.3f
+cla1 pa1 0 3.3f
+cla2 pa2 0 3.3f
+clb0 pb0 0 3.3f
+clb1 pb1 0 3.3f
+clb2 pb2 0 3.3f
+clc0 pc0 0 3.3f
+clc1 pc1 0 3.3f
+clc2 pc2 0 3.3f
+clref pref 0 3.3f
 
 .subckt ccro_bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,8 +48,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends
 
 * The regulator's poly divider admits a false operating point with its tap hundreds of volts below VSS, so every
-* operating point starts inside the window.
-.nodeset v(vloc)=1.3 v(xreg.VFB)=1.1
+* operating point starts inside the window, with the header's gate set as in the regulator testbench.
+.nodeset v(vloc)=1.3 v(xreg.VFB)=1.1 v(vg)=1.0
 .option method=trap klu
 .control
 set num_threads=1
@@ -278,7 +281,7 @@ else
   set tnext = "$&tnext"
   set tstop = "$&tstop"
   set tstep = "$&tstep"
-  let tdrift = 15*$period
+  let tdrift = 18*$period
   set tdrift = "$&tdrift"
 
   alter @vref[pwl] = [ 0 $vd 3n $vd 3.06n 0 5.06n 0 5.12n $vd $tref $vd $tref2 0 ]
@@ -309,6 +312,8 @@ else
   * DRIFT AT BAND 8 WITH VCTRL HELD
   * Supply at both ends of its range, then temperature at both ends of its range, VCTRL held where the filter
   * holds it.
+  * Each run is 18 periods long because the ss devices at -40 C run about 18 % slow, and their 12th rise came
+  * within 0.15 ns of a 15-period run's end.
   alter @vref[pwl] = [ 0 $vd 1 $vd ]
   alter @vsel[pulse] = [ $vd $vd 1 60p 60p 1n 2 ]
   let const.acc_drift[0] = 1/$period
