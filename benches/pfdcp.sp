@@ -38,8 +38,6 @@ xa0x a2x a0x vloc 0 ccro_stage
 xc0x c2x c0x vloc 0 ccro_stage
 xa0xload a0x vloc vdd 0 pfdcp_ringload
 xc0xload c0x vloc vdd 0 pfdcp_ringload
-cwa0x a0x 0 4f
-cwc0x c0x 0 4f
 
 * RING A, C1 AND C2 AS IN THE CCRO
 xa1 a0x a1 vloc 0 ccro_stage
@@ -74,28 +72,28 @@ xtapc2 c2 pc2 vloc vdd 0 ccro_tap
 xtaprs rs pref vloc vdd 0 ccro_tap
 
 * RING RECEIVERS OUTSIDE THE SLICE
-* Nodes B0, B1, B2, A1 of the next turn and the C ring's next stage, each with a band's worth of load.
+* Nodes B0, B1, B2, A1 of the next turn and the C ring's next stage, each loaded as a ring node.
 xa1d a0 a1d vloc 0 ccro_stage
 xk0 a0 b0d vloc 0 ccro_couple
 xk3 a1 b1d vloc 0 ccro_couple
 xk6 a2 b2d vloc 0 ccro_couple
 xc0d c2 c0d vloc 0 ccro_couple
-xa1dload a1d vloc vdd 0 pfdcp_ringload
-xb0dload b0d vloc vdd 0 pfdcp_ringload
-xb1dload b1d vloc vdd 0 pfdcp_ringload
-xb2dload b2d vloc vdd 0 pfdcp_ringload
-xc0dload c0d vloc vdd 0 pfdcp_ringload
+xa1dload a1d vloc vdd 0 pfdcp_stageload
+xb0dload b0d vloc vdd 0 pfdcp_stageload
+xb1dload b1d vloc vdd 0 pfdcp_stageload
+xb2dload b2d vloc vdd 0 pfdcp_stageload
+xc0dload c0d vloc vdd 0 pfdcp_stageload
 
 * WIRE ESTIMATES OF THE CCRO AND THE TOP LEVEL
-cwa0 a0 0 4f
-cwa1 a1 0 4f
-cwa2 a2 0 4f
-cwc1 c1 0 4f
-cwc2 c2 0 4f
-cwrs rs 0 4f
+cwa0 a0 0 22f
+cwa1 a1 0 22f
+cwa2 a2 0 22f
+cwc1 c1 0 22f
+cwc2 c2 0 22f
+cwrs rs 0 22f
 cwrsd rsd 0 4f
 cwra0 ra0 0 4f
-cwra1 ra1 0 4f
+cwra1 ra1 0 22f
 cwpref pref 0 8f
 cwpa2 pa2 0 8f
 cwsel sel 0 10f
@@ -153,12 +151,16 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
-* A ring node's other receivers and its band at the middle code, for the nodes the slice does not hold:
-* a stage input, a coupling input and a tap input, and a MOS capacitor of about 60 fF.
+* A ring node's other receivers for the nodes the slice does not hold: a coupling input, a tap input and the
+* node wire, and a stage input where the node drives one outside the slice. The script adds the band.
 .subckt pfdcp_ringload node vloc vdd vss
-xp out node vloc vloc sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 ad=1.23 as=1.23 pd=9.08 ps=9.08
-xn out node vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=0.15 ad=0.61 as=0.61 pd=4.82 ps=4.82
-xc node vdd node vss sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.49 as=0.49 pd=3.98 ps=3.98
-cw out vss 4f
+xk node coupled vloc vss ccro_couple
+xtap node tapped vloc vdd vss ccro_tap
+cw node vss 22f
+.ends
+
+.subckt pfdcp_stageload node vloc vdd vss
+xstage node staged vloc vss ccro_stage
+xrest node vloc vdd vss pfdcp_ringload
 .ends
 .end

@@ -56,10 +56,11 @@ SEARCH_RUNS = 16
 BB_HYSTERESIS = 3e-12     # near a tie the decision depends on the one held from the cycle before
 MAPPING_POINTS = 6        # REF offsets, latest first, that the PREF delay line is fitted to
 
-# Band of 600 MHz near the middle of the window by process, as the band searches of the lock run and the phases
-# bench find it; the slice's rail search then sets the stage delay within that band.
-BANDS = {"tt": 6, "ss": 2, "ff": 10}
-BAND_NODES = ("a0", "a1", "a2", "c1", "c2", "rs", "ra1")
+# Band of 600 MHz near the middle of the window by process, as the ccro bench's band ranges put it; the slice's rail
+# search then sets the stage delay within that band. The band sits on the slice's own nodes and on the ring nodes it
+# loads.
+BANDS = {"tt": 5, "ss": 3, "ff": 9}
+BAND_NODES = ("a0", "a1", "a2", "c1", "c2", "rs", "ra1", "a0x", "c0x", "a1d", "b0d", "b1d", "b2d", "c0d")
 
 SAVED = "v(a1) v(c1) v(a2) v(a0) v(rs) v(ra1) v(pa2) v(pref) v(bb) v(vctrl) i(vam)"
 

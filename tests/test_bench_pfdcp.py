@@ -227,6 +227,22 @@ def test_band_instances_fail_on_an_unknown_port_or_code():
         bench_pfdcp.band_instances(["NODE", "G1", "VSS"], ["a0"], 16)
 
 
+def test_every_ring_node_of_the_slice_carries_a_band():
+    text = (bench_pfdcp.Path(__file__).parents[1] / "benches/pfdcp.sp").read_text().lower()
+    deck = text.split("\n.subckt", 1)[0].splitlines()
+    loaded = {line.split()[1] for line in deck if line.startswith("x") and line.split()[-1] in
+              ("pfdcp_ringload", "pfdcp_stageload")}
+    wired = {line.split()[1] for line in deck if line.startswith("cw") and line.split()[-1] == "22f"}
+    assert loaded and wired
+    assert loaded | wired <= set(bench_pfdcp.BAND_NODES)
+
+
+def test_every_process_has_a_band_inside_the_code_range():
+    assert set(bench_pfdcp.BANDS) == {"tt", "ss", "ff"}
+    assert all(0 <= band <= 15 for band in bench_pfdcp.BANDS.values())
+    assert bench_pfdcp.BANDS["ss"] < bench_pfdcp.BANDS["tt"] < bench_pfdcp.BANDS["ff"]
+
+
 def test_subckt_ports_reads_the_named_subcircuit():
     netlist = ".subckt ccro_stage IN OUT VLOC VSS\nXM1 OUT IN VSS VSS nfet\n.ends\n.SUBCKT ccro_band node g1 vss w=1\n.ends\n"
     assert bench_pfdcp.subckt_ports(netlist, "ccro_band") == ["NODE", "G1", "VSS"]

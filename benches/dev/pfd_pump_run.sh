@@ -1,18 +1,20 @@
 #!/bin/sh
-# Usage: benches/dev/pfd_pump_run.sh CORNER [VLOC], after make netlists
-#   CORNER: tt, ss or ff; VLOC: the tap cells' rail, the pfdcp bench's rail at the corner by default
+# Usage: benches/dev/pfd_pump_run.sh CORNER [VLOC [VCTRL]], after make netlists
+#   CORNER: tt, ss or ff; VLOC: the tap cells' rail, the pfdcp bench's rail at the corner by default;
+#   VCTRL: the level the filter is held at, 1.18 V by default
 set -e
 corner=${1:-tt}
 root=$(cd "$(dirname "$0")/../.." && pwd)
-run=/tmp/pfd_pump/$corner
+run=${RUN:-/tmp/pfd_pump}/$corner
 
 case $corner in
-  tt) lib=tt; vdd=1.80; temp=27; vloc=1.62 ;;
-  ss) lib=ss; vdd=1.71; temp=125; vloc=1.55 ;;
-  ff) lib=ff; vdd=1.89; temp=-40; vloc=1.45 ;;
+  tt) lib=tt; vdd=1.80; temp=27; vloc=1.29 ;;
+  ss) lib=ss; vdd=1.71; temp=125; vloc=1.33 ;;
+  ff) lib=ff; vdd=1.89; temp=-40; vloc=1.24 ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 vloc=${2:-$vloc}
+vctrl=${3:-1.18}
 
 mkdir -p "$run"
 for cell in ccro pfd chargepump bias loopfilter bbsampler; do
@@ -21,7 +23,7 @@ done
 {
   echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $lib"
   echo ".temp $temp"
-  echo ".param vdd=$vdd vloc=$vloc"
+  echo ".param vdd=$vdd vloc=$vloc vctrl=$vctrl"
 } > "$run/corner.inc"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spiceinit"
 

@@ -49,14 +49,16 @@ Xpll pllsrc pll_en vddx 0 tbinv
 Cwwin win 0 10f
 
 * DETECTORS, PUMP, FILTER
-XB vdd 0 ibias vbn vbp vpre bias
-Xpfd vdd 0 pref pa2 win pll_en up upb dn dnb pfd
+* The PFD's UP (REF first) drives the pump's source, and the preset holds VCTRL at the level given.
+XB vdd 0 ibias vbn vbp vpre_bias bias
+Vpre vpre 0 {vctrl}
+Xpfd vdd 0 pref pa2 win pll_en inj up upb dn dnb pfd
 Xbb vdd 0 pref pa2 win bb bbsampler
-Xcp vdd 0 up upb dn dnb inj trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
+Xcp vdd 0 dn dnb up upb inj trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp cpout chargepump
 Vam cpout vctrl 0
-Xlf vdd 0 vctrl inj preset vpre loopfilter
+Xlf vdd 0 vctrl inj preset vpre vc1 loopfilter
 Cwvctrl vctrl 0 20f
-.nodeset v(vctrl)=0.6 v(vpre)=0.6
+.nodeset v(vctrl)={vctrl}
 
 .control
 set num_threads=1

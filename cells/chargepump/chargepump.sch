@@ -257,13 +257,13 @@ C {lab_pin.sym} 820 1070 0 0 {name=l173 lab=SNB}
 C {lab_pin.sym} 820 1130 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 780 1100 0 0 {name=l175 lab=INJ_EN}
 C {lab_pin.sym} 820 1100 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MSU L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MSU L=0.8 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 0 {name=l177 lab=OUT}
 C {lab_pin.sym} 1020 1130 0 0 {name=l178 lab=XN}
 C {lab_pin.sym} 980 1100 0 0 {name=l179 lab=UP}
 C {lab_pin.sym} 1020 1100 0 0 {name=l180 lab=VSS}
-T {small: feedthrough} 1040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MSUD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long: steers near mid-swing with OUT at 1.2 V} 1040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MSUD L=0.8 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l181 lab=DUMMY}
 C {lab_pin.sym} 1220 1130 0 0 {name=l182 lab=XN}
 C {lab_pin.sym} 1180 1100 0 0 {name=l183 lab=UPB}

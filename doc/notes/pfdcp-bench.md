@@ -21,10 +21,12 @@ keeps every device that shapes the two mux inputs and the mux output:
   coupling inverter from REF and its dummy coupling load. REF comes from a pulse through two kit inverters, as in
   the lock run.
 - The mux is driven by the CCRO's own control logic from SEL. The band gate lines are tied to the local rail or to
-  ground at the decoded levels of band 8, in place of the static decoder. The script reads the band's ports from the
+  ground at the decoded levels of the band code, in place of the static decoder. The script reads the band's ports from the
   netlist and writes these instances, so a change of the band's line count needs no edit of the deck.
-- A0, A1, A2, C1, C2 and RS carry bands, taps and the CCRO's 4 fF wire estimates. Receivers outside the slice are
-  replaced by a stage input, a coupling input, a tap input and a 57 fF MOS capacitor.
+- A0, A1, A2, C1, C2, RS and ra1 carry bands, taps and the CCRO's 22 fF wire estimates. The nodes outside the slice
+  that it drives or stands in for (A0- and C0-like nodes, and the next A1, B0, B1, B2 and C0) carry a coupling input,
+  a tap input, the band and 22 fF, and a stage input where the node drives one in the CCRO.
+- The band code is 5 at tt, 3 at ss and 9 at ff, where the ccro bench puts 600 MHz near mid-window.
 - WIN and SEL come from pulse sources through kit inverters, high from phase 160 to phase 40 around each A2 fall,
   delayed by the tap delay because the divider makes them from taps (see the note on window timing).
 - The filter is held at VPRE by its preset switch with INJ_EN high. A 0 V source in series with the pump output gives
