@@ -13,21 +13,23 @@ That swap alone would turn the trim around, because the trim adds current to one
 the low codes (0 to 31) now feed the sink's mirror through PF and the high codes (33 to 63) the source's diode PG,
 so a higher TRIM still moves the lock point the same way as before (A2 earlier against REF). The logic's trim
 search needs no change. The detector-and-pump testbench shows it (`signoff sim signoff/rajtxclock.toml pfdcp
---corner C --samples 0`, /work/runs/looprail/pfdcp_tt1, pfdcp_ss1 and pfdcp_ff1, schematic, nominal devices):
+--corner C --samples 0`, schematic, nominal devices, pump at 20 uA with the sink switches at W 1.0, L 0.8 and the
+testbench's slice on the resized ring; runs /work/runs/pfdcp/b3_tt_mm, b3_ss_nom and b3_ff_nom):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock skew at code 0 (ps) | 56.3 | 65.7 | 48.1 |
-| Lock skew at code 32 (ps) | 12.8 | 11.3 | 11.6 |
-| Trim LSB (ps) | 1.35 | 1.69 | 1.14 |
-| Flip code | 44 | 41 | 45 |
-| Offset at the flip code (ps) | 2.04 | 1.19 | 1.17 |
-| Untrimmed offset (ps) | 15.3 | 13.8 | 12.9 |
-| Codes left to the end | 19 | 22 | 18 |
+| Lock skew at code 0 (ps) | 36.1 | 41.5 | 34.1 |
+| Lock skew at code 32 (ps) | -4.4 | -7.9 | -0.8 |
+| Trim LSB (ps) | 1.26 | 1.54 | 1.09 |
+| Flip code | 32 | 30 | 36 |
+| Offset at the flip code (ps) | -7.95 | -3.08 | -7.53 |
+| Untrimmed offset (ps) | -7.95 | -0.54 | -10.65 |
+| Codes left to the end | 31 | 30 | 27 |
 
-These runs had the pump at 10 uA. The lock skew falls with the code as it did before the change. Under mismatch
-the trim falls short (note on the trim under mismatch on the regulated rail), and the pump at 20 uA gives flip
-code 48, an offset of 1.79 ps and 19.4 ps untrimmed at tt on nominal devices (/work/runs/looprail/pfdcp_tt_mm2).
+The lock skew falls with the code as it did before the change. With the sink switches as first drawn (W 1, L 0.15)
+the same testbench put code 32 at +15.9, +17.1 and +14.8 ps and the flip code at 48, 46 and 49, and the spread under
+mismatch ran the trim off its end (note on the trim under mismatch on the regulated rail, which gives the cause and
+the runs under mismatch).
 
 ## Control window
 
@@ -134,11 +136,10 @@ free_b0_v1.20296_s100, same folder), which is 1.37 GHz/V. The kick R ICP_PLL is 
 logic locked on these figures. The gain rises to 3.45 GHz/V at the slow end, where G would reach 0.075, so a lock
 near the slow end is damped less (about 0.6 at beta = 0.3).
 
-The source runs 1.7 uA above the sink at code 32 in DC, yet the loop balances only with more source charge (flip
-code 48 on nominal devices). Narrowing the PMOS fingers of the PLL current from 1 to 0.75 um raised the untrimmed
-offset from 19.4 to 24.3 ps and the flip code to 52 (/work/runs/looprail/pfdcp_tt_w075, a scratch copy, not in the
-design), so the offset is set by the charge of each pulse (the source switch now sits behind the pump's inverters)
-rather than by the DC currents.
+The source runs 1.7 uA above the sink at code 32 in DC, yet with the first sink switches the loop balanced only with
+more source charge (flip code 48 on nominal devices). With OUT near 1.2 V those NMOS switches work in saturation and
+steer late in their gate swing, and the resized switches correct it (note on the trim under mismatch on the regulated
+rail). The lock testbench figures above were taken with the first sink switches.
 
 ## Phases testbench on the regulator cell
 
@@ -168,5 +169,4 @@ point (note on operating points through the regulator).
   a +100 ps step in 69 cycles with 10.3 ps of overshoot, ended at -1.77 ps with LOCK held and TRIM between 47 and 49.
   The step run finished but the lock run was stopped, so the model's agreement was not computed.
 - The lock testbench at ss and ff, and the phases testbench under mismatch.
-- The detector-and-pump testbench under mismatch at ss and ff.
 - Pump and filter noise at the new gain against the random-jitter row.

@@ -19,8 +19,8 @@ A NAND of the two Q nodes and a second NAND with PLL_EN drive the reset line. PL
 | FBT | in | feedback tap (PA2) |
 | WIN | in | window from the divider |
 | PLL_EN | in | low holds the detector reset |
-| UP, UPB | out | REF first, to the pump's sink switch and its complement |
-| DN, DNB | out | FBT first, to the pump's source switch and its complement |
+| UP, UPB | out | REF first, to the pump's source switches through the pump's inverters |
+| DN, DNB | out | FBT first, to the pump's sink switch and its complement |
 
 ## Key sizes
 
