@@ -72,7 +72,8 @@ VCTRL = 1.18 V, +21.5 ps as drawn; /work/runs/pfdcp/dev):
 The sink switches MSU and MSUD are now W 1.0, L 0.8. Their larger overdrive puts XN at 0.68 V at tt (0.56 V at ss,
 where the sink mirror's output is still saturated), so the sink steers nearer mid-swing as the source does, and their
 gate area is 5.3 times larger, so their threshold error is 2.3 times smaller. ICP, ICP_PLL and the filter are
-unchanged. In the PFD and pump testbench the lock skew at code 32 is now -0.1 ps at tt, -2.2 and +1.9 ps at
+unchanged. In DC at code 32 and VCTRL = 1.18 V the sink gives 19.83 uA against 20.00 uA before, and the source
+20.11 uA (/work/runs/pfdcp/dev, runs dc_B3 and dc_base). In the PFD and pump testbench the lock skew at code 32 is now -0.1 ps at tt, -2.2 and +1.9 ps at
 VCTRL = 1.05 and 1.30 V, -4.4 ps at ss and +3.5 ps at ff (/work/runs/pfdcp/pfdpump_dev/new*), and 10 mV on MSU's
 gate moves it by 4.7 ps. Smaller switches of the same kind, W 0.42 with L 0.5 and L 0.4, gave -3.1 ps at tt, -11.9
 and -6.3 ps at ss and +1.3 ps at ff at code 32 on the detector-and-pump testbench (runs nl05_* and nl04_ss_nom), with
