@@ -70,11 +70,13 @@ set wr_vecnames
 * SEARCH RUN
 * One transient carries the whole search. It stops after each probe, the band or VCTRL source is altered and it
 * resumes, so the ring starts once. A probe measures PA0 only once the rises it needs are there, so no measure
-* can fail. The first probe reads the second whole period after the release of band 8 at mid window, which only
-* has to pick a band. Every later probe reads the first two whole periods once the regulator has moved VLOC and
-* its decoupling to the new setting, settle after the change.
+* can fail. Every probe, the first at band 8 and mid window included, reads the first two whole periods once the
+* regulator has moved VLOC and its decoupling to the setting, settle after the release or the change. The ring's
+* start draws VLOC down by about 40 mV, so an earlier first probe read the ring several percent slow, and when it
+* happened to read 600 MHz the search stopped there.
 save v(PA0) v(VDD)
-stop when time > 2n
+let tnext = settle + 4n
+stop when time > $&tnext
 tran 30p 1u
 
 let vd = v(VDD)[0]
@@ -82,8 +84,9 @@ set vd = "$&vd"
 let half = $vd/2
 set band = 8
 set window = 0.5
-set from = 0
-set first_rise = 2
+let from = settle
+set from = "$&from"
+set first_rise = 1
 set last_rise = 3
 set predict = 1e-9
 set chunk = 0.5e-9
@@ -224,13 +227,14 @@ end
 delete all
 
 * RUN AT 600 MHZ
+* The ring starts again here, so the first 20 ns, in which the regulator brings VLOC back, are not measured.
 save v(xccro.a0) v(xccro.c0) v(xccro.b1) v(xccro.a2) v(xccro.c2) v(xccro.b0) v(xccro.a1) v(xccro.c1) v(xccro.b2) v(VLOC) v(CK) v(VDD) v(PB2) v(PA0) v(VCTRL) v(VDDBUF) i(vbuf)
-tran 10p 15n
+tran 10p 28n
 let half = v(VDD)[0]/2
-meas tran vctrl_v avg v(VCTRL) from=8n to=15n
+meas tran vctrl_v avg v(VCTRL) from=20n to=28n
 let edge_wave = v(PA0)
 let edge_level = half
-let edge_start = 8e-9
+let edge_start = 20e-9
 let edge_which = 1
 .include rise_after.inc
 let first = edge_time
@@ -240,7 +244,7 @@ let second = edge_time
 let f_mhz = 2e-6/(second-first)
 let found_band = $band
 let pbuf = -v(VDDBUF)*i(vbuf)
-meas tran buffer_power avg pbuf from=8n to=15n
+meas tran buffer_power avg pbuf from=20n to=28n
 let buffer_power_mw = 1e3*buffer_power
 print found_band vctrl_v f_mhz buffer_power_mw
 wrdata phases.txt v(xccro.a0) v(xccro.c0) v(xccro.b1) v(xccro.a2) v(xccro.c2) v(xccro.b0) v(xccro.a1) v(xccro.c1) v(xccro.b2) v(VLOC) v(CK) v(VDD) v(PB2)

@@ -9,7 +9,7 @@ from rajtxclock.spicedata import read_table
 
 NODES = ("a0", "c0", "b1", "a2", "c2", "b0", "a1", "c1", "b2")
 FILE = "phases.txt"
-START = 8e-9  # the testbench settles for 8 ns before its measured cycles
+START = 20e-9  # the ring restarts for the measured run, and VLOC takes about 20 ns to recover
 TARGET_HZ = 600e6
 TOLERANCE = 0.02  # the search aims at 0.3 % but may stop short, so only a larger error means it failed
 

@@ -5,7 +5,7 @@ from rajtxclock import post_phases
 
 PERIOD = 1 / 600e6
 STEP = 2e-12
-STOP = 15e-9
+STOP = 30e-9
 PHASES = {"a0": 0, "c0": 40, "b1": 80, "a2": 120, "c2": 160, "b0": 200, "a1": 240, "c1": 280, "b2": 320}
 
 
@@ -131,7 +131,7 @@ def test_stopped_clock_fails(tmp_path):
     column = names.index("v(CK)")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        if float(row[0]) > 9e-9:
+        if float(row[0]) > 21e-9:
             row[column] = "0.0"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(ValueError):

@@ -20,7 +20,7 @@ C {lab_pin.sym} 1020 230 0 0 {name=l9 lab=OUT}
 C {lab_pin.sym} 980 200 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 1020 170 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 1020 200 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M4 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 1380 200 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 1420 230 0 0 {name=l15 lab=VSS}
