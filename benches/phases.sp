@@ -227,7 +227,21 @@ end
 delete all
 
 * RUN AT 600 MHZ
-* The ring starts again here, so the first 20 ns, in which the regulator brings VLOC back, are not measured.
+* The circuit is rebuilt first, because at ff an operating point started from the search's last point (ring
+* running, OSC_EN high) ended in a false state with VLOC near -1.7 V or in a resistor model error. Rebuilding keeps
+* the mismatch sample but drops the alters, so the setting found is applied again. The ring starts again here, so
+* the first 20 ns, in which the regulator brings VLOC back, are not measured.
+reset
+let v3 = $vd*(floor($band/8)-2*floor($band/16))
+let v2 = $vd*(floor($band/4)-2*floor($band/8))
+let v1 = $vd*(floor($band/2)-2*floor($band/4))
+let v0 = $vd*($band - 2*floor($band/2))
+let vc = vfast + $window*(vslow - vfast)
+alter vb3 dc = $&v3
+alter vb2 dc = $&v2
+alter vb1 dc = $&v1
+alter vb0 dc = $&v0
+alter vctrl dc = $&vc
 save v(xccro.a0) v(xccro.c0) v(xccro.b1) v(xccro.a2) v(xccro.c2) v(xccro.b0) v(xccro.a1) v(xccro.c1) v(xccro.b2) v(VLOC) v(CK) v(VDD) v(PB2) v(PA0) v(VCTRL) v(VDDBUF) i(vbuf)
 tran 10p 28n
 let half = v(VDD)[0]/2
