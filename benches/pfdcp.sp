@@ -70,6 +70,10 @@ xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.
 xtapc1 c1 pc1 vloc vdd 0 ccro_tap
 xtapc2 c2 pc2 vloc vdd 0 ccro_tap
 xtaprs rs pref vloc vdd 0 ccro_tap
+xtaprs1 rs pref vloc vdd 0 ccro_tap
+xtaprs2 rs pref vloc vdd 0 ccro_tap
+* The CCRO's gate load on PREF, which the three taps on RS drive.
+xrcpref 0 pref 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * RING RECEIVERS OUTSIDE THE SLICE
 * Nodes B0, B1, B2, A1 of the next turn and the C ring's next stage, each loaded as a ring node.

@@ -667,6 +667,24 @@ C {lab_pin.sym} 6750 2570 0 0 {name=l542 lab=PREF}
 C {lab_pin.sym} 6750 2590 0 0 {name=l543 lab=VLOC}
 C {lab_pin.sym} 6750 2610 0 0 {name=l544 lab=VDD}
 C {lab_pin.sym} 6750 2630 0 0 {name=l545 lab=VSS}
+C {ccro/ccro_tap.sym} 7400 2600 0 0 {name=xtaprs1}
+C {lab_pin.sym} 7250 2570 0 0 {name=l2405 lab=RS}
+C {lab_pin.sym} 7550 2570 0 0 {name=l2406 lab=PREF}
+C {lab_pin.sym} 7550 2590 0 0 {name=l2407 lab=VLOC}
+C {lab_pin.sym} 7550 2610 0 0 {name=l2408 lab=VDD}
+C {lab_pin.sym} 7550 2630 0 0 {name=l2409 lab=VSS}
+C {ccro/ccro_tap.sym} 8200 2600 0 0 {name=xtaprs2}
+C {lab_pin.sym} 8050 2570 0 0 {name=l2410 lab=RS}
+C {lab_pin.sym} 8350 2570 0 0 {name=l2411 lab=PREF}
+C {lab_pin.sym} 8350 2590 0 0 {name=l2412 lab=VLOC}
+C {lab_pin.sym} 8350 2610 0 0 {name=l2413 lab=VDD}
+C {lab_pin.sym} 8350 2630 0 0 {name=l2414 lab=VSS}
+T {three taps on RS average their mismatch; rcpref keeps PREF's fall shaped like PA2's for the BB tie} 6450 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 3400 0 0 {name=rcpref L=0.5 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 3370 0 0 {name=l2415 lab=VSS}
+C {lab_pin.sym} 6020 3430 0 0 {name=l2416 lab=VSS}
+C {lab_pin.sym} 5980 3400 0 0 {name=l2417 lab=PREF}
+C {lab_pin.sym} 6020 3400 0 0 {name=l2418 lab=VSS}
 C {capa.sym} 3800 1400 0 0 {name=Cwa0 value=22f m=1}
 C {lab_pin.sym} 3800 1370 0 0 {name=l546 lab=A0}
 C {lab_pin.sym} 3800 1430 0 0 {name=l547 lab=VSS}

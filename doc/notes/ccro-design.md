@@ -15,7 +15,7 @@ The CCRO is three rings of three inverting stages on a local rail VLOC. Stage 0 
 | PAT | in | start pattern: low holds A0, C0 high and B0 low, high the complement |
 | BAND3..BAND0 | in | band code, 0 fastest |
 | PA0..PC2 | out | full-swing taps of the nine nodes, same polarity |
-| PREF | out | tap of RS, falls when REF rises |
+| PREF | out | three parallel taps of RS, falls when REF rises |
 
 ## Sizes
 
@@ -38,7 +38,7 @@ We chose k = 1/4 because the injection share is about 1/(3(1+k)), so k between 0
 
 The thermometer decoder makes 15 lines G1..G15 (G_j high for code j or more) and their complements GB1..GB15 with inverters on VLOC. A band step is an NMOS unit with its gate on G_j and a PMOS unit with its gate on GB_j, source and drain on the node and the PMOS body on VLOC. The NMOS channel carries charge in the lower part of the node swing and the PMOS channel in the upper part, so the step loads rising and falling edges alike. The nine ring nodes load every line with equal phases spread over a period, so their currents into a line cancel in the 200 degree mode.
 
-The REF stage is a copy of stage 2 driven by REF. A coupling-sized inverter from REF into RS and a coupling-sized inverter as a load on RS copy A2's coupling drive and load. RS also carries the band and a tap like every node. The dummy muxes of rings B and C take their own feedback on D0 and VLOC on D1, with D1's branch held off, so B2 and C2 carry exactly A2's load.
+The REF stage is a copy of stage 2 driven by REF. A coupling-sized inverter from REF into RS and a coupling-sized inverter as a load on RS copy A2's coupling drive and load. RS also carries the band like every node, and three taps in parallel that drive PREF, so their mismatch averages. PREF carries a gate load (rcpref, nfet 5.5/0.5) that keeps its fall shaped like PA2's, which carries one tap and the smaller xrcpa2. The dummy muxes of rings B and C take their own feedback on D0 and VLOC on D1, with D1's branch held off, so B2 and C2 carry exactly A2's load.
 
 ## Start patterns
 While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0, C0. A snapshot of the 200 degree mode in which every ring is static has A0 = C0 = NOT B0, with A1, A2 following through the inverters. In it only C2's coupling inverter fights its node (A0), the node that moves first when OSC_EN rises, so the release walks the rings into the 200 degree mode. PAT picks the snapshot or its complement.
