@@ -37,8 +37,8 @@ xenn OSC_EN en_src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad='int((nf+1)/
 * REGULATOR, CCRO, BUFFER AND SERIALIZER LOAD
 xreg VDD 0 VCTRL VLOC VG regulator
 * Without a start near the regulated rail, gmin stepping drives a node of the regulator's poly resistor out of the
-* kit model's range at ss.
-.nodeset v(VLOC)=1.36 v(VG)=1.42
+* kit model's range at ss. The divider's tap is set as in the ccro and regulator testbenches.
+.nodeset v(VLOC)=1.36 v(VG)=1.42 v(xreg.VFB)=1.18
 cwvg VG 0 5f
 xccro VDD 0 VG VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB0 PB1 PB2 PC0 PC1 PC2 PREF ccro
 xbuf VDDBUF 0 PB2 CK CKB ckbuffer
@@ -72,8 +72,7 @@ set wr_vecnames
 * resumes, so the ring starts once. A probe measures PA0 only once the rises it needs are there, so no measure
 * can fail. Every probe, the first at band 8 and mid window included, reads the first two whole periods once the
 * regulator has moved VLOC and its decoupling to the setting, settle after the release or the change. The ring's
-* start draws VLOC down by about 40 mV, so an earlier first probe read the ring several percent slow, and when it
-* happened to read 600 MHz the search stopped there.
+* start draws VLOC down by about 40 mV, which an earlier reading would take for a slower ring.
 save v(PA0) v(VDD)
 let tnext = settle + 4n
 stop when time > $&tnext
@@ -227,11 +226,14 @@ end
 delete all
 
 * RUN AT 600 MHZ
-* The circuit is rebuilt first, because at ff an operating point started from the search's last point (ring
-* running, OSC_EN high) ended in a false state with VLOC near -1.7 V or in a resistor model error. Rebuilding keeps
-* the mismatch sample but drops the alters, so the setting found is applied again. The ring starts again here, so
-* the first 20 ns, in which the regulator brings VLOC back, are not measured.
+* The circuit is rebuilt first, so the operating point is exactly the one the search started from, at band 8 and
+* mid window. An operating point at the setting found, or from the search's last point, could end at ff in a false
+* state with VLOC near -1.7 V or in a resistor model error. The setting found is applied 0.2 ns in, before OSC_EN
+* rises, and the first 20 ns, in which the regulator brings VLOC to it, are not measured.
 reset
+save v(xccro.a0) v(xccro.c0) v(xccro.b1) v(xccro.a2) v(xccro.c2) v(xccro.b0) v(xccro.a1) v(xccro.c1) v(xccro.b2) v(VLOC) v(CK) v(VDD) v(PB2) v(PA0) v(VCTRL) v(VDDBUF) i(vbuf)
+stop when time > 0.2n
+tran 10p 28n
 let v3 = $vd*(floor($band/8)-2*floor($band/16))
 let v2 = $vd*(floor($band/4)-2*floor($band/8))
 let v1 = $vd*(floor($band/2)-2*floor($band/4))
@@ -242,8 +244,8 @@ alter vb2 dc = $&v2
 alter vb1 dc = $&v1
 alter vb0 dc = $&v0
 alter vctrl dc = $&vc
-save v(xccro.a0) v(xccro.c0) v(xccro.b1) v(xccro.a2) v(xccro.c2) v(xccro.b0) v(xccro.a1) v(xccro.c1) v(xccro.b2) v(VLOC) v(CK) v(VDD) v(PB2) v(PA0) v(VCTRL) v(VDDBUF) i(vbuf)
-tran 10p 28n
+delete all
+resume
 let half = v(VDD)[0]/2
 meas tran vctrl_v avg v(VCTRL) from=20n to=28n
 let edge_wave = v(PA0)

@@ -77,4 +77,8 @@ The ring current stays within the regulator's 0.3 to 3 mA. The run at ff took 26
 
 The phases testbench (`signoff sim signoff/rajtxclock.toml phases --corner tt -j 1 --samples 0`, /work/runs/ringrail/phases_tt, schematic) drives the header's gate directly, since it has no regulator. It found band 15 at VCTRL 0.604 V and 600.8 MHz, with CK duty 50.38 % and an edge spacing error of 16.5 %.
 
+The phases testbench now holds the regulator cell as the product does. On it the edge spacing error reads 51.2 %
+at tt, 18.3 % at ss and 83.1 % at ff on nominal devices, because the ring's switching threshold falls below half
+of VLOC in the cold (note 'Phases testbench: edge spacing on the regulated rail').
+
 The figures of the triode header that these replace, and its drift, are in the notes on drift and on the injection share.

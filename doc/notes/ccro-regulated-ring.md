@@ -16,6 +16,7 @@ Every ring device keeps L = 0.18 um and P/N 3.5 (note on node duty).
 | Mux | data P 11.7 and N 2.55, select P 15.6 and N 3.4 | data P 17.55 and N 3.83, select P 23.4 and N 5.1 | drives like a ring stage |
 | Hold devices | P 1.5, N 1.0 | P 2.25, N 1.5 | hold against the wider coupling inverter |
 | Tap first stage | a ring stage (N 1.7, P 6.0) | N 0.85, P 3.0 | about 60 ps from 20 to 80 % into the VDD stage at ss, half the old gate on the node |
+| Tap second stage, NMOS | 1.0 (L 0.15) | 1.4 (L 0.15) | CK duty, since the stage's input only swings to VLOC (note 'CCRO tap: CK duty on the regulated rail') |
 | Band step j | 1 to 3 fingers, L 0.79 to 1.47 um, span 3.06 | one finger, 0.42 x 1.0 to 1.45 um (j = 1 to 9), 0.55 x 1.16 to 1.46 um (j = 10 to 15) | span about 1.85 at 4.7 % a step of gate area |
 | Node wire | 4 fF | 22 fF on A0 to C2, RS and ra1 | two-row floorplan estimate, with ra1 loaded like A1 |
 
@@ -67,6 +68,8 @@ schematic with the 22 fF wire estimates, on the regulator). Against the aims of 
 - β read at the next reference edge on the regulator is 0.348 at tt, 0.346 at ss and 0.217 at ff.
 - The ring draws 0.56 to 1.33 mA (tt), 0.60 to 1.21 mA (ss) and 0.60 to 1.54 mA (ff) from the regulator.
 - CK duty (50.38 %) and the edge spacing error (16.5 %) on the phases testbench at tt stay inside their rows.
+  That testbench drove the header's gate directly. With the regulator cell in it the spacing error misses at tt
+  and ff (note 'Phases testbench: edge spacing on the regulated rail').
 
 Not run: the phases testbench at ss and ff and with mismatch, the pfdcp testbench (the taps changed, so the delay
 that Xrcpa2 adds to PA2 against PREF has to be checked there), and the drawn ring, whose layout still has the

@@ -11,19 +11,21 @@ The deck searches for the band and VCTRL in one transient at 30 ps steps before 
 stops after each probe, the band or VCTRL source is altered, and it resumes, so the ring starts only once. A probe
 reads PA0 only once the rises it needs are in, so no measure can fail.
 
-- Band. The first probe reads the second whole period after the release, at band 8 and mid window. Bands step the
-  frequency by a near-constant ratio, so ln(f) is a line in the code. The next band comes from that line, first
-  with an assumed 7.5 % a band, then with the slope of the last two probes, until the code repeats. The band kept
-  is the one whose mid-window frequency lies nearest to 600 MHz in ratio.
-- VCTRL. The first step assumes that ln(f) falls by 0.135 over the whole window, which is what the earlier
-  searches found at tt, ss and ff. A secant on ln(f) then runs until the frequency is within 0.3 %.
+- Band. The first probe reads band 8 at mid window. Bands step the frequency by a near-constant ratio, so ln(f)
+  is a line in the code. The next band comes from that line, first with an assumed 7.5 % a band, then with the
+  slope of the last two probes, until the code repeats. The band kept is the one whose mid-window frequency lies
+  nearest to 600 MHz in ratio.
+- VCTRL. The first step assumes that ln(f) falls by 0.5 over the whole window, about a band's range on the
+  regulated rail. A secant on ln(f) then runs until the frequency is within 0.3 %.
 
-Every probe after the first reads the first two whole periods after its change. The ring settles within a period
-of a VCTRL step and to 0.1 % within a period of a band step, so these readings agree with those of a fresh start.
+Every probe, the first included, reads the first two whole periods 20 ns (the deck's parameter settle) after the
+release or its change, once the regulator has brought VLOC to the new setting (note 'Phases testbench: the search
+read the ring before VLOC had moved').
 
-The measured run starts the ring again at the setting found, settles for 8 ns and runs 7 ns more at 10 ps steps.
-It prints the band, VCTRL, the CK frequency and the buffer power, and writes the nine ring nodes, VLOC, CK, VDD and
-PB2 to phases.txt. The note on bench CPU time gives the cost of each part.
+The measured run rebuilds the circuit with `reset`, applies the setting found again, starts the ring, settles for
+20 ns and runs 8 ns more at 10 ps steps (note 'Phases testbench: a false operating point before the measured run
+at ff'). It prints the band, VCTRL, the CK frequency and the buffer power, and writes the nine ring nodes, VLOC,
+CK, VDD and PB2 to phases.txt. The note on bench CPU time gives the cost of each part.
 
 ## Figures
 
@@ -31,7 +33,7 @@ The post script (rajtxclock.post_phases) reads phases.txt from the run folder.
 
 | Figure | Meaning |
 |---|---|
-| duty_pct | CK high time over whole cycles after 8 ns, read at VDD/2 |
+| duty_pct | CK high time over whole cycles after 20 ns, read at VDD/2 |
 | spacing_error_pct | worst deviation of the 18 edge spacings of A0 to C2 from a period over 18, in percent of a period over 18 |
 
 Ring nodes swing to the local rail, so their edges are read at half of the mean VLOC. The script fails when CK is
