@@ -215,6 +215,8 @@ set tap_width {0.85 3.0}
 set mux_select_width {5.1 23.4}
 set mux_data_width {3.83 17.55}
 set hold_width {1.5 2.25}
+set tap_out_width {1.4 2}
+set header_size {80 2 0.35}
 set finger_max {1.7 6.0}
 # band step j: {W L}, one finger on each side
 set band_units {1 {0.42 1.0} 2 {0.42 1.05} 3 {0.42 1.1} 4 {0.42 1.15} 5 {0.42 1.21} 6 {0.42 1.26}
@@ -343,14 +345,14 @@ proc drive_row {name kind {tied 0}} {
 
 # Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2.
 proc tap_row {name load} {
-    global slice tap_x
-    set cols [inv {1 2} TM OUT VSS VDD 0.15]
+    global slice tap_x tap_out_width
+    set cols [inv $tap_out_width TM OUT VSS VDD 0.15]
     set tracks {mid TM 0 bot OUT 0 top OUT 0}
     if {$load} {
         lappend cols [list {nfet_01v8 1 0.3 OUT VSS VSS} {}]
         lappend tracks mid OUT 1
     }
-    row $name VDD {1 2 1 1 2} $slice $cols $tracks {} \
+    row $name VDD [list 1 2 1 {*}$tap_out_width] $slice $cols $tracks {} \
         [list [list OUT 3.0 top] [list TM $tap_x bottom]]
 }
 
@@ -452,12 +454,21 @@ proc control {} {
         {SEL OSC_EN PAT}
 }
 
+# The drain track collects the whole ring's current, so a VLOC riser drops to the rail every ten
+# fingers, in the gap between a drain and the next source.
 proc header {} {
-    set cols [lrepeat 40 {{} {pfet_01v8_lvt 2 0.35 VG VDD VLOC}}]
-    set x [expr {0.3 + 40 * 1.35}]
-    row header VDD {0 1 1 0 2} 0 $cols {mid VG 0 top VLOC 0} {} \
-        [list [list VLOC [expr {$x + 0.5}] bottom] [list VLOC [expr {$x + 1.5}] bottom] \
-            [list VG [expr {$x + 2.5}] bottom]]
+    global header_size
+    lassign $header_size count w l
+    set cols [lrepeat $count [list {} [list pfet_01v8_lvt $w $l VG VDD VLOC]]]
+    set pitch [expr {$l + 1.0}]
+    set x [expr {0.3 + $count * $pitch}]
+    set risers {}
+    for {set k 10} {$k < $count} {incr k 10} {
+        lappend risers [list VLOC [expr {0.3 + $k * $pitch}] bottom]
+    }
+    lappend risers [list VLOC [expr {$x + 0.5}] bottom] [list VLOC [expr {$x + 1.5}] bottom] \
+        [list VG [expr {$x + 2.5}] bottom]
+    row header VDD [list 0 1 1 0 $w] 0 $cols {mid VG 0 top VLOC 0} {} $risers
 }
 
 # TOP CELL
