@@ -121,10 +121,11 @@ clone (schematic, regulator and CCRO as transistors):
 
 The CCRO is drawn by one Magic script, layout/ccro.tcl (`make layout`, into build/layout), with the nine node slices in
 coupling order folded around a channel of node buses (note "CCRO layout", picture doc/plots/ccro_layout.png). It
-follows the regulated-rail schematic (header gate VG, wider ring, single-finger band), passes the kit's DRC and LVS in
-`signoff run signoff/ccro.toml` and covers 81,832 um2. On its extracted netlist, with the regulator's schematic
-driving the header, the ccro bench puts band 0 at the fast end at 491.7 MHz at tt, 419.2 MHz at ss and 585.0 MHz at
-ff (`signoff sim signoff/ccro.toml ccro`, which runs that band alone, runs /work/runs/layout/ccro_C), 0.51 to 0.53 of the schematic with its 22 fF
+follows the regulated-rail schematic (header gate VG of 160/0.35 um in 80 fingers, wider ring, single-finger band),
+passes the kit's DRC and LVS in `signoff run signoff/ccro.toml` and covers 82,092 um2. On its extracted netlist, with
+the regulator's schematic driving the header, the ccro bench puts band 0 at the fast end at 494.6 MHz at tt, 427.7 MHz
+at ss and 587.5 MHz at ff (`signoff sim signoff/ccro.toml ccro`, which runs that band alone, runs
+/work/runs/layout2/ccro_C), 0.52 to 0.53 of the schematic with its 22 fF
 wire estimate, because every ring node carries 74 to 95 fF of wiring. So band_high_drawn is missed and the loop
 can't lock on the drawn ring yet. The benches of signoff/rajtxclock.toml still simulate the schematic CCRO (pending
 list).

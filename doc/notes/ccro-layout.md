@@ -14,7 +14,7 @@ The slices fold around a horizontal bus channel in coupling order. Below it, fro
 
 The channel holds the nine node buses and RS's bus in met4, 2 um apart, each the full 168 um of the lower row. A slice's node riser and every input riser onto a node bus cross the whole channel, so the nine node wires are equal in their common part. Below them, 1 um apart, run REF, ra1 and the ten control lines of the muxes.
 
-Wide devices are split into equal parallel fingers of at most 6 um (P) and 1.7 um (N) to fit the driver row: the ring and REF stages (two fingers of 1.275 and 4.5 um), the mux's select devices (three of 1.7 and four of 5.85 um) and its data devices (1.275, 1.275 and 1.28 um, and three of 5.85 um). The mux's hold devices share one column. Every width is set once, at the head of the script's device sizes, and the fingers follow from it. No size of the schematic was changed, and the band's steps are single fingers in the schematic too, so the drawn band carries the diffusion that the schematic has.
+Wide devices are split into equal parallel fingers of at most 6 um (P) and 1.7 um (N) to fit the driver row: the ring and REF stages (two fingers of 1.275 and 4.5 um), the mux's select devices (three of 1.7 and four of 5.85 um) and its data devices (1.275, 1.275 and 1.28 um, and three of 5.85 um). The mux's hold devices share one column. The tap's second stage is a single finger on each side (1.4/2 um at L 0.15), and its row is as tall as the N device. Every width is set once, at the head of the script's device sizes, and the fingers follow from it. No size of the schematic was changed, and the band's steps are single fingers in the schematic too, so the drawn band carries the diffusion that the schematic has.
 
 The driver rows grew to 17 columns for the wider mux, so the tap's first stage and every input riser moved right (inputs from 20.7 um, 0.7 um apart). The mirrored REF slices then put their inputs 6.6 and 7.3 um into their slices, where an 8 um shift of the upper row would have met them with the upper node risers. The upper row is shifted 16 um, which keeps every riser into the channel at least 1.3 um from one of the other row.
 
@@ -25,21 +25,25 @@ The rest of the cell lies outside the slices:
 - the thermometer decoder's logic (VDD) and its 30 line drivers (VLOC) below the left end, with the 30 band lines carried up to the band rows of both halves,
 - the control logic (VDD) right of the lower row, feeding its buses,
 - wide rails of VSS, VLOC and VDD (3 um of met4 each) below the lower tap rows and above the upper ones, joined past the right end,
-- the header, one row of 40 fingers of 2/0.35 um over the upper rails, its gate VG driven by the regulator and its drain feeding the VLOC wide rail below it.
+- the header, one row of 80 fingers of 2/0.35 um (about 111 um long) over the upper rails, its gate VG driven by the regulator and its drain feeding the VLOC wide rail below it.
+
+The header's drain track carries the current of the whole ring, so it drops to the VLOC wide rail through a met3 riser every ten fingers (in the gap between one finger's drain and the next one's source) and through two risers at its right end. A single row keeps the header over the upper rails within the slices' width, so doubling it from 40 fingers added no area.
 
 Every row has a substrate tie under its VSS rail and a well tie under its upper rail, and each slice carries met3 straps from its rows' rails to the wide rails. The ports are labelled on metal in the top cell, and A0, A2 and RS are labelled on their buses for the bench's probes.
 
 | Figure | Value |
 |---|---|
-| Cell (bounding box) | 325.75 x 251.21 um, 81,832 um2 (ccro.area_um2) |
+| Cell (bounding box) | 325.75 x 252.01 um, 82,092 um2 (ccro.area_um2) |
 | Devices | 668 after parallel fingers are merged, as in the schematic |
-| Wiring capacitance, all nets | 5269 fF |
+| Wiring capacitance, all nets | 5364 fF (ccro.wiring_fF) |
+
+These figures and the LVS result come from `signoff run signoff/ccro.toml -j 2` (/work/runs/layout2/signoff_run1.log and signoff_run1_report.json, Netgen's report in netgen.out there). The taller tap rows added 0.8 um to the height.
 
 ## Node wires
 
 Each node wire is its bus (168 um, the lower row's full width), its node riser from the outermost band row across the channel, the input risers of its two loads, and the met2 tracks inside the rows. The script does not report their lengths. The mux rows collect their node from nine columns, against four in a stage row, so A0, B0 and C0 carry the most wire.
 
-The extracted capacitance of each node (`signoff extract signoff/ccro.toml ccro`, every capacitor touching the node, build/extracted/ccro.spice of the committed script) is in the next table. The schematic's estimate is 22 fF a node.
+The extracted capacitance of each node (every capacitor touching the node in the extracted netlist of that run, kept as /work/runs/layout2/ccro_extracted.spice) is in the next table. The wider header and tap did not change it, since neither touches a ring node. The schematic's estimate is 22 fF a node.
 
 | Node | A0 | B0 | C0 | A1 | B1 | C1 | A2 | B2 | C2 | RS | ra1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -53,14 +57,16 @@ The row band_high_drawn is read by the ccro testbench in its top band mode (note
 
 | Corner | f_high_mhz, extracted | f_high_mhz, schematic with 22 fF wire | Ratio | CPU / wall (s) |
 |---|---|---|---|---|
-| tt | 491.715 | 930.0 | 0.53 | 35.1 / 52.4 |
-| ss | 419.176 | 789.2 | 0.53 | 35.1 / 51.2 |
-| ff | 584.973 | 1143.3 | 0.51 | 29.4 / 31.0 |
+| tt | 494.594 | 930.2 | 0.53 | 24.9 / 28.5 |
+| ss | 427.725 | 800.0 | 0.53 | 21.4 / 24.1 |
+| ff | 587.461 | 1137.5 | 0.52 | 17.6 / 18.4 |
 
-The extracted figures come from `signoff sim signoff/ccro.toml ccro --corner C -j 1 --out /work/runs/layout/ccro_C`, run two at a time on a shared machine, and `signoff run signoff/ccro.toml -j 2` gave the same three values (/work/runs/layout/signoff_run5.log). The schematic's figures are band_high from the note on the CCRO design (runs /work/runs/ringrail/ccro_C). CPU is the user time of the whole command, extraction included.
+The extracted figures come from `signoff sim signoff/ccro.toml ccro --corner C -j 1 --out /work/runs/layout2/ccro_C` (logs ccro_C.log beside them), run two at a time on a shared machine, and `signoff run signoff/ccro.toml -j 2` gave the same three values. The schematic's figures are the same top band on the schematic with its wire estimate, from a copy of that configuration that points at the netlist with the estimate (/work/runs/layout2/ccro_wire.toml, `--schematic`, runs sch_C). CPU is the user time of the whole command, extraction included.
+
+With the header of 40 fingers and the tap's N device at 1.0 um, the same runs gave 491.7, 419.2 and 585.0 MHz (runs /work/runs/layout/ccro_C). The new sizes raised the top band by 0.6 % at tt, 2.0 % at ss and 0.4 % at ff. We did not separate the header's share from the tap's.
 
 ## What the extraction costs
 
-The drawn ring runs at 0.51 to 0.53 of its schematic with the 22 fF estimate. The first layout ran at 0.42 of a schematic that carried 4 fF a node, so the two ratios are not alike. The drawn ring still misses band_high_drawn (660 MHz) by 26 % at tt, 36 % at ss and 11 % at ff, and band 0 stays below 600 MHz at every corner, so the loop cannot lock on the drawn ring.
+The drawn ring runs at 0.51 to 0.53 of its schematic with the 22 fF estimate. The first layout ran at 0.42 of a schematic that carried 4 fF a node, so the two ratios are not alike. The drawn ring still misses band_high_drawn (660 MHz) by 25 % at tt, 35 % at ss and 11 % at ff, and band 0 stays below 600 MHz at every corner, so the loop cannot lock on the drawn ring.
 
 The ring was sized for the compact two-row floorplan and its estimate of 22 fF a node, and this floorplan puts 74 to 95 fF on every ring node. On the first layout the bus channel and the risers across it were the largest part, and here the mux rows put about 18 fF more on A0, B0 and C0 than the stage rows put on their nodes. The redraw to the two-row floorplan must bring the node wiring down to its estimate before the drawn ring can reach the row.
