@@ -214,9 +214,10 @@ set couple_width {0.63 2.25}
 set tap_width {0.85 3.0}
 set mux_select_width {5.1 23.4}
 set mux_data_width {3.83 17.55}
-set hold_width {1.5 2.25}
-set tap_out_width {1.4 2}
-set header_size {80 2 0.35}
+set hold_width {1.5 2.25}    ;# L 0.15
+set tap_out_width {1.4 2}    ;# L 0.15, on VDD
+set tap_load_size {1 0.3}    ;# W L of the dummy gate on PA2
+set header_size {80 2 0.35}  ;# fingers, W and L of one finger
 set finger_max {1.7 6.0}
 # band step j: {W L}, one finger on each side
 set band_units {1 {0.42 1.0} 2 {0.42 1.05} 3 {0.42 1.1} 4 {0.42 1.15} 5 {0.42 1.21} 6 {0.42 1.26}
@@ -345,11 +346,11 @@ proc drive_row {name kind {tied 0}} {
 
 # Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2.
 proc tap_row {name load} {
-    global slice tap_x tap_out_width
+    global slice tap_x tap_out_width tap_load_size
     set cols [inv $tap_out_width TM OUT VSS VDD 0.15]
     set tracks {mid TM 0 bot OUT 0 top OUT 0}
     if {$load} {
-        lappend cols [list {nfet_01v8 1 0.3 OUT VSS VSS} {}]
+        lappend cols [list [list nfet_01v8 {*}$tap_load_size OUT VSS VSS] {}]
         lappend tracks mid OUT 1
     }
     row $name VDD [list 1 2 1 {*}$tap_out_width] $slice $cols $tracks {} \

@@ -37,7 +37,7 @@ Every row has a substrate tie under its VSS rail and a well tie under its upper 
 | Devices | 668 after parallel fingers are merged, as in the schematic |
 | Wiring capacitance, all nets | 5364 fF (ccro.wiring_fF) |
 
-These figures and the LVS result come from `signoff run signoff/ccro.toml -j 2` (/work/runs/layout2/signoff_run1.log and signoff_run1_report.json, Netgen's report in netgen.out there). The taller tap rows added 0.8 um to the height.
+These figures and the LVS result come from `signoff run signoff/ccro.toml -j 2` (/work/runs/layout2/signoff_run1.log and signoff_run1_report.json, Netgen's report in netgen.out there, and signoff_run2 on the final script with the same figures). The taller tap rows added 0.8 um to the height.
 
 ## Node wires
 
