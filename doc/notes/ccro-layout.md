@@ -67,6 +67,6 @@ With the header of 40 fingers and the tap's N device at 1.0 um, the same runs ga
 
 ## What the extraction costs
 
-The drawn ring runs at 0.51 to 0.53 of its schematic with the 22 fF estimate. The first layout ran at 0.42 of a schematic that carried 4 fF a node, so the two ratios are not alike. The drawn ring still misses band_high_drawn (660 MHz) by 25 % at tt, 35 % at ss and 11 % at ff, and band 0 stays below 600 MHz at every corner, so the loop cannot lock on the drawn ring.
+The drawn ring runs at 0.52 to 0.53 of its schematic with the 22 fF estimate. The first layout ran at 0.42 of a schematic that carried 4 fF a node, so the two ratios are not alike. The drawn ring still misses band_high_drawn (660 MHz) by 25 % at tt, 35 % at ss and 11 % at ff, and band 0 stays below 600 MHz at every corner, so the loop cannot lock on the drawn ring.
 
 The ring was sized for the compact two-row floorplan and its estimate of 22 fF a node, and this floorplan puts 74 to 95 fF on every ring node. On the first layout the bus channel and the risers across it were the largest part, and here the mux rows put about 18 fF more on A0, B0 and C0 than the stage rows put on their nodes. The redraw to the two-row floorplan must bring the node wiring down to its estimate before the drawn ring can reach the row.
