@@ -21,7 +21,7 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads) or from the edge-by-edge model fitted on it at the corner; the drawn CCRO has a section of its own below. Each comes from
 the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 518b98e on a
-clean clone, at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
+clean clone (the CI run of e7bfcae gave the same figures, and the lock_settled row), at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
@@ -39,6 +39,7 @@ clean clone, at the corner shown (10 mismatch samples where the row asks for the
 | lock_typical | ≤ 20 ps | 4.1 | | | schematic, loop (lock run) | met |
 | lock_corners | ≤ 20 ps | 4.1 | 15.2 | 6.0 | schematic, loop (lock run) | met |
 | lock_hold | ≤ 3 mV | 0.12 | 0.83 | 0.59 | schematic, loop (lock run) | met |
+| lock_settled | ≤ 2 ps | 0.02 | 7.25 | 2.78 | schematic, loop (lock run), CI run of e7bfcae | missed at ss, ff |
 | ref_spur | ≤ -35 dBc | -33.4 | -28.9 | -37.4 | schematic, loop (lock run) | missed at tt, ss |
 | det_jitter | ≤ 25 ps | 41.0 | 63.3 | 39.3 | schematic, loop (lock run) | missed |
 | power | ≤ 10 mW | 3.97 | | | schematic, loop (lock run) | met |
@@ -71,13 +72,12 @@ codes and VCTRL, with REF stepped by +100 ps. In the same CI run the error staye
 20.3 ps; at ff most of that time is the background trim walking to the transistors' balance, and the trim then
 cycles through two or three codes, which leaves a final band of 1.4 to 3.2 ps (note "Loop settling run").
 
-CI took 5,295 s on 8 cores for commit 518b98e (tests 73 s, the spec stage 4,383 s, the faults 828 s), far over
-its 30-minute aim. That run is not a clean measure: for its first 20 minutes the fault runs of a stopped CI run were
-still running beside it, and two ccro bench runs shared the machine throughout. The spec stage hands out its runs in
-the order of the specification's rows, so the loop benches start only once every ccro, phases and pfdcp run has
-started, and in this run they took 2,153, 1,969 and 2,776 s at tt, ss and ff (search 930, 737 and 1,308 s, lock run
-899, 922 and 847 s, the step run beside them). Every bench that needs the model fits it in its own run folder,
-and the step response has its own shorter run (note "Loop bench time in CI").
+CI took 1,438 s on 8 cores for commit e7bfcae on a clean clone with other work on the machine for its first 6 minutes
+(tests 39 s, the spec stage 1,226 s, the faults 166 s; signoff/ccro.toml ran beside them in 825 s at low priority).
+The loop benches took most of the spec stage: the search, the step run and the lock run at each corner, with the lock
+run at 200 steps a CK cycle about 500 s of wall a corner. The drawn configuration now measures its top band alone, and
+every bench that needs the model fits it in its own run folder. The total CPU time of the run was not measured. The
+lock, settling and step runs are still one bench (design review row 43).
 
 The circuit faults fail two rows of the project's own, edge_spacing_typical and lock_time_typical, which hold the
 limits of edge_spacing and lock_time at tt with nominal devices (17.9 % and 10.47 us on the schematic). Since a
