@@ -217,6 +217,7 @@ set mux_data_width {3.83 17.55}
 set hold_width {1.5 2.25}    ;# L 0.15
 set tap_out_width {1.4 2}    ;# L 0.15, on VDD
 set tap_load_size {1 0.3}    ;# W L of the dummy gate on PA2
+set rs_load_size {5.5 0.5}   ;# W L of the gate load on PREF
 set header_size {80 2 0.35}  ;# fingers, W and L of one finger
 set finger_max {1.7 6.0}
 # band step j: {W L}, one finger on each side
@@ -229,6 +230,10 @@ set band_rows {band_a {1 2 3 4 5 6 7} band_b {8 9 10 11 12} band_c {13 14 15}}
 set slice 28.0
 set node_x 27.4
 set drive_frame [list 4 10 4 {*}$finger_max]
+set rs_tap_columns {3 6}
+
+# Drain of a driver row's column at L 0.18, where its tap riser is placed.
+proc drain_x {column} {expr {0.3 + 1.18 * $column + 0.59 + 0.235}}
 
 # Fingers of one device, on the 5 nm grid, with the rounding left on the last one.
 proc fingers {type w l gate s d} {
@@ -299,7 +304,7 @@ set tap_x [expr {$tap_x + 0.59 + 0.235}]
 
 # Driver row of a slice: the node's driver, the coupling inverter into it and the tap's first stage.
 proc drive_row {name kind {tied 0}} {
-    global drive_frame slice node_x tap_x drive_columns
+    global drive_frame slice node_x tap_x drive_columns rs_tap_columns
     global stage_width couple_width tap_width
     set x [expr {$tap_x + 0.7}]
     set risers {}
@@ -318,7 +323,8 @@ proc drive_row {name kind {tied 0}} {
         rs {
             set cols [concat [inv $stage_width ra1 OUT] [inv $couple_width REF OUT] [inv $couple_width OUT rsd] \
                 [inv $tap_width OUT TM]]
-            set tracks {mid ra1 0 mid REF 1 mid OUT 2 bot rsd 1 bot OUT 2 bot TM 3 top rsd 1 top OUT 2 top TM 3}
+            set tracks {mid ra1 0 mid REF 1 mid OUT 2 bot rsd 1 bot OUT 2 bot TM 3 top rsd 1 top OUT 2 top TM 3
+                bot TM1 0 top TM1 0 bot TM2 0 top TM2 0}
             set inputs {ra1 REF}
             lappend risers [list rsd 6.2 {}]
         }
@@ -332,6 +338,14 @@ proc drive_row {name kind {tied 0}} {
         }
     }
     set cols [concat [lrepeat [expr {$drive_columns - [llength $cols]}] {{} {} 0.18}] $cols]
+
+    # The two further taps on RS take empty columns, clear of the supply straps and the rsd riser.
+    if {$kind eq "rs"} {
+        foreach net {TM1 TM2} column $rs_tap_columns {
+            lset cols $column [lindex [inv $tap_width OUT $net] 0]
+            lappend risers [list $net [drain_x $column] bottom]
+        }
+    }
     foreach net $inputs {
         set ends top
         if {$tied && $net eq "D1"} {set ends rail}
@@ -344,17 +358,32 @@ proc drive_row {name kind {tied 0}} {
     row $name VLOC $drive_frame $slice $cols $tracks {} $risers
 }
 
-# Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2.
-proc tap_row {name load} {
-    global slice tap_x tap_out_width tap_load_size
+# Second stage of the taps on VDD. Slice A2 also carries the dummy gate load on PA2, and slice RS
+# the second stages of its two further taps and the gate load on PREF.
+proc tap_row {name kind} {
+    global slice tap_x tap_out_width tap_load_size rs_tap_columns rs_load_size
     set cols [inv $tap_out_width TM OUT VSS VDD 0.15]
     set tracks {mid TM 0 bot OUT 0 top OUT 0}
-    if {$load} {
-        lappend cols [list [list nfet_01v8 {*}$tap_load_size OUT VSS VSS] {}]
-        lappend tracks mid OUT 1
+    set risers [list [list OUT 3.0 top] [list TM $tap_x bottom]]
+    switch $kind {
+        load {
+            lappend cols [list [list nfet_01v8 {*}$tap_load_size OUT VSS VSS] {}]
+            lappend tracks mid OUT 1
+        }
+        rs {
+            # An empty column keeps the last drain off the PREF riser's via.
+            foreach net {TM1 TM2} column $rs_tap_columns index {1 2} {
+                if {$net eq "TM2"} {lappend cols {{} {} 0.15}}
+                lappend cols {*}[inv $tap_out_width $net OUT VSS VDD 0.15]
+                lappend tracks mid $net $index
+                lappend risers [list $net [drain_x $column] bottom]
+            }
+            lassign $rs_load_size w l
+            foreach finger [fingers nfet_01v8 $w $l OUT VSS VSS] {lappend cols [list $finger {}]}
+            lappend tracks mid OUT 3
+        }
     }
-    row $name VDD [list 1 2 1 {*}$tap_out_width] $slice $cols $tracks {} \
-        [list [list OUT 3.0 top] [list TM $tap_x bottom]]
+    row $name VDD [list 1 4 1 {*}$tap_out_width] $slice $cols $tracks {} $risers
 }
 
 # LOGIC ROWS
@@ -498,8 +527,9 @@ set size(drive_mux_tied) [drive_row drive_mux_tied mux 1]
 set size(drive_stage) [drive_row drive_stage stage]
 set size(drive_rs) [drive_row drive_rs rs]
 set size(drive_ra) [drive_row drive_ra ra]
-set size(tap) [tap_row tap 0]
-set size(tap_load) [tap_row tap_load 1]
+set size(tap) [tap_row tap plain]
+set size(tap_load) [tap_row tap_load load]
+set size(tap_rs) [tap_row tap_rs rs]
 set size(decoder_logic) [decoder_logic]
 set size(decoder_drive) [decoder_drive]
 set size(control) [control]
@@ -511,7 +541,7 @@ load ccro
 # B1 to C2 above from right to left, and the REF stage's slices are mirrored so its stages sit
 # next to A0's mux.
 set lower {ra1 drive_ra {REF REF} tap rp1 1
-    RS drive_rs {ra1 ra1 REF REF} tap PREF 1
+    RS drive_rs {ra1 ra1 REF REF} tap_rs PREF 1
     A0 drive_mux {D0 A2 D1 RS E0 E0 E0B E0B E1 E1 E1B E1B HUB HUB1 HD HD1 CIN C2} tap PA0 0
     B0 drive_mux_tied {D0 B2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB2 HD HD2 CIN A0} tap PB0 0
     C0 drive_mux_tied {D0 C2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB1 HD HD1 CIN B0} tap PC0 0
@@ -602,7 +632,7 @@ foreach side {low high} slices [list $lower $upper] {
         foreach riser [lindex $size($drive) 3] {
             lassign $riser net rx ends
             set x [gx $rx]
-            if {$net eq "TM"} {
+            if {$net in {TM TM1 TM2}} {
                 set ytap [gy tap $tap [lindex $size($tap) 1]]
                 vline m3 $x [expr {min([gy drive $drive 0], $ytap)}] [expr {max([gy drive $drive 0], $ytap)}]
             } elseif {[dict exists $inputs $net]} {
