@@ -65,10 +65,15 @@ xkd rs rsd vloc 0 ccro_couple
 xtapa0 a0 pa0 vloc vdd 0 ccro_tap
 xtapa1 a1 pa1 vloc vdd 0 ccro_tap
 xtapa2 a2 pa2 vloc vdd 0 ccro_tap
-* The CCRO's gate load on PA2 delays it against PREF.
-xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtapa2b a2 pa2 vloc vdd 0 ccro_tap
+xtapa2c a2 pa2 vloc vdd 0 ccro_tap
+* The CCRO's gate load on PA2, which the three taps on A2 drive, delays it against PREF.
+xrcpa2 0 pa2 0 0 sky130_fd_pr__nfet_01v8 w=9.4 l=0.5 ad=2.726 as=2.726 pd=19.38 ps=19.38
 xtapc1 c1 pc1 vloc vdd 0 ccro_tap
 xtapc2 c2 pc2 vloc vdd 0 ccro_tap
+* Dummy taps on C2 and B2 keep their load equal to A2's.
+xtapc2b c2 pc2b vloc vdd 0 ccro_tap
+xtapc2c c2 pc2c vloc vdd 0 ccro_tap
 xtaprs rs pref vloc vdd 0 ccro_tap
 xtaprs1 rs pref vloc vdd 0 ccro_tap
 xtaprs2 rs pref vloc vdd 0 ccro_tap
@@ -87,6 +92,8 @@ xb0dload b0d vloc vdd 0 pfdcp_stageload
 xb1dload b1d vloc vdd 0 pfdcp_stageload
 xb2dload b2d vloc vdd 0 pfdcp_stageload
 xc0dload c0d vloc vdd 0 pfdcp_stageload
+xb2dtapb b2d pb2b vloc vdd 0 ccro_tap
+xb2dtapc b2d pb2c vloc vdd 0 ccro_tap
 
 * WIRE ESTIMATES OF THE CCRO AND THE TOP LEVEL
 cwa0 a0 0 22f

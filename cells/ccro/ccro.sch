@@ -261,12 +261,12 @@ C {lab_pin.sym} 4200 3430 0 0 {name=l2051 lab=VSS}
 C {capa.sym} 4600 3400 0 0 {name=Cwra1 value=22f m=1}
 C {lab_pin.sym} 4600 3370 0 0 {name=l2052 lab=ra1}
 C {lab_pin.sym} 4600 3430 0 0 {name=l2400 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 3400 0 0 {name=rcpa2 L=0.5 W=9.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 3370 0 0 {name=l2401 lab=VSS}
 C {lab_pin.sym} 5220 3430 0 0 {name=l2402 lab=VSS}
 C {lab_pin.sym} 5180 3400 0 0 {name=l2403 lab=PA2}
 C {lab_pin.sym} 5220 3400 0 0 {name=l2404 lab=VSS}
-T {delays PA2 against PREF: the mux answers an injected RS about 7 ps sooner than A2 at a tap tie} 5100 3280 0 0 0.2 0.2 {}
+T {delays PA2 against PREF: the mux answers an injected RS about 20 ps sooner than the loaded A2 at a tap tie} 5100 3280 0 0 0.2 0.2 {}
 C {ccro/ccro_band.sym} 1000 1800 0 0 {name=xbanda0}
 C {lab_pin.sym} 1150 1510 0 0 {name=l166 lab=A0}
 C {lab_pin.sym} 850 1510 0 0 {name=l167 lab=g1}
@@ -679,7 +679,7 @@ C {lab_pin.sym} 8350 2570 0 0 {name=l2411 lab=PREF}
 C {lab_pin.sym} 8350 2590 0 0 {name=l2412 lab=VLOC}
 C {lab_pin.sym} 8350 2610 0 0 {name=l2413 lab=VDD}
 C {lab_pin.sym} 8350 2630 0 0 {name=l2414 lab=VSS}
-T {three taps on RS average their mismatch; rcpref keeps PREF's fall shaped like PA2's for the BB tie} 6450 2400 0 0 0.2 0.2 {}
+T {three taps on RS and on A2 average their mismatch; B2 and C2 carry two dummy taps each to keep A2's load} 6450 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 3400 0 0 {name=rcpref L=0.5 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6020 3370 0 0 {name=l2415 lab=VSS}
 C {lab_pin.sym} 6020 3430 0 0 {name=l2416 lab=VSS}
@@ -751,3 +751,39 @@ C {opin.sym} -400 -1280 0 0 {name=p19 lab=PC0}
 C {opin.sym} -400 -1240 0 0 {name=p20 lab=PC1}
 C {opin.sym} -400 -1200 0 0 {name=p21 lab=PC2}
 C {opin.sym} -400 -1160 0 0 {name=p22 lab=PREF}
+C {ccro/ccro_tap.sym} 200 4400 0 0 {name=xtapa2b}
+C {lab_pin.sym} 50 4370 0 0 {name=l2500 lab=A2}
+C {lab_pin.sym} 350 4370 0 0 {name=l2501 lab=PA2}
+C {lab_pin.sym} 350 4390 0 0 {name=l2502 lab=VLOC}
+C {lab_pin.sym} 350 4410 0 0 {name=l2503 lab=VDD}
+C {lab_pin.sym} 350 4430 0 0 {name=l2504 lab=VSS}
+C {ccro/ccro_tap.sym} 1000 4400 0 0 {name=xtapa2c}
+C {lab_pin.sym} 850 4370 0 0 {name=l2505 lab=A2}
+C {lab_pin.sym} 1150 4370 0 0 {name=l2506 lab=PA2}
+C {lab_pin.sym} 1150 4390 0 0 {name=l2507 lab=VLOC}
+C {lab_pin.sym} 1150 4410 0 0 {name=l2508 lab=VDD}
+C {lab_pin.sym} 1150 4430 0 0 {name=l2509 lab=VSS}
+C {ccro/ccro_tap.sym} 1800 4400 0 0 {name=xtapb2b}
+C {lab_pin.sym} 1650 4370 0 0 {name=l2510 lab=B2}
+C {lab_pin.sym} 1950 4370 0 0 {name=l2511 lab=pb2b}
+C {lab_pin.sym} 1950 4390 0 0 {name=l2512 lab=VLOC}
+C {lab_pin.sym} 1950 4410 0 0 {name=l2513 lab=VDD}
+C {lab_pin.sym} 1950 4430 0 0 {name=l2514 lab=VSS}
+C {ccro/ccro_tap.sym} 2600 4400 0 0 {name=xtapb2c}
+C {lab_pin.sym} 2450 4370 0 0 {name=l2515 lab=B2}
+C {lab_pin.sym} 2750 4370 0 0 {name=l2516 lab=pb2c}
+C {lab_pin.sym} 2750 4390 0 0 {name=l2517 lab=VLOC}
+C {lab_pin.sym} 2750 4410 0 0 {name=l2518 lab=VDD}
+C {lab_pin.sym} 2750 4430 0 0 {name=l2519 lab=VSS}
+C {ccro/ccro_tap.sym} 3400 4400 0 0 {name=xtapc2b}
+C {lab_pin.sym} 3250 4370 0 0 {name=l2520 lab=C2}
+C {lab_pin.sym} 3550 4370 0 0 {name=l2521 lab=pc2b}
+C {lab_pin.sym} 3550 4390 0 0 {name=l2522 lab=VLOC}
+C {lab_pin.sym} 3550 4410 0 0 {name=l2523 lab=VDD}
+C {lab_pin.sym} 3550 4430 0 0 {name=l2524 lab=VSS}
+C {ccro/ccro_tap.sym} 4200 4400 0 0 {name=xtapc2c}
+C {lab_pin.sym} 4050 4370 0 0 {name=l2525 lab=C2}
+C {lab_pin.sym} 4350 4370 0 0 {name=l2526 lab=pc2c}
+C {lab_pin.sym} 4350 4390 0 0 {name=l2527 lab=VLOC}
+C {lab_pin.sym} 4350 4410 0 0 {name=l2528 lab=VDD}
+C {lab_pin.sym} 4350 4430 0 0 {name=l2529 lab=VSS}

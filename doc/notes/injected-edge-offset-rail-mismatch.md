@@ -100,3 +100,63 @@ What is left to try:
 Not run with this change: the ccro, phases and loop benches. No ring node was loaded, so the bands and the phases
 should not move, but RS's edge is slower and a REF edge now charges two more tap first stages from VLOC, which bears
 on ref_spur and det_jitter.
+
+## Second attempt: three taps on A2
+
+PA2 is now driven by three taps on A2 as PREF is on RS (xtapa2, xtapa2b and xtapa2c). B2 and C2 carry two dummy taps
+each, so the three nodes two stages after a mux keep the same load. The dummies' outputs (pb2b, pb2c, pc2b and pc2c)
+drive nothing. The pfdcp slice carries the same two taps on A2, two on C2 and two on the receiver that stands for B2.
+
+Three taps on PA2 sharpen its fall, and the two extra tap gates slow A2, so the injected edge moved about 40 ps early
+against the ring's. rcpa2, the centring load on PA2, takes this back. A wider rcpa2 moves the offset by about 4.6 ps
+per um at L 0.5, whether the width is added on PA2 or taken off rcpref on PREF.
+
+Attempts, pfdcp bench on the schematic at nominal devices (`--samples 0`, runs in /work/runs/offset2):
+
+| Change | tt (ps) | ss (ps) | ff (ps) | Runs |
+|---|---|---|---|---|
+| Three taps on A2, rcpa2 1/0.3, rcpref 5.5/0.5 | -43.2 | -41.2 | | a3_tt, a3_ss |
+| As above, rcpref 2.75/0.5 | -30.6 | | | p275_tt |
+| rcpa2 5.5/0.5, the same load as PREF | -20.5 | | | a55_tt |
+| rcpa2 10/0.5 | -0.5 | +5.2 | -0.3 | a10_tt, a10_ss, a10_ff |
+| rcpa2 9.4/0.5 (kept), nominal sample of the runs below | -3.1 | +2.6 | -2.6 | m94_tt, m94_ss, m94_ff |
+
+With the taps averaged on both sides the ss gap depends on the centring load. It was 1.9 ps with the light rcpa2 and
+5.7 ps with rcpa2 at 10/0.5, which is a VDD-domain delay that grows at ss while the ring's delays are held by the
+loop. Drawn through these two points, about 4 ps of gap would remain with equal loads on PREF and PA2. We kept the
+VDD-domain load because the spread under mismatch fell enough to meet every corner with it, and the VLOC-domain
+centring load was not tried.
+
+| Cell | Device | Before | After |
+|---|---|---|---|
+| ccro | xtapa2b, xtapa2c (ccro_tap, A2 to PA2) | none | two instances, as xtapa2 |
+| ccro | xtapb2b, xtapb2c (ccro_tap, B2 to pb2b and pb2c) | none | two instances |
+| ccro | xtapc2b, xtapc2c (ccro_tap, C2 to pc2b and pc2c) | none | two instances |
+| ccro | rcpa2 (nfet_01v8, gate on PA2) | W 1, L 0.3 | W 9.4, L 0.5 |
+
+No device of ccro_tap, ccro_mux, ccro_stage or the BB sampler changed, and rcpref stays at 5.5/0.5.
+
+`signoff sim signoff/rajtxclock.toml pfdcp --corner C -j 1`, schematic, 10 samples:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_phase_offset, worst (ps) | 6.4, met (sample 10) | 6.9, met (sample 9) | 9.0, met (sample 7) |
+| Offset at the flip code, signed (ps) | -6.4 to +4.4 | -1.3 to +6.9 | -9.0 to +1.8 |
+| trim_span, nearest end (codes) | 15, met | 17, met | 13, met |
+| Run | /work/runs/offset2/m94_tt | m94_ss | m94_ff |
+
+Against the first attempt's samples the spread fell from 16.5 to 10.8 ps at tt, from 17.7 to 8.2 ps at ss and from
+20.4 to 10.8 ps at ff. ff's worst samples (1 and 7, -8.1 and -9.0 ps) leave the least margin, and ss's centre sits
+about 5 ps above ff's.
+
+A2, B2 and C2 now carry two more tap first stages each, about 13 fF on a node of roughly 100 fF, while the other six
+ring nodes do not, so the ring is slower and its stage delays are no longer equal. At tt on nominal devices:
+
+- The ccro bench met every row, with band_high at 899.3 MHz against about 930 MHz before the change (runs
+  /work/runs/offset2/ccro_tt and /work/runs/ring/ccro_t11_tt).
+- The phases bench gave edge_spacing_typical 54.6 %, still missed, with duty at 50.0 % (run
+  /work/runs/offset2/phases_tt). The design before the change gave 51.2 % (run /work/runs/phases/mc_tt), so the
+  unequal node load may cost about 3 points, although an earlier nominal run (nom_tt there) also read 54.4 %.
+
+The ccro bench at ss and ff, the phases bench under mismatch and the loop bench were not run with this change. The
+drawn CCRO has neither the new taps nor the new rcpa2.
