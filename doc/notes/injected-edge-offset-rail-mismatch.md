@@ -157,6 +157,15 @@ ring nodes do not, so the ring is slower and its stage delays are no longer equa
 - The phases bench gave edge_spacing_typical 54.6 %, still missed, with duty at 50.0 % (run
   /work/runs/offset2/phases_tt). The design before the change gave 51.2 % (run /work/runs/phases/mc_tt), so the
   unequal node load may cost about 3 points, although an earlier nominal run (nom_tt there) also read 54.4 %.
+- At ss the ccro bench measured nothing, so band_low, band_high, band_overlap and start_mode, met before, now fail
+  there (run /work/runs/offset2/ccro_ss). The operating point at VCTRL 1.175 V and 125 C fell into the regulator's
+  false state of the note 'ccro testbench: a false operating point at the slow end' (VLOC -1.17 V, the divider's tap
+  at 183.6 V) despite the testbench's node sets, after dynamic gmin stepping failed. The same testbench on the design
+  before the change met every row but band_high_extracted at ss (run /work/runs/offset2/ccro_base_ss, 792.0 MHz). The
+  extra tap gates most likely changed only the solver's path, and the testbench needs a start that holds the
+  regulator's divider at every band.
+- At ff on nominal devices the phases bench gave edge_spacing_typical 84.7 % against 83.2 % before (runs
+  /work/runs/offset2/phases_ff and /work/runs/phases/mc5_ff).
 
-The ccro bench at ss and ff, the phases bench under mismatch and the loop bench were not run with this change. The
+The ccro bench at ff, the phases bench at ss and under mismatch, and the loop bench were not run with this change. The
 drawn CCRO has neither the new taps nor the new rcpa2.
