@@ -150,11 +150,11 @@ Against the first attempt's samples the spread fell from 16.5 to 10.8 ps at tt, 
 about 5 ps above ff's.
 
 A2, B2 and C2 now carry two more tap first stages each, about 13 fF on a node of roughly 100 fF, while the other six
-ring nodes do not, so the ring is slower and its stage delays are no longer equal. At tt on nominal devices:
+ring nodes do not, so the ring is slower and its stage delays are no longer equal. On nominal devices:
 
-- The ccro bench met every row, with band_high at 899.3 MHz against about 930 MHz before the change (runs
+- At tt the ccro bench met every row, with band_high at 899.3 MHz against about 930 MHz before the change (runs
   /work/runs/offset2/ccro_tt and /work/runs/ring/ccro_t11_tt).
-- The phases bench gave edge_spacing_typical 54.6 %, still missed, with duty at 50.0 % (run
+- At tt the phases bench gave edge_spacing_typical 54.6 %, still missed, with duty at 50.0 % (run
   /work/runs/offset2/phases_tt). The design before the change gave 51.2 % (run /work/runs/phases/mc_tt), so the
   unequal node load may cost about 3 points, although an earlier nominal run (nom_tt there) also read 54.4 %.
 - At ss the ccro bench measured nothing, so band_low, band_high, band_overlap and start_mode, met before, now fail
@@ -164,7 +164,7 @@ ring nodes do not, so the ring is slower and its stage delays are no longer equa
   before the change met every row but band_high_extracted at ss (run /work/runs/offset2/ccro_base_ss, 792.0 MHz). The
   extra tap gates most likely changed only the solver's path, and the testbench needs a start that holds the
   regulator's divider at every band.
-- At ff on nominal devices the phases bench gave edge_spacing_typical 84.7 % against 83.2 % before (runs
+- At ff the phases bench gave edge_spacing_typical 84.7 % against 83.2 % before (runs
   /work/runs/offset2/phases_ff and /work/runs/phases/mc5_ff).
 
 The ccro bench at ff, the phases bench at ss and under mismatch, and the loop bench were not run with this change. The
