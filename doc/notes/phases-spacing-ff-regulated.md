@@ -183,5 +183,6 @@ other work kept near a load of 9 on 8 cores, and stay under 9 minutes a corner.
 With the low-threshold ring of C7 and the low-threshold tap (schematic as in the section 'Low-threshold PMOS in the
 ring', not in the design), `signoff sim signoff/rajtxclock.toml phases --corner ss -j 1` gave a spacing error of
 42.6 to 60.5 % at ss under mismatch, 6 of 10 samples above 50 %, and a CK duty of 49.31 to 52.73 %, 1 sample above
-52 % (/work/runs/spacing/lvt2_mc_ss). The nominal run sits at 40.5 %, so ss needs the node duty centred about
-0.5 % lower, which the nominal runs at ff (23.2 %) and tt (26.1 %) leave room for.
+52 % (/work/runs/spacing/lvt2_mc_ss). At ff the same gave 21.9 to 40.5 % and 48.72 to 51.01 %, both met
+(/work/runs/spacing/lvt2_mc_ff). The mismatch run at tt was not made. The nominal run sits at 40.5 %, so ss needs
+the node duty centred about 0.5 % lower, which the nominal runs at ff (23.2 %) and tt (26.1 %) leave room for.
