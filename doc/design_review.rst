@@ -403,10 +403,10 @@ other. The fix is a regulated rail, and the four findings after the first follow
        referenced to VSS, with about 30 pF on VLOC. The cell and its bench are built (note "Regulator of the
        CCRO's local rail"). The loop around it (filter on VSS, the control's new sign, window, vmon, pump, logic
        and model) is built and recorded in history (pending item regulated_rail) but not in the product yet. On it
-       the pump's sink switches were lengthened to L 0.8 and RS drives PREF through three taps, and trim_span is
-       met, but static_phase_offset still misses under mismatch at ss and ff (13.7 and 12.0 ps), and edge_spacing
-       misses at tt and ff, since the ring's switching point on the regulated rail sits below VLOC/2 in the cold.
-       The drift cases of the logic bench pass on it.
+       the pump's sink switches were lengthened to L 0.8, and with PREF and PA2 each driven by three taps
+       static_phase_offset and trim_span are met on the pfdcp slice, but the added taps load three ring nodes of
+       nine, and edge_spacing misses at tt and ff, since the ring's switching point on the regulated rail sits
+       below VLOC/2 in the cold. The drift cases of the logic bench pass on it.
      - Regulator bench rows regulator_supply (missed at the top of the window, the header's dropout at 1.71 V) and
        the others of the regulator; the drift cases of the logic bench once the loop is on the regulator.
    * - 38
