@@ -73,9 +73,10 @@ codes and VCTRL, with REF stepped by +100 ps. In the same CI run the error staye
 cycles through two or three codes, which leaves a final band of 1.4 to 3.2 ps (note "Loop settling run").
 
 CI took 1,438 s on 8 cores for commit e7bfcae on a clean clone with other work on the machine for its first 6 minutes
-(tests 39 s, the spec stage 1,226 s, the faults 166 s; signoff/ccro.toml ran beside them in 825 s at low priority).
-The loop benches took most of the spec stage: the search, the step run and the lock run at each corner, with the lock
-run at 200 steps a CK cycle about 500 s of wall a corner. The drawn configuration now measures its top band alone, and
+(tests 39 s, the spec stage 1,226 s, the faults 166 s; signoff/ccro.toml ran beside them in 825 s at low priority,
+where its top-band run was starved and printed no value; note "CI: the loop bench at ff ran past its 60 minutes"). The
+loop benches took most of the spec stage: the search, the step run and the lock run at each corner, with the lock run
+at 200 steps a CK cycle about 500 s of wall a corner. The drawn configuration now measures its top band alone, and
 every bench that needs the model fits it in its own run folder. The total CPU time of the run was not measured. The
 lock, settling and step runs are still one bench (design review row 43).
 

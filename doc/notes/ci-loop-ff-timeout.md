@@ -19,3 +19,11 @@ run beside the lock run), so its wall time follows the load.
 .ci/run starts the drawn CCRO's configuration at the lowest priority, so it takes only the cores that the other runs
 leave. This was not run through CI before the landing. The loop bench split into its lock, settling and step runs,
 each within 20 minutes at a corner, is the lasting fix.
+
+## Top band starved at low priority
+
+With the drawn configuration reduced to its top band, its ngspice run needs about a minute of CPU a corner, but at
+the lowest priority beside the loop benches it got almost none and hit its 10 minutes at every corner, so
+band_high_drawn printed no value in the CI runs of e7bfcae, 1cfe900 and 48d9be0 (build/ci/ccro.log). The row is
+pending, so CI stayed green and the miss went unseen. .ci/run now runs both configurations at the same priority;
+the drawn configuration's DRC, LVS and extraction add about 15 CPU-minutes beside the loop benches.
