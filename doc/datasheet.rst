@@ -7,10 +7,12 @@ replaces one edge of ring A, and a charge-pump loop trims the ring so that the r
 coincide. A background trim of the pump offset, run by the logic, removes the static phase offset that is left.
 
 Every figure below is from the schematic (transistor netlists made from the xschem cells, with junction areas and
-estimated wire loads) or from the edge-by-edge model fitted on it, and says which. Nothing is drawn or extracted
-yet, and the edge combiner is not built yet. Each figure names the run that made it. Runs named ``signoff sim BENCH``
-are the project's sign-off benches run one at a time (``signoff sim signoff/rajtxclock.toml BENCH --corner C``);
-runs named ``dev/NAME`` are block benches in benches/dev.
+estimated wire loads) or from the edge-by-edge model fitted on it, and says which. The CCRO is drawn, but its
+extracted ring runs at 0.42 of the schematic (band 0 at the fast end at 413 MHz at tt, README section "The drawn
+CCRO"), so it can't reach 600 MHz and no figure here but its area comes from it. The edge combiner is not built yet.
+Each figure names the run that made it. Runs named ``signoff sim BENCH`` are the project's sign-off benches run one
+at a time (``signoff sim signoff/rajtxclock.toml BENCH --corner C``); runs named ``dev/NAME`` are block benches in
+benches/dev.
 
 Operating conditions
 --------------------
@@ -280,4 +282,6 @@ Area
 ----
 
 The CCRO, with its muxes, REF stage, taps, band, decoder, header and decoupling, covers 81,493 um2 as drawn
-(layout/ccro.tcl, area from `signoff run signoff/ccro.toml`). No other block is drawn yet, so no other area is given.
+(layout/ccro.tcl, area from `signoff run signoff/ccro.toml`). The CCRO is drawn, but its extracted ring runs at 0.42
+of the schematic (band 0 at the fast end at 413 MHz at tt, README section "The drawn CCRO"), so it can't reach
+600 MHz and no figure here but its area comes from it. No other block is drawn yet, so no other area is given.
