@@ -37,15 +37,27 @@ xccro VDD 0 VCTRL VLOC REF SEL OSC_EN PAT BAND3 BAND2 BAND1 BAND0 PA0 PA1 PA2 PB
 xbuf VDDBUF 0 PB2 CK CKB ckbuffer
 xload CK CKB VDD 0 serializer_load
 
+* DIVIDER AS AT THE TOP LEVEL
+* PB2 drives the select gate as well as the buffer, so the divider is wired as in the top level. PLL_EN and INJ_EN
+* stay low, which holds its select output low.
+vpll pll_src 0 0
+rpll pll_src PLL_EN 100
+vinj inj_src 0 0
+rinj inj_src INJ_EN 100
+xdiv VDD 0 PA1 PC2 PC0 REF OSC_EN PLL_EN INJ_EN WIN SEL_DIV DIV PB2 divider
+Cw_pb2 PB2 0 5f
+Cw_pa1 PA1 0 5f
+Cw_pc2 PC2 0 5f
+Cw_pc0 PC0 0 5f
+Cw_sel SEL_DIV 0 10f
+Cw_win WIN 0 10f
+
 * TAP LOADS
 xla0 PA0 la0 VDD 0 phases_receiver
-xla1 PA1 la1 VDD 0 phases_receiver
 xla2 PA2 la2 VDD 0 phases_receiver
 xlb0 PB0 lb0 VDD 0 phases_receiver
 xlb1 PB1 lb1 VDD 0 phases_receiver
-xlc0 PC0 lc0 VDD 0 phases_receiver
 xlc1 PC1 lc1 VDD 0 phases_receiver
-xlc2 PC2 lc2 VDD 0 phases_receiver
 xlref PREF lref VDD 0 phases_receiver
 
 .subckt phases_receiver a y vdd vss

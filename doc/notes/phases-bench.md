@@ -1,9 +1,10 @@
 # Phases testbench
 
 The phases testbench holds the CCRO, the CK buffer and the serializer load, and measures the CK duty and the spacing
-of the 18 CCRO edges at 600 MHz. It runs under signoff with the corner's models and one mismatch sample a run. Every
-tap of the CCRO other than PB2 drives one inverter. SEL and REF are held low, so no edge is injected, and OSC_EN rises
-0.3 ns into each transient.
+of the 18 CCRO edges at 600 MHz. It runs under signoff with the corner's models and one mismatch sample a run. The
+divider is wired as in the top level, so PB2 drives its select gate and a 5 fF wire besides the buffer, and PA1, PC2
+and PC0 drive its clock and window inputs with their wires. PLL_EN and INJ_EN are held low. Every other tap drives one
+inverter. SEL and REF are held low, so no edge is injected, and OSC_EN rises 0.3 ns into each transient.
 
 ## Finding 600 MHz
 
