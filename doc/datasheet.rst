@@ -104,8 +104,9 @@ Results
 
 The figures per row, with the bench, corner and source of each, are in the results table of the README, from the CI
 run of commit 518b98e on a clean clone. In short, on the schematic: the 16 bands span 281 to 980 MHz at tt with 44 %
-overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.8 to 51.7 % and the edge spacing within 44.4 %
-over 10 mismatch samples at every corner (phases bench); the injected edge's static phase offset at the bang-bang
+overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.9 to 51.3 % and the edge spacing within 45.1 %
+over 10 mismatch samples at every corner, and CK duty is 48.8 % at ss, 1.71 V and -40 C on nominal devices (phases
+bench with PB2 loaded as in the top level, `signoff sim` runs of the present CK tap and buffer); the injected edge's static phase offset at the bang-bang
 flip code is at most 9.5 ps over 10 samples at every corner, with the flip code at least 17 codes from either end of
 the trim (pfdcp bench). In the lock runs on transistors the reference-to-feedback error stays within 4.1 ps at tt,
 15.2 ps at ss and 6.0 ps at ff over the last 16 reference cycles, VCTRL moves by at most 0.83 mV, the select window

@@ -481,3 +481,21 @@ lock, settling and step runs are still one bench (pending item lock_settled and 
        prints phase_drift_ps. Not done yet: the lock, settling and step runs as benches of their own, and a search
        that starts from the fit's answer.
      - CI wall time printed by .ci/run.
+
+Corner crossings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - With PB2 also driving the divider's select gate, CK duty read 47.55 % at ss, 1.71 V, -40 C.
+     - medium
+     - CK tap's VDD stage five times wider; buffer first-stage pfets 2.35 and 7.05 um.
+     - Rows duty_cold_crossing and duty.

@@ -301,10 +301,15 @@ proc drive_row {name kind {tied 0}} {
     row $name VLOC $drive_frame $slice $cols $tracks {} $risers
 }
 
-# Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2.
-proc tap_row {name load} {
+# Second stage of the taps on VDD; slice A2 also carries the dummy gate load on PA2, and slice B2's
+# CK tap has five fingers, with an empty column left for the output riser.
+proc tap_row {name load {fingers 1}} {
     global slice tap_x
-    set cols [list [inv {1 0.15} {2 0.15} TM OUT VSS VDD]]
+    set finger [inv {1 0.15} {2 0.15} TM OUT VSS VDD]
+    set cols [list $finger]
+    if {$fingers > 1} {
+        set cols [concat [list $finger $finger {{} {} 0.15}] [lrepeat [expr {$fingers - 2}] $finger]]
+    }
     set tracks {mid TM 0 bot OUT 0 top OUT 0}
     if {$load} {
         lappend cols [list {nfet_01v8 1 0.3 OUT VSS VSS} {}]
@@ -453,6 +458,7 @@ set size(drive_rs) [drive_row drive_rs rs]
 set size(drive_ra) [drive_row drive_ra ra]
 set size(tap) [tap_row tap 0]
 set size(tap_load) [tap_row tap_load 1]
+set size(tap_ck) [tap_row tap_ck 0 5]
 set size(decoder_logic) [decoder_logic]
 set size(decoder_drive) [decoder_drive]
 set size(control) [control]
@@ -471,7 +477,7 @@ set lower {ra1 drive_ra {REF REF} tap rp1 1
     C0 drive_mux_tied {D0 C2 D1 - E0 EN E0B ENB E1 - E1B VDD HUB HUB1 HD HD1 CIN B0} tap PC0 0
     A1 drive_stage {IN A0 CIN C0} tap PA1 0}
 set upper {C2 drive_stage {IN C1 CIN B2} tap PC2 0
-    B2 drive_stage {IN B1 CIN A2} tap PB2 0
+    B2 drive_stage {IN B1 CIN A2} tap_ck PB2 0
     A2 drive_stage {IN A1 CIN C1} tap_load PA2 0
     C1 drive_stage {IN C0 CIN B1} tap PC1 0
     B1 drive_stage {IN B0 CIN A1} tap PB1 0}

@@ -18,5 +18,7 @@ esac
 lib=$corner${seed:+_mm}
 sed "s/\(sky130.lib.spice\) tt\$/\1 $lib/; s/^\.temp .*/.temp $temp/; s/^\.param vdd=.*/.param vdd=$vdd/" "$root/$deck" > "$run/deck.sp"
 [ -n "$seed" ] && sed -i "s/^\.temp /.option seed=$seed\n.temp /" "$run/deck.sp"
+# the kit's ss bins for finger widths of 1 um stop the run without ngspice's hsa compatibility
+printf 'set ngbehavior=hsa\n' > "$run/.spiceinit"
 cd "$run" && ngspice -b deck.sp > run.log 2>&1
 grep -E "^[a-z_0-9]+ *= " "$run/run.log" || tail -20 "$run/run.log"

@@ -12,13 +12,15 @@ vbuf vddbuf 0 {vdd}
 vload vddload 0 {vdd}
 
 * TAP-LIKE DRIVE
-* The pulse is inverted by a kit inverter sized like the restoring stage of a ccro tap.
+* The pulse is inverted by a kit inverter sized like the VDD stage of the CCRO's CK tap. The divider's select gate,
+* which PB2 also drives, is left out here.
 vsrc src 0 pulse(0 {vdd} 200p {edge} {edge} {period/2-edge} {period})
-xtp tap src vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1
-xtn tap src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1
+xtp tap src vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=5 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1
+xtn tap src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=5 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1
 
 * DEVICE UNDER TEST
 xbuf vddbuf 0 tap ck ckb ckbuffer
+cwtap tap 0 5f
 xload ck ckb vddload 0 serializer_load
 
 .control

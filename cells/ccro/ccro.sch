@@ -643,7 +643,8 @@ C {lab_pin.sym} 2750 2570 0 0 {name=l517 lab=PB1}
 C {lab_pin.sym} 2750 2590 0 0 {name=l518 lab=VLOC}
 C {lab_pin.sym} 2750 2610 0 0 {name=l519 lab=VDD}
 C {lab_pin.sym} 2750 2630 0 0 {name=l520 lab=VSS}
-C {ccro/ccro_tap.sym} 3400 2600 0 0 {name=xtapb2}
+C {ccro/ccro_cktap.sym} 3400 2600 0 0 {name=xtapb2}
+T {CK tap: stronger VDD stage} 3300 2480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3250 2570 0 0 {name=l521 lab=B2}
 C {lab_pin.sym} 3550 2570 0 0 {name=l522 lab=PB2}
 C {lab_pin.sym} 3550 2590 0 0 {name=l523 lab=VLOC}

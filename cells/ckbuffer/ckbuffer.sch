@@ -9,7 +9,7 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=IN}
 C {opin.sym} -300 -110 0 0 {name=p4 lab=CK}
 C {opin.sym} -300 -80 0 0 {name=p5 lab=CKB}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP1 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP1 L=0.15 W=2.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 130 0 0 {name=l1 lab=CK1}
 C {lab_pin.sym} 120 70 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 80 100 0 0 {name=l3 lab=IN}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 120 270 0 0 {name=l5 lab=CK1}
 C {lab_pin.sym} 120 330 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 80 300 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 120 300 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=MP1B L=0.15 W=5.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=MP1B L=0.15 W=7.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 530 0 0 {name=l9 lab=CKB1}
 C {lab_pin.sym} 120 470 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 80 500 0 0 {name=l11 lab=IN}

@@ -21,7 +21,8 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads) or from the edge-by-edge model fitted on it at the corner; the drawn CCRO has a section of its own below. Each comes from
 the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 518b98e on a
-clean clone (the CI run of e7bfcae gave the same figures, and the lock_settled row), at the corner shown (10 mismatch samples where the row asks for them). Rows that are not met stand in
+clean clone (the CI run of e7bfcae gave the same figures, and the lock_settled row), at the corner shown (10 mismatch samples where the row asks for them). The duty and edge-spacing rows come instead
+from `signoff sim signoff/rajtxclock.toml phases` runs of the present CK tap and buffer. Rows that are not met stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
@@ -31,8 +32,9 @@ clean clone (the CI run of e7bfcae gave the same figures, and the lock_settled r
 | band_overlap | ≥ 20 % | 44.4 | 21.3 | 54.3 | schematic, ccro | met |
 | start_mode | 0 starts | 0 | 0 | 0 | schematic, ccro | met |
 | band_high_extracted (stretch) | ≥ 825 MHz | 980 | 734 | 1358 | schematic, ccro | missed at ss |
-| duty | 48 to 52 % | 50.3 to 51.0 | 50.8 to 51.7 | 49.8 to 50.5 | schematic, phases, 10 samples | met |
-| edge_spacing | ≤ 50 % | 21.4 to 30.5 | 21.8 to 30.3 | 30.5 to 44.4 | schematic, phases, 10 samples | met |
+| duty | 48 to 52 % | 50.1 to 51.0 | 50.2 to 51.3 | 49.9 to 50.8 | schematic, phases, 10 samples, PB2 loaded as in the top level (note "CK duty at the slow and cold crossing") | met |
+| duty_cold_crossing | 48 to 52 % | | 48.8 at 1.71 V, -40 C | | schematic, phases, nominal devices, same note | met |
+| edge_spacing | ≤ 50 % | 21.2 to 29.7 | 22.4 to 31.3 | 30.3 to 45.1 | schematic, phases, 10 samples, same note | met |
 | static_phase_offset | ≤ 10 ps | 0.0 to 6.4 | 0.6 to 9.5 | 0.5 to 6.3 | schematic, pfdcp, 10 samples | met |
 | trim_span | ≥ 2 codes | 19 to 31 | 21 to 31 | 17 to 30 | schematic, pfdcp, 10 samples | met |
 | untrimmed_offset (reported) | | 3.2 | 2.7 | 3.5 | schematic, pfdcp | reported |

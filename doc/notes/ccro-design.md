@@ -40,6 +40,8 @@ The thermometer decoder makes 15 lines G1..G15 (G_j high for code j or more) and
 
 The REF stage is a copy of stage 2 driven by REF. A coupling-sized inverter from REF into RS and a coupling-sized inverter as a load on RS copy A2's coupling drive and load. RS also carries the band and a tap like every node. The dummy muxes of rings B and C take their own feedback on D0 and VLOC on D1, with D1's branch held off, so B2 and C2 carry exactly A2's load.
 
+Every tap is a copy of a ring stage on VLOC followed by an inverter on VDD, so every node carries the same tap load. B2's tap (ccro_cktap) drives the CK buffer and the divider's select gate, and its VDD stage is five times the others' (a 10/0.15 pfet and a 5/0.15 nfet), which keeps CK's duty within its limits from -40 to 125 C (note "CK duty at the slow and cold crossing").
+
 ## Start patterns
 While OSC_EN is low the muxes' branches are off and the hold devices set A0, B0, C0. A snapshot of the 200 degree mode in which every ring is static has A0 = C0 = NOT B0, with A1, A2 following through the inverters. In it only C2's coupling inverter fights its node (A0), the node that moves first when OSC_EN rises, so the release walks the rings into the 200 degree mode. PAT picks the snapshot or its complement.
 

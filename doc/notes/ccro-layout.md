@@ -8,7 +8,7 @@ Every node of the rings has a slice, 28 um wide, that holds everything on that n
 
 - a driver row on VLOC with the node's mux or ring stage, the coupling inverter into the node and the first stage of the node's tap,
 - three band rows on VLOC with the node's 15 complementary units, one finger a column,
-- a tap row on VDD with the tap's second stage.
+- a tap row on VDD with the tap's second stage, in five fingers in slice B2, whose tap drives CK's buffer.
 
 The slices fold around a horizontal bus channel in coupling order. Below it, from left to right, are the REF stage's two slices (ra1 and RS), then A0, B0, C0 and A1. Above it, from right to left, are B1, C1, A2, B2 and C2, so the coupling ring closes on itself. The driver rows face the channel, with the band rows and then the tap rows outside them. The REF stage's slices are mirrored, which puts RS's stage and coupling inverters next to A0's mux. RS carries a band and a tap like every node. Its tap is the same cell as A2's (which adds the dummy gate on PA2), but it is not beside A2's tap: with every node on a full-width bus, A2's slice sits in the upper row. The upper slices are shifted 8 um right, so their risers into the channel never meet those from below.
 

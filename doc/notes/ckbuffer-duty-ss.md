@@ -42,3 +42,6 @@ buffer with the serializer load, first-stage pfets at 1.8 and 5.4 um.
 
 The duty and edge-spacing rows are met at every corner. The buffer power is its own supply with CK and CKB loaded,
 about 0.78 mW at tt against the 1.5 mW budget.
+
+The sizes have moved since. With PB2 loaded as in the top level the cold crossing missed, and the first-stage pfets
+are now 2.35 and 7.05 um beside a stronger PB2 tap (note "CK duty at the slow and cold crossing").
