@@ -103,21 +103,22 @@ Results
 -------
 
 The figures per row, with the bench, corner and source of each, are in the results table of the README, from the CI
-run of commit 518b98e on a clean clone. In short, on the schematic: the 16 bands span 281 to 980 MHz at tt with 44 %
-overlap and keep 21 % at ss (ccro bench); CK duty stays within 49.9 to 51.3 % and the edge spacing within 45.1 %
-over 10 mismatch samples at every corner, and CK duty is 48.8 % at ss, 1.71 V and -40 C on nominal devices (phases
-bench with PB2 loaded as in the top level, `signoff sim` runs of the present CK tap and buffer); the injected edge's static phase offset at the bang-bang
-flip code is at most 9.5 ps over 10 samples at every corner, with the flip code at least 17 codes from either end of
-the trim (pfdcp bench). In the lock runs on transistors the reference-to-feedback error stays within 4.1 ps at tt,
-15.2 ps at ss and 6.0 ps at ff over the last 16 reference cycles, VCTRL moves by at most 0.83 mV, the select window
-keeps at least 323 ps from every A2 and RS edge at the mux, and the IP draws 3.97 mW at tt (loop bench). CK's
-deterministic jitter (39.3 to 63.3 ps) and the reference spur at tt and ss (-33.4 and -28.9 dBc) are missed,
-because REF's own edges move the ring in lock. In the settling run of the same bench (behavioural CCRO and divider
-fitted at the corner, the other blocks on transistors, the logic by d_cosim) a +100 ps reference step settles to
-within 1 ps of its final band in 23, 26 and 74 reference cycles at tt, ss and ff. In the model fitted at each
-corner, the logic takes the IP from reset to LOCK in 10.47 to 10.90 us with VCTRL at least 175 mV inside the
-control window, the random jitter at ss is estimated at 3.0 ps rms, and the model's response to a +100 ps reference
-step follows the transistors' (a step run of its own on transistors) within 5.1 to 13.1 % of the step.
+run of commit 5d48dd8 on a clean clone and, for the ccro bench, from `signoff sim` runs of the same circuits with the
+present testbench. In short, on the schematic: the 16 bands span 281 to 978 MHz at tt with 45 % overlap and keep 23 %
+at ss (ccro bench); CK duty stays within 49.9 to 51.3 % and the edge spacing within 45.1 % over 10 mismatch samples
+at every corner, and CK duty is 48.8 % at ss, 1.71 V and -40 C on nominal devices (phases bench, with PB2 loaded as in
+the top level); the injected edge's static phase offset at the bang-bang flip code is at most 9.5 ps over 10 samples
+at every corner, with the flip code at least 17 codes from either end of the trim (pfdcp bench). In the lock runs on
+transistors the reference-to-feedback error stays within 2.9 ps at tt, 10.7 ps at ss and 5.7 ps at ff over the last
+16 reference cycles, VCTRL moves by at most 0.86 mV, the select window keeps at least 297 ps from every A2 and RS
+edge at the mux, and the IP draws 4.02 mW at tt (loop bench). CK's deterministic jitter (42.1 to 61.1 ps) and the
+reference spur at tt and ss (-32.5 and -28.2 dBc) are missed, because REF's own edges move the ring in lock. In the
+settling run of the same bench (behavioural CCRO and divider fitted at the corner, the other blocks on transistors,
+the logic by d_cosim) a +100 ps reference step settles to within 1 ps of its final band in 24, 27 and 60 reference
+cycles at tt, ss and ff. In the model fitted at each corner, the logic takes the IP from reset to LOCK in 10.47 to
+10.90 us with VCTRL at least 186 mV inside the control window, the random jitter at ss is estimated at 3.0 ps rms,
+and the model's response to a +100 ps reference step follows the transistors' (a step run of its own on transistors)
+within 4.1 to 15.6 % of the step.
 
 Blocks
 ------
@@ -131,7 +132,7 @@ Blocks
      - Run
    * - ccro
      - 3 x 3 cyclic-coupled rings on a PMOS-headed local rail, 16-code band, REF stage, taps
-     - 2.22 mW at band 8, middle of the window
+     - 2.26 mW at band 8, middle of the window
      - signoff sim ccro, tt
    * - regulator
      - error amplifier and current-mode gate drive on the CCRO's header, VLOC = 1.15 VCTRL, about 30 pF on VLOC;
@@ -177,8 +178,8 @@ Blocks
      - signoff sim phases, tt
    * - all blocks in the lock run
      -
-     - 3.97 mW
-     - CI run, loop bench, tt, band 6, trim 28
+     - 4.02 mW
+     - CI run of 5d48dd8, loop bench, tt, band 6, trim 28
 
 The block figures come from each block's own bench; the sum differs from the lock run's because the blocks run at
 other conditions there (the CCRO at band 6 near 600 MHz, the pump with the real PFD pulses).
@@ -196,8 +197,8 @@ Trim ranges
      - Run
    * - Band
      - 16, code 0 fastest
-     - 7.9 % (tt), 8.0 % (ss), 8.4 % (ff) at most
-     - 281 to 980 MHz at tt, span 3.06
+     - 7.9 % (tt), 7.9 % (ss), 8.1 % (ff) at most
+     - 281 to 978 MHz at tt, span 3.06
      - signoff sim ccro, each corner
    * - Pump offset trim
      - 64, flip near code 27 without mismatch
@@ -208,7 +209,7 @@ Trim ranges
    * - Header (VCTRL)
      - 0.30 V to VDD - 0.85 V
      -
-     - 17.9 % (band 0) to 12.9 % (band 15) of a band's centre frequency at tt
+     - 18.4 % (band 0) to 12.9 % (band 15) of a band's centre frequency at tt
      - signoff sim ccro, tt
 
 The flip code of the bang-bang sampler lies between codes 18 and 40 over the 10 samples at every corner, at least

@@ -20,37 +20,38 @@ coupling, so its nine nodes sit 40° apart and give 18 edges 92.6 ps apart.
 
 Every figure is from the schematic (transistor netlists of the xschem cells with junction areas and estimated wire
 loads) or from the edge-by-edge model fitted on it at the corner; the drawn CCRO has a section of its own below. Each comes from
-the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 518b98e on a
-clean clone (the CI run of e7bfcae gave the same figures, and the lock_settled row), at the corner shown (10 mismatch samples where the row asks for them). The duty and edge-spacing rows come instead
-from `signoff sim signoff/rajtxclock.toml phases` runs of the present CK tap and buffer. Rows that are not met stand in
-`signoff/pending` with their reasons.
+the sign-off bench named, in the CI run (`.ci/run`, `signoff run signoff/rajtxclock.toml`) of commit 5d48dd8 on a
+clean clone, at the corner shown (10 mismatch samples where the row asks for them). The ccro rows come instead from
+`signoff sim signoff/rajtxclock.toml ccro --corner C` runs of the same circuits with the present testbench, whose
+slots were lengthened after that CI run had failed to read band 11 at ff (note "ccro testbench: reading the last code
+slot"). Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 540 MHz | 281 | 219 | 374 | schematic, ccro | met |
-| band_high | ≥ 660 MHz | 980 | 734 | 1358 | schematic, ccro | met |
-| band_overlap | ≥ 20 % | 44.4 | 21.3 | 54.3 | schematic, ccro | met |
+| band_low | ≤ 540 MHz | 281 | 219 | 373 | schematic, ccro | met |
+| band_high | ≥ 660 MHz | 978 | 733 | 1356 | schematic, ccro | met |
+| band_overlap | ≥ 20 % | 45.2 | 23.1 | 54.7 | schematic, ccro | met |
 | start_mode | 0 starts | 0 | 0 | 0 | schematic, ccro | met |
-| band_high_extracted (stretch) | ≥ 825 MHz | 980 | 734 | 1358 | schematic, ccro | missed at ss |
-| duty | 48 to 52 % | 50.1 to 51.0 | 50.2 to 51.3 | 49.9 to 50.8 | schematic, phases, 10 samples, PB2 loaded as in the top level (note "CK duty at the slow and cold crossing") | met |
-| duty_cold_crossing | 48 to 52 % | | 48.8 at 1.71 V, -40 C | | schematic, phases, nominal devices, same note | met |
-| edge_spacing | ≤ 50 % | 21.2 to 29.7 | 22.4 to 31.3 | 30.3 to 45.1 | schematic, phases, 10 samples, same note | met |
+| band_high_extracted (stretch) | ≥ 825 MHz | 978 | 733 | 1356 | schematic, ccro | missed at ss |
+| duty | 48 to 52 % | 50.1 to 51.0 | 50.2 to 51.3 | 49.9 to 50.8 | schematic, phases, 10 samples, PB2 loaded as in the top level | met |
+| duty_cold_crossing | 48 to 52 % | | 48.8 at 1.71 V, -40 C | | schematic, phases, nominal devices | met |
+| edge_spacing | ≤ 50 % | 21.2 to 29.7 | 22.4 to 31.3 | 30.3 to 45.1 | schematic, phases, 10 samples | met |
 | static_phase_offset | ≤ 10 ps | 0.0 to 6.4 | 0.6 to 9.5 | 0.5 to 6.3 | schematic, pfdcp, 10 samples | met |
 | trim_span | ≥ 2 codes | 19 to 31 | 21 to 31 | 17 to 30 | schematic, pfdcp, 10 samples | met |
 | untrimmed_offset (reported) | | 3.2 | 2.7 | 3.5 | schematic, pfdcp | reported |
-| lock_typical | ≤ 20 ps | 4.1 | | | schematic, loop (lock run) | met |
-| lock_corners | ≤ 20 ps | 4.1 | 15.2 | 6.0 | schematic, loop (lock run) | met |
-| lock_hold | ≤ 3 mV | 0.12 | 0.83 | 0.59 | schematic, loop (lock run) | met |
-| lock_settled | ≤ 2 ps | 0.02 | 7.25 | 2.78 | schematic, loop (lock run), CI run of e7bfcae | missed at ss, ff |
-| ref_spur | ≤ -35 dBc | -33.4 | -28.9 | -37.4 | schematic, loop (lock run) | missed at tt, ss |
-| det_jitter | ≤ 25 ps | 41.0 | 63.3 | 39.3 | schematic, loop (lock run) | missed |
-| power | ≤ 10 mW | 3.97 | | | schematic, loop (lock run) | met |
-| window_margin | ≥ 100 ps | 349.6 | 337.0 | 323.2 | schematic, loop (lock run) | met |
-| model_agreement | ≤ 20 % | 6.2 | 5.1 | 13.1 | model against schematic, loop (step run) | met |
+| lock_typical | ≤ 20 ps | 2.9 | | | schematic, loop (lock run) | met |
+| lock_corners | ≤ 20 ps | 2.9 | 10.7 | 5.7 | schematic, loop (lock run) | met |
+| lock_hold | ≤ 3 mV | 0.51 | 0.46 | 0.86 | schematic, loop (lock run) | met |
+| lock_settled | ≤ 2 ps | 0.13 | 5.73 | 2.94 | schematic, loop (lock run) | missed at ss, ff |
+| ref_spur | ≤ -35 dBc | -32.5 | -28.2 | -36.1 | schematic, loop (lock run) | missed at tt, ss |
+| det_jitter | ≤ 25 ps | 44.3 | 61.1 | 42.1 | schematic, loop (lock run) | missed |
+| power | ≤ 10 mW | 4.02 | | | schematic, loop (lock run) | met |
+| window_margin | ≥ 100 ps | 321.6 | 345.6 | 297.3 | schematic, loop (lock run) | met |
+| model_agreement | ≤ 20 % | 8.1 | 4.1 | 15.6 | model against schematic, loop (step run) | met |
 | lock_time | ≤ 15 us | 10.47 | 10.70 | 10.90 | model, model bench | met |
-| pullin_margin | ≥ 50 mV | 254 | 175 | 184 | model, model bench | met |
+| pullin_margin | ≥ 50 mV | 266 | 187 | 187 | model, model bench | met |
 | random_jitter | ≤ 8 ps | | 3.04 | | model estimate, model bench | met |
-| loop_bandwidth (stretch) | 1.5 to 3 MHz | 7.30 | 6.84 | 8.05 | model, model bench | missed |
+| loop_bandwidth (stretch) | 1.5 to 3 MHz | 7.25 | 6.82 | 8.04 | model, model bench | missed |
 | logic_reset | 0 outputs | 0 | | | Icarus, logic | met |
 | logic_cases | ≥ 8 | 13 | | | model with the logic, logic | met |
 | logic_bench | 0 failures | 1 | | | model with the logic, logic | missed (drift case) |
@@ -69,24 +70,24 @@ is compared with. Jitter and spur are missed because REF's own edges move the ri
 
 Beside the lock run the loop bench makes the settling run: a behavioural CCRO and divider fitted at the corner, the
 PFD, pump, filter, bias, monitor and BB sampler on transistors and the logic in Icarus by d_cosim, from the same
-codes and VCTRL, with REF stepped by +100 ps. In the same CI run the error stayed within 1 ps of its final band 23,
-26 and 74 reference cycles after the step at tt, ss and ff (settle_cycles), with an overshoot of 15.8, 17.0 and
+codes and VCTRL, with REF stepped by +100 ps. In the same CI run the error stayed within 1 ps of its final band 24,
+27 and 60 reference cycles after the step at tt, ss and ff (settle_cycles), with an overshoot of 15.7, 17.0 and
 20.3 ps; at ff most of that time is the background trim walking to the transistors' balance, and the trim then
-cycles through two or three codes, which leaves a final band of 1.4 to 3.2 ps (note "Loop settling run").
+cycles through two or three codes, which leaves a swing of 2.5 ps about a final error of 1.4 ps (note "Loop
+settling run").
 
-CI took 1,438 s on 8 cores for commit e7bfcae on a clean clone with other work on the machine for its first 6 minutes
-(tests 39 s, the spec stage 1,226 s, the faults 166 s; signoff/ccro.toml ran beside them in 825 s at low priority,
-where its top-band run was starved and printed no value; note "CI: the loop bench at ff ran past its 60 minutes"). The
-loop benches took most of the spec stage: the search, the step run and the lock run at each corner, with the lock run
+CI took 2,152 s on 8 cores for commit 5d48dd8 on a clean clone with no other work on the machine (the spec stage
+1,912 s, the faults 178 s; signoff/ccro.toml ran beside them in 126 s). It failed, because the ccro bench at ff read
+no period for band 11, which the present testbench mends. The loop benches took most of the spec stage: the search, the step run and the lock run at each corner, with the lock run
 at 200 steps a CK cycle about 500 s of wall a corner. The drawn configuration now measures its top band alone, and
 every bench that needs the model fits it in its own run folder. The total CPU time of the run was not measured. The
 lock, settling and step runs are still one bench (design review row 43).
 
 The circuit faults fail two rows of the project's own, edge_spacing_typical and lock_time_typical, which hold the
-limits of edge_spacing and lock_time at tt with nominal devices (17.9 % and 10.47 us on the schematic). Since a
+limits of edge_spacing and lock_time at tt with nominal devices (17.6 % and 10.47 us on the schematic, CI run of 5d48dd8). Since a
 fault reruns its row at every corner and sample, straight_closure now reruns one phases run instead of 30 mismatch
-samples, and pll_finger_switched one model bench at tt instead of three. The three faults took 239 s one after
-another, most of it the model bench's fit and drift cases (note "Circuit faults on typical-corner rows").
+samples, and pll_finger_switched one model bench at tt instead of three. The three faults took 178 s in the CI
+run of 5d48dd8, most of it the model bench's fit and drift cases (note "Circuit faults on typical-corner rows").
 
 The model rows come from the model bench (model fitted at the corner on the schematic, cold start from RST_N with the
 logic through cocotb). Random jitter is an estimate from .noise of the ring stages, pump and bias and the stage

@@ -1,7 +1,7 @@
 # ccro testbench: reading the last code slot
 
 The ccro testbench starts the ring once for every group of four band codes and steps BAND1 and BAND0 by pulse
-sources while it runs. Each code slot is 3.2 guessed periods long (4.0 in the group from code 0), and its period is
+sources while it runs. Each code slot is 3.4 guessed periods long (4.25 in the group from code 0), and its period is
 read from the first two rises of A0 after the slot's measure start, 1.2 guessed periods after the code change.
 Band 12 at the fast end is the last slot of the group from code 15, and it was read too slow twice:
 
@@ -93,13 +93,29 @@ VCTRL 0.6717 V and 600.55 MHz in both, and duty_pct (50.5498) and spacing_error_
 The machine ran other simulations throughout (load average 10 to 22 on 8 cores), so the CPU times compare only
 roughly. The block adds vector operations on each run's own points and no simulation time.
 
+## The run's end at ff
+The CI run of commit 5d48dd8 (the CK tap with its wider VDD stage) failed at ff: band 11 at the fast end, the last
+slot of the group from code 8, had no second rise before the run's end, so its frequency came out negative and the
+ccro rows gave no value. The band steps 8.1 % there against the 7.8 % that the guessed periods assume, and the last
+slot left only 2.0 guessed periods for two rises after its measure start, the hazard this note had left open. A
+pulse held past the slot's end would have changed the band code in the added time, so the slots were lengthened
+instead: every slot is now 3.4 guessed periods (4.25 in the group from code 0), which leaves 2.2 guessed periods for
+the two rises, enough for a last code 10 % slower than guessed. The time grid moves with the slots, so the bands
+read slightly differently (`signoff sim signoff/rajtxclock.toml ccro --corner C -j 1`, schematic, runs
+/work/runs/ccro_fix_C):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_mhz | 280.90 | 218.98 | 372.77 |
+| f_high_mhz | 978.33 | 732.93 | 1355.53 |
+| overlap_pct | 45.17 | 23.06 | 54.71 |
+| step_max_pct | 7.90 | 7.93 | 8.08 |
+| wrong_mode_starts | 0 | 0 | 0 |
+
+The slots are 6 % longer, so the band sweeps should take about 6 % more time (an estimate; the runs' CPU was not
+measured). The same circuits in the failed CI run read 45.09 and 21.94 % of overlap at tt and ss with the old slots.
+
 ## Open
-- The last slot of a rising group has as little as 0.07 periods of room after its second rise at tt. A slower last
-  code than guessed now gives a refused table rather than a wrong one, but a run end that holds the last code longer
-  without moving the time grid is still to be done. Holding the last code one guessed period past its slot with PWL
-  bit sources fixes the run's end, but the PWL edges move the time grid, which moved bands by up to 0.13 % and
-  overlap_pct at tt from 44.364 to 44.983 (schematic, an earlier run in /work/runs/ccrobench_pwl_tt), so that change
-  was left out.
 - Not run with the fix: ss and the other sign-off corners, mismatch samples, the other crossings, and phases at any
   corner but tt.
 - The development decks in benches/dev (ckbuffer_tb.sp, divider_tb.sp, ordersampler_tb.sp) still read edges with

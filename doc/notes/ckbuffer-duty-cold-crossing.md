@@ -81,8 +81,11 @@ larger in the worst sample.
 
 The loop bench at ss (`signoff sim signoff/rajtxclock.toml loop --corner ss`, schematic), run on the design before
 and after the fix: reference spur -28.86 and -28.19 dBc, CK's TIE 63.3 and 61.1 ps, lock error 15.2 and 10.7 ps,
-phase drift 7.25 and 5.73 ps, window margin 337.0 and 345.6 ps, power 3.27 and 3.32 mW. The loop bench was not run at
-tt or ff for this change outside CI.
+phase drift 7.25 and 5.73 ps, window margin 337.0 and 345.6 ps, power 3.27 and 3.32 mW. At tt and ff the CI run of
+commit 5d48dd8 (this design) is compared with the CI run of 518b98e, whose ss figures the run before the fix
+repeated: spur -33.4 to -32.5 dBc at tt and -37.4 to -36.1 dBc at ff (0.9 and 1.3 dB higher, 2.7 and 3.3 % of the
+figure, 11 and 15 % in spur amplitude), TIE 41.0 to 44.3 ps at tt and 39.3 to 42.1 ps at ff (8 and 7 % more), window
+margin 349.6 to 321.6 ps and 323.2 to 297.3 ps, power at tt 3.97 to 4.02 mW. The spur stays met at ff.
 
 ## Not run
 
