@@ -157,7 +157,7 @@ else
       let gmin = 1.0e-9*(1 + 0.2*$side)*1.078^lowest*$scale
       let gmax = gmin*1.078^3
       * The last slot of a rising group holds its slowest code, and its two rises must fit in the 2.2 guessed periods
-      * after its measure start even where the band steps more than the guessed 7.8 % (8.4 % at ff).
+      * after its measure start even where the band steps more than the guessed 7.8 % (8.1 % at ff).
       let slot = 3.4*gmax*margin*$stretch
       let t0 = 0.4e-9 + 3.5*gmax*margin*$stretch
       let high = $vd*(1 - down)
